@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# vco.py : VCO band coverage, tuning gain and pushing bench
+# ---------------------------------------------------------------------------
+
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import (MeasureError, average_power, band_overlap_pct,  # noqa: E402
+                     chord_over_local, diff_frequency, ngspice_failed,
+                     read_wrdata)
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+BANDS         = 8
+VCTL_LOW      = 0.45
+VCTL_HIGH     = 1.35
+VCTL_MID      = 0.9
+K_STEP        = 0.1          # half-width of the central difference (V)
+PUSH_STEP     = 0.05         # supply step either side of nominal (V)
+
+STOP_TIME     = 10e-9
+START_TIME    = 4e-9         # start-up settles well inside this
+TIME_STEP     = 4e-12        # about 50 points a cycle at 4.8 GHz
+
+VECTORS = ["v(tank_p)", "v(tank_n)", "i(vsupvco)", "i(vpbias)"]
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+DECK_HEAD = """\
+* vco tuning points {tag}
+.include {header}
+.include {netlist}
+
+.options method=trap
+
+* supplies, with the VCO on its own source to read its current
+vsup     vdd       0          dc {{vdd}}
+vsupvco  vddvco    0          dc {{vdd}}
+
+* references
+xbias    vdd 0 ibias_cp nbias_cml pbias_bias vmid vtap_hi vtap_lo vpre vwin_lo
++        vwin_hi vgate vclk_ref bias
+vpbias   pbias_vco pbias_bias dc 0
+
+* oscillator, coil and divider load
+xvco     vddvco 0 pbias_vco vgate band2 band1 band0 vctl_i vctl_p tank_p tank_n vco
+xcoil    tank_p tank_n 0 coil
+xdiv     vdd 0 nbias_cml tank_p tank_n i_p i_n q_p q_n cml_div2
+
+* band code through 1 kOhm
+vb0      b0_src    0          dc 0
+vb1      b1_src    0          dc 0
+vb2      b2_src    0          dc 0
+rb0      b0_src    band0      1k
+rb1      b1_src    band1      1k
+rb2      b2_src    band2      1k
+
+* control voltages through R_p and C_ripple, and into C_int
+vvi      vi_src    0          dc {vctl_mid}
+rvi      vi_src    vctl_i     1k
+cvi      vctl_i    0          10p
+vvp      vp_src    0          dc {vctl_mid}
+rvp      vp_src    vctl_p     5k
+cvp      vctl_p    0          1p
+
+* estimated wire and next-stage loads
+cw_tank_p  tank_p    0  8f
+cw_tank_n  tank_n    0  8f
+cw_vgate   vgate     0  8f
+cw_pbias   pbias_vco 0  10f
+cw_nbias   nbias_cml 0  10f
+cw_vctl_i  vctl_i    0  8f
+cw_vctl_p  vctl_p    0  5f
+cl_i_p     i_p       0  40f
+cl_i_n     i_n       0  40f
+cl_q_p     q_p       0  40f
+cl_q_n     q_n       0  40f
+cl_ibias   ibias_cp  0  15f
+cl_vclk    vclk_ref  0  10f
+
+* small imbalance to start the tank
+.ic v(tank_p)=0.62 v(tank_n)=0.58
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save {vectors}
+"""
+
+POINT = """
+* point {index}
+alter vsup    dc = {vdd}
+alter vsupvco dc = {vdd}
+alter vb0     dc = {b0}
+alter vb1     dc = {b1}
+alter vb2     dc = {b2}
+alter vvi     dc = {vctl_i}
+alter vvp     dc = {vctl_p}
+tran {step} {stop} {start} {step}
+wrdata {path} {vectors}
+destroy all
+"""
+
+
+def write_deck(path, header, netlist, tag, points, files):
+    text = DECK_HEAD.format(tag=tag, header=header, netlist=netlist,
+                            vctl_mid=VCTL_MID, vectors=" ".join(VECTORS))
+    for index, ((band, vctl_i, vctl_p, vdd), data) in enumerate(zip(points, files)):
+        bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(3)]
+        text += POINT.format(index=index, vdd=vdd, b0=bits[0], b1=bits[1], b2=bits[2],
+                             vctl_i=vctl_i, vctl_p=vctl_p, step=TIME_STEP,
+                             stop=STOP_TIME, start=START_TIME, path=data,
+                             vectors=" ".join(VECTORS))
+    text += "\nquit\n.endc\n.end\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+def run_points(header, netlist, workdir, tag, points):
+    """Frequency (Hz), VCO supply current and tail reference current (A) and
+    peak differential swing (V) of each (band, vctl_i, vctl_p, vdd) point."""
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, f"vco_{tag}.sp")
+    log = os.path.join(workdir, f"vco_{tag}.log")
+    files = [os.path.join(workdir, f"vco_{tag}_{index:03d}.txt")
+             for index in range(len(points))]
+    for data in files:
+        if os.path.exists(data):
+            os.remove(data)
+    write_deck(deck, header, netlist, tag, points, files)
+
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck], stdout=handle,
+                                stderr=subprocess.STDOUT, cwd=workdir).returncode
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if status != 0 or ngspice_failed(text):
+        raise MeasureError(f"ngspice failed on {deck}, see {log}")
+
+    results = []
+    for (band, vctl_i, vctl_p, vdd), data in zip(points, files):
+        wave = read_wrdata(data, ["time"] + VECTORS)
+        time = wave["time"]
+        freq = diff_frequency(time, wave["v(tank_p)"], wave["v(tank_n)"], START_TIME)
+        supply = average_power(time, wave["i(vsupvco)"], vdd, time[0], time[-1]) / vdd
+        reference = np.mean(wave["i(vpbias)"])
+        swing = np.max(np.abs(wave["v(tank_p)"] - wave["v(tank_n)"]))
+        results.append((freq, supply, reference, swing))
+    return results
+
+
+def tuning_sweep(header, netlist, workdir, points, vdd):
+    """Frequencies (Hz) of (band, vctl_i, vctl_p) points at supply vdd."""
+    full = [(band, vctl_i, vctl_p, vdd) for band, vctl_i, vctl_p in points]
+    return [row[0] for row in run_points(header, netlist, workdir, "sweep", full)]
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = os.environ.get("SIGNOFF_DIR", "build/vco")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    # band sweep
+    vctl_points = [VCTL_LOW, VCTL_MID - K_STEP, VCTL_MID, VCTL_MID + K_STEP, VCTL_HIGH]
+    points = [(band, vctl, VCTL_MID, vdd) for band in range(BANDS) for vctl in vctl_points]
+    rows = run_points(header, netlist, workdir, "bands", points)
+    freq = np.array([row[0] for row in rows]).reshape(BANDS, len(vctl_points))
+
+    ranges = []
+    for band in range(BANDS):
+        f_band = freq[band]
+        ranges.append((f_band[-1], f_band[0]))
+        if not np.all(np.diff(f_band) < 0.0):
+            raise MeasureError(f"band {band}: frequency does not fall with vctl_i")
+    for band in range(BANDS - 1):
+        if not freq[band + 1][2] < freq[band][2]:
+            raise MeasureError(f"band {band + 1} is not below band {band}")
+
+    fmin = min(low for low, high in ranges)
+    fmax = max(high for low, high in ranges)
+    overlap = band_overlap_pct(ranges)
+    k_i = [(freq[band][3] - freq[band][1]) / (2 * K_STEP) for band in range(BANDS)]
+
+    # proportional pair in the band nearest 4.8 GHz
+    centre = int(np.argmin(np.abs(freq[:, 2] - 4.8e9)))
+    vctl_p = np.round(np.concatenate([np.arange(0.4, 1.41, 0.1), [0.85, 0.95]]), 3)
+    vctl_p = np.sort(vctl_p)
+    points = [(centre, VCTL_MID, vp, vdd) for vp in vctl_p]
+    points += [(centre, VCTL_MID, VCTL_MID, vdd - PUSH_STEP),
+               (centre, VCTL_MID, VCTL_MID, vdd + PUSH_STEP)]
+    rows = run_points(header, netlist, workdir, "prop", points)
+    f_prop = np.array([row[0] for row in rows[:len(vctl_p)]])
+    if not np.all(np.diff(f_prop) < 0.0):
+        raise MeasureError("frequency does not fall with vctl_p")
+
+    near = int(np.argmin(np.abs(vctl_p - VCTL_MID)))
+    k_p = (f_prop[near + 1] - f_prop[near - 1]) / (vctl_p[near + 1] - vctl_p[near - 1])
+    chord = chord_over_local(vctl_p, f_prop)
+
+    # peak of |K| on the 0.1 V grid, refined by a parabola through three slopes
+    coarse = np.isclose(vctl_p * 10.0, np.round(vctl_p * 10.0))
+    v_grid, f_grid = vctl_p[coarse], f_prop[coarse]
+    slope = -np.diff(f_grid) / np.diff(v_grid)
+    v_slope = 0.5 * (v_grid[1:] + v_grid[:-1])
+    peak = int(np.clip(np.argmax(slope), 1, slope.size - 2))
+    a, b, _ = np.polyfit(v_slope[peak - 1:peak + 2], slope[peak - 1:peak + 2], 2)
+    cv_mid = -b / (2 * a) if a < 0 else v_slope[peak]
+
+    f_low, f_high = rows[-2][0], rows[-1][0]
+    pushing = (f_high - f_low) / (2 * PUSH_STEP)
+
+    mid_row = rows[near]
+    vco_current = mid_row[1]
+    tail_current = mid_row[1] - mid_row[2]
+    swing = max(row[3] for row in rows)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"corner {corner}, centre band {centre}, ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s")
+    print(f"fmin_ghz = {fmin / 1e9:.4f}")
+    print(f"fmax_ghz = {fmax / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.1f}")
+    for band in range(BANDS):
+        print(f"f_band{band}_low_ghz = {ranges[band][0] / 1e9:.4f}")
+        print(f"f_band{band}_mid_ghz = {freq[band][2] / 1e9:.4f}")
+        print(f"f_band{band}_high_ghz = {ranges[band][1] / 1e9:.4f}")
+    for band in range(BANDS):
+        print(f"k_i_band{band}_mhz_per_v = {k_i[band] / 1e6:.1f}")
+    print(f"k_p_mhz_per_v = {k_p / 1e6:.1f}")
+    print(f"chord_over_local = {chord:.3f}")
+    print(f"cv_mid_v = {cv_mid:.3f}")
+    print(f"pushing_mhz_per_v = {pushing / 1e6:.2f}")
+    print(f"tail_ma = {tail_current * 1e3:.3f}")
+    print(f"vco_ma = {vco_current * 1e3:.3f}")
+    print(f"swing_diff_vpk = {swing:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
