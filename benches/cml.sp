@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 .param fclk   = 4.8e9
 .param vclk   = {vdd*1.4/1.8}
-.param tstep  = 7n
+.param tstep  = 10n
 
 vvdd   vdd     0       {vdd}
 vcml   vdd     vdd_cml 0
@@ -23,25 +23,25 @@ rsrc_n src_n   clk_n   25
 * ---------------------------------------------------------------------------
 * Bias block and its other loads
 * ---------------------------------------------------------------------------
-xbias  vdd 0 ibias_cp nbias_cml pbias_vco vmid vtap_hi vtap_lo vpre vwin_lo
-+      vwin_hi vgate vclk_ref bias
-xpl    pbias_vco pbias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias    vdd 0 ibias_cp nbias_cml pbias_vco vmid vtap_hi vtap_lo vpre vwin_lo
++        vwin_hi vgate vclk_ref bias
+xpl      pbias_vco pbias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_nbias nbias_cml 0 10f
 
 * ---------------------------------------------------------------------------
 * Divider and four buffers, as in the core
 * ---------------------------------------------------------------------------
-xdiv   vdd_cml 0 nbias_cml clk_p clk_n i_p i_n q_p q_n cml_div2
-xwck   vdd_clk 0 i_p i_n wck_p wck_n cml2cmos
-xdqs   vdd_clk 0 q_p q_n dqs_p dqs_n cml2cmos
-xfbbuf vdd_clk 0 i_p i_n fb_p  fb_n  cml2cmos
-xqdum  vdd_clk 0 q_p q_n qd_p  qd_n  cml2cmos
+xdiv     vdd_cml 0 nbias_cml clk_p clk_n i_p i_n q_p q_n cml_div2
+xwck     vdd_clk 0 i_p i_n wck_p wck_n cml2cmos
+xdqs     vdd_clk 0 q_p q_n dqs_p dqs_n cml2cmos
+xfbbuf   vdd_clk 0 i_p i_n fb_p  fb_n  cml2cmos
+xqdum    vdd_clk 0 q_p q_n qd_p  qd_n  cml2cmos
 
-cw_i_p i_p 0 12f
-cw_i_n i_n 0 12f
-cw_q_p q_p 0 12f
-cw_q_n q_n 0 12f
+cw_i_p   i_p   0 12f
+cw_i_n   i_n   0 12f
+cw_q_p   q_p   0 12f
+cw_q_n   q_n   0 12f
 cl_wck_p wck_p 0 50f
 cl_wck_n wck_n 0 50f
 cl_dqs_p dqs_p 0 50f
@@ -51,15 +51,15 @@ cl_fb_n  fb_n  0 50f
 cl_qd_p  qd_p  0 50f
 cl_qd_n  qd_n  0 50f
 
-.ic v(i_p)=1.6 v(i_n)=1.4
+* The latches start balanced and would stay so in simulation without a kick.
+ikick    i_n     0       pwl(0 0 10p 100u 60p 100u 70p 0)
 
 .options method=trap
 .control
 set num_threads=1
-set noaskquit
 
 * ---------------------------------------------------------------------------
-* One run per clock frequency, the supply step in the first only
+* One run per clock frequency, the vdd_clk step in the first only
 * ---------------------------------------------------------------------------
 let flist = vector(3)
 let flist[0] = 4.8e9
@@ -70,49 +70,55 @@ repeat 3
   let fc = flist[run]
   alterparam fclk = $&fc
   reset
-  let tmax = 12n
+  let tmax = 14.5n
   if run > 0
-    let tmax = 7n
+    let tmax = 9n
   end
   let dt = 1/(50*fc)
   tran $&dt $&tmax 0 $&dt
 
-  * rail and window
-  meas tran vck avg v(vdd_clk) from=4n to=7n
-  let thr = vck/2
-  let tout = 2/fc
-  let ta = 4n
-  let tb = 7n
+  * settled window before the step
+  let ta = 5n
+  let tb = 9n
+  meas tran vdd_clk_v avg v(vdd_clk) from=$&ta to=$&tb
+  let thr = vdd_clk_v/2
 
-  * frequency of the I output
-  meas tran ti0 when v(i_p)=v(i_n) rise=1 td=$&ta
-  meas tran ti4 when v(i_p)=v(i_n) rise=5 td=$&ta
-  let ifreq = 4/(ti4 - ti0)
+  * I output frequency over eight cycles
+  meas tran t_i_first when v(i_p)=v(i_n) rise=1 td=$&ta
+  meas tran t_i_ninth when v(i_p)=v(i_n) rise=9 td=$&ta
+  let ifreq = 8/(t_i_ninth - t_i_first)
+  let period = 1/ifreq
 
-  * CMOS crossings, quadrature and duty
-  meas tran tw0 when v(wck_p)=$&thr rise=1 td=$&ta
-  meas tran tw1 when v(wck_p)=$&thr fall=1 td=$&tw0
-  meas tran tw2 when v(wck_p)=$&thr rise=1 td=$&tw1
-  meas tran tq0 when v(dqs_p)=$&thr rise=1 td=$&tw0
-  let period = tw2 - tw0
-  let quad = (tq0 - tw0)/period*360 - 90
-  let duty = (tw1 - tw0)/period*100
-  meas tran wmax max v(wck_p) from=$&ta to=$&tb
-  meas tran wmin min v(wck_p) from=$&ta to=$&tb
+  * quadrature and duty averaged over four cycles of the CMOS outputs
+  let quadsum = 0
+  let dutysum = 0
+  let tcur = ta
+  repeat 4
+    meas tran t_wck_rise when v(wck_p)=$&thr rise=1 td=$&tcur
+    meas tran t_wck_fall when v(wck_p)=$&thr fall=1 td=$&t_wck_rise
+    meas tran t_dqs_rise when v(dqs_p)=$&thr rise=1 td=$&t_wck_rise
+    let quadsum = quadsum + (t_dqs_rise - t_wck_rise)/period*360 - 90
+    let dutysum = dutysum + (t_wck_fall - t_wck_rise)/period*100
+    let tcur = t_wck_rise + period/2
+  end
+  let quad = quadsum/4
+  let duty = dutysum/4
+  meas tran wck_max_v max v(wck_p) from=$&ta to=$&tb
+  meas tran wck_min_v min v(wck_p) from=$&ta to=$&tb
 
   * CML swing and supply currents
-  meas tran imax max v(i_p) from=$&ta to=$&tb
-  meas tran imin min v(i_p) from=$&ta to=$&tb
-  meas tran icml avg i(vcml) from=$&ta to=$&tb
-  meas tran ibuf avg i(vclk) from=$&ta to=$&tb
-  let swing = imax - imin
-  let cml_ma_v = icml*1000
-  let buf_ma_v = -ibuf*1000
+  meas tran i_max_v max v(i_p) from=$&ta to=$&tb
+  meas tran i_min_v min v(i_p) from=$&ta to=$&tb
+  meas tran cml_supply_a avg i(vcml) from=$&ta to=$&tb
+  meas tran buf_supply_a avg i(vclk) from=$&ta to=$&tb
+  let swing = i_max_v - i_min_v
+  let cml_ma_v = cml_supply_a*1000
+  let buf_ma_v = -buf_supply_a*1000
 
   let ok = 0
-  if abs(ifreq/(fc/2) - 1) < 0.005
-    if wmax > 0.9*vck
-      if wmin < 0.1*vck
+  if abs(ifreq/(fc/2) - 1) < 0.001
+    if wck_max_v > 0.9*vdd_clk_v
+      if wck_min_v < 0.1*vdd_clk_v
         let ok = 1
       end
     end
@@ -120,13 +126,25 @@ repeat 3
   let ifreq_ghz = ifreq/1e9
 
   if run = 0
-    * delay from the CML crossing to the CMOS edge, before and after the step
-    meas tran tc1 when v(i_p)=v(i_n) rise=1 td=5n
-    meas tran to1 when v(wck_p)=$&thr rise=1 td=$&tc1
+    * CML-to-CMOS delay before and after the vdd_clk step, four cycles each
+    let dsum1 = 0
+    let dsum2 = 0
     let thr2 = thr + 0.01
-    meas tran tc2 when v(i_p)=v(i_n) rise=1 td=11n
-    meas tran to2 when v(wck_p)=$&thr2 rise=1 td=$&tc2
-    let pspv = ((to2 - tc2) - (to1 - tc1))/0.02*1e12
+    let tcur = 6n
+    repeat 4
+      meas tran t_i_cross when v(i_p)=v(i_n) rise=1 td=$&tcur
+      meas tran t_wck_edge when v(wck_p)=$&thr rise=1 td=$&t_i_cross
+      let dsum1 = dsum1 + t_wck_edge - t_i_cross
+      let tcur = t_i_cross + period/2
+    end
+    let tcur = 12n
+    repeat 4
+      meas tran t_i_cross when v(i_p)=v(i_n) rise=1 td=$&tcur
+      meas tran t_wck_edge when v(wck_p)=$&thr2 rise=1 td=$&t_i_cross
+      let dsum2 = dsum2 + t_wck_edge - t_i_cross
+      let tcur = t_i_cross + period/2
+    end
+    let pspv = (dsum2 - dsum1)/4/0.02*1e12
     echo "div_ok = $&ok"
     echo "i_freq_ghz = $&ifreq_ghz"
     echo "quad_err_deg = $&quad"

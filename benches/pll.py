@@ -50,9 +50,11 @@ PREROLL        = 20e-9        # PFD held off while the VCO and dividers start
 INITIAL_ERROR  = 200e-12      # ref edge ahead of the fb edge at enable
 RUN_TIME       = 1.0e-6       # after pfd_en rises
 TIME_STEP      = 4e-12        # about 50 points a cycle at 4.8 GHz
+RETUNE_LIMIT   = 2e6          # free-running error that calls a second pre-roll (Hz)
+LOCK_CYCLES    = 50
 POWER_WINDOW   = 200e-9
 VCO_WINDOW     = 100e-9
-EDGE           = 50e-12
+EDGE           = 50e-12       # 10 to 90 % of the reference and enable
 
 VECTORS = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)", "v(xcore.vctl_p)",
            "v(xcore.tank_p)", "v(xcore.tank_n)", "v(xcore.vdd_clk)", "i(vsupply)"]
@@ -72,15 +74,20 @@ DECK = """\
 * supply
 vsupply  vdd       0          dc {{vdd}}
 
-* 200 MHz reference through 50 Ohm
-vref     ref_src   0          pulse(0 {{vdd}} {ref_delay:.6e} {edge} {edge} {width:.6e} {period:.6e})
+* 200 MHz reference through 50 Ohm, 50 ps edges
+* The clock and enable are smooth B sources because the breakpoints of pulse
+* and pwl sources let ngspice take a vanishing step and fail the deck. The
+* reference is held low for its first nanosecond, so the operating point
+* never finds it at mid-rail, where the dividers have no stable solution.
+bref     ref_src   0          v = {{vdd}}*(0.5 + 0.5*tanh({sharpness:.4f}*sin(2*pi*{frequency:.6e}*(time - {ref_delay:.6e}))))
++                             *(0.5 + 0.5*tanh((time - 1e-9)/{enable_edge:.3e}))
 rref     ref_src   ref_in     50
 
 * static codes through 1 kOhm
 {codes}
 
 * PFD held off during the pre-roll
-ven      en_src    0          pwl(0 0 {enable:.6e} 0 {enable_end:.6e} {{vdd}})
+ben      en_src    0          v = {{vdd}}*(0.5 + 0.5*tanh((time - {enable:.6e})/{enable_edge:.3e}))
 ren      en_src    pfd_en     1k
 
 xcore    vdd 0 ref_in band2 band1 band0 trim4 trim3 trim2 trim1 trim0
@@ -132,9 +139,10 @@ def write_deck(path, tag, setup, ref_delay, enable, stop, data):
     text = DECK.format(
         tag=tag, header=setup["header"], netlist=setup["netlist"],
         core=os.path.join(ROOT, "spice", "pll_core.sp"),
-        ref_delay=ref_delay, edge=EDGE, width=T_REF / 2 - EDGE, period=T_REF,
+        ref_delay=ref_delay, frequency=F_REF,
+        sharpness=np.arctanh(0.8) / (np.pi * F_REF * EDGE),
         codes=code_sources(setup["band"], setup["trim"], setup["vdd"]),
-        enable=enable, enable_end=enable + EDGE,
+        enable=enable, enable_edge=EDGE / 2,
         vctl_p=VCTL_MID, vctl_i=setup["vctl_i_start"],
         tank_p=0.75 + TANK_KICK, tank_n=0.75 - TANK_KICK,
         vectors=" ".join(VECTORS), step=TIME_STEP, stop=stop, data=data)
@@ -205,6 +213,7 @@ def choose_preset(header, netlist, workdir, vdd):
         slope = (freq - partner[1]) / (guess - partner[0])
         guess = guess + (F_TARGET - freq) / slope
     vctl_lock = guess
+    k_i_local = slope
 
     freq_low, freq_high = tuning_sweep(
         header, netlist, os.path.join(workdir, "tune_kp"),
@@ -215,7 +224,8 @@ def choose_preset(header, netlist, workdir, vdd):
     trim = int(round(TARGET_GAIN / (UNIT_CURRENT * abs(k_p))))
     trim = min(max(trim, CODE_MIN), CODE_MAX)
 
-    return {"band": band, "trim": trim, "vctl_i_lock": vctl_lock, "k_p": k_p,
+    return {"band": band, "trim": trim, "vctl_i_lock": vctl_lock,
+            "vctl_i_tuned": vctl_lock, "k_i_local": k_i_local, "k_p": k_p,
             "k_i": (table[band][2] - table[band][0]) / (VCTL_HIGH - VCTL_LOW),
             "band_table": table}
 
@@ -265,19 +275,26 @@ def netlist_kind(path):
 # Loop run
 # ---------------------------------------------------------------------------
 
+def off_grid(stop):
+    """Stop half a step off the time-step grid. A stop time on the grid can
+    leave a last step of 1e-23 s, which fails the transistor decks with
+    "timestep too small"."""
+    return (np.floor(stop / TIME_STEP) + 0.5) * TIME_STEP
+
+
 def edge_level(wave):
     return 0.5 * float(np.mean(wave["v(xcore.vdd_clk)"]))
 
 
-def pre_roll(setup, workdir):
+def pre_roll(setup, workdir, tag):
     """Short run with the PFD off: fb edge times, ref_buf delay, free-running
     frequency."""
-    deck = os.path.join(workdir, "preroll.sp")
-    data = os.path.join(workdir, "preroll.txt")
-    stop = PREROLL + 2.5 * T_REF
+    deck = os.path.join(workdir, f"{tag}.sp")
+    data = os.path.join(workdir, f"{tag}.txt")
+    stop = off_grid(PREROLL + 2.3 * T_REF)
     write_deck(deck, "pre-roll", setup, ref_delay=0.0, enable=10 * stop,
                stop=stop, data=data)
-    run_ngspice(deck, os.path.join(workdir, "preroll.log"))
+    run_ngspice(deck, os.path.join(workdir, f"{tag}.log"))
     wave = read_wrdata(data, ["time"] + VECTORS)
     level = edge_level(wave)
     fb_edges = crossings(wave["time"], wave["v(xcore.fb)"], level)
@@ -285,7 +302,7 @@ def pre_roll(setup, workdir):
     late = ref_edges[ref_edges > PREROLL / 2]
     if late.size == 0:
         raise MeasureError("no reference edge in the pre-roll")
-    ref_buf_delay = float(np.mean((late - EDGE / 2) % T_REF))
+    ref_buf_delay = float(np.mean(late % T_REF))
     steady = fb_edges[fb_edges > PREROLL / 2]
     if steady.size < 3:
         raise MeasureError("the feedback divider did not start in the pre-roll")
@@ -293,8 +310,29 @@ def pre_roll(setup, workdir):
     return fb_edges, ref_buf_delay, f_vco
 
 
+def edge_errors(ref_edges, fb_edges):
+    """Nearest fb edge minus ref edge with no slip check, and the number of
+    reference cycles that did not hold exactly one fb edge."""
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 0, fb_edges.size - 1)
+    before = np.clip(after - 1, 0, fb_edges.size - 1)
+    late = fb_edges[after] - ref_edges
+    early = fb_edges[before] - ref_edges
+    nearest = np.abs(late) < np.abs(early)
+    chosen = np.where(nearest, after, before)
+    return np.where(nearest, late, early), int(np.count_nonzero(np.diff(chosen) != 1))
+
+
 def loop_run(setup, workdir):
-    fb_edges, ref_buf_delay, f_vco = pre_roll(setup, workdir)
+    fb_edges, ref_buf_delay, f_vco = pre_roll(setup, workdir, "preroll_tuned")
+
+    # The loop deck loads the VCO more than the tuning bench does, so the
+    # preset is corrected once from the free-running frequency it gives.
+    expected = F_TARGET + setup["k_i_local"] * START_OFFSET
+    if abs(f_vco - expected) > RETUNE_LIMIT:
+        setup["vctl_i_lock"] = (setup["vctl_i_start"]
+                                + (F_TARGET - f_vco) / setup["k_i_local"])
+        setup["vctl_i_start"] = setup["vctl_i_lock"] + START_OFFSET
+        fb_edges, ref_buf_delay, f_vco = pre_roll(setup, workdir, "preroll")
 
     # enable half a period before the chosen fb edge, so the next ref edge
     # arrives first and is the only one before that fb edge
@@ -303,8 +341,8 @@ def loop_run(setup, workdir):
         raise MeasureError("no feedback edge after the pre-roll")
     fb_edge = float(chosen[0])
     enable = fb_edge - T_REF / 2
-    ref_delay = (fb_edge - INITIAL_ERROR - ref_buf_delay - EDGE / 2) % T_REF
-    stop = enable + RUN_TIME
+    ref_delay = (fb_edge - INITIAL_ERROR - ref_buf_delay) % T_REF
+    stop = off_grid(enable + RUN_TIME)
 
     deck = os.path.join(workdir, "loop.sp")
     data = os.path.join(workdir, "loop.txt")
@@ -314,12 +352,26 @@ def loop_run(setup, workdir):
 
     wave = read_wrdata(data, ["time"] + VECTORS)
     time = wave["time"]
+    stop = time[-1]
     level = edge_level(wave)
     ref_edges = crossings(time, wave["v(xcore.ref)"], level)
-    ref_edges = ref_edges[ref_edges > enable]
+    ref_edges = ref_edges[(ref_edges > enable) & (ref_edges < stop - T_REF / 2)]
     fb_all = crossings(time, wave["v(xcore.fb)"], level)
-    errors = phase_errors(ref_edges, fb_all, T_REF)
-    ok, offset, spread = lock_ok(errors)
+    if fb_all.size == 0 or ref_edges.size < LOCK_CYCLES:
+        raise MeasureError("too few reference or feedback edges in the loop run")
+    try:
+        errors = phase_errors(ref_edges, fb_all, T_REF)
+        slips = 0
+    except MeasureError:
+        errors, slips = edge_errors(ref_edges, fb_all)
+
+    # a slip during acquisition is allowed, a slip in the lock window is not
+    try:
+        ok, offset, spread = lock_ok(
+            phase_errors(ref_edges[-LOCK_CYCLES:], fb_all, T_REF), LOCK_CYCLES)
+    except MeasureError:
+        window = errors[-LOCK_CYCLES:]
+        ok, offset, spread = 0, float(np.mean(window)), float(np.ptp(window))
 
     figures = {
         "lock_ok": ok,
@@ -329,11 +381,13 @@ def loop_run(setup, workdir):
         "settled_spread_ps": 1e12 * spread,
         "initial_error_ps": 1e12 * float(errors[0]),
         "start_offset_mhz": 1e-6 * (f_vco - F_TARGET),
+        "cycle_slips": slips,
         "vco_ghz": 1e-9 * diff_frequency(time, wave["v(xcore.tank_p)"],
                                          wave["v(xcore.tank_n)"], stop - VCO_WINDOW),
         "band": setup["band"],
         "trim": setup["trim"],
         "vctl_i_lock_v": setup["vctl_i_lock"],
+        "vctl_i_tuned_v": setup["vctl_i_tuned"],
         "k_p_mhz_per_v": 1e-6 * setup["k_p"],
         "k_i_mhz_per_v": 1e-6 * setup["k_i"],
         "cpu_s": cpu,

@@ -5,15 +5,14 @@
 
 import os
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, average_power, band_overlap_pct,  # noqa: E402
-                     chord_over_local, diff_frequency, ngspice_failed,
-                     read_wrdata)
+                     chord_over_local, diff_frequency, read_wrdata)
+from simulate import run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -43,9 +42,10 @@ DECK_HEAD = """\
 
 .options method=trap
 
-* supplies, with the VCO on its own source to read its current
+* supplies, with the VCO and the divider on their own sources
 vsup     vdd       0          dc {{vdd}}
 vsupvco  vddvco    0          dc {{vdd}}
+vsupdiv  vdddiv    0          dc {{vdd}}
 
 * references
 xbias    vdd 0 ibias_cp nbias_cml pbias_bias vmid vtap_hi vtap_lo vpre vwin_lo
@@ -55,7 +55,7 @@ vpbias   pbias_vco pbias_bias dc 0
 * oscillator, coil and divider load
 xvco     vddvco 0 pbias_vco vgate band2 band1 band0 vctl_i vctl_p tank_p tank_n vco
 xcoil    tank_p tank_n 0 coil
-xdiv     vdd 0 nbias_cml tank_p tank_n i_p i_n q_p q_n cml_div2
+xdiv     vdddiv 0 nbias_cml tank_p tank_n i_p i_n q_p q_n cml_div2
 
 * band code through 1 kOhm
 vb0      b0_src    0          dc 0
@@ -103,6 +103,7 @@ POINT = """
 * point {index}
 alter vsup    dc = {vdd}
 alter vsupvco dc = {vdd}
+alter vsupdiv dc = {vdd_div}
 alter vb0     dc = {b0}
 alter vb1     dc = {b1}
 alter vb2     dc = {b2}
@@ -115,11 +116,14 @@ destroy all
 
 
 def write_deck(path, header, netlist, tag, points, files):
-    text = DECK_HEAD.format(tag=tag, header=header, netlist=netlist,
-                            vctl_mid=VCTL_MID, vectors=" ".join(VECTORS))
-    for index, ((band, vctl_i, vctl_p, vdd), data) in enumerate(zip(points, files)):
+    text = DECK_HEAD.format(tag=tag, header=os.path.abspath(header),
+                            netlist=os.path.abspath(netlist), vctl_mid=VCTL_MID,
+                            vectors=" ".join(VECTORS))
+    for index, (point, data) in enumerate(zip(points, files)):
+        band, vctl_i, vctl_p, vdd = point[:4]
+        vdd_div = point[4] if len(point) > 4 else vdd
         bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(3)]
-        text += POINT.format(index=index, vdd=vdd, b0=bits[0], b1=bits[1], b2=bits[2],
+        text += POINT.format(index=index, vdd=vdd, vdd_div=vdd_div, b0=bits[0], b1=bits[1], b2=bits[2],
                              vctl_i=vctl_i, vctl_p=vctl_p, step=TIME_STEP,
                              stop=STOP_TIME, start=START_TIME, path=data,
                              vectors=" ".join(VECTORS))
@@ -133,8 +137,9 @@ def write_deck(path, header, netlist, tag, points, files):
 # ---------------------------------------------------------------------------
 
 def run_points(header, netlist, workdir, tag, points):
-    """Frequency (Hz), VCO supply current and tail reference current (A) and
-    peak differential swing (V) of each (band, vctl_i, vctl_p, vdd) point."""
+    """Frequency (Hz), VCO supply current, tail reference current (A) and
+    peak differential swing (V) of each (band, vctl_i, vctl_p, vdd) point.
+    A fifth value in a point sets the divider supply apart from vdd."""
     os.makedirs(workdir, exist_ok=True)
     deck = os.path.join(workdir, f"vco_{tag}.sp")
     log = os.path.join(workdir, f"vco_{tag}.log")
@@ -145,16 +150,11 @@ def run_points(header, netlist, workdir, tag, points):
             os.remove(data)
     write_deck(deck, header, netlist, tag, points, files)
 
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], stdout=handle,
-                                stderr=subprocess.STDOUT, cwd=workdir).returncode
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    if status != 0 or ngspice_failed(text):
-        raise MeasureError(f"ngspice failed on {deck}, see {log}")
+    text, _ = run_ngspice(deck, log, workdir)
 
     results = []
-    for (band, vctl_i, vctl_p, vdd), data in zip(points, files):
+    for point, data in zip(points, files):
+        vdd = point[3]
         wave = read_wrdata(data, ["time"] + VECTORS)
         time = wave["time"]
         freq = diff_frequency(time, wave["v(tank_p)"], wave["v(tank_n)"], START_TIME)
@@ -165,10 +165,63 @@ def run_points(header, netlist, workdir, tag, points):
     return results
 
 
+MARGIN_POINT = """
+* point {index}
+alter vb0     dc = {b0}
+alter vb1     dc = {b1}
+alter vb2     dc = {b2}
+op
+let gm_pair = @m.xvco.xncp.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xvco.xpcp.msky130_fd_pr__pfet_01v8[gm]
+echo "margin {index} gm $&gm_pair"
+ac lin 1 {freq} {freq}
+let g_net = real(0.5 / (v(tank_p) - v(tank_n)))
+echo "margin {index} g $&g_net"
+destroy all
+"""
+
+
+def startup_margin(header, netlist, workdir, points, vdd):
+    """Small-signal start-up margin at the bias point of each (band, freq):
+    the pairs' negative conductance (gm_n + gm_p) / 2 over the conductance
+    of everything else on the tank, read from the net admittance by AC."""
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, "vco_margin.sp")
+    log = os.path.join(workdir, "vco_margin.log")
+    text = DECK_HEAD.format(tag="margin", header=os.path.abspath(header),
+                            netlist=os.path.abspath(netlist), vctl_mid=VCTL_MID,
+                            vectors="v(tank_p) v(tank_n)")
+
+    # differential test current instead of the start-up imbalance
+    sources = "iinj_p   0 tank_p dc 0 ac 0.5\niinj_n   tank_n 0 dc 0 ac 0.5\n\n"
+    text = text.replace(".ic v(tank_p)", "* .ic v(tank_p)")
+    text = text.replace(".control", sources + ".control", 1)
+    for index, (band, freq) in enumerate(points):
+        bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(3)]
+        text += MARGIN_POINT.format(index=index, b0=bits[0], b1=bits[1], b2=bits[2], freq=freq)
+    text += "\nquit\n.endc\n.end\n"
+    with open(deck, "w") as handle:
+        handle.write(text)
+
+    text, _ = run_ngspice(deck, log, workdir)
+
+    values = {}
+    for line in text.splitlines():
+        cells = line.split()
+        if len(cells) == 4 and cells[0] == "margin":
+            values[(int(cells[1]), cells[2])] = float(cells[3])
+    margins = []
+    for index in range(len(points)):
+        if (index, "gm") not in values or (index, "g") not in values:
+            raise MeasureError(f"start-up margin point {index} missing in {log}")
+        negative = 0.5 * values[(index, "gm")]
+        margins.append(negative / (values[(index, "g")] + negative))
+    return margins
+
+
 def tuning_sweep(header, netlist, workdir, points, vdd):
     """Frequencies (Hz) of (band, vctl_i, vctl_p) points at supply vdd."""
     full = [(band, vctl_i, vctl_p, vdd) for band, vctl_i, vctl_p in points]
-    return [row[0] for row in run_points(header, netlist, workdir, "sweep", full)]
+    return [float(row[0]) for row in run_points(header, netlist, workdir, "sweep", full)]
 
 
 # ---------------------------------------------------------------------------
@@ -209,7 +262,9 @@ def main():
     vctl_p = np.sort(vctl_p)
     points = [(centre, VCTL_MID, vp, vdd) for vp in vctl_p]
     points += [(centre, VCTL_MID, VCTL_MID, vdd - PUSH_STEP),
-               (centre, VCTL_MID, VCTL_MID, vdd + PUSH_STEP)]
+               (centre, VCTL_MID, VCTL_MID, vdd + PUSH_STEP),
+               (centre, VCTL_MID, VCTL_MID, vdd - PUSH_STEP, vdd),
+               (centre, VCTL_MID, VCTL_MID, vdd + PUSH_STEP, vdd)]
     rows = run_points(header, netlist, workdir, "prop", points)
     f_prop = np.array([row[0] for row in rows[:len(vctl_p)]])
     if not np.all(np.diff(f_prop) < 0.0):
@@ -228,12 +283,19 @@ def main():
     a, b, _ = np.polyfit(v_slope[peak - 1:peak + 2], slope[peak - 1:peak + 2], 2)
     cv_mid = -b / (2 * a) if a < 0 else v_slope[peak]
 
-    f_low, f_high = rows[-2][0], rows[-1][0]
+    f_low, f_high = rows[-4][0], rows[-3][0]
     pushing = (f_high - f_low) / (2 * PUSH_STEP)
+    f_low, f_high = rows[-2][0], rows[-1][0]
+    pushing_core = (f_high - f_low) / (2 * PUSH_STEP)
+
+    # small-signal start-up margin at both ends of the bank
+    margin = min(startup_margin(header, netlist, workdir,
+                                [(0, freq[0][2]), (BANDS - 1, freq[BANDS - 1][2])], vdd))
 
     mid_row = rows[near]
     vco_current = mid_row[1]
-    tail_current = mid_row[1] - mid_row[2]
+    # the reference leg and the vsw mirror (one eighth of it) draw the rest
+    tail_current = mid_row[1] - 1.125 * mid_row[2]
     swing = max(row[3] for row in rows)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -251,6 +313,8 @@ def main():
     print(f"chord_over_local = {chord:.3f}")
     print(f"cv_mid_v = {cv_mid:.3f}")
     print(f"pushing_mhz_per_v = {pushing / 1e6:.2f}")
+    print(f"pushing_core_mhz_per_v = {pushing_core / 1e6:.2f}")
+    print(f"startup_margin = {margin:.2f}")
     print(f"tail_ma = {tail_current * 1e3:.3f}")
     print(f"vco_ma = {vco_current * 1e3:.3f}")
     print(f"swing_diff_vpk = {swing:.3f}")

@@ -7,57 +7,59 @@
 * ---------------------------------------------------------------------------
 * Tail bias and clock gate bias
 * ---------------------------------------------------------------------------
-* nbias sits one resistor drop (0.3 V) above the mirror diode, about 1.0 V,
-* and that node biases the clock gates, so the tail keeps its headroom.
-xrb    nbias nref  vss sky130_fd_pr__res_high_po w=0.69 l=8.3              $ 4.5 kOhm, 0.45 V at 100 uA
-xmref  nref  nref  vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1
-+      ad=1.74 as=1.74 pd=12.58 ps=12.58                                    $ one tail finger, 100 uA
-xcnb   nbias vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                    $ clock bias decoupling, 0.8 pF
-xcnr   nref  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                    $ tail gate decoupling, 0.8 pF
+* nbias is lifted one resistor drop (0.5 V) above the mirror diode to about
+* 1.25 V, and that node biases the clock gates through resistors. The clock
+* switch sources then stay at least 0.15 V above the tail saturation voltage.
+xrb    nbias nref  vss sky130_fd_pr__res_high_po w=0.69 l=9.5               $ 5.1 kOhm, clock bias 0.5 V above the diode
+xmref  nref  nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1
++      ad=1.74 as=1.74 pd=12.58 ps=12.58                                    $ one tail finger, 0.2 V saturation at 100 uA
+xcnb   nbias vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                     $ 0.8 pF, clock bias decoupling
+xcnr   nref  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                     $ 0.8 pF, tail gate decoupling
 
-xcck_p clk_p ck_p  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                      $ 100 fF, 4x the switch gates
-xcck_n clk_n ck_n  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                      $ 100 fF, 4x the switch gates
-xrck_p nbias ck_p  vss sky130_fd_pr__res_high_po w=0.35 l=19              $ 20 kOhm, corner far below 4.4 GHz
-xrck_n nbias ck_n  vss sky130_fd_pr__res_high_po w=0.35 l=19              $ 20 kOhm, corner far below 4.4 GHz
+* The top plate (c0) faces the tank to keep the bottom-plate parasitic off it.
+xcck_p clk_p ck_p  sky130_fd_pr__cap_mim_m3_1 w=6 l=6                       $ 72 fF, 27 fF seen from the tank
+xcck_n clk_n ck_n  sky130_fd_pr__cap_mim_m3_1 w=6 l=6                       $ 72 fF, 27 fF seen from the tank
+xrck_p nbias ck_p  vss sky130_fd_pr__res_high_po w=0.35 l=19                $ 19 kOhm, high-pass corner near 70 MHz
+xrck_n nbias ck_n  vss sky130_fd_pr__res_high_po w=0.35 l=19                $ 19 kOhm, high-pass corner near 70 MHz
 
 * ---------------------------------------------------------------------------
 * Master latch (I), transparent while ck_p is high
 * ---------------------------------------------------------------------------
-xrmp   vdd   i_p   vss sky130_fd_pr__res_high_po w=2.85 l=1.55             $ 320 Ohm, 0.5 V swing at 1.6 mA
-xrmn   vdd   i_n   vss sky130_fd_pr__res_high_po w=2.85 l=1.55             $ 320 Ohm, 0.5 V swing at 1.6 mA
+xrmp   vdd   i_p   vss sky130_fd_pr__res_high_po w=2.85 l=3.5               $ 562 Ohm, 0.56 V swing
+xrmn   vdd   i_n   vss sky130_fd_pr__res_high_po w=2.85 l=3.5               $ 562 Ohm, 0.56 V swing
 xmmd1  i_n   q_n   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                    $ track pair, full steering at 0.25 V
++      ad=2.175 as=2.175 pd=16.45 ps=16.45                                  $ track pair, light load on the other latch
 xmmd2  i_p   q_p   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                    $ track pair, full steering at 0.25 V
-xmmx1  i_n   i_p   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                    $ hold pair, loop gain above 1
-xmmx2  i_p   i_n   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                    $ hold pair, loop gain above 1
-xmmc1  mtrk  ck_p  mtail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6
-+      ad=4.06 as=4.06 pd=30.03 ps=30.03                                  $ clock switch, small gate for the tank
-xmmc2  mhld  ck_n  mtail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6
-+      ad=4.06 as=4.06 pd=30.03 ps=30.03                                  $ clock switch, small gate for the tank
-xmmt   mtail nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=16
-+      ad=14.79 as=14.79 pd=106.9 ps=106.9                                  $ 16 reference fingers, 1.6 mA
++      ad=2.175 as=2.175 pd=16.45 ps=16.45                                  $ track pair, light load on the other latch
+xmmx1  i_n   i_p   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8
++      ad=3.915 as=3.915 pd=29.61 ps=29.61                                  $ hold pair at 2x, self-oscillation near 3 GHz
+xmmx2  i_p   i_n   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8
++      ad=3.915 as=3.915 pd=29.61 ps=29.61                                  $ hold pair at 2x, self-oscillation near 3 GHz
+xmmc1  mtrk  ck_p  mtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
+xmmc2  mhld  ck_n  mtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
+xmmt   mtail nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=10
++      ad=9.57 as=9.57 pd=69.19 ps=69.19                                    $ 10 reference fingers, 1.0 mA
 
 * ---------------------------------------------------------------------------
 * Slave latch (Q), transparent while ck_n is high
 * ---------------------------------------------------------------------------
-xrsp   vdd   q_p   vss sky130_fd_pr__res_high_po w=2.85 l=1.55             $ 320 Ohm, 0.5 V swing at 1.6 mA
-xrsn   vdd   q_n   vss sky130_fd_pr__res_high_po w=2.85 l=1.55             $ 320 Ohm, 0.5 V swing at 1.6 mA
+xrsp   vdd   q_p   vss sky130_fd_pr__res_high_po w=2.85 l=3.5               $ 562 Ohm, 0.56 V swing
+xrsn   vdd   q_n   vss sky130_fd_pr__res_high_po w=2.85 l=3.5               $ 562 Ohm, 0.56 V swing
 xmsd1  q_n   i_p   strk  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                    $ track pair, full steering at 0.25 V
++      ad=2.175 as=2.175 pd=16.45 ps=16.45                                  $ track pair, light load on the other latch
 xmsd2  q_p   i_n   strk  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                    $ track pair, full steering at 0.25 V
-xmsx1  q_n   q_p   shld  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                    $ hold pair, loop gain above 1
-xmsx2  q_p   q_n   shld  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                    $ hold pair, loop gain above 1
-xmsc1  strk  ck_n  stail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6
-+      ad=4.06 as=4.06 pd=30.03 ps=30.03                                  $ clock switch, small gate for the tank
-xmsc2  shld  ck_p  stail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6
-+      ad=4.06 as=4.06 pd=30.03 ps=30.03                                  $ clock switch, small gate for the tank
-xmst   stail nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=16
-+      ad=14.79 as=14.79 pd=106.9 ps=106.9                                  $ 16 reference fingers, 1.6 mA
++      ad=2.175 as=2.175 pd=16.45 ps=16.45                                  $ track pair, light load on the other latch
+xmsx1  q_n   q_p   shld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8
++      ad=3.915 as=3.915 pd=29.61 ps=29.61                                  $ hold pair at 2x, self-oscillation near 3 GHz
+xmsx2  q_p   q_n   shld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8
++      ad=3.915 as=3.915 pd=29.61 ps=29.61                                  $ hold pair at 2x, self-oscillation near 3 GHz
+xmsc1  strk  ck_n  stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
+xmsc2  shld  ck_p  stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
+xmst   stail nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=10
++      ad=9.57 as=9.57 pd=69.19 ps=69.19                                    $ 10 reference fingers, 1.0 mA
 
 .ends cml_div2

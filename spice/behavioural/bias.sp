@@ -30,7 +30,7 @@ vspre    spre    vss dc 0.9
 vswlo    swlo    vss dc 0.55
 vswhi    swhi    vss dc 1.25
 vsgate   sgate   vss dc 0.35
-vsclk    sclk    vss dc 1.65
+vsclk    sclk    vss dc 1.5
 
 rmid     smid    vmid     1k
 rhi      shi     vtap_hi  1k

@@ -1,0 +1,171 @@
+* ---------------------------------------------------------------------------
+* cp_int.sp : integral charge pump with hold, preset and C_int
+* ---------------------------------------------------------------------------
+
+.subckt cp_int vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold preset
++ ibias vpre vctl_i
+
+* ---------------------------------------------------------------------------
+* Sink DAC, 2.33 uA a unit
+* ---------------------------------------------------------------------------
+* Single fingers, because sub-micron nf splits hit model-bin failures.
+* The source DAC repeats every bit, so the up/dn ratio holds at any code.
+xnd0     sink_bit0 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=0.4475 l=1 ad=0.1298 as=0.1298 pd=1.475 ps=1.475      $ 2.33 uA, 1/12 of the cp_prop bit
+xnd1     sink_bit1 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=0.895 l=1 ad=0.2596 as=0.2596 pd=2.37 ps=2.37         $ 4.67 uA, 1/12 of the cp_prop bit
+xnd2     sink_bit2 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1.79 l=1 ad=0.5191 as=0.5191 pd=4.16 ps=4.16          $ 9.33 uA, 1/12 of the cp_prop bit
+xnd3     sink_bit3 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=3.58 l=1 ad=1.0382 as=1.0382 pd=7.74 ps=7.74          $ 18.7 uA, 1/12 of the cp_prop bit
+xnd4     sink_bit4 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=7.16 l=1 ad=2.0764 as=2.0764 pd=14.9 ps=14.9          $ 37.3 uA, 1/12 of the cp_prop bit
+xnt0     sink_tail trim0 sink_bit0 vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ small drop at vctl_i 0.45 V
+xnt1     sink_tail trim1 sink_bit1 vss sky130_fd_pr__nfet_01v8
++        w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58          $ small drop at vctl_i 0.45 V
+xnt2     sink_tail trim2 sink_bit2 vss sky130_fd_pr__nfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ small drop at vctl_i 0.45 V
+xnt3     sink_tail trim3 sink_bit3 vss sky130_fd_pr__nfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ small drop at vctl_i 0.45 V
+xnt4     sink_tail trim4 sink_bit4 vss sky130_fd_pr__nfet_01v8
++        w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ small drop at vctl_i 0.45 V
+
+* ---------------------------------------------------------------------------
+* Source DAC and PMOS mirror 1:1
+* ---------------------------------------------------------------------------
+xpd0     ref_bit0 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=0.4475 l=1 ad=0.1298 as=0.1298 pd=1.475 ps=1.475      $ copy of the sink bit
+xpd1     ref_bit1 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=0.895 l=1 ad=0.2596 as=0.2596 pd=2.37 ps=2.37         $ copy of the sink bit
+xpd2     ref_bit2 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1.79 l=1 ad=0.5191 as=0.5191 pd=4.16 ps=4.16          $ copy of the sink bit
+xpd3     ref_bit3 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=3.58 l=1 ad=1.0382 as=1.0382 pd=7.74 ps=7.74          $ copy of the sink bit
+xpd4     ref_bit4 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=7.16 l=1 ad=2.0764 as=2.0764 pd=14.9 ps=14.9          $ copy of the sink bit
+xpt0     source_gate trim0 ref_bit0 vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ copy of the sink switch
+xpt1     source_gate trim1 ref_bit1 vss sky130_fd_pr__nfet_01v8
++        w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58          $ copy of the sink switch
+xpt2     source_gate trim2 ref_bit2 vss sky130_fd_pr__nfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ copy of the sink switch
+xpt3     source_gate trim3 ref_bit3 vss sky130_fd_pr__nfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copy of the sink switch
+xpt4     source_gate trim4 ref_bit4 vss sky130_fd_pr__nfet_01v8
++        w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ copy of the sink switch
+* xpr is 1.7 % short of xpo to centre the up/dn error over vctl_i.
+xpr      source_ref source_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=31.45 l=1 nf=4 ad=5.7003 as=5.7003 pd=40.7625 ps=40.7625 $ xpo less 1.7 %
+xprs     source_gate vss source_ref vdd sky130_fd_pr__pfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ copy of xdno, puts xpr at the source drop
+xpo      source_tail source_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long for output resistance at vctl_i 1.35 V
+
+* ---------------------------------------------------------------------------
+* Hold gating
+* ---------------------------------------------------------------------------
+xhn      hold_b hold vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum inverter
+xhp      hold_b hold vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum inverter
+* The PFD levels (0 and 1.4 V) are restored to vdd here. A 1.4 V input
+* leaves a pfet_01v8 off because its threshold is near 1 V.
+xugn1    up_gated upb vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
+xugn2    up_gated hold vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
+xugp1    up_stack hold vdd vdd sky130_fd_pr__pfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
+xugp2    up_gated upb up_stack vdd sky130_fd_pr__pfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
+xubp1    upb_gated up vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
+xubp2    upb_gated hold_b vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
+xubn1    upb_gated up upb_stack vss sky130_fd_pr__nfet_01v8
++        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ stacked pull-down, twice the width
+xubn2    upb_stack hold_b vss vss sky130_fd_pr__nfet_01v8
++        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ stacked pull-down, twice the width
+xdgn1    dn_gated dnb vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
+xdgn2    dn_gated hold vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
+xdgp1    dn_stack hold vdd vdd sky130_fd_pr__pfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
+xdgp2    dn_gated dnb dn_stack vdd sky130_fd_pr__pfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
+xdbp1    dnb_gated dn vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
+xdbp2    dnb_gated hold_b vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
+xdbn1    dnb_gated dn dnb_stack vss sky130_fd_pr__nfet_01v8
++        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ stacked pull-down, twice the width
+xdbn2    dnb_stack hold_b vss vss sky130_fd_pr__nfet_01v8
++        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ stacked pull-down, twice the width
+
+* ---------------------------------------------------------------------------
+* Steering pairs
+* ---------------------------------------------------------------------------
+xupo     vctl_i up_gated sink_tail vss sky130_fd_pr__nfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ small drop at vctl_i 0.45 V
+xupd     dummy upb_gated sink_tail vss sky130_fd_pr__nfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ matches xupo
+xdno     vctl_i dnb_gated source_tail vdd sky130_fd_pr__pfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ low drop at vctl_i 1.35 V
+xdnd     dummy dn_gated source_tail vdd sky130_fd_pr__pfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ matches xdno
+
+* ---------------------------------------------------------------------------
+* Preset switch and C_int
+* ---------------------------------------------------------------------------
+xpre     vctl_i preset vpre vss sky130_fd_pr__nfet_03v3_nvt
++        w=8 l=0.9 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87        $ native, on at any vctl_i, longest against leakage
+xci      vctl_i vss sky130_fd_pr__cap_mim_m3_1
++        w=70.6 l=70.6                                           $ 10 pF
+
+* ---------------------------------------------------------------------------
+* Dummy-node follower
+* ---------------------------------------------------------------------------
+xbn      load_gate ibias vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ 10 uA
+xbp      load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87          $ diode, 10 uA
+xpcn     cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 5 uA
+xpcp     cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ narrow diode, folds sit 0.2 V below vdd
+xrat     ra_tail ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 5 uA
+xrana    ra_fold_a vctl_i ra_tail vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ native pair, gate load only on vctl_i
+xranb    ra_fold_b dummy ra_tail vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ matches xrana
+xrafa    ra_fold_a load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ 7.5 uA, 0.2 V drop keeps the pair saturated
+xrafb    ra_fold_b load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ matches xrafa
+xraca    ra_mirror cascode_gate ra_fold_a vdd sky130_fd_pr__pfet_01v8
++        w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ folding cascode
+xracb    replica_gate cascode_gate ra_fold_b vdd sky130_fd_pr__pfet_01v8
++        w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ matches xraca
+xrama    ra_mirror ra_mirror vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ mirror, 5 uA
+xramb    replica_gate ra_mirror vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ matches xrama
+xracc    replica_gate vss sky130_fd_pr__cap_mim_m3_1
++        w=16 l=16                                               $ 0.5 pF, dominant pole of the outer loop
+xrl      replica_drain load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87          $ 10 uA
+xr1      replica_drain replica_gate dummy vss sky130_fd_pr__nfet_03v3_nvt
++        w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38           $ native, V_GS near zero at 10 uA
+xrs      vdd replica_gate dummy vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ native, sources the sink current
+xrf      vdd replica_drain replica_shift vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ level shift
+xrfb     replica_shift ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 5 uA
+xr2      dummy replica_shift vss vss sky130_fd_pr__nfet_01v8
++        w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ sinks the source current
+
+.ends cp_int

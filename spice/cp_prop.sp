@@ -1,0 +1,214 @@
+* ---------------------------------------------------------------------------
+* cp_prop.sp : proportional charge pump, tap buffer and R_p
+* ---------------------------------------------------------------------------
+
+.subckt cp_prop vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 cal_up cal_dn
++ ibias vmid vtap_hi vtap_lo vctl_p
+
+* ---------------------------------------------------------------------------
+* Sink DAC, 28 uA a unit
+* ---------------------------------------------------------------------------
+* Every bit is built from 2.92 um fingers so that the source DAC below,
+* at half the current, uses exactly the same finger. The 2.92 um finger
+* (not 2.8) makes up for the lower drain voltage than the reference.
+xnd0     sink_bit0 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=5.84 l=1 nf=2 ad=1.2702 as=1.2702 pd=9.63 ps=9.63     $ 28 uA at the reference current density
+xnd1     sink_bit1 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=11.68 l=1 nf=4 ad=2.117 as=2.117 pd=16.05 ps=16.05    $ 56 uA at the reference current density
+xnd2     sink_bit2 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=23.36 l=1 nf=8 ad=3.8106 as=3.8106 pd=28.89 ps=28.89  $ 112 uA at the reference current density
+xnd3     sink_bit3 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=46.72 l=1 nf=16 ad=7.1978 as=7.1978 pd=54.57 ps=54.57 $ 224 uA at the reference current density
+xnd4     sink_bit4 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=93.44 l=1 nf=32 ad=13.9722 as=13.9722 pd=105.93 ps=105.93 $ 448 uA at the reference current density
+xnt0     sink_tail trim0 sink_bit0 vss sky130_fd_pr__nfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 2 um per unit, small drop at vctl_p 0.45 V
+xnt1     sink_tail trim1 sink_bit1 vss sky130_fd_pr__nfet_01v8
++        w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ 2 um per unit, small drop at vctl_p 0.45 V
+xnt2     sink_tail trim2 sink_bit2 vss sky130_fd_pr__nfet_01v8
++        w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ 2 um per unit, small drop at vctl_p 0.45 V
+xnt3     sink_tail trim3 sink_bit3 vss sky130_fd_pr__nfet_01v8
++        w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87      $ 2 um per unit, small drop at vctl_p 0.45 V
+xnt4     sink_tail trim4 sink_bit4 vss sky130_fd_pr__nfet_01v8
++        w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45        $ 2 um per unit, small drop at vctl_p 0.45 V
+
+* ---------------------------------------------------------------------------
+* Source DAC at half current and PMOS mirror 1:2
+* ---------------------------------------------------------------------------
+xpd0     ref_bit0 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=2.92 l=1 ad=0.8468 as=0.8468 pd=6.42 ps=6.42          $ 14 uA, same finger as the sink DAC
+xpd1     ref_bit1 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=5.84 l=1 nf=2 ad=1.2702 as=1.2702 pd=9.63 ps=9.63     $ 28 uA, same finger as the sink DAC
+xpd2     ref_bit2 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=11.68 l=1 nf=4 ad=2.117 as=2.117 pd=16.05 ps=16.05    $ 56 uA, same finger as the sink DAC
+xpd3     ref_bit3 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=23.36 l=1 nf=8 ad=3.8106 as=3.8106 pd=28.89 ps=28.89  $ 112 uA, same finger as the sink DAC
+xpd4     ref_bit4 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=46.72 l=1 nf=16 ad=7.1978 as=7.1978 pd=54.57 ps=54.57 $ 224 uA, same finger as the sink DAC
+xpt0     source_gate trim0 ref_bit0 vss sky130_fd_pr__nfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 1 um per unit, same drop as the sink switches
+xpt1     source_gate trim1 ref_bit1 vss sky130_fd_pr__nfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 1 um per unit, same drop as the sink switches
+xpt2     source_gate trim2 ref_bit2 vss sky130_fd_pr__nfet_01v8
++        w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ 1 um per unit, same drop as the sink switches
+xpt3     source_gate trim3 ref_bit3 vss sky130_fd_pr__nfet_01v8
++        w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ 1 um per unit, same drop as the sink switches
+xpt4     source_gate trim4 ref_bit4 vss sky130_fd_pr__nfet_01v8
++        w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58           $ 1 um per unit, same drop as the sink switches
+* xpr is 0.4 % over half of xpo, which centres the up/dn error over the
+* 0.45 to 1.35 V range of vctl_p.
+xpr      source_ref source_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=160.6 l=1 nf=8 ad=26.1979 as=26.1979 pd=183.285 ps=183.285 $ half of xpo plus 0.4 %
+xprs     source_gate vss source_ref vdd sky130_fd_pr__pfet_01v8
++        w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45        $ half of xdno, puts xpr at the source drop
+xpo      source_tail source_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=320 l=1 nf=16 ad=49.3 as=49.3 pd=344.93 ps=344.93     $ long for output resistance, 0.3 V drop at 870 uA
+
+* ---------------------------------------------------------------------------
+* Steering pairs
+* ---------------------------------------------------------------------------
+xupo     vctl_p up sink_tail vss sky130_fd_pr__nfet_01v8
++        w=24 l=0.15 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03      $ cascodes the sink above vctl_p 0.9 V
+xupd     dummy upb sink_tail vss sky130_fd_pr__nfet_01v8
++        w=24 l=0.15 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03      $ matches xupo
+xdno     vctl_p dnb source_tail vdd sky130_fd_pr__pfet_01v8
++        w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61    $ low drop at vctl_p 1.35 V
+xdnd     dummy dn source_tail vdd sky130_fd_pr__pfet_01v8
++        w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61    $ matches xdno
+
+* ---------------------------------------------------------------------------
+* Load bias for the followers
+* ---------------------------------------------------------------------------
+xbn      load_gate ibias vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ 10 uA
+xbp      load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87          $ diode, 10 uA
+
+* ---------------------------------------------------------------------------
+* Tap mux
+* ---------------------------------------------------------------------------
+xiun     cal_dn_b cal_dn vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum inverter
+xiup     cal_dn_b cal_dn vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum inverter
+xmn1     sel_mid cal_up vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum nor
+xmn2     sel_mid cal_dn vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum nor
+xmp1     mid_stack cal_up vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum nor
+xmp2     sel_mid cal_dn mid_stack vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum nor
+xln1     sel_lo cal_up vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum nor
+xln2     sel_lo cal_dn_b vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum nor
+xlp1     lo_stack cal_up vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum nor
+xlp2     sel_lo cal_dn_b lo_stack vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum nor
+* Native switches pass 1.3 V with their gate at vdd and stay off with it at 0 V.
+xshi     tap cal_up vtap_hi vss sky130_fd_pr__nfet_03v3_nvt
++        w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ minimum, drives a gate only
+xsmd     tap sel_mid vmid vss sky130_fd_pr__nfet_03v3_nvt
++        w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ minimum, drives a gate only
+xslo     tap sel_lo vtap_lo vss sky130_fd_pr__nfet_03v3_nvt
++        w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ minimum, drives a gate only
+
+* ---------------------------------------------------------------------------
+* Folded-cascode amplifiers, shared bias
+* ---------------------------------------------------------------------------
+xpcn     cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 5 uA
+xpcp     cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ narrow diode, folds sit 0.2 V below vdd
+
+* ---------------------------------------------------------------------------
+* Tap buffer, amplifier
+* ---------------------------------------------------------------------------
+xtat     ta_tail ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 5 uA
+xtana    ta_fold_a tap ta_tail vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ native pair, input from 0.45 to 1.35 V
+xtanb    ta_fold_b tap_out ta_tail vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ matches xtana
+xtafa    ta_fold_a load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ 7.5 uA, 0.2 V drop keeps the pair saturated
+xtafb    ta_fold_b load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ matches xtafa
+xtaca    ta_mirror cascode_gate ta_fold_a vdd sky130_fd_pr__pfet_01v8
++        w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ folding cascode
+xtacb    tap_gate cascode_gate ta_fold_b vdd sky130_fd_pr__pfet_01v8
++        w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ matches xtaca
+xtama    ta_mirror ta_mirror vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ mirror, 5 uA
+xtamb    tap_gate ta_mirror vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ matches xtama
+xtacc    tap_gate vss sky130_fd_pr__cap_mim_m3_1
++        w=16 l=16                                               $ 0.5 pF, dominant pole of the outer loop
+
+* ---------------------------------------------------------------------------
+* Tap buffer, flipped follower
+* ---------------------------------------------------------------------------
+* xt1 and xt2 form a local shunt loop that gives the low output impedance at
+* 30 MHz. The amplifier above only removes the offset of the native device.
+xtl      follow_drain load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87         $ about 7 uA, long for loop gain
+xt1      follow_drain tap_gate tap_out vss sky130_fd_pr__nfet_03v3_nvt
++        w=20 l=0.9 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45     $ longest native for loop gain, low V_GS at 1.3 V
+xts      vdd tap_gate tap_out vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ sources the R_p current
+xtf      vdd follow_drain follow_shift vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ level shift, follow_drain near 1.55 V
+xtfb     follow_shift ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 5 uA
+xt2      tap_out follow_shift vss vss sky130_fd_pr__nfet_01v8
++        w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87    $ sinks the R_p current
+
+* ---------------------------------------------------------------------------
+* R_p and C_ripple
+* ---------------------------------------------------------------------------
+xrp      tap_out vctl_p vss sky130_fd_pr__res_high_po
++        w=1.41 l=20.5                                           $ 5 kOhm
+xcr      vctl_p vss sky130_fd_pr__cap_mim_m3_1
++        w=22.2 l=22.2                                           $ 1 pF
+
+* ---------------------------------------------------------------------------
+* Dummy-node follower
+* ---------------------------------------------------------------------------
+* The dummy node takes the whole pump current whenever only one side is
+* steered to vctl_p, so xrs sources and xr2 sinks up to 870 uA.
+xrat     ra_tail ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 5 uA
+xrana    ra_fold_a vctl_p ra_tail vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ native pair, gate load only on vctl_p
+xranb    ra_fold_b dummy ra_tail vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ matches xrana
+xrafa    ra_fold_a load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ 7.5 uA, 0.2 V drop keeps the pair saturated
+xrafb    ra_fold_b load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58               $ matches xrafa
+xraca    ra_mirror cascode_gate ra_fold_a vdd sky130_fd_pr__pfet_01v8
++        w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ folding cascode
+xracb    replica_gate cascode_gate ra_fold_b vdd sky130_fd_pr__pfet_01v8
++        w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ matches xraca
+xrama    ra_mirror ra_mirror vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ mirror, 5 uA
+xramb    replica_gate ra_mirror vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ matches xrama
+xracc    replica_gate vss sky130_fd_pr__cap_mim_m3_1
++        w=16 l=16                                               $ 0.5 pF, dominant pole of the outer loop
+xrl      replica_drain load_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87          $ 10 uA
+xr1      replica_drain replica_gate dummy vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ native, V_GS near zero at 10 uA
+xrs      vdd replica_gate dummy vss sky130_fd_pr__nfet_03v3_nvt
++        w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87       $ native, sources the sink current
+xrf      vdd replica_drain replica_shift vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ level shift
+xrfb     replica_shift ibias vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 5 uA
+xr2      dummy replica_shift vss vss sky130_fd_pr__nfet_01v8
++        w=60 l=0.15 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03    $ sinks the source current
+
+.ends cp_prop
