@@ -4,6 +4,9 @@
 .include ../spice/cp_int.sp
 .include ../spice/vwin.sp
 .include ../spice/bias.sp
+.include ../spice/vreg_clk.sp
+.include ../spice/ref_buf.sp
+.include ../spice/pfd.sp
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
@@ -154,6 +157,74 @@ cw_vctl_i vctl_i  0        8f
 .ic v(vctl_i)=0.45
 
 * ---------------------------------------------------------------------------
+* Pumps behind the real PFD, ref and fb coincident
+* ---------------------------------------------------------------------------
+* Six reference cycles from 1 ns, then both clocks stay low so that the long
+* transients below see these pumps idle.
+xvreg    vdd 0 vclk_ref vdd_clk vreg_clk
+cw_vclk_rail vdd_clk 0 20f
+vrefc    ref_s    0        pwl(0 0 1n 0 1.04n {vdd} 3.5n {vdd} 3.54n 0 6n 0 6.04n {vdd}
++                          8.5n {vdd} 8.54n 0 11n 0 11.04n {vdd} 13.5n {vdd} 13.54n 0
++                          16n 0 16.04n {vdd} 18.5n {vdd} 18.54n 0 21n 0 21.04n {vdd}
++                          23.5n {vdd} 23.54n 0 26n 0 26.04n {vdd} 28.5n {vdd} 28.54n 0)
+vfbc     fb_s     0        pwl(0 0 1n 0 1.04n {vdd} 3.5n {vdd} 3.54n 0 6n 0 6.04n {vdd}
++                          8.5n {vdd} 8.54n 0 11n 0 11.04n {vdd} 13.5n {vdd} 13.54n 0
++                          16n 0 16.04n {vdd} 18.5n {vdd} 18.54n 0 21n 0 21.04n {vdd}
++                          23.5n {vdd} 23.54n 0 26n 0 26.04n {vdd} 28.5n {vdd} 28.54n 0)
+rrefc    ref_s    ref_in   50
+rfbc     fb_s     fb_in    50
+ren      vdd      en       1k
+
+* cp_prop at vmid, cp_int at 0.6, 0.9 and 1.2 V
+xrb_lo   vdd_clk 0 ref_in ref_lo ref_buf
+xfb_lo   vdd_clk 0 fb_in fb_lo ref_buf
+xpfd_lo  vdd_clk 0 ref_lo fb_lo en up_lo upb_lo dn_lo dnb_lo pfd
+cr_lo    ref_lo 0 10f
+cf_lo    fb_lo  0 10f
+cu_lo    up_lo  0 6f
+cub_lo   upb_lo 0 6f
+cd_lo    dn_lo  0 6f
+cdb_lo   dnb_lo 0 6f
+xcpq_lo  vdd 0 up_lo upb_lo dn_lo dnb_lo trim4 trim3 trim2 trim1 trim0 code0
++        code0 ibias_cp vmid vtap_hi vtap_lo oq_lo cp_prop
+xciq_lo  vdd 0 up_lo upb_lo dn_lo dnb_lo trim4 trim3 trim2 trim1 trim0 code0
++        code0 ibias_cp vpre oi_lo cp_int
+vq_lo    oq_lo  0 0.9
+vi_lo    oi_lo  0 0.6
+
+xrb_md   vdd_clk 0 ref_in ref_md ref_buf
+xfb_md   vdd_clk 0 fb_in fb_md ref_buf
+xpfd_md  vdd_clk 0 ref_md fb_md en up_md upb_md dn_md dnb_md pfd
+cr_md    ref_md 0 10f
+cf_md    fb_md  0 10f
+cu_md    up_md  0 6f
+cub_md   upb_md 0 6f
+cd_md    dn_md  0 6f
+cdb_md   dnb_md 0 6f
+xcpq_md  vdd 0 up_md upb_md dn_md dnb_md trim4 trim3 trim2 trim1 trim0 code0
++        code0 ibias_cp vmid vtap_hi vtap_lo oq_md cp_prop
+xciq_md  vdd 0 up_md upb_md dn_md dnb_md trim4 trim3 trim2 trim1 trim0 code0
++        code0 ibias_cp vpre oi_md cp_int
+vq_md    oq_md  0 0.9
+vi_md    oi_md  0 0.9
+
+xrb_hi   vdd_clk 0 ref_in ref_hi ref_buf
+xfb_hi   vdd_clk 0 fb_in fb_hi ref_buf
+xpfd_hi  vdd_clk 0 ref_hi fb_hi en up_hi upb_hi dn_hi dnb_hi pfd
+cr_hi    ref_hi 0 10f
+cf_hi    fb_hi  0 10f
+cu_hi    up_hi  0 6f
+cub_hi   upb_hi 0 6f
+cd_hi    dn_hi  0 6f
+cdb_hi   dnb_hi 0 6f
+xcpq_hi  vdd 0 up_hi upb_hi dn_hi dnb_hi trim4 trim3 trim2 trim1 trim0 code0
++        code0 ibias_cp vmid vtap_hi vtap_lo oq_hi cp_prop
+xciq_hi  vdd 0 up_hi upb_hi dn_hi dnb_hi trim4 trim3 trim2 trim1 trim0 code0
++        code0 ibias_cp vpre oi_hi cp_int
+vq_hi    oq_hi  0 0.9
+vi_hi    oi_hi  0 1.2
+
+* ---------------------------------------------------------------------------
 * Window comparators on a slow ramp
 * ---------------------------------------------------------------------------
 * 2 mV/us through each threshold, fast in between
@@ -194,6 +265,26 @@ print zbuf_10mhz_ohm
 ac lin 1 30meg 30meg
 let zbuf_30mhz_ohm = mag(v(xcpp.tap_out))
 print zbuf_30mhz_ohm
+
+* ---------------------------------------------------------------------------
+* Net charge per cycle behind the real PFD
+* ---------------------------------------------------------------------------
+* Cycles 3 to 6 are integrated. cp_prop is referred to its idle R_p current.
+tran 2p 31n 0 2p
+meas tran q_int_lo integ i(vi_lo) from=11n to=31n
+meas tran q_int_md integ i(vi_md) from=11n to=31n
+meas tran q_int_hi integ i(vi_hi) from=11n to=31n
+meas tran q_prop   integ i(vq_md) from=11n to=31n
+meas tran i_prop_idle avg i(vq_md) from=4.5n to=5.9n
+meas tran vdd_clk_v avg v(vdd_clk) from=11n to=31n
+let int_net_lo_fc = 1e15*q_int_lo/4
+let int_net_fc    = 1e15*q_int_md/4
+let int_net_hi_fc = 1e15*q_int_hi/4
+let prop_net_fc   = 1e15*(q_prop - 20n*i_prop_idle)/4
+print int_net_lo_fc int_net_fc int_net_hi_fc prop_net_fc vdd_clk_v
+set q_lo = $&int_net_lo_fc
+set q_md = $&int_net_fc
+set q_hi = $&int_net_hi_fc
 
 * ---------------------------------------------------------------------------
 * Pump currents
@@ -238,6 +329,21 @@ let int_mismatch_pct = (im_lo + im_top + abs(im_lo - im_top))/2
 let int_ratio = (i_up_ua + i_dn_ua)/(i_int_up_ua + i_int_dn_ua)
 print i_int_up_lo_ua i_int_dn_lo_ua i_int_up_ua i_int_dn_ua i_int_up_hi_ua
 print i_int_dn_hi_ua int_mismatch_pct int_ratio
+
+* Net charge over the mean cp_int current is the static phase offset it
+* forces on the loop. int_offset_ps is the worst of the three levels.
+let i_int_ua = (i_int_up_ua + i_int_dn_ua)/2
+let int_offset_lo_ps  = 1e3*($q_lo)/i_int_ua
+let int_offset_mid_ps = 1e3*($q_md)/i_int_ua
+let int_offset_hi_ps  = 1e3*($q_hi)/i_int_ua
+let int_offset_ps = int_offset_mid_ps
+if abs(int_offset_lo_ps) > abs(int_offset_ps)
+  let int_offset_ps = int_offset_lo_ps
+end
+if abs(int_offset_hi_ps) > abs(int_offset_ps)
+  let int_offset_ps = int_offset_hi_ps
+end
+print int_offset_lo_ps int_offset_mid_ps int_offset_hi_ps int_offset_ps
 
 * ---------------------------------------------------------------------------
 * Taps, preset and window thresholds

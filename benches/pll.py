@@ -7,7 +7,6 @@ import argparse
 import csv
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -17,8 +16,8 @@ BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 from measure import (MeasureError, average_power, crossings,  # noqa: E402
-                     diff_frequency, lock_ok, ngspice_failed, phase_errors,
-                     read_wrdata)
+                     diff_frequency, lock_ok, phase_errors, read_wrdata)
+from simulate import run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -122,7 +121,7 @@ quit
 """
 
 
-def code_sources(band, trim, vdd):
+def code_sources(band, trim):
     lines = []
     bits = [("band", index, (band >> index) & 1) for index in (2, 1, 0)]
     bits += [("trim", index, (trim >> index) & 1) for index in (4, 3, 2, 1, 0)]
@@ -141,28 +140,13 @@ def write_deck(path, tag, setup, ref_delay, enable, stop, data):
         core=os.path.join(ROOT, "spice", "pll_core.sp"),
         ref_delay=ref_delay, frequency=F_REF,
         sharpness=np.arctanh(0.8) / (np.pi * F_REF * EDGE),
-        codes=code_sources(setup["band"], setup["trim"], setup["vdd"]),
+        codes=code_sources(setup["band"], setup["trim"]),
         enable=enable, enable_edge=EDGE / 2,
         vctl_p=VCTL_MID, vctl_i=setup["vctl_i_start"],
         tank_p=0.75 + TANK_KICK, tank_n=0.75 - TANK_KICK,
         vectors=" ".join(VECTORS), step=TIME_STEP, stop=stop, data=data)
     with open(path, "w") as handle:
         handle.write(text)
-
-
-def run_ngspice(deck, log):
-    """Run one deck and return ngspice's own CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], stdout=handle,
-                                stderr=subprocess.STDOUT,
-                                cwd=os.path.dirname(deck)).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    if status != 0 or ngspice_failed(text):
-        raise MeasureError(f"ngspice failed on {deck}, see {log}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 # ---------------------------------------------------------------------------
@@ -294,7 +278,7 @@ def pre_roll(setup, workdir, tag):
     stop = off_grid(PREROLL + 2.3 * T_REF)
     write_deck(deck, "pre-roll", setup, ref_delay=0.0, enable=10 * stop,
                stop=stop, data=data)
-    run_ngspice(deck, os.path.join(workdir, f"{tag}.log"))
+    run_ngspice(deck, os.path.join(workdir, f"{tag}.log"), workdir)
     wave = read_wrdata(data, ["time"] + VECTORS)
     level = edge_level(wave)
     fb_edges = crossings(wave["time"], wave["v(xcore.fb)"], level)
@@ -348,7 +332,7 @@ def loop_run(setup, workdir):
     data = os.path.join(workdir, "loop.txt")
     write_deck(deck, "lock transient", setup, ref_delay=ref_delay, enable=enable,
                stop=stop, data=data)
-    cpu = run_ngspice(deck, os.path.join(workdir, "loop.log"))
+    _, cpu = run_ngspice(deck, os.path.join(workdir, "loop.log"), workdir)
 
     wave = read_wrdata(data, ["time"] + VECTORS)
     time = wave["time"]

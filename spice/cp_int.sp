@@ -58,63 +58,73 @@ xpt4     source_gate trim4 ref_bit4 vss sky130_fd_pr__nfet_01v8
 xpr      source_ref source_gate vdd vdd sky130_fd_pr__pfet_01v8
 +        w=31.45 l=1 nf=4 ad=5.7003 as=5.7003 pd=40.7625 ps=40.7625 $ xpo less 1.7 %
 xprs     source_gate vss source_ref vdd sky130_fd_pr__pfet_01v8
-+        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ copy of xdno, puts xpr at the source drop
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copy of xdno, puts xpr at the source drop
 xpo      source_tail source_gate vdd vdd sky130_fd_pr__pfet_01v8
 +        w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long for output resistance at vctl_i 1.35 V
 
 * ---------------------------------------------------------------------------
 * Hold gating
 * ---------------------------------------------------------------------------
-xhn      hold_b hold vss vss sky130_fd_pr__nfet_01v8
-+        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum inverter
-xhp      hold_b hold vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum inverter
-* The PFD levels (0 and 1.4 V) are restored to vdd here. A 1.4 V input
-* leaves a pfet_01v8 off because its threshold is near 1 V.
-xugn1    up_gated upb vss vss sky130_fd_pr__nfet_01v8
+* Both sides start from the complement PFD output (upb, dnb) through the
+* same NOR, so the PFD sees equal loads and the up and dn pulses cross the
+* same threshold. A 1.4 V input leaves a pfet_01v8 off because its threshold
+* is near 1 V.
+xugn1    u_nor upb vss vss sky130_fd_pr__nfet_01v8
 +        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
-xugn2    up_gated hold vss vss sky130_fd_pr__nfet_01v8
+xugn2    u_nor hold vss vss sky130_fd_pr__nfet_01v8
 +        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
-xugp1    up_stack hold vdd vdd sky130_fd_pr__pfet_01v8
+xugp1    u_stack hold vdd vdd sky130_fd_pr__pfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
-xugp2    up_gated upb up_stack vdd sky130_fd_pr__pfet_01v8
+xugp2    u_nor upb u_stack vdd sky130_fd_pr__pfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
-xubp1    upb_gated up vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
-xubp2    upb_gated hold_b vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
-xubn1    upb_gated up upb_stack vss sky130_fd_pr__nfet_01v8
-+        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ stacked pull-down, twice the width
-xubn2    upb_stack hold_b vss vss sky130_fd_pr__nfet_01v8
-+        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ stacked pull-down, twice the width
-xdgn1    dn_gated dnb vss vss sky130_fd_pr__nfet_01v8
+xdgn1    d_nor dnb vss vss sky130_fd_pr__nfet_01v8
 +        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
-xdgn2    dn_gated hold vss vss sky130_fd_pr__nfet_01v8
+xdgn2    d_nor hold vss vss sky130_fd_pr__nfet_01v8
 +        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
-xdgp1    dn_stack hold vdd vdd sky130_fd_pr__pfet_01v8
+xdgp1    d_stack hold vdd vdd sky130_fd_pr__pfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
-xdgp2    dn_gated dnb dn_stack vdd sky130_fd_pr__pfet_01v8
+xdgp2    d_nor dnb d_stack vdd sky130_fd_pr__pfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
-xdbp1    dnb_gated dn vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
-xdbp2    dnb_gated hold_b vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
-xdbn1    dnb_gated dn dnb_stack vss sky130_fd_pr__nfet_01v8
-+        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ stacked pull-down, twice the width
-xdbn2    dnb_stack hold_b vss vss sky130_fd_pr__nfet_01v8
-+        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ stacked pull-down, twice the width
+
+* The up switch is two inverters from its NOR and the dn switch one. The
+* narrow pull-up of xubp trims the up pulse so that the net charge of the
+* reset overlap stays within 0.6 fC from vctl_i 0.6 to 1.2 V.
+xuan     u_inv u_nor vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ same load on u_nor as xdin
+xuap     u_inv u_nor vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ same load on u_nor as xdin
+xubn     up_gated u_inv vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ sharp edge on the nfet switch
+xubp     up_gated u_inv vdd vdd sky130_fd_pr__pfet_01v8
++        w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78          $ trims the up pulse width
+xdin     dnb_gated d_nor vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ sharp edge on the pfet switch
+xdip     dnb_gated d_nor vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ sharp edge on the pfet switch
+
+* Each dummy switch is driven from its main switch gate one inverter later.
+* The main switch then turns on before the dummy turns off, so the tail
+* nodes never float into vctl_i at the start of a pulse.
+xuqn     upb_gated up_gated vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ delays the dummy
+xuqp     upb_gated up_gated vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ delays the dummy
+xdqn     dn_gated dnb_gated vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ delays the dummy
+xdqp     dn_gated dnb_gated vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ delays the dummy
 
 * ---------------------------------------------------------------------------
 * Steering pairs
 * ---------------------------------------------------------------------------
 xupo     vctl_i up_gated sink_tail vss sky130_fd_pr__nfet_01v8
-+        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ small drop at vctl_i 0.45 V
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ narrow for low channel charge, 0.1 V drop
 xupd     dummy upb_gated sink_tail vss sky130_fd_pr__nfet_01v8
-+        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ matches xupo
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ matches xupo
 xdno     vctl_i dnb_gated source_tail vdd sky130_fd_pr__pfet_01v8
-+        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ low drop at vctl_i 1.35 V
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ narrow for low channel charge
 xdnd     dummy dn_gated source_tail vdd sky130_fd_pr__pfet_01v8
-+        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ matches xdno
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ matches xdno
 
 * ---------------------------------------------------------------------------
 * Preset switch and C_int

@@ -55,25 +55,66 @@ xpt3     source_gate trim3 ref_bit3 vss sky130_fd_pr__nfet_01v8
 +        w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ 1 um per unit, same drop as the sink switches
 xpt4     source_gate trim4 ref_bit4 vss sky130_fd_pr__nfet_01v8
 +        w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58           $ 1 um per unit, same drop as the sink switches
-* xpr is 0.4 % over half of xpo, which centres the up/dn error over the
-* 0.45 to 1.35 V range of vctl_p.
+* xpr is 1.1 % under half of xpo, which centres the up/dn error over the
+* 0.45 to 1.35 V range of vctl_p with the full-swing switch drive.
 xpr      source_ref source_gate vdd vdd sky130_fd_pr__pfet_01v8
-+        w=160.6 l=1 nf=8 ad=26.1979 as=26.1979 pd=183.285 ps=183.285 $ half of xpo plus 0.4 %
++        w=158.2 l=1 nf=8 ad=25.8064 as=25.8064 pd=180.585 ps=180.585 $ half of xpo less 1.1 %
 xprs     source_gate vss source_ref vdd sky130_fd_pr__pfet_01v8
 +        w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45        $ half of xdno, puts xpr at the source drop
 xpo      source_tail source_gate vdd vdd sky130_fd_pr__pfet_01v8
 +        w=320 l=1 nf=16 ad=49.3 as=49.3 pd=344.93 ps=344.93     $ long for output resistance, 0.3 V drop at 870 uA
 
 * ---------------------------------------------------------------------------
+* Switch drivers
+* ---------------------------------------------------------------------------
+* The PFD sees one small inverter on upb and one on dnb and nothing on up or
+* dn. Driving the wide switches straight from the PFD loaded dn and dnb with
+* twice the gate area of up and upb and cut the dn pulse short.
+xuan     u_first upb vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ same input load on both sides
+xuap     u_first upb vdd vdd sky130_fd_pr__pfet_01v8
++        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ same input load on both sides
+xdan     d_first dnb vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ same input load on both sides
+xdap     d_first dnb vdd vdd sky130_fd_pr__pfet_01v8
++        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ same input load on both sides
+xubn     u_second u_first vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ predriver
+xubp     u_second u_first vdd vdd sky130_fd_pr__pfet_01v8
++        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ predriver
+xucn     up_drive u_second vss vss sky130_fd_pr__nfet_01v8
++        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ drives the 24 um nfet
+xucp     up_drive u_second vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ drives the 24 um nfet
+xdbn     d_second d_first vss vss sky130_fd_pr__nfet_01v8
++        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ drives the pass gate and the 64 um pfet
+xdbp     d_second d_first vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ drives the pass gate and the 64 um pfet
+xdtn     dnb_drive vdd d_second vss sky130_fd_pr__nfet_01v8
++        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ matches the up inverter delay
+xdtp     dnb_drive vss d_second vdd sky130_fd_pr__pfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ matches the up inverter delay
+
+* Each dummy switch follows its main switch gate one inverter later.
+xuqn     upb_drive up_drive vss vss sky130_fd_pr__nfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ delays the dummy
+xuqp     upb_drive up_drive vdd vdd sky130_fd_pr__pfet_01v8
++        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ delays the dummy
+xdqn     dn_drive dnb_drive vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ delays the dummy, drives the 64 um pfet
+xdqp     dn_drive dnb_drive vdd vdd sky130_fd_pr__pfet_01v8
++        w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ delays the dummy, drives the 64 um pfet
+
+* ---------------------------------------------------------------------------
 * Steering pairs
 * ---------------------------------------------------------------------------
-xupo     vctl_p up sink_tail vss sky130_fd_pr__nfet_01v8
+xupo     vctl_p up_drive sink_tail vss sky130_fd_pr__nfet_01v8
 +        w=24 l=0.15 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03      $ cascodes the sink above vctl_p 0.9 V
-xupd     dummy upb sink_tail vss sky130_fd_pr__nfet_01v8
+xupd     dummy upb_drive sink_tail vss sky130_fd_pr__nfet_01v8
 +        w=24 l=0.15 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03      $ matches xupo
-xdno     vctl_p dnb source_tail vdd sky130_fd_pr__pfet_01v8
+xdno     vctl_p dnb_drive source_tail vdd sky130_fd_pr__pfet_01v8
 +        w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61    $ low drop at vctl_p 1.35 V
-xdnd     dummy dn source_tail vdd sky130_fd_pr__pfet_01v8
+xdnd     dummy dn_drive source_tail vdd sky130_fd_pr__pfet_01v8
 +        w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61    $ matches xdno
 
 * ---------------------------------------------------------------------------

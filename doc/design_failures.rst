@@ -1,0 +1,471 @@
+==========================
+dilcpll design failures
+==========================
+
+Each entry records a design step that did not work, its cause and its fix.
+
+1 Oscillator and coil
+=====================
+
+
+Tail width above the model bin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single pfet_01v8 instance of 1200 um total width stopped ngspice with
+"could not find a valid modelname", because the pshort bins end near
+1000 um. The tail is now written as six parallel instance lines of 400 um.
+
+Complementary pair left the tail in triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With nfet_01v8 and pfet_01v8 pairs of 16 um and 32 um, the pair needed
+about 1.0 V plus 1.2 V of gate drive at 1.5 mA, so the tail had 60 mV and
+the VCO drew 0.84 mA instead of 3 mA. The NMOS pair moved to nfet_01v8_lvt
+at 80 um, the PMOS pair grew to 200 um and the tail runs at low overdrive,
+which leaves 0.3 to 0.5 V across the tail while oscillating.
+
+Off bank switch overstressed its oxide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bank pulled the terminals of an off switch to vdd, so the tank
+swing coupled through the bank capacitor took the drain to 2.6 V with the
+gate at 0 V (ff). The terminals now sit at vsw, a local 0.8 V made as
+12.5 uA into a res_high_po, which keeps the gate-drain voltage at or below
+1.65 V and the junction reverse biased.
+
+Start-up margin short at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The small-signal start-up margin in band 7 at ss was 2.07 because the on
+switches of the bank added about 1.2 mS of loss. Doubling the switch widths
+and widening both pairs raised the worst margin to 2.7.
+
+Tail output conductance pushed the VCO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 0.5 um tail the current rose 1.2 % per 100 mV of supply, and the
+amplitude change gave -10 MHz/V of pushing with the divider supply held.
+A 1 um tail at the same overdrive brought that to about -2 MHz/V at tt.
+
+Mirror ratio left behind a geometry change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vsw mirror was one finger of the reference, which became 6.25 uA once
+the reference grew to 16 fingers, and vsw fell to 0.48 V at ff, close to
+forward-biasing the off switches. The mirror now takes its finger count
+from the reference (one eighth, 12.5 uA).
+
+Relative include paths in the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench runs ngspice inside its work folder, so a relative
+SIGNOFF_HEADER path failed to open. The decks now include absolute paths.
+
+2 Bias reference
+================
+
+Start-up device held the reference off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first start-up transistor pulled the PMOS mirror gate to ground, and that gate was also the drain of the native follower that sets the reference current. With both on, the follower had no drain-source voltage, the reference resistor stayed at 0.57 V and the start-up never released. The core was rebuilt around an amplifier (below), and the start-up now pulls the mirror gate down only until the reference resistor crosses the threshold of the sense device.
+
+V_GS-over-R core without headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A threshold-referenced core stacks the PMOS mirror diode, a follower and the 0.9 V reference device. The sky130_fd_pr__pfet_01v8 needs a source-gate voltage of 1.1 V at tt and 1.18 V at ss and -40 C for 10 uA, so at 1.71 V the follower drain sat below its source. The resistor voltage is now forced by a five-transistor amplifier that drives the mirror gate directly, so no device is stacked with the mirror diode.
+
+Long start-up pull-up fails the ss model check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A sky130_fd_pr__pfet_01v8 of w=0.42 l=20 stops ngspice at the ss corner with "Pclm is not positive". The pull-up was shortened to l=15, which passes at every corner and still draws under 1 uA.
+
+Native follower cannot reach 1.4 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The native sky130_fd_pr__nfet_03v3_nvt has its body on vss, so at a source of 1.1 V its threshold rises to about 0.25 V and V_GS at 7 mA is 0.35 to 0.45 V even with 2 mm of width. vclk_ref is a current into a resistor from a PMOS source, so it cannot exceed about 1.52 V at 1.71 V. vdd_clk is therefore 1.08 to 1.17 V at 6 mA over the corners, not 1.4 V.
+
+Single follower missed the supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One l=0.9 native follower (the model's longest bin) has an intrinsic gain near 17, which gave only 22.6 dB of rejection with the first 9 pF gate filter. Two causes were found: the follower's own output conductance (27 dB at best) and ripple coupled onto the gate through the follower's overlap capacitance to vdd. The follower is now a stack of two l=0.9 devices (about 4 dB better) and the gate carries 50 pF of MIM decoupling, which gives at least 26.4 dB from 1 to 50 MHz at every corner checked (tt, ss, ff, ss at -40 C, ff at 125 C).
+
+Replica sink short of current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 0.25 uA replica sink of w=0.42 l=16.8, mirrored from an l=2 master, gave only 0.14 uA, and at -40 C the replica source-gate voltage exceeds 0.9 V so vgate falls to about 20 mV and the sink leaves saturation. The sink was shortened to l=10. vgate now sits between 0.02 and 0.23 V over the corners, and the replica current between 0.08 and 0.3 uA.
+
+3 Clock rail
+============
+
+Clock-rail follower: l=0.5 native alone has too little supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single l=0.5 nfet_03v3_nvt follower gave only 12 to 24 dB of rejection
+from vdd to vdd_clk at 1 MHz, because drain-induced barrier lowering leaves
+it a gm/gds near 7. The follower was cascoded by a second, wider l=0.5
+native whose gate is vclk_ref, with the follower gate on a 0.946 tap of it.
+
+Clock-rail reference: bias PMOS leaves saturation at ss, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the cascode gate on vclk_ref, the reference sits near 1.6 V at ss and
+-40 C, and the bias mirror output (xmpclk) at 1.71 V then has about 0.12 V
+across it and 38 uS of output conductance. That put vdd on vclk_ref at
+-12 dB at 1 MHz. A 200 kOhm resistor and 25 pF of MIM were added between
+vclk_ref and the cascode gate inside vreg_clk, which restored 29 to 31 dB.
+
+Clock-rail replica: finger width changes the native threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A w=5 um replica of the follower (w=100 um, nf=4) did not track it over
+corners, because the native model bins on the finger width (5 um against
+25 um moves vth by about 20 mV and the current by 50 %). The replica is now
+one 25 um finger at the follower's mid-load current density.
+
+Clock-rail replica: diode connection runs in triode at 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The native threshold reaches -0.3 V at ff and 125 C, so a diode-connected
+replica runs in triode, reports too high a V_GS, and put vdd_clk 0.11 V
+high. The replica gate was moved to a lower tap (0.80 of vclk_ref) than the
+follower gate (0.946), which gives the replica drain-source headroom at
+every corner.
+
+Clock-rail load regulation fills the whole window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From 1 to 7 mA the follower V_GS moves by 0.09 to 0.13 V (subthreshold
+slope plus DIBL), which together with the process spread of the bias
+current did not fit the 1.30 to 1.45 V window. A 2 mA bleed (0.68 kOhm)
+narrows the current range, and the cascode was widened to 32 instances so
+that the follower keeps its saturation margin at ss and 125 C.
+
+tspc_div12 fails on the rail at ss, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss and -40 C the rail gives 1.31 V at 7 mA, and tspc_div12 divides by
+18 there. It needs about 1.335 V at that corner. The rail cannot rise that
+far without passing 1.45 V at ff and 1 mA, so the divider needs resizing
+(not fixed in vreg_clk).
+
+4 Pumps and window comparators
+==============================
+
+
+PMOS mirror loads leave no headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tap amplifier used a native and a standard NMOS pair into a PMOS
+mirror. The pfet_01v8 threshold is close to 1 V, so the mirror diode sat near
+0.74 V and the native pair had no drain-source voltage at vmid. The amplifier
+was rebuilt as a folded cascode with PMOS current sources at 0.2 V drop, which
+keeps the native pair saturated from 0.45 to 1.35 V.
+
+Bare native follower has a gain of 0.83
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A flipped voltage follower with a native input device was tried as the whole
+tap buffer. Body effect raised its V_GS with the output level, so vctl_p read
+0.554 V for vtap_lo and 1.219 V for vtap_hi and the trim span shrank from
+0.79 V to 0.66 V. The folded-cascode amplifier now drives the follower, and the
+span is 0.785 V at tt.
+
+Level shift drove the follower into the rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the dummy-node follower a 0.42/2 level-shift device needed 1.12 V of V_GS,
+so its drain node reached the supply and the shunt device could not sink the
+steered current. The dummy node rose to 1.78 V while up was asserted. A wider
+level-shift device set the drain node near 1.5 V and the node now tracks vctl_p.
+
+Tap buffer impedance at 30 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 0.5 um natives the follower loop gain was only about 5, because the
+native output conductance is high, and the buffer measured 356 Ohm at 30 MHz.
+The loop device was lengthened to 0.9 um, its load to 2 um, and the idle
+current raised to about 100 uA. The buffer measures 88 Ohm at tt and 212 Ohm at
+ss.
+
+Narrow fingers fall outside the model bins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A source DAC built from 0.7 um fingers (w=5.6 nf=8) made ngspice stop with a
+negative Vsat and Pclm in nshort_model.13. The same failure occurs for 0.467 um
+and 1.4 um fingers. The cp_prop DACs use 2.92 um fingers and the cp_int DACs use
+single-finger devices.
+
+Scratch runs without the HSPICE compatibility mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Scratch decks run without ngbehavior=hsa gave a w=5.6 nf=2 device 0.81 times
+and a w=89.6 nf=32 device 1.01 times the current of a single 2.8 um finger,
+while signoff, which sets hsa, gives 0.958 for all three. The up/dn ratio trim
+chosen from those runs was 2.5 % off. Scratch runs now use a .spiceinit with
+ngbehavior=hsa and reltol=1e-4, and the cp_prop source mirror was retrimmed.
+
+Pump baselines read zero
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bench ran one 225 us transient with a 20 ns maximum step, so the
+4 ns windows before each pump pulse held no time point and every baseline
+measured zero. The pump pulses now have their own 80 ns transient, and the
+averages are taken on the linearized waveform.
+
+Native dummy follower leaves 70 mV of offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without an amplifier the dummy-node followers tracked vctl with a gain of about
+0.84, again from native body effect. The dummy node sat 86 mV above vctl_p at
+0.45 V and 55 mV below it at 1.35 V, and charge sharing on the steering tails
+gave up to 15.6 fC a cycle in cp_prop with 150 ps up and dn pulses at ss. Each
+follower now has its own folded-cascode amplifier, the offset is below 17 mV at
+every corner, and the net charge is 5.5 fC a cycle at most.
+
+Window flag chatters at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss the vi_high output showed a 3 ns runt pulse at its trip point. The second
+comparator stage slews slowly through the inverter threshold, and kickback
+from the flag edge reversed the first inverter. The first inverter of each
+comparator is now a Schmitt trigger, and no second crossing is seen at tt, ss
+or ff.
+
+5 Phase detector and CMOS dividers
+==================================
+
+PFD reset overlap far above 150 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first PFD reset path (NAND of both outputs, two delay inverters, then a
+NAND with en) held up and dn together for 580 ps at tt. On vdd_clk at 1.4 V a
+fan-out-of-four inverter in this kit takes about 117 ps, so every loaded gate in
+the loop cost 60 to 100 ps. The delay inverters were removed, the reset gate
+became one OAI gate fed by the dynamic nodes yu and yd, and the loop devices
+were widened, which gives 305 ps at tt, 368 ps at ss and 242 ps at ff. About
+150 ps is not reachable at this supply with 21 fF on each output.
+
+PFD gain above one for small offsets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 2 um / 1 um output drivers the 20 to 80 % rise of up took 168 ps, so the
+short reset pulses never reached full swing and the up minus dn width grew to
+1.2 times the offset at 200 ps and 1.5 times at 10 ps. The drivers were widened
+to 3 um / 1.5 um with matching predrivers, which brings the gain to about 1.06
+at 200 ps and 1.2 at 10 ps at every corner.
+
+Divider delay and supply pushing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tspc_div12 sizing had 708 ps of input-to-output delay and pushed by
+1250 ps/V at tt, because the rising outputs of the ripple chain pass two gates
+per stage into minimum-width loads. Widening the output pull-ups, the evaluate
+pairs and the output buffer cut this to 563 ps and 972 ps/V at tt for about
+20 uA more supply current.
+
+Divider ratio read across the supply step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The div bench first reported ref_div2_ratio = 1.998, because its two output
+edges straddled the 20 mV supply step and the delay change entered the period.
+The step was moved to 28 ns, after every ratio window.
+
+Forced-state runs that stopped too early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Some of the 32 forced initial states of tspc_div12 gave no second output edge in
+a 12 ns run, because the first output edge came late. The runs were lengthened
+to 20 ns before their ratio was judged.
+
+ngspice control-block pitfalls
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck parameters are not visible in a .control block, so each one that a measure
+needs is exported with .csparam. A comparison in let (for example
+up_peak > vmid) returned a small number rather than 0 or 1, so the enable flag
+is set with an if block instead.
+
+6 CML divider and output buffers
+================================
+
+
+Divider latches did not regenerate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut of cml_div2 held both outputs balanced and never divided. The
+mirror diode (nfet_01v8_lvt 2/0.5 at 100 uA) needed 0.98 V of gate drive, so the
+tails sat in triode, and 6 um track and hold pairs gave a loop gain below one.
+The reference finger was widened to 6/0.5 (0.2 V saturation voltage) and the
+pairs to 12 um and 24 um.
+
+Tail left saturation at the clock crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clock gates biased at 1.1 V the tail node fell to 0.27 V against a
+0.2 V saturation voltage, which is design-review finding 12 again. nbias is now
+lifted 0.5 V above the mirror diode by a 5.1 kOhm res_high_po and biases the
+clock gates, and the switches were widened to 16 um. The tail node stays at
+0.40 V or more at every corner.
+
+Divider self-oscillation far above the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With equal track and hold pairs and 330 Ohm loads the free-running output ran
+at 6 to 9 GHz, so the sensitivity minimum sat near 14 GHz of input. At ss the
+divider failed at 4.4 and 5.2 GHz with 0.6 V differential peak. The hold pair
+was doubled and the loads raised to 562 Ohm at 1.0 mA, which brings the
+free-running output to 2.5 to 3.6 GHz, and the divider now works from 0.2 V
+differential peak at every corner.
+
+nfet_01v8_lvt model bin stops ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An nfet_01v8_lvt of 3 to 5 um total width at l = 0.15 (bin 24) stops the run
+with "Pclm is not positive" at ff and in some tt cases. The bin is chosen from
+the total width, so splitting into fingers does not help. The buffer uses
+repeated 1.5 um instances, and no lvt device of that width range remains.
+
+Self-biased inverter too weak on vdd_clk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A self-biased inverter of nfet_01v8 and pfet_01v8 at 1.4 V sits at its trip
+point with about 20 uA and gave a gain below one at 2.4 GHz, because both
+thresholds leave little overdrive at mid-rail. The buffer units use an lvt nfet
+with a pfet of 4.3 times its width.
+
+Buffer stages with different trip points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stages sized with different finger counts had trip points a few tens of mV
+apart, and the DC gain of the chain held the output at one rail. Every stage is
+now built from one repeated unit, so all trip points match.
+
+Cross-coupled keeper settled slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A keeper between the two buffer paths fixed the duty cycle at typical, but the
+I and Q buffer delays then settled with a time constant near 3 ns after start-up,
+and a 7 ns run read 11.6 degrees of quadrature error at 5.2 GHz. At ss the
+keeper also stopped the buffer from toggling at 2.6 GHz. It was removed.
+
+Duty cycle collapsed at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With only the first stage self-biased, the signal rectified in the later stages
+moved their operating points, and the duty cycle fell to 34 % at ss with a
+5.2 GHz clock. Biasing the gates from an input-shorted replica instead left the
+output stuck at one rail. Feedback resistors on the first three stages hold
+every stage at its trip point, and the duty cycle is now 47.5 to 51.2 % over
+corners and clock frequencies.
+
+Bench start-up disturbed the measurement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An .ic imbalance on i_p and i_n charged the coupling capacitors of the I
+buffers differently from those of the Q buffers and biased the first
+quadrature readings. The bench now starts the latches with a 50 ps current kick
+and measures after 5 ns.
+
+Quadrature error under mismatch (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the kit's mismatch switched on (MC_MM_SWITCH=1, eight seeds, tt) the
+quadrature error read from the CMOS outputs spreads with a sigma near 5
+degrees, while the CML outputs of the divider stay within 0.5 degrees.
+Removing the mismatch from one buffer stage at a time shows that the first
+self-biased inverter dominates, because its devices run at about 0.15 V of
+overdrive on vdd_clk, so a few mV of threshold mismatch shifts its pull-up and
+pull-down strengths by more than 10 %. A tripled first stage or a differential
+preamplifier on vdd_clk only brought the sigma to about 4 degrees. This is not
+fixed yet.
+
+7 Measurement code
+==================
+
+
+Feedback clock off frequency read as a phase wrap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first phase_errors paired each reference edge with the nearest feedback
+edge and raised only when none lay within half a period. A feedback clock 2 %
+fast always has an edge within half a period, so its cycle slips came out as a
+smooth wrap from -P/2 to +P/2. phase_errors now also requires exactly one
+feedback edge per reference cycle and raises otherwise.
+
+Row-by-row wrdata parsing was slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Parsing every wrdata row in Python took 1.1 s of CPU for a 250 000-row,
+ten-column file, which a 1 us loop run easily reaches. read_wrdata now reads the
+rows with numpy.loadtxt (0.4 s) and only falls back to the row loop to name the
+bad row of a garbled file.
+
+Lock tests passed with the limit check disabled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every lock_ok test that pushed one error beyond 50 ps also pushed the spread
+beyond 10 ps, so a mutant that skipped the limit on the first or last error of
+the window still passed. A case with all errors at 45 ps and one at 52 ps
+(spread 7 ps), placed first and last in the window, now fails it.
+
+Name aliases untested by the generated file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RC deck wrote every vector as v() or i(), so removing the v(node) to node
+alias left the suite green. The deck now writes out under its bare name, which
+is what ngspice puts in the header for ``wrdata file out``.
+
+Subcircuit port has no hierarchical name
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A probe of v(xsub.b), where b is a port of the subcircuit, failed with
+"no such vector xsub.b". ngspice names only internal nodes as xsub.node, and a
+port node is reached by its name in the parent.
+
+8 Loop bench and behavioural stand-ins
+======================================
+
+Behavioural VCO phase charged at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The behavioural VCO integrates its frequency offset on a capacitor with a
+1 TOhm leak, gated by u(time). ngspice evaluates u(0) as 0.5, so the operating
+point charged the phase node to -5e9 V and the phase lost its precision (the
+VCO ran 5 MHz off its tuning law). The gate is now u(time-1e-15).
+
+Clock rail low with the transistor bias and follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the transistor bias and vreg_clk in the loop (behavioural blocks
+elsewhere), vdd_clk settled at 1.13 V instead of about 1.4 V. The bias makes
+vclk_ref 1.5 V while the native follower drops about 0.37 V at its load, so the
+reference must sit near 1.8 V, or the follower must be wider, for the rail to
+reach 1.4 V. The behavioural loop still locked at 1.13 V.
+
+Operating point lost behind a balanced CML divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the transistor cml_div2 driving the behavioural cml2cmos, the operating
+point failed through gmin and source stepping and the pseudo-transient ran
+for over 13 CPU minutes without finishing. The divider rests balanced at DC,
+so the high-gain behavioural buffer and the latches after it had no decisive
+solution. The behavioural cml2cmos now carries a 10 mV input offset, and the
+operating point converges in dynamic gmin stepping.
+
+Stop time on the time-step grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first transistor pre-roll ended with "timestep too small" at its very
+last point, with a final step of 5e-24 s. Its stop time (32.5 ns, later 31.5
+ns) was a whole number of 4 ps steps, and rounding left a vanishing step
+before it, which the transistor matrix could not take. Both runs now stop half
+a step off the grid.
+
+Reference at mid-rail at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the reference became a smooth B source, a reference phase of zero put
+ref_in at exactly vdd/2 at time zero. The divider after ref_buf then had no
+stable DC solution, gmin and source stepping failed, and the pseudo-transient
+ran for 12 CPU minutes on the behavioural netlist before it was stopped. The
+reference is now held low for its first nanosecond.

@@ -1,0 +1,100 @@
+# dilcpll
+
+dilcpll is the 4.8 GHz clock source of a DRAM PHY on SKY130. It multiplies a
+200 MHz reference by 24 in an integer-N charge-pump PLL and delivers a 2.4 GHz
+write clock and its quadrature strobe through a CML divide-by-2. The loop has
+separate proportional and integral paths, the oscillator is a complementary LC
+VCO with a 3-bit capacitor bank, and every timing node is kept away from the
+memory controller's supply: the varactors are AC-coupled and biased from
+ground-referred references, and the CMOS clock path runs from vdd_clk, a
+native-follower rail. It runs from 1.8 V ±5 % over -40 to 125 °C.
+
+Every analog block is a hand-written SPICE subcircuit on the SKY130 devices
+(spice/), and the whole loop locks on transistors in ngspice. The logic, the
+z-domain loop model, the layout of the divider and the logic's flow are not
+built yet. They are listed in signoff/pending.
+
+## 1 Block diagram
+
+The signal path is shown below.
+
+```
+ref_in ─ ref_buf ─┬─ pfd ─┬─ cp_prop ─ vctl_p ─ small varactor ─┐
+                  │       └─ cp_int ── vctl_i ─ large varactor ─┤
+                  │                      └─ vwin (window flags) vco ═ coil (pi model)
+                  │    ┌────────────────────────────────────────┘
+                  │    cml_div2 (I, Q at 2.4 GHz, clock AC-coupled)
+                  │      ├─ cml2cmos ×2 ── wck_p/n, dqs_p/n
+                  │      ├─ cml2cmos (I) ── tspc_div12 ── fb (200 MHz) ── pfd
+                  │      └─ cml2cmos (Q, dummy load)
+                  └─ tspc_div2 ── ref_div2 (100 MHz logic clock)
+                          fb ── tspc_div2 ── fb_div2 (100 MHz, counted)
+bias feeds the pumps, VCO tail, CML tails, tap and window references, vgate
+vreg_clk makes vdd_clk for ref_buf, pfd, cml2cmos, tspc_div12, tspc_div2
+```
+
+The frequency falls as either control voltage rises, because more control
+voltage inverts more of the varactor channel. Both pumps therefore discharge
+their control node on up and charge it on dn. Band code 0 is the fastest band.
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Set-up and use
+
+Two commands do all set-up on a fresh machine. The first runs the main job,
+the closed loop on transistors at the typical corner, and writes the
+lock-transient plot to doc/lock_transient.png. The second runs the tests.
+
+```
+make loop
+make test
+```
+
+Both install what they need (Debian's make and rsync, and numpy, matplotlib
+and pytest from PyPI) on their first run. The machine must already hold
+ngspice 45, the SKY130 kit under $PDK_ROOT and `signoff`, the project's
+sign-off tool. `make test` runs the pytest suite of the measurement code and
+then `signoff run` on every configuration in signoff/. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
+pending list, signoff/pending, which `make test` prints first.
+
+While designing, one bench is run at one corner, for example
+`signoff sim signoff/dilcpll.toml vco --corner tt`. `make blocks` runs every
+block bench at `CORNER` (default tt).
+
+## 4 Verification
+
+The benches are listed in the following table.
+
+| Bench | Kind | Cells | Figures |
+|---|---|---|---|
+| vco | command, benches/vco.py | vco, coil, cml_div2, bias | fmin_ghz, fmax_ghz, overlap_pct; K per band, chord over local K_p, C-V midpoint, pushing |
+| loop | command, benches/pll.py --loop | every leaf block | lock_ok, power_mw; settled offset and spread, start offset, CPU time |
+| bias | deck, benches/bias.sp | bias, vreg_clk | reference voltages and currents, vdd_clk, supply rejection, start-up |
+| cp | deck, benches/cp.sp | cp_prop, cp_int, vwin, bias, vreg_clk, pfd, ref_buf | pump currents and matching, tap buffer impedance, preset, window trips, static offset with the real PFD |
+| pfd | deck, benches/pfd.sp | pfd, ref_buf | up minus dn against phase offset, reset overlap |
+| div | deck, benches/div.sp | tspc_div12, tspc_div2 | division ratios, delay and its supply sensitivity |
+| cml | deck, benches/cml.sp | cml_div2, cml2cmos, bias | division, systematic quadrature error, duty, currents |
+
+The loop bench first runs the VCO tuning it needs at its corner, picks the
+band whose 4.8 GHz crossing lies nearest vctl_i = 0.9 V and the trim code that
+sets I_p·|K_p| to 500 µA × 200 MHz/V, and measures the free-running frequency
+of the whole core in a short pre-roll with the PFD disabled. It then runs the
+whole transistor deck from that band, trim and vctl_p = vmid, with vctl_i
+started 30 mV from its lock value and about 200 ps of phase error when pfd_en
+rises, for 1.0 µs. The frequency offset of the start means that a dead
+integral path would leave about 90 ps of static error and fail lock_ok. lock_ok
+is 1 when every PFD edge difference over the last 50 reference cycles lies
+within ±50 ps and their spread is under 10 ps.
+
+## 5 Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a leaf block, the top level pll_core.sp, behavioural stand-ins in spice/behavioural/ |
+| benches/ | block bench decks, vco.py, pll.py, measurement code (measure.py) and the ngspice runner |
+| signoff/ | dilcpll.toml, the locked limits copy, pending |
+| tests/ | pytest of the measurement code, tests/cases/ |
+| doc/ | design_review.rst, design_failures.rst, plots |
