@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import json
 import os
 import re
 import subprocess
@@ -43,7 +44,11 @@ CODE_MAX       = 31
 # A dead integral path leaves about 90 ps of static error from this start,
 # which fails lock_ok, so the offset must stay.
 START_OFFSET   = 0.030        # vctl_i preset above its lock value (V)
-TANK_KICK      = 0.02         # .ic imbalance either side of 0.75 V
+TANK_KICK      = 0.02         # .ic imbalance either side of TANK_COMMON
+# The tank starts at the common mode it keeps while oscillating. Started at
+# 0.75 V, the step coupled into the AC-coupled varactor gates and vgate and
+# took microseconds to bleed off, so the loop tracked a drifting oscillator.
+TANK_COMMON    = 0.61
 
 PREROLL        = 20e-9        # PFD held off while the VCO and dividers start
 INITIAL_ERROR  = 200e-12      # ref edge ahead of the fb edge at enable
@@ -56,7 +61,8 @@ VCO_WINDOW     = 100e-9
 EDGE           = 50e-12       # 10 to 90 % of the reference and enable
 
 VECTORS = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)", "v(xcore.vctl_p)",
-           "v(xcore.tank_p)", "v(xcore.tank_n)", "v(xcore.vdd_clk)", "i(vsupply)"]
+           "v(xcore.tank_p)", "v(xcore.tank_n)", "v(xcore.vdd_clk)", "v(xcore.vgate)",
+           "i(vsupply)"]
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -68,7 +74,10 @@ DECK = """\
 .include {netlist}
 .include {core}
 
-.options method=trap
+* A 1 TOhm shunt on every node and a set state of the CML divider let the
+* operating point converge in gmin stepping. Without them it fell back to a
+* pseudo-transient that ran for over ten minutes at ff.
+.options method=trap rshunt=1e12
 
 * supply
 vsupply  vdd       0          dc {{vdd}}
@@ -106,6 +115,7 @@ cvihigh  vi_high   0          20f
 * preset voltages and the tank kick; the operating point settles the rest
 .ic v(xcore.vctl_p)={vctl_p:.6f} v(xcore.vctl_i)={vctl_i:.6f}
 +   v(xcore.tank_p)={tank_p:.4f} v(xcore.tank_n)={tank_n:.4f}
++   v(xcore.i_p)={cml_low:.3f} v(xcore.i_n)={cml_high:.3f} v(xcore.q_p)={cml_high:.3f} v(xcore.q_n)={cml_low:.3f}
 
 .control
 set num_threads=1
@@ -143,7 +153,8 @@ def write_deck(path, tag, setup, ref_delay, enable, stop, data):
         codes=code_sources(setup["band"], setup["trim"]),
         enable=enable, enable_edge=EDGE / 2,
         vctl_p=VCTL_MID, vctl_i=setup["vctl_i_start"],
-        tank_p=0.75 + TANK_KICK, tank_n=0.75 - TANK_KICK,
+        tank_p=TANK_COMMON + TANK_KICK, tank_n=TANK_COMMON - TANK_KICK,
+        cml_high=setup["vdd"], cml_low=setup["vdd"] - 0.5,
         vectors=" ".join(VECTORS), step=TIME_STEP, stop=stop, data=data)
     with open(path, "w") as handle:
         handle.write(text)
@@ -426,6 +437,20 @@ def plot(path, wave, errors, enable, title):
     plt.close(figure)
 
 
+def replot(folder, path):
+    """Plot a finished loop run from its own folder."""
+    with open(os.path.join(folder, "loop_run.json")) as handle:
+        run = json.load(handle)
+    wave = read_wrdata(os.path.join(folder, "loop.txt"), ["time"] + VECTORS)
+    errors = []
+    with open(os.path.join(folder, "loop_errors.csv"), newline="") as handle:
+        for row in csv.DictReader(handle):
+            errors.append(1e-12 * float(row["error_ps"]))
+    if len(errors) < LOCK_CYCLES:
+        raise MeasureError(f"{folder}: too few cycles in loop_errors.csv")
+    plot(path, wave, np.asarray(errors), float(run["enable"]), run["title"])
+
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -452,7 +477,18 @@ def main():
                         help="run the closed-loop transient of the whole core")
     parser.add_argument("--plot", metavar="PATH",
                         help="write the lock transient as a PNG")
+    parser.add_argument("--from", dest="source", metavar="DIR",
+                        help="plot the loop run already in DIR instead of running")
     arguments = parser.parse_args()
+    if arguments.source:
+        if not arguments.plot:
+            parser.error("--from needs --plot")
+        try:
+            replot(arguments.source, arguments.plot)
+        except (MeasureError, OSError, ValueError, KeyError) as failure:
+            print(f"pll.py: {failure}", file=sys.stderr)
+            return 1
+        return 0
     if not arguments.loop:
         parser.error("only the closed-loop bench (--loop) is available")
 
@@ -470,9 +506,11 @@ def main():
     kind = netlist_kind(setup["netlist"])
     write_csv(os.path.join(setup["workdir"], "loop_errors.csv"), wave, ref_edges,
               errors, enable)
+    title = f"dilcpll lock transient, {setup['corner']}, {kind}"
+    with open(os.path.join(setup["workdir"], "loop_run.json"), "w") as handle:
+        json.dump({"enable": enable, "title": title}, handle)
     if arguments.plot:
-        plot(arguments.plot, wave, errors, enable,
-             f"dilcpll lock transient, {setup['corner']}, {kind}")
+        plot(arguments.plot, wave, errors, enable, title)
 
     print(f"# netlist: {kind}")
     for band in range(BANDS):

@@ -131,10 +131,9 @@ The findings are listed in the following table.
        through bands.
      - serious
      - The window flags raise only drift. Recalibration follows a register
-       command, and lol comes from count errors or from a second, outer
-       window at the ends of the usable range.
-     - Not built yet. The rule stands in the logic description of the
-       datasheet and the case in signoff/pending.
+       command, and lol comes from count errors.
+     - Not built yet. The rule stands in the logic description
+       (dilcpll control logic, section 2) and the case in signoff/pending.
    * - R2
      - A loop bench that starts on frequency passes with a dead integral
        path, because the proportional path alone leaves about 20 ps.
@@ -142,9 +141,10 @@ The findings are listed in the following table.
      - The loop bench starts vctl_i 30 mV from its lock value (about
        9 MHz), so a dead integral path leaves about 90 ps and fails
        lock_ok. Agreement of the fitted ω_n with the model is still to come.
-     - Loop bench (start offset printed as start_offset_mhz and bounded by
-       a goal). The ω_n agreement needs the model and stands in
-       signoff/pending.
+     - Loop bench (start offset printed as start_offset_mhz). Behavioural
+       loop at tt with hold forced high: lock_ok 0 from the 30 mV start
+       (90.9 ps static error) and 1 from a 0 mV start (0.4 ps). The ω_n
+       agreement needs the model and stands in signoff/pending.
    * - R3
      - One count of the band counter is 37.5 MHz, so a cal_fail limit of
        half a band step (1.07 counts) fails about 1 reset in 200 on good
@@ -152,5 +152,6 @@ The findings are listed in the following table.
      - minor
      - cal_fail needs a final error of three counts or more, the counter's
        one-count uncertainty added to half a band step.
-     - Not built yet. The rule stands in the logic description and the
-       case (straddled bands over swept fb_div2 phase) in signoff/pending.
+     - Not built yet. The rule stands in the logic description
+       (dilcpll control logic, section 2) and the case (straddled bands over swept fb_div2
+       phase) in signoff/pending.

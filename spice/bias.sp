@@ -92,7 +92,7 @@ xmprep   vgate vgate vcopy vcopy sky130_fd_pr__pfet_01v8
 +        w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ replica of the varactor device
 xmnrep   vgate nmaster vss vss sky130_fd_pr__nfet_01v8
 +        w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ about 0.25 uA, less where vgate nears ground
-xcgate   vgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                $ 1 pF, holds vgate against varactor kickback
+xcgate   vgate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100              $ 20 pF, absorbs the gates' charge at oscillator start-up
 
 * ---------------------------------------------------------------------------
 * Preset level, 60 uA into 15 kOhm

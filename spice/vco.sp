@@ -102,8 +102,8 @@ xvip     vctl_i gi_p vctl_i vctl_i sky130_fd_pr__pfet_01v8 w=210 l=0.35 nf=42
 +        ad=31.18 as=31.18 pd=227.5 ps=227.5  $ 250 MHz or more per band at ss
 xvin     vctl_i gi_n vctl_i vctl_i sky130_fd_pr__pfet_01v8 w=210 l=0.35 nf=42
 +        ad=31.18 as=31.18 pd=227.5 ps=227.5  $ matched
-xrgip    gi_p vgate vss sky130_fd_pr__res_high_po w=0.35 l=30  $ gate bias, no DC load
-xrgin    gi_n vgate vss sky130_fd_pr__res_high_po w=0.35 l=30  $ gate bias
+xrgip    gi_p vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.5  $ 7.5 kOhm gate bias, settles the gate in 30 ns
+xrgin    gi_n vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.5  $ gate bias
 
 * ---------------------------------------------------------------------------
 * Proportional varactor pair
@@ -114,8 +114,8 @@ xvpp     vctl_p gp_p vctl_p vctl_p sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=24
 +        ad=18.12 as=18.12 pd=132.2 ps=132.2  $ K_p near -200 MHz/V at 0.9 V
 xvpn     vctl_p gp_n vctl_p vctl_p sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=24
 +        ad=18.12 as=18.12 pd=132.2 ps=132.2  $ matched
-xrgpp    gp_p vgate vss sky130_fd_pr__res_high_po w=0.35 l=30  $ gate bias, no DC load
-xrgpn    gp_n vgate vss sky130_fd_pr__res_high_po w=0.35 l=30  $ gate bias
+xrgpp    gp_p vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.5  $ 7.5 kOhm gate bias, settles the gate in 30 ns
+xrgpn    gp_n vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.5  $ gate bias
 
 * ---------------------------------------------------------------------------
 * Fixed trim
