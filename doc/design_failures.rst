@@ -231,7 +231,41 @@ from the flag edge reversed the first inverter. The first inverter of each
 comparator is now a Schmitt trigger, and no second crossing is seen at tt, ss
 or ff.
 
-5 Phase detector and CMOS dividers
+5 Pump static offset
+====================
+
+
+cp_int dn pulse lost under unequal PFD loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The closed loop locked with fb 100 ps ahead of ref. Behind the real PFD with
+ref and fb coincident, cp_int delivered 11.4 fC per cycle of net discharge
+(271 ps equivalent at tt). cp_prop put its 64 um pfet switch gates on dn and
+dnb and only 24 um nfet gates on up and upb, so dn reached only 0.76 V during
+the reset overlap and the NAND in cp_int never turned its dn switch on. cp_prop
+now drives its switches through local inverters and loads only upb and dnb,
+with one small inverter each.
+
+Break-before-make steering pairs in cp_int
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With equal PFD loads, cp_int still delivered 4 to 5 fC per cycle of net charge,
+now on the dn side. Both steering pairs switched their main and dummy devices
+at the same time, so both were off near the crossing point. The source tail
+rose by 0.28 V and emptied into vctl_i when the dn switch closed. Each dummy
+is now driven from its main switch gate one inverter later, so the main switch
+always closes first.
+
+Channel charge of the cp_int switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the timing fix, the net charge still moved by 2.3 fC between vctl_i 0.6
+and 1.2 V because the 6 um steering switches carried channel charge that
+changes with their gate drive. The switches (and the xprs replica) were
+narrowed to 2 um, which left 0.5 fC of spread, and the up switch driver was
+trimmed to centre it.
+
+6 Phase detector and CMOS dividers
 ==================================
 
 PFD reset overlap far above 150 ps
@@ -285,7 +319,7 @@ needs is exported with .csparam. A comparison in let (for example
 up_peak > vmid) returned a small number rather than 0 or 1, so the enable flag
 is set with an if block instead.
 
-6 CML divider and output buffers
+7 CML divider and output buffers
 ================================
 
 
@@ -379,7 +413,7 @@ pull-down strengths by more than 10 %. A tripled first stage or a differential
 preamplifier on vdd_clk only brought the sigma to about 4 degrees. This is not
 fixed yet.
 
-7 Measurement code
+8 Measurement code
 ==================
 
 
@@ -422,7 +456,7 @@ A probe of v(xsub.b), where b is a port of the subcircuit, failed with
 "no such vector xsub.b". ngspice names only internal nodes as xsub.node, and a
 port node is reached by its name in the parent.
 
-8 Loop bench and behavioural stand-ins
+9 Loop bench and behavioural stand-ins
 ======================================
 
 Behavioural VCO phase charged at the operating point
@@ -469,3 +503,83 @@ ref_in at exactly vdd/2 at time zero. The divider after ref_buf then had no
 stable DC solution, gmin and source stepping failed, and the pseudo-transient
 ran for 12 CPU minutes on the behavioural netlist before it was stopped. The
 reference is now held low for its first nanosecond.
+
+Transistor loop started 88 MHz off its preset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first all-transistor loop at tt started at 4.712 GHz instead of about
+4.791 GHz, although the VCO tuning bench had put 4.8 GHz at vctl_i 1.014 V in
+band 3. The loop deck loads the VCO differently from the tuning bench, and the
+loop settled near vctl_i 0.76 V. The phase error peaked at 790 ps, overshot to
+-117 ps and was still at -96 ps after 1 us, so lock_ok was 0. The bench now
+measures the free-running frequency in the pre-roll and, when it misses the
+intended start by more than 2 MHz, corrects the vctl_i preset once through the
+measured K_i and repeats the pre-roll.
+
+Cycle slip in acquisition failed the whole bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+phase_errors raises on a cycle slip anywhere in the sequence, which would have
+turned an acquisition slip into a missing figure. The bench now records slips
+with a plain nearest-edge error for the plot and the CSV, and judges lock only
+on the last 50 reference cycles, where a slip gives lock_ok = 0.
+
+Transistor loop settles with a -96 ps static offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the corrected preset (start offset -17.7 MHz) the all-transistor loop at
+tt acquired without a cycle slip but settled at -96 ps (fb ahead of ref) with
+a spread of 2 ps, so lock_ok was 0. vctl_p rested at 0.985 V, 85 mV above
+vmid, while vctl_i still rose by about 0.04 mV/ns. The cause is not yet
+found. An up/down mismatch or a leak of about 0.8 uA at vctl_i in the
+integral pump would give this offset, and it must be checked on the pump bench.
+
+
+10 Integration
+==============
+
+Operating point at ff fell back to a pseudo-transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench's pre-roll at ff failed gmin and source stepping and ran in
+ngspice's pseudo-transient operating point for over 14 CPU minutes without
+finishing. The CML divider rests balanced at DC and the TSPC dividers have
+floating dynamic nodes, so the operating point had no decisive solution. The
+loop deck now sets a divided state on the divider outputs with .ic and a
+1 TOhm shunt on every node, and the operating point converges in dynamic gmin
+stepping within a minute.
+
+Static phase offset of the first transistor loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first loop with every block on transistors settled in frequency with fb
+100 ps ahead of ref, so lock_ok was 0. The integral pump delivered 11 fC per
+cycle of net charge behind the real PFD because the proportional pump loaded
+dn and dnb three times as much as up and upb (see the pump entries). After
+the pump fix the offset fell to 51 ps.
+
+Loop tracking a slow drift of the oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the pump fix the error at tt still ended near -51 ps while vctl_i kept
+rising by about 58 mV/us, so the integral path was tracking a drift of the
+oscillator's own frequency. The loop deck started the tank at 0.75 V, well
+above the 0.61 V common mode it keeps while oscillating, and the step coupled
+through the varactors' coupling capacitors into the gate nodes and vgate. With
+30 kOhm gate resistors and 1 pF on a vgate node of about 100 kOhm, vgate fell
+to -0.04 V and took over a microsecond to recover. Ten times the replica
+current alone made it worse (-85 ps), because vgate then recovered inside the
+lock window. The gate resistors are now 7.5 kOhm, vgate carries 20 pF, and the
+loop bench starts the tank at 0.61 V. The loop then ends at +36 ps with a
+spread of 8.2 ps (lock_ok 1).
+
+Tuning bench and loop disagreed on the preset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tank started at 0.75 V the VCO ran about 80 MHz slower in the loop
+deck than in the vco bench at the same band and vctl_i (4.716 against
+4.796 GHz at 1.029 V, band 3, tt), and small changes elsewhere in the deck
+moved it by up to 150 MHz. After the start and gate-bias fix above, the
+lock value of vctl_i from the loop (0.808 V) agrees with the bench (0.814 V).
+The loop bench still measures the free-running frequency of the whole core in
+its pre-roll and corrects the preset once if it misses by more than 2 MHz.

@@ -39,7 +39,48 @@ their control node on up and charge it on dn. Band code 0 is the fastest band.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the schematic (every block on transistors, with
+junction areas and estimated wire loads). Each row names the bench; `signoff
+run` made the vco and loop rows, and `signoff sim signoff/dilcpll.toml BENCH
+--corner X` made the block rows. No figure here comes from a model or an
+extracted layout yet.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, all bands (GHz) | ≤ 4.68 | LOWTT | LOWSS | LOWFF | vco |
+| Highest frequency, all bands (GHz) | ≥ 4.92 | HIGHTT | HIGHSS | HIGHFF | vco |
+| Least adjacent band overlap (%) | ≥ 30 | OVTT | OVSS | OVFF | vco |
+| K_i in band 3 (MHz/V) | log | KITT | KISS | KIFF | vco |
+| K_p at vctl_p 0.9 V (MHz/V) | log | KPTT | KPSS | KPFF | vco |
+| Chord over local K_p | log | CHTT | CHSS | CHFF | vco |
+| C-V midpoint of the vctl_p pair (V) | log | CVTT | CVSS | CVFF | vco |
+| Supply pushing (MHz/V) | log | PUTT | PUSS | PUFF | vco |
+| Closed loop lock_ok | 1 at tt | LOCKTT | LOCKSS | LOCKFF | loop |
+| Settled offset, spread of the last 50 PFD errors (ps) | ±50, < 10 | OFFTT | OFFSS | OFFFF | loop |
+| Power of the locked loop (mW) | ≤ 40 at tt | PWRTT | PWRSS | PWRFF | loop |
+| Loop transient CPU time (s) | | CPUTT | CPUSS | CPUFF | loop |
+| vdd_clk at 6 mA (V) | | 1.364 | 1.315 | 1.397 | bias |
+| vdd to vdd_clk rejection, worst of 1 to 50 MHz (dB) | ≥ 26 | 28.3 | 26.2 | 30.2 | bias |
+| vgate (V) | | 0.061 | 0.167 | 0.014 | bias |
+| PFD reset overlap (ps) | | 305 | 368 | 242 | pfd |
+| up minus dn at ±50 ps of offset (ps) | | 58.8 / -58.0 | 58.3 / -58.8 | 60.2 / -58.0 | pfd |
+| tspc_div12 ratio, delay (ps), delay pushing on vdd_clk (ps/V) | | 12, 563, 972 | 12, 704, 1159 | 12, 441, 717 | div |
+| Systematic I to Q error at the CMOS outputs (deg) | | -0.09 | -0.11 | -0.06 | cml |
+| CMOS output duty (%) | | 48.9 | 48.0 | 50.9 | cml |
+| cml_div2 current, four cml2cmos current (mA) | | 1.93, 4.21 | 1.58, 3.83 | 2.32, 4.78 | cml |
+| Pump currents I_p, I_i at code 18 (µA) | | CPTT | CPSS | CPFF | cp |
+| Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | ZBTT | ZBSS | ZBFF | cp |
+| Integral pump static offset behind the real PFD (ps) | | OSTT | OSSS | OSFF | cp |
+
+The div and pfd benches feed vdd_clk from an ideal source of 0.7·vdd + 0.14 V
+(1.40, 1.34 and 1.46 V), close to what vreg_clk gives. The rows that the
+specification sets but that are not built yet (the loop model, the logic, the
+pump spur and quadrature benches, the layout and the flow) are in
+signoff/pending with the reason for each.
+
+The loop transient below is the tt run of the loop bench.
+
+![Lock transient at tt, schematic](doc/lock_transient.png)
 
 ## 3 Set-up and use
 
