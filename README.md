@@ -47,18 +47,18 @@ extracted layout yet.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, all bands (GHz) | ≤ 4.68 | LOWTT | LOWSS | LOWFF | vco |
-| Highest frequency, all bands (GHz) | ≥ 4.92 | HIGHTT | HIGHSS | HIGHFF | vco |
-| Least adjacent band overlap (%) | ≥ 30 | OVTT | OVSS | OVFF | vco |
-| K_i in band 3 (MHz/V) | log | KITT | KISS | KIFF | vco |
-| K_p at vctl_p 0.9 V (MHz/V) | log | KPTT | KPSS | KPFF | vco |
-| Chord over local K_p | log | CHTT | CHSS | CHFF | vco |
-| C-V midpoint of the vctl_p pair (V) | log | CVTT | CVSS | CVFF | vco |
-| Supply pushing (MHz/V) | log | PUTT | PUSS | PUFF | vco |
-| Closed loop lock_ok | 1 at tt | LOCKTT | LOCKSS | LOCKFF | loop |
-| Settled offset, spread of the last 50 PFD errors (ps) | ±50, < 10 | OFFTT | OFFSS | OFFFF | loop |
-| Power of the locked loop (mW) | ≤ 40 at tt | PWRTT | PWRSS | PWRFF | loop |
-| Loop transient CPU time (s) | | CPUTT | CPUSS | CPUFF | loop |
+| Lowest frequency, all bands (GHz) | ≤ 4.68 | 4.401 | 4.252 | 4.543 | vco |
+| Highest frequency, all bands (GHz) | ≥ 4.92 | 5.257 | 5.113 | 5.354 | vco |
+| Least adjacent band overlap (%) | ≥ 30 | 74.3 | 71.6 | 75.2 | vco |
+| K_i in band 3 (MHz/V) | log | -392 | -385 | -368 | vco |
+| K_p at vctl_p 0.9 V (MHz/V) | log | -211 | -228 | -180 | vco |
+| Chord over local K_p | log | 0.88 | 0.85 | 0.91 | vco |
+| C-V midpoint of the vctl_p pair (V) | log | 1.08 | 0.97 | 1.21 | vco |
+| Supply pushing (MHz/V) | log | 3.9 | 5.5 | -8.9 | vco |
+| Closed loop lock_ok | 1 at tt | 1 | 1 | 1 | loop |
+| Settled offset, spread of the last 50 PFD errors (ps) | ±50, < 10 | 35.9, 8.2 | 46.9, 2.5 | 29.0, 3.4 | loop |
+| Power of the locked loop (mW) | ≤ 40 at tt | 22.9 | 18.9 | 27.9 | loop |
+| Loop transient CPU time (s) | | 1575 | 1430 | 1757 | loop |
 | vdd_clk at 6 mA (V) | | 1.364 | 1.315 | 1.397 | bias |
 | vdd to vdd_clk rejection, worst of 1 to 50 MHz (dB) | ≥ 26 | 28.3 | 26.2 | 30.2 | bias |
 | vgate (V) | | 0.061 | 0.167 | 0.014 | bias |
@@ -68,9 +68,9 @@ extracted layout yet.
 | Systematic I to Q error at the CMOS outputs (deg) | | -0.09 | -0.11 | -0.06 | cml |
 | CMOS output duty (%) | | 48.9 | 48.0 | 50.9 | cml |
 | cml_div2 current, four cml2cmos current (mA) | | 1.93, 4.21 | 1.58, 3.83 | 2.32, 4.78 | cml |
-| Pump currents I_p, I_i at code 18 (µA) | | CPTT | CPSS | CPFF | cp |
-| Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | ZBTT | ZBSS | ZBFF | cp |
-| Integral pump static offset behind the real PFD (ps) | | OSTT | OSSS | OSFF | cp |
+| Pump currents I_p up / down, I_i at code 18 (µA) | | 523 / 516, 42.1 | 421 / 418, 34.7 | 639 / 627, 50.5 | cp |
+| Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | 88 | 211 | 36 | cp |
+| Integral pump static offset behind the real PFD, worst of vctl_i 0.6 to 1.2 V (ps) | | 11.3 | 17.0 | -7.1 | cp |
 
 The div and pfd benches feed vdd_clk from an ideal source of 0.7·vdd + 0.14 V
 (1.40, 1.34 and 1.46 V), close to what vreg_clk gives. The rows that the
@@ -78,7 +78,12 @@ specification sets but that are not built yet (the loop model, the logic, the
 pump spur and quadrature benches, the layout and the flow) are in
 signoff/pending with the reason for each.
 
-The loop transient below is the tt run of the loop bench.
+The loop bench locks at all three corners (band 4, 2 and 5, trim 17, 16 and
+20 at tt, ss and ff). Its 1.0 µs transient takes 24 to 29 CPU minutes a
+corner, under the 30 minutes at which the two-run form would replace it, and
+signoff runs the three corners in parallel, so the whole of `make test` takes
+about 35 minutes on 8 cores. The loop transient below is the tt run of the
+loop bench.
 
 ![Lock transient at tt, schematic](doc/lock_transient.png)
 
