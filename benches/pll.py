@@ -320,8 +320,8 @@ def edge_errors(ref_edges, fb_edges):
 def loop_run(setup, workdir):
     fb_edges, ref_buf_delay, f_vco = pre_roll(setup, workdir, "preroll_tuned")
 
-    # The loop deck loads the VCO more than the tuning bench does, so the
-    # preset is corrected once from the free-running frequency it gives.
+    # The whole core can run off the tuning bench's frequency, so the preset
+    # is corrected once from the free-running frequency of the pre-roll.
     expected = F_TARGET + setup["k_i_local"] * START_OFFSET
     if abs(f_vco - expected) > RETUNE_LIMIT:
         setup["vctl_i_lock"] = (setup["vctl_i_start"]
