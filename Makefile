@@ -28,10 +28,17 @@ build/.deps: requirements.txt
 # ---------------------------------------------------------------------------
 # Closed loop at one corner, with the lock-transient plot
 # ---------------------------------------------------------------------------
+# The run's own status file decides the plot. signoff's exit status also
+# counts rows that this bench alone cannot measure, so it is only reported.
+LOOP_OUT := build/loop/$(CORNER)
+LOOP_DIR := $(LOOP_OUT)/spec/loop/$(CORNER)
+
 loop: deps
-	$(SIM) loop --corner $(CORNER)
-	$(PYTHON) benches/pll.py --plot doc/lock_transient.png \
-	    --from build/signoff/dilcpll.sim.loop/spec/loop/$(CORNER)
+	$(SIM) loop --corner $(CORNER) -j 1 --out $(LOOP_OUT); echo $$? > build/loop_verdict
+	@test -f $(LOOP_DIR)/loop_run.json || { \
+	    echo "loop run failed at $(CORNER), see $(LOOP_DIR)/command.log" >&2; exit 1; }
+	$(PYTHON) benches/pll.py --plot doc/lock_transient.png --from $(LOOP_DIR)
+	@echo "signoff sim loop exit status $$(cat build/loop_verdict), rows in $(LOOP_OUT)/spec/table.md"
 
 # ---------------------------------------------------------------------------
 # Block benches at one corner
@@ -67,3 +74,27 @@ lock-copy:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Control logic: bench, reset test, synthesis check and parameter sets
+# ---------------------------------------------------------------------------
+.PHONY: logic logic-cases
+
+logic: deps
+	$(SIM) logic --corner tt -j 1 --out build/logic
+	yosys -q -p 'read_slang rtl/*.sv; synth -top pll_ctrl; check -assert; select -assert-none t:$$_DLATCH*'
+
+# MODEL_RUN is a folder of recorded model bench runs, one a corner
+logic-cases:
+	@test -n "$(MODEL_RUN)" || { echo "set MODEL_RUN to the model bench runs" >&2; exit 1; }
+	for corner in tt ss ff; do \
+	    $(PYTHON) tb/make_cases.py $$corner $(MODEL_RUN) || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: crossings
+
+crossings: deps
+	$(PYTHON) benches/crossings.py

@@ -121,16 +121,14 @@ alter iload dc=6m
 * ---------------------------------------------------------------------------
 * Supply rejection to vdd_clk
 * ---------------------------------------------------------------------------
-ac lin 1 1meg 1meg
-let rr_1mhz_db      = -db(v(vdd_clk))
-let vmid_rr_1mhz_db = -db(v(vmid))
-print rr_1mhz_db vmid_rr_1mhz_db
-ac lin 1 10meg 10meg
-let rr_10mhz_db     = -db(v(vdd_clk))
-print rr_10mhz_db
-ac lin 1 50meg 50meg
-let rr_50mhz_db     = -db(v(vdd_clk))
-print rr_50mhz_db
+* worst over the ripple band, 20 points a decade from 1 to 50 MHz
+ac dec 20 1meg 50meg
+let rr_db           = -db(v(vdd_clk))
+let rr_worst_db     = vecmin(rr_db)
+let rr_1mhz_db      = rr_db[0]
+let rr_50mhz_db     = rr_db[length(rr_db) - 1]
+let vmid_rr_1mhz_db = -db(v(vmid))[0]
+print rr_worst_db rr_1mhz_db rr_50mhz_db vmid_rr_1mhz_db
 
 * ---------------------------------------------------------------------------
 * Start-up from the supply ramp

@@ -1,19 +1,21 @@
 * cml bench : quadrature divider and CML-to-CMOS buffers from a tank-like clock
 
 .include ../spice/bias.sp
+.include ../spice/vreg_clk.sp
 .include ../spice/cml_div2.sp
 .include ../spice/cml2cmos.sp
 
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
+* vdd steps by 20 mV at tstep for the output path pushing, which is
+* referred to vdd through the vreg_clk rail as the budget is.
 .param fclk   = 4.8e9
-.param vclk   = {vdd*1.4/1.8}
 .param tstep  = 10n
 
-vvdd   vdd     0       {vdd}
+vvdd   vdd     0       pwl(0 {vdd} {tstep} {vdd} {tstep+20p} {vdd+0.02})
 vcml   vdd     vdd_cml 0
-vclk   vdd_clk 0       pwl(0 {vclk} {tstep} {vclk} {tstep+20p} {vclk+0.02})
+vibuf  vdd_clk vclk_buf 0
 
 vsrc_p src_p   0       sin(0.75  0.5 {fclk})
 vsrc_n src_n   0       sin(0.75 -0.5 {fclk})
@@ -28,15 +30,20 @@ xbias    vdd 0 ibias_cp nbias_cml pbias_vco vmid vtap_hi vtap_lo vpre vwin_lo
 xpl      pbias_vco pbias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 +        ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_nbias nbias_cml 0 10f
+cw_vclk  vclk_ref  0 10f
+
+* clock rail, with the pfd, ref_buf and divider load as its average current
+xvreg    vdd 0 vclk_ref vdd_clk vreg_clk
+iother   vdd_clk 0 0.4m
 
 * ---------------------------------------------------------------------------
 * Divider and four buffers, as in the core
 * ---------------------------------------------------------------------------
 xdiv     vdd_cml 0 nbias_cml clk_p clk_n i_p i_n q_p q_n cml_div2
-xwck     vdd_clk 0 i_p i_n wck_p wck_n cml2cmos
-xdqs     vdd_clk 0 q_p q_n dqs_p dqs_n cml2cmos
-xfbbuf   vdd_clk 0 i_p i_n fb_p  fb_n  cml2cmos
-xqdum    vdd_clk 0 q_p q_n qd_p  qd_n  cml2cmos
+xwck     vclk_buf 0 i_p i_n wck_p wck_n cml2cmos
+xdqs     vclk_buf 0 q_p q_n dqs_p dqs_n cml2cmos
+xfbbuf   vclk_buf 0 i_p i_n fb_p  fb_n  cml2cmos
+xqdum    vclk_buf 0 q_p q_n qd_p  qd_n  cml2cmos
 
 cw_i_p   i_p   0 12f
 cw_i_n   i_n   0 12f
@@ -94,6 +101,9 @@ repeat 3
   let dutysum = 0
   let tcur = ta
   repeat 4
+    let t_wck_rise = 0
+    let t_wck_fall = 0
+    let t_dqs_rise = 0
     meas tran t_wck_rise when v(wck_p)=$&thr rise=1 td=$&tcur
     meas tran t_wck_fall when v(wck_p)=$&thr fall=1 td=$&t_wck_rise
     meas tran t_dqs_rise when v(dqs_p)=$&thr rise=1 td=$&t_wck_rise
@@ -110,10 +120,10 @@ repeat 3
   meas tran i_max_v max v(i_p) from=$&ta to=$&tb
   meas tran i_min_v min v(i_p) from=$&ta to=$&tb
   meas tran cml_supply_a avg i(vcml) from=$&ta to=$&tb
-  meas tran buf_supply_a avg i(vclk) from=$&ta to=$&tb
+  meas tran buf_supply_a avg i(vibuf) from=$&ta to=$&tb
   let swing = i_max_v - i_min_v
   let cml_ma_v = cml_supply_a*1000
-  let buf_ma_v = -buf_supply_a*1000
+  let buf_ma_v = buf_supply_a*1000
 
   let ok = 0
   if abs(ifreq/(fc/2) - 1) < 0.001
@@ -126,23 +136,31 @@ repeat 3
   let ifreq_ghz = ifreq/1e9
 
   if run = 0
-    * CML-to-CMOS delay before and after the vdd_clk step, four cycles each
+    * tank crossing to wck_p delay before and after the vdd step, four
+    * cycles each, at the rail's own mid level on each side
+    meas tran vdd_clk_after avg v(vdd_clk) from=12n to=14n
+    let thr2 = vdd_clk_after/2
     let dsum1 = 0
     let dsum2 = 0
-    let thr2 = thr + 0.01
     let tcur = 6n
     repeat 4
-      meas tran t_i_cross when v(i_p)=v(i_n) rise=1 td=$&tcur
-      meas tran t_wck_edge when v(wck_p)=$&thr rise=1 td=$&t_i_cross
-      let dsum1 = dsum1 + t_wck_edge - t_i_cross
-      let tcur = t_i_cross + period/2
+      let t_tank = 0
+      let t_wck_edge = 0
+      meas tran t_wck_edge when v(wck_p)=$&thr rise=1 td=$&tcur
+      let tback = t_wck_edge - 1/fc
+      meas tran t_tank when v(clk_p)=v(clk_n) rise=1 td=$&tback
+      let dsum1 = dsum1 + t_wck_edge - t_tank
+      let tcur = t_wck_edge + period/4
     end
     let tcur = 12n
     repeat 4
-      meas tran t_i_cross when v(i_p)=v(i_n) rise=1 td=$&tcur
-      meas tran t_wck_edge when v(wck_p)=$&thr2 rise=1 td=$&t_i_cross
-      let dsum2 = dsum2 + t_wck_edge - t_i_cross
-      let tcur = t_i_cross + period/2
+      let t_tank = 0
+      let t_wck_edge = 0
+      meas tran t_wck_edge when v(wck_p)=$&thr2 rise=1 td=$&tcur
+      let tback = t_wck_edge - 1/fc
+      meas tran t_tank when v(clk_p)=v(clk_n) rise=1 td=$&tback
+      let dsum2 = dsum2 + t_wck_edge - t_tank
+      let tcur = t_wck_edge + period/4
     end
     let pspv = (dsum2 - dsum1)/4/0.02*1e12
     echo "div_ok = $&ok"
@@ -152,7 +170,8 @@ repeat 3
     echo "cml_swing_v = $&swing"
     echo "cml_ma = $&cml_ma_v"
     echo "buf_ma = $&buf_ma_v"
-    echo "buf_ps_per_v = $&pspv"
+    echo "out_ps_per_v_vdd = $&pspv"
+    echo "vdd_clk_v = $&vdd_clk_v"
   end
   if run = 1
     echo "div_ok_4g4 = $&ok"

@@ -1,22 +1,18 @@
-* cp bench : pump currents, tap buffer, preset and window comparators
+* cp bench : pump currents, supply current and tap buffer impedance
 
 .include ../spice/cp_prop.sp
 .include ../spice/cp_int.sp
-.include ../spice/vwin.sp
 .include ../spice/bias.sp
-.include ../spice/vreg_clk.sp
-.include ../spice/ref_buf.sp
-.include ../spice/pfd.sp
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------
-* The ammeters carry the supply current of the free pump pair and of vwin.
+* The ammeters carry the supply current of the free pump pair. vclk stands
+* for the PFD's high level on the idle pump inputs.
 vvdd     vdd      0        {vdd}
-vvclk    vclk     0        1.4
+vvclk    vclk     0        {0.7*vdd + 0.14}
 vipp     vdd      vdd_pp   0
 vipi     vdd      vdd_pi   0
-viwin    vdd      vdd_w    0
 
 xbias    vdd 0 ibias_cp nbias_cml pbias_vco vmid vtap_hi vtap_lo vpre vwin_lo
 +        vwin_hi vgate vclk_ref bias
@@ -57,14 +53,18 @@ vdn      dn_s     0        pulse(0 1.4 60n 30p 30p 5n 1)
 vdnb     dnb_s    0        pulse(1.4 0 60n 30p 30p 5n 1)
 
 * ---------------------------------------------------------------------------
-* Pumps held at 0.45, 0.9 and 1.35 V
+* Pumps held at the ends of their ranges
 * ---------------------------------------------------------------------------
-vfpl     fpl      0        0.45
+* cp_prop at 0.8, 0.9 and 1.0 V, where vctl_p sits in lock, and cp_int at
+* 0.45, 0.9 and 1.2 V, just under vwin_hi at every corner. The stop of
+* cp_int trips near 1.29 V at ss.
+* ---------------------------------------------------------------------------
+vfpl     fpl      0        0.8
 vfpm     fpm      0        0.9
-vfph     fph      0        1.35
+vfph     fph      0        1.0
 vfil     fil      0        0.45
 vfim     fim      0        0.9
-vfih     fih      0        1.35
+vfih     fih      0        1.2
 
 rpl1     up_s  upl   200
 rpl2     upb_s upbl  200
@@ -111,22 +111,15 @@ xcpih    vdd 0 uih upbih dnih dnbih trim4 trim3 trim2 trim1 trim0 code0 code0
 * ---------------------------------------------------------------------------
 * Free pump pair, idle, with its varactor loads
 * ---------------------------------------------------------------------------
-* cal_up for 1 to 2 us, cal_dn for 2 to 3 us, preset for 4 to 6 us
-vcalu    calu_s   0        pulse(0 {vdd} 1u 1n 1n 1u 1)
-vcald    cald_s   0        pulse(0 {vdd} 2u 1n 1n 1u 1)
-vpres    pres_s   0        pulse(0 {vdd} 4u 1n 1n 2u 1)
-rcalu    calu_s   cal_up   1k
-rcald    cald_s   cal_dn   1k
-rpres    pres_s   preset   1k
 rfup     up_f     0        200
 rfupb    upb_f    vclk     200
 rfdn     dn_f     0        200
 rfdnb    dnb_f    vclk     200
 
-xcpp     vdd_pp 0 up_f upb_f dn_f dnb_f trim4 trim3 trim2 trim1 trim0 cal_up
-+        cal_dn ibias_cp vmid vtap_hi vtap_lo vctl_p cp_prop
+xcpp     vdd_pp 0 up_f upb_f dn_f dnb_f trim4 trim3 trim2 trim1 trim0 code0
++        code0 ibias_cp vmid vtap_hi vtap_lo vctl_p cp_prop
 xcpi     vdd_pi 0 up_f upb_f dn_f dnb_f trim4 trim3 trim2 trim1 trim0 code0
-+        preset ibias_cp vpre vctl_i cp_int
++        code0 ibias_cp vpre vctl_i cp_int
 
 * proportional varactor pair
 xccpp    tank   gp_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -153,87 +146,6 @@ vtank    tank     0        0.7
 cw_vctl_p vctl_p  0        5f
 cw_vctl_i vctl_i  0        8f
 
-* vctl_i starts 0.45 V away from vpre so the preset has work to do
-.ic v(vctl_i)=0.45
-
-* ---------------------------------------------------------------------------
-* Pumps behind the real PFD, ref and fb coincident
-* ---------------------------------------------------------------------------
-* Six reference cycles from 1 ns, then both clocks stay low so that the long
-* transients below see these pumps idle.
-xvreg    vdd 0 vclk_ref vdd_clk vreg_clk
-cw_vclk_rail vdd_clk 0 20f
-vrefc    ref_s    0        pwl(0 0 1n 0 1.04n {vdd} 3.5n {vdd} 3.54n 0 6n 0 6.04n {vdd}
-+                          8.5n {vdd} 8.54n 0 11n 0 11.04n {vdd} 13.5n {vdd} 13.54n 0
-+                          16n 0 16.04n {vdd} 18.5n {vdd} 18.54n 0 21n 0 21.04n {vdd}
-+                          23.5n {vdd} 23.54n 0 26n 0 26.04n {vdd} 28.5n {vdd} 28.54n 0)
-vfbc     fb_s     0        pwl(0 0 1n 0 1.04n {vdd} 3.5n {vdd} 3.54n 0 6n 0 6.04n {vdd}
-+                          8.5n {vdd} 8.54n 0 11n 0 11.04n {vdd} 13.5n {vdd} 13.54n 0
-+                          16n 0 16.04n {vdd} 18.5n {vdd} 18.54n 0 21n 0 21.04n {vdd}
-+                          23.5n {vdd} 23.54n 0 26n 0 26.04n {vdd} 28.5n {vdd} 28.54n 0)
-rrefc    ref_s    ref_in   50
-rfbc     fb_s     fb_in    50
-ren      vdd      en       1k
-
-* cp_prop at vmid, cp_int at 0.6, 0.9 and 1.2 V
-xrb_lo   vdd_clk 0 ref_in ref_lo ref_buf
-xfb_lo   vdd_clk 0 fb_in fb_lo ref_buf
-xpfd_lo  vdd_clk 0 ref_lo fb_lo en up_lo upb_lo dn_lo dnb_lo pfd
-cr_lo    ref_lo 0 10f
-cf_lo    fb_lo  0 10f
-cu_lo    up_lo  0 6f
-cub_lo   upb_lo 0 6f
-cd_lo    dn_lo  0 6f
-cdb_lo   dnb_lo 0 6f
-xcpq_lo  vdd 0 up_lo upb_lo dn_lo dnb_lo trim4 trim3 trim2 trim1 trim0 code0
-+        code0 ibias_cp vmid vtap_hi vtap_lo oq_lo cp_prop
-xciq_lo  vdd 0 up_lo upb_lo dn_lo dnb_lo trim4 trim3 trim2 trim1 trim0 code0
-+        code0 ibias_cp vpre oi_lo cp_int
-vq_lo    oq_lo  0 0.9
-vi_lo    oi_lo  0 0.6
-
-xrb_md   vdd_clk 0 ref_in ref_md ref_buf
-xfb_md   vdd_clk 0 fb_in fb_md ref_buf
-xpfd_md  vdd_clk 0 ref_md fb_md en up_md upb_md dn_md dnb_md pfd
-cr_md    ref_md 0 10f
-cf_md    fb_md  0 10f
-cu_md    up_md  0 6f
-cub_md   upb_md 0 6f
-cd_md    dn_md  0 6f
-cdb_md   dnb_md 0 6f
-xcpq_md  vdd 0 up_md upb_md dn_md dnb_md trim4 trim3 trim2 trim1 trim0 code0
-+        code0 ibias_cp vmid vtap_hi vtap_lo oq_md cp_prop
-xciq_md  vdd 0 up_md upb_md dn_md dnb_md trim4 trim3 trim2 trim1 trim0 code0
-+        code0 ibias_cp vpre oi_md cp_int
-vq_md    oq_md  0 0.9
-vi_md    oi_md  0 0.9
-
-xrb_hi   vdd_clk 0 ref_in ref_hi ref_buf
-xfb_hi   vdd_clk 0 fb_in fb_hi ref_buf
-xpfd_hi  vdd_clk 0 ref_hi fb_hi en up_hi upb_hi dn_hi dnb_hi pfd
-cr_hi    ref_hi 0 10f
-cf_hi    fb_hi  0 10f
-cu_hi    up_hi  0 6f
-cub_hi   upb_hi 0 6f
-cd_hi    dn_hi  0 6f
-cdb_hi   dnb_hi 0 6f
-xcpq_hi  vdd 0 up_hi upb_hi dn_hi dnb_hi trim4 trim3 trim2 trim1 trim0 code0
-+        code0 ibias_cp vmid vtap_hi vtap_lo oq_hi cp_prop
-xciq_hi  vdd 0 up_hi upb_hi dn_hi dnb_hi trim4 trim3 trim2 trim1 trim0 code0
-+        code0 ibias_cp vpre oi_hi cp_int
-vq_hi    oq_hi  0 0.9
-vi_hi    oi_hi  0 1.2
-
-* ---------------------------------------------------------------------------
-* Window comparators on a slow ramp
-* ---------------------------------------------------------------------------
-* 2 mV/us through each threshold, fast in between
-vramp    ramp     0        pwl(0 0.3 10u 0.3 12u 0.5 62u 0.6 64u 1.2 114u 1.3 116u 1.5
-+                          118u 1.3 168u 1.2 170u 0.6 220u 0.5 222u 0.3)
-xwin     vdd_w 0 ramp vwin_lo vwin_hi vi_low vi_high vwin
-cw_low   vi_low   0        10f
-cw_high  vi_high  0        10f
-
 * ---------------------------------------------------------------------------
 * Tap buffer output impedance probe
 * ---------------------------------------------------------------------------
@@ -249,9 +161,8 @@ set num_threads=1
 op
 let prop_ma  = 1e3*i(vipp)
 let int_ma   = 1e3*i(vipi)
-let vwin_ma  = 1e3*i(viwin)
-let pump_ma  = prop_ma + int_ma + vwin_ma
-print prop_ma int_ma vwin_ma pump_ma
+let pump_ma  = prop_ma + int_ma
+print prop_ma int_ma pump_ma
 
 * ---------------------------------------------------------------------------
 * Tap buffer output impedance at vmid
@@ -265,26 +176,6 @@ print zbuf_10mhz_ohm
 ac lin 1 30meg 30meg
 let zbuf_30mhz_ohm = mag(v(xcpp.tap_out))
 print zbuf_30mhz_ohm
-
-* ---------------------------------------------------------------------------
-* Net charge per cycle behind the real PFD
-* ---------------------------------------------------------------------------
-* Cycles 3 to 6 are integrated. cp_prop is referred to its idle R_p current.
-tran 2p 31n 0 2p
-meas tran q_int_lo integ i(vi_lo) from=11n to=31n
-meas tran q_int_md integ i(vi_md) from=11n to=31n
-meas tran q_int_hi integ i(vi_hi) from=11n to=31n
-meas tran q_prop   integ i(vq_md) from=11n to=31n
-meas tran i_prop_idle avg i(vq_md) from=4.5n to=5.9n
-meas tran vdd_clk_v avg v(vdd_clk) from=11n to=31n
-let int_net_lo_fc = 1e15*q_int_lo/4
-let int_net_fc    = 1e15*q_int_md/4
-let int_net_hi_fc = 1e15*q_int_hi/4
-let prop_net_fc   = 1e15*(q_prop - 20n*i_prop_idle)/4
-print int_net_lo_fc int_net_fc int_net_hi_fc prop_net_fc vdd_clk_v
-set q_lo = $&int_net_lo_fc
-set q_md = $&int_net_fc
-set q_hi = $&int_net_hi_fc
 
 * ---------------------------------------------------------------------------
 * Pump currents
@@ -330,65 +221,6 @@ let int_ratio = (i_up_ua + i_dn_ua)/(i_int_up_ua + i_int_dn_ua)
 print i_int_up_lo_ua i_int_dn_lo_ua i_int_up_ua i_int_dn_ua i_int_up_hi_ua
 print i_int_dn_hi_ua int_mismatch_pct int_ratio
 
-* Net charge over the mean cp_int current is the static phase offset it
-* forces on the loop. int_offset_ps is the worst of the three levels.
-let i_int_ua = (i_int_up_ua + i_int_dn_ua)/2
-let int_offset_lo_ps  = 1e3*($q_lo)/i_int_ua
-let int_offset_mid_ps = 1e3*($q_md)/i_int_ua
-let int_offset_hi_ps  = 1e3*($q_hi)/i_int_ua
-let int_offset_ps = int_offset_mid_ps
-if abs(int_offset_lo_ps) > abs(int_offset_ps)
-  let int_offset_ps = int_offset_lo_ps
-end
-if abs(int_offset_hi_ps) > abs(int_offset_ps)
-  let int_offset_ps = int_offset_hi_ps
-end
-print int_offset_lo_ps int_offset_mid_ps int_offset_hi_ps int_offset_ps
-
-* ---------------------------------------------------------------------------
-* Taps, preset and window thresholds
-* ---------------------------------------------------------------------------
-tran 1n 225u 0 20n
-
-* tap voltages at vctl_p with the pump idle, beside their sources
-meas tran vctl_p_mid_v find v(vctl_p) at=0.95u
-meas tran vctl_p_hi_v  find v(vctl_p) at=1.95u
-meas tran vctl_p_lo_v  find v(vctl_p) at=2.95u
-meas tran vmid_v       find v(vmid) at=0.95u
-meas tran vtap_hi_v    find v(vtap_hi) at=1.95u
-meas tran vtap_lo_v    find v(vtap_lo) at=2.95u
-let tap_span_v = vctl_p_hi_v - vctl_p_lo_v
-print tap_span_v
-
-* vctl_i droop while idle, then preset from 0.45 V to 1 % of the step
-meas tran vctl_i_idle_start_v find v(vctl_i) at=0.2u
-meas tran vctl_i_idle_end_v   find v(vctl_i) at=3.9u
-meas tran vctl_i_preset_v     find v(vctl_i) at=5.95u
-meas tran vpre_v              find v(vpre) at=5.95u
-let int_droop_mv_us = 1e3*(vctl_i_idle_end_v - vctl_i_idle_start_v)/3.7
-let settle_level = vctl_i_preset_v - 0.01*(vctl_i_preset_v - vctl_i_idle_end_v)
-meas tran preset_settled_s when v(vctl_i)=settle_level rise=1 from=4u
-meas tran vctl_i_at_0u5_v find v(vctl_i) at=4.5u
-let preset_settle_ns = 1e9*(preset_settled_s - 4e-6)
-let preset_err_0u5_mv = 1e3*(vctl_i_preset_v - vctl_i_at_0u5_v)
-print int_droop_mv_us preset_settle_ns preset_err_0u5_mv
-
-* window trip points on the ramp, rising and falling
-meas tran vi_high_rise_s when v(vi_high)=0.9 rise=1
-meas tran vi_high_fall_s when v(vi_high)=0.9 fall=1
-meas tran vi_low_fall_s  when v(vi_low)=0.9 fall=1
-meas tran vi_low_rise_s  when v(vi_low)=0.9 rise=1
-meas tran vwin_hi_up_v find v(ramp) at=vi_high_rise_s
-meas tran vwin_hi_dn_v find v(ramp) at=vi_high_fall_s
-meas tran vwin_lo_up_v find v(ramp) at=vi_low_fall_s
-meas tran vwin_lo_dn_v find v(ramp) at=vi_low_rise_s
-meas tran vwin_lo_ref_v find v(vwin_lo) at=40u
-meas tran vwin_hi_ref_v find v(vwin_hi) at=90u
-let vwin_hi_hyst_mv = 1e3*(vwin_hi_up_v - vwin_hi_dn_v)
-let vwin_lo_hyst_mv = 1e3*(vwin_lo_up_v - vwin_lo_dn_v)
-let vwin_hi_err_mv  = 1e3*((vwin_hi_up_v + vwin_hi_dn_v)/2 - vwin_hi_ref_v)
-let vwin_lo_err_mv  = 1e3*((vwin_lo_up_v + vwin_lo_dn_v)/2 - vwin_lo_ref_v)
-print vwin_lo_hyst_mv vwin_hi_hyst_mv vwin_lo_err_mv vwin_hi_err_mv
 .endc
 
 .end

@@ -260,6 +260,95 @@ def lock_ok(errors, cycles=50, limit=50e-12, spread=10e-12):
 
 
 # ---------------------------------------------------------------------------
+# Loop judgement
+# ---------------------------------------------------------------------------
+
+def edge_errors(ref_edges, fb_edges):
+    """Nearest fb edge minus each ref edge, and the number of reference
+    cycles that did not hold exactly one fb edge."""
+    ref_edges = _vector(ref_edges, "ref_edges")
+    fb_edges = _vector(fb_edges, "fb_edges")
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no reference or no feedback edges")
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 0, fb_edges.size - 1)
+    before = np.clip(after - 1, 0, fb_edges.size - 1)
+    late = fb_edges[after] - ref_edges
+    early = fb_edges[before] - ref_edges
+    nearest = np.abs(late) < np.abs(early)
+    chosen = np.where(nearest, after, before)
+    return np.where(nearest, late, early), int(np.count_nonzero(np.diff(chosen) != 1))
+
+
+def vco_counts(ref_edges, vco_edges):
+    """VCO periods in each reference period, interpolated between VCO edges."""
+    ref_edges = _vector(ref_edges, "ref_edges")
+    vco_edges = _vector(vco_edges, "vco_edges")
+    if vco_edges.size < 2 or ref_edges.size < 2:
+        raise MeasureError("need at least 2 reference and 2 VCO edges")
+    if ref_edges[0] < vco_edges[0] or ref_edges[-1] >= vco_edges[-1]:
+        raise MeasureError("reference edges reach outside the VCO edges")
+    index = np.searchsorted(vco_edges, ref_edges, side="right") - 1
+    phase = index + (ref_edges - vco_edges[index]) / (vco_edges[index + 1] - vco_edges[index])
+    return np.diff(phase)
+
+
+def judge_lock(t, ref, fb, vco_p, vco_n, level, period, divide, start=0.0,
+               cycles=50, limit=50e-12, spread=10e-12):
+    """Lock over the last cycles reference periods after start.
+
+    Every fb minus ref edge difference must lie within limit, their spread
+    under spread, fb must keep one edge a reference period, and the VCO
+    (vco_p minus vco_n) must make exactly divide periods in each reference
+    period, to within a drift of spread a period."""
+    t, ref = _pair(t, ref, "ref")
+    fb = _pair(t, fb, "fb")[1]
+    vco = _pair(t, vco_p, "vco_p")[1] - _pair(t, vco_n, "vco_n")[1]
+    if not period > 0.0 or int(divide) != divide or divide < 1:
+        raise MeasureError(f"bad period {period} or divide {divide}")
+    ref_edges = crossings(t, ref, level)
+    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < t[-1] - period / 2)]
+    if ref_edges.size < cycles + 1:
+        raise MeasureError(f"need {cycles + 1} reference edges after {start}, "
+                           f"got {ref_edges.size}")
+    window = ref_edges[-(cycles + 1):]
+    fb_edges = crossings(t, fb, level)
+    if fb_edges.size == 0:
+        raise MeasureError("no feedback edges")
+
+    errors, slips = edge_errors(window, fb_edges)
+    inside = fb_edges[(fb_edges >= window[0] - period / 2) & (fb_edges < window[-1] + period / 2)]
+    slips = max(slips, abs(inside.size - window.size))
+    counts = vco_counts(window, crossings(t, vco, 0.0))
+    count_error = float(np.max(np.abs(counts - divide)))
+
+    errors = errors[1:]
+    worst = float(errors[np.argmax(np.abs(errors))])
+    width = float(np.max(errors) - np.min(errors))
+    ok = (slips == 0 and abs(worst) <= limit and width < spread
+          and count_error * period / divide < spread)
+    return {"ok": int(ok), "offset": float(np.mean(errors)), "spread": width,
+            "worst": worst, "slips": slips, "count_error": count_error,
+            "end": float(window[-1])}
+
+
+def step_agreement(measured, modelled, settle=50):
+    """Largest gap between two PFD error sequences, each less the mean of its
+    own last settle errors, in percent of the measured initial step (its
+    first error less its settled offset)."""
+    measured = _vector(measured, "measured")
+    modelled = _vector(modelled, "modelled")
+    if measured.size != modelled.size:
+        raise MeasureError(f"measured has {measured.size} errors, modelled {modelled.size}")
+    _window(measured, settle)
+    measured = measured - np.mean(measured[-settle:])
+    modelled = modelled - np.mean(modelled[-settle:])
+    step = abs(measured[0])
+    if step == 0.0:
+        raise MeasureError("the measured sequence starts settled, no step to compare")
+    return float(100.0 * np.max(np.abs(measured - modelled)) / step)
+
+
+# ---------------------------------------------------------------------------
 # Supply power
 # ---------------------------------------------------------------------------
 

@@ -20,7 +20,9 @@ from simulate import run_ngspice  # noqa: E402
 
 BANDS         = 8
 VCTL_LOW      = 0.45
-VCTL_HIGH     = 1.35
+# cp_int stops sourcing from 1.26 V (ss) to 1.35 V (ff), so the range is
+# taken up to vwin_hi, where the drift flag rises
+VCTL_HIGH     = 1.25
 VCTL_MID      = 0.9
 K_STEP        = 0.1          # half-width of the central difference (V)
 PUSH_STEP     = 0.05         # supply step either side of nominal (V)
@@ -30,6 +32,12 @@ START_TIME    = 4e-9         # start-up settles well inside this
 TIME_STEP     = 4e-12        # about 50 points a cycle at 4.8 GHz
 
 VECTORS = ["v(tank_p)", "v(tank_n)", "i(vsupvco)", "i(vpbias)"]
+
+# varactor oxide stress in the fastest band, where the tank swings most
+STRESS_BAND   = 0
+GATES         = [("v(xvco.gi_p)", "v(vctl_i)"), ("v(xvco.gi_n)", "v(vctl_i)"),
+                 ("v(xvco.gp_p)", "v(vctl_p)"), ("v(xvco.gp_n)", "v(vctl_p)")]
+STRESS_VECTORS = ["v(tank_p)", "v(tank_n)"] + sorted({name for pair in GATES for name in pair})
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -115,10 +123,10 @@ destroy all
 """
 
 
-def write_deck(path, header, netlist, tag, points, files):
+def write_deck(path, header, netlist, tag, points, files, vectors=VECTORS):
     text = DECK_HEAD.format(tag=tag, header=os.path.abspath(header),
                             netlist=os.path.abspath(netlist), vctl_mid=VCTL_MID,
-                            vectors=" ".join(VECTORS))
+                            vectors=" ".join(vectors))
     for index, (point, data) in enumerate(zip(points, files)):
         band, vctl_i, vctl_p, vdd = point[:4]
         vdd_div = point[4] if len(point) > 4 else vdd
@@ -126,7 +134,7 @@ def write_deck(path, header, netlist, tag, points, files):
         text += POINT.format(index=index, vdd=vdd, vdd_div=vdd_div, b0=bits[0], b1=bits[1], b2=bits[2],
                              vctl_i=vctl_i, vctl_p=vctl_p, step=TIME_STEP,
                              stop=STOP_TIME, start=START_TIME, path=data,
-                             vectors=" ".join(VECTORS))
+                             vectors=" ".join(vectors))
     text += "\nquit\n.endc\n.end\n"
     with open(path, "w") as handle:
         handle.write(text)
@@ -162,6 +170,138 @@ def run_points(header, netlist, workdir, tag, points):
         reference = np.mean(wave["i(vpbias)"])
         swing = np.max(np.abs(wave["v(tank_p)"] - wave["v(tank_n)"]))
         results.append((freq, supply, reference, swing))
+    return results
+
+
+COMPLIANCE_DECK = """\
+* pump compliance
+.include {header}
+.include {netlist}
+
+.options method=trap
+
+vsup     vdd       0          dc {{vdd}}
+xbias    vdd 0 ibias_cp nbias_cml pbias_vco vmid vtap_hi vtap_lo vpre vwin_lo
++        vwin_hi vgate vclk_ref bias
+xmnb     nbias_cml nbias_cml 0 0 sky130_fd_pr__nfet_01v8_lvt
++        w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=16.35 ps=16.35
+xmpb     pbias_vco pbias_vco vdd vdd sky130_fd_pr__pfet_01v8
++        w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+
+* trim code 31, up off; dn held on from 1 ns in one pair and on for 4.5 ns
+* of every 5 ns in the other, both at the clock rail level through 200 Ohm
+vclk     vclk      0          dc {{0.7*vdd + 0.14}}
+vheld    held      0          pulse(0 {{0.7*vdd + 0.14}} 1n 50p 50p 1 2)
+vheldb   heldb     0          pulse({{0.7*vdd + 0.14}} 0 1n 50p 50p 1 2)
+vpulse   pulsed    0          pulse(0 {{0.7*vdd + 0.14}} 1n 50p 50p 4.45n 5n)
+vpulseb  pulsedb   0          pulse({{0.7*vdd + 0.14}} 0 1n 50p 50p 4.45n 5n)
+rtrim    trim      vdd        1k
+rlow     low       0          1k
+
+rhup     hup       0          200
+rhupb    hupb      vclk       200
+rhdn     held      hdn        200
+rhdnb    heldb     hdnb       200
+xcpph    vdd 0 hup hupb hdn hdnb trim trim trim trim trim low low ibias_cp vmid vtap_hi
++        vtap_lo vctl_p_held cp_prop
+xcpih    vdd 0 hup hupb hdn hdnb trim trim trim trim trim low low ibias_cp vpre vctl_i_held cp_int
+
+rpup     pup       0          200
+rpupb    pupb      vclk       200
+rpdn     pulsed    pdn        200
+rpdnb    pulsedb   pdnb       200
+xcppp    vdd 0 pup pupb pdn pdnb trim trim trim trim trim low low ibias_cp vmid vtap_hi
++        vtap_lo vctl_p_pulsed cp_prop
+xcpip    vdd 0 pup pupb pdn pdnb trim trim trim trim trim low low ibias_cp vpre vctl_i_pulsed cp_int
+
+* varactor pairs and wire on each control node
+cvph     vctl_p_held   0      0.35p
+cvih     vctl_i_held   0      0.45p
+cvpp     vctl_p_pulsed 0      0.35p
+cvip     vctl_i_pulsed 0      0.45p
+
+.control
+set num_threads=1
+tran 50p {stop} 0 50p
+* a failed meas keeps its old value, so each peak is removed once printed
+foreach node vctl_p_held vctl_i_held vctl_p_pulsed vctl_i_pulsed
+  meas tran peak max v($node)
+  echo "compliance $node $&peak"
+  unlet peak
+end
+meas tran v_lim_peak max v(xcppp.v_lim)
+echo "compliance v_lim $&v_lim_peak"
+meas tran v_stop_level find v(xcpih.v_stop) at=1n
+echo "compliance v_stop $&v_stop_level"
+quit
+.endc
+.end
+"""
+
+COMPLIANCE_STOP = 200e-9
+
+
+def pump_compliance(header, netlist, workdir):
+    """Highest vctl_p and vctl_i (V) that the pumps reach from vmid and vpre
+    with dn held on or pulsed at 90 % duty, trim code 31, as in a long
+    acquisition, the peak of the limiter gate in cp_prop and cp_int's stop
+    level."""
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, "vco_compliance.sp")
+    with open(deck, "w") as handle:
+        handle.write(COMPLIANCE_DECK.format(header=os.path.abspath(header),
+                                            netlist=os.path.abspath(netlist),
+                                            stop=COMPLIANCE_STOP))
+    text, _ = run_ngspice(deck, os.path.join(workdir, "vco_compliance.log"), workdir)
+    values = {}
+    for line in text.splitlines():
+        cells = line.split()
+        if len(cells) == 3 and cells[0] == "compliance":
+            values[cells[1]] = float(cells[2])
+    names = {"vctl_p_held", "vctl_i_held", "vctl_p_pulsed", "vctl_i_pulsed", "v_lim", "v_stop"}
+    if set(values) != names:
+        raise MeasureError(f"pump compliance run printed {sorted(values)}, not {sorted(names)}")
+    return {"vctl_p": max(values["vctl_p_held"], values["vctl_p_pulsed"]),
+            "vctl_i": max(values["vctl_i_held"], values["vctl_i_pulsed"]),
+            "v_lim": values["v_lim"], "v_stop": values["v_stop"]}
+
+
+def gate_to_well_max(wave, start=0.0):
+    """Largest magnitude of well minus gate voltage over the varactor gates
+    listed in GATES, from start on."""
+    time = np.asarray(wave["time"], dtype=float)
+    shown = time >= start
+    if np.count_nonzero(shown) < 2:
+        raise MeasureError(f"no samples after {start} s")
+    worst = None
+    for gate, well in GATES:
+        if gate not in wave or well not in wave:
+            raise MeasureError(f"no vector {gate if gate not in wave else well}")
+        stress = np.abs(np.asarray(wave[well], dtype=float)[shown]
+                        - np.asarray(wave[gate], dtype=float)[shown])
+        if not np.all(np.isfinite(stress)):
+            raise MeasureError(f"{gate} or {well} holds a non-finite value")
+        peak = float(np.max(stress))
+        worst = peak if worst is None else max(worst, peak)
+    return worst
+
+
+def oxide_stress(header, netlist, workdir, points, vdd):
+    """Largest gate-to-well voltage of (band, vctl_i, vctl_p) points."""
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, "vco_stress.sp")
+    files = [os.path.join(workdir, f"vco_stress_{index:03d}.txt") for index in range(len(points))]
+    for data in files:
+        if os.path.exists(data):
+            os.remove(data)
+    full = [(band, vctl_i, vctl_p, vdd) for band, vctl_i, vctl_p in points]
+    write_deck(deck, header, netlist, "stress", full, files, STRESS_VECTORS)
+    run_ngspice(deck, os.path.join(workdir, "vco_stress.log"), workdir)
+    results = []
+    for data in files:
+        wave = read_wrdata(data, ["time"] + STRESS_VECTORS)
+        swing = float(np.max(np.abs(wave["v(tank_p)"] - wave["v(tank_n)"])))
+        results.append((gate_to_well_max(wave, START_TIME), swing))
     return results
 
 
@@ -288,6 +428,11 @@ def main():
     f_low, f_high = rows[-2][0], rows[-1][0]
     pushing_core = (f_high - f_low) / (2 * PUSH_STEP)
 
+    # varactor oxide stress with both control nodes at the pumps' limits
+    limits = pump_compliance(header, netlist, os.path.join(workdir, "compliance"))
+    stress, stress_swing = oxide_stress(header, netlist, os.path.join(workdir, "stress"),
+                                        [(STRESS_BAND, limits["vctl_i"], limits["vctl_p"])], vdd)[0]
+
     # small-signal start-up margin at both ends of the bank
     margin = min(startup_margin(header, netlist, workdir,
                                 [(0, freq[0][2]), (BANDS - 1, freq[BANDS - 1][2])], vdd))
@@ -318,6 +463,12 @@ def main():
     print(f"tail_ma = {tail_current * 1e3:.3f}")
     print(f"vco_ma = {vco_current * 1e3:.3f}")
     print(f"swing_diff_vpk = {swing:.3f}")
+    print(f"vgw_max_v = {stress:.4f}")
+    print(f"vctl_p_limit_v = {limits['vctl_p']:.4f}")
+    print(f"vctl_i_limit_v = {limits['vctl_i']:.4f}")
+    print(f"v_stop_v = {limits['v_stop']:.4f}")
+    print(f"v_lim_peak_v = {limits['v_lim']:.4f}")
+    print(f"stress_swing_diff_vpk = {stress_swing:.3f}")
 
 
 if __name__ == "__main__":

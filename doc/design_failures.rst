@@ -583,3 +583,217 @@ moved it by up to 150 MHz. After the start and gate-bias fix above, the
 lock value of vctl_i from the loop (0.808 V) agrees with the bench (0.814 V).
 The loop bench still measures the free-running frequency of the whole core in
 its pre-roll and corrects the preset once if it misses by more than 2 MHz.
+
+11 Control logic
+================
+
+Trim count difference judged to one count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first logic bench run failed lock_tt because the logic's D (12) lay 1.12
+counts from the model's 13.12. Each of count_hi and count_lo is off by less
+than one count, depending on where the window edges fall, so D can be off
+by up to two. The check now allows less than two counts.
+
+Railed case first set the VCO's mean frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first form of railed_20mhz adjusted the VCO shift until the mean
+frequency over each window was 20 MHz short. It never converged, because
+the proportional path took up the shortfall: vctl_p fell about 40 mV a
+window and the mean came within 1 MHz of the target. This is the false lock
+of the design review (finding 5). The case now shifts the VCO once, so that
+it runs 20 MHz short at vctl_i = 0 V and vctl_p = vmid. The windows then read
+127 and 128 and only the window flags keep lock low. With the vi_low and
+vi_high terms removed from the lock rule the case fails.
+
+Icarus warnings on part-selects in always_comb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Icarus 13 printed "constant selects in always_* processes are not fully
+supported" for the register readback, whose case statement took bit slices
+and function results of the counts. The slices and saturations are now
+continuous assignments and the readback multiplexer selects whole bytes.
+
+Trim product put the bandwidth above 6 MHz at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trim product at 230 (code 18 at D 12.8) the model bench gave a
+bandwidth of up to 6.9 MHz at ss when D read one count low (D 10, code 23),
+against the specification's 6 MHz (model bench runs tt2, ss1 and ff2). The
+ripple pole lifts the bandwidth above the proportional crossover, and D
+carries about 8% of quantization. A product of 200 then still gave 7.1 MHz
+at ss for D one count low (model bench runs ss and ff), because the gain of
+the PFD and pumps at the lock offset had risen to 1.17 at ss with the pump
+and PFD changes. The product is now 160, which the model's sweep put at
+3.34 to 5.50 MHz with peaking of 1.42 dB or less over D one count either
+way at all three corners.
+
+12 Loop bench judgement and settling
+====================================
+
+Preset lost when the oscillator starts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the start check failed at tt: vctl_i was 0.8306 V at pfd_en
+against the 0.8377 V set by .ic. When the tank starts, charge through the
+integral varactors pulls vctl_i down by about 7 mV within the first
+nanosecond, and it wanders by 2 mV more while the oscillation builds. The
+preset is now the vctl_i that the pre-roll reaches at pfd_en, and the loop run
+must repeat it to within 1 mV.
+
+Whole core away from the VCO bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing read from the VCO bench's band table put the start 17 mV low at
+tt, and the whole core then ran 7 MHz fast of the intended start. The bench
+now takes the local gain from two VCO bench points 30 mV either side of the
+crossing and finds the preset by secant steps on pre-rolls of the whole core
+with the PFD off. Two pre-rolls reached the intended start to within 0.5 MHz
+at tt.
+
+Long loop runs stopped by the time-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of 1.6 us at tt and ss were stopped by the 45-minute time-out of the
+loop bench on a loaded machine. Batch ngspice writes its data only at the
+end, so nothing was left. The loop deck now runs through the ngspice pipe in
+200 ns pieces, is judged after each and stops once lock has held for 100
+reference cycles, and the time-out is 130 minutes.
+
+make loop read the wrong folder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop target plotted from build/signoff/dilcpll.sim.loop, which signoff
+never writes, and it stopped before the plot whenever signoff sim exited 1,
+which it does while the agreement rows have no figure. The target now gives
+signoff an output folder of its own and plots whenever the bench has written
+its status file.
+
+13 Loop model
+=============
+
+Model gain read from a piecewise-linear table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model interpolated the VCO tables linearly. Its time-domain loop
+then used the slope of the table segment that held vmid (186 MHz/V in the
+model bench at tt, schematic), while the small-signal analysis took a
+central difference across two segments (203 MHz/V), so the error transfer of
+the two differed by 7% at 1 MHz. The tables are now read through a monotone
+cubic, and both parts of the model take the same gain. They agree within
+1.5% from 1 to 8 MHz.
+
+PFD gain fitted over 50 ps offsets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the model bench's PFD deck at tt (schematic), the pump charge per cycle
+grows by 0.99 of the pump current per unit of offset within 10 ps of zero,
+but by only 0.90 between -50 and +50 ps, because the pump current rings for
+about 1 ns after each edge. Fitted over all offsets, the gain understated
+the locked loop's proportional path by 10%. The gain is now fitted to the
+three offsets nearest the lock point, the offset at which the integral
+pump's charge a cycle crosses zero.
+
+Deck values split by the simulator's notes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Values echoed into the ngspice log were cut in half by gmin-stepping notes,
+which ngspice writes to the other stream. The pump deck then failed on a
+value it had computed. Each deck now appends its values to a file of its own
+and the bench parses that file, failing on any line it cannot read.
+
+Proportional-pair table not monotonic at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the model bench's VCO deck at ff (schematic), the frequency over vctl_p
+rose from 4844 MHz at 0.3 V to 4847 MHz at 0.5 V before falling, so the
+parameter set was refused. In lock and during trim vctl_p stays near the
+taps (0.50 to 1.30 V at ff), so the vctl_p table now runs from 0.5 to 1.4 V.
+Outside it the model extrapolates along the end slopes, which only
+acquisition from a large phase error reaches.
+
+14 Dividers at the corner crossings
+===================================
+
+tspc_div12 first stage at ss, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With regular-threshold devices the first /2 toggled on only every third
+2.4 GHz edge at 1.35 V and below at ss and -40 C, so the divider counted 18
+(8 q1 edges for 24 full-swing input edges at 1.35 V). Both
+/2 stages now use nfet_01v8_lvt and pfet_01v8_lvt. The low-threshold pfet
+needs l=0.35, so its widths are 2.1 times the old ones in the first stage and
+1.5 times in the second. The divider then counts 12 down to 1.15 V at ss and
+-40 C with a full-swing clock.
+
+Divider bench hid the slow-cold failure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider bench drove tspc_div12 from a 30 ps, 50 % source on an ideal
+rail, so it never saw the feedback buffer's slower edges or the rail that
+vreg_clk gives under load. The bench now builds the whole chain of the core
+(tank-like source, cml_div2, the four cml2cmos, tspc_div12, ref_buf, the
+PFD and both tspc_div2) on a vreg_clk rail, and counts input edges in each
+output period instead of timing one period.
+
+Margin rail made by lowering vdd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vdd_clk moves only 0.21 V for each volt of vdd, so lowering vdd to put the
+rail 100 mV lower took vdd to 1.33 V and starved every other block. A tap
+on vclk_ref for a second vreg_clk pulled the main rail down by 50 mV,
+because vclk_ref cannot carry the extra 7 uA. The margin copy of the
+divider now has its own bias, a res_high_po tap of its vclk_ref and its
+own vreg_clk.
+
+Unequal edges on the two PFD pins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ref reached the PFD through ref_buf with 196 ps edges, and fb came straight
+from tspc_div12 with 108 ps edges. The PFD's zero-charge point moved by
+tens of picoseconds with the fb edge. fb now passes through its own ref_buf
+with the same load as ref, and each tspc_div2 sits behind a ref_buf of its
+own, because its input load differs between its two states.
+
+
+15 Pump limits and the pump bench
+=================================
+
+
+Source limiter on the shared source node raised the vctl_p ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first source limit of cp_prop (design review finding 18) was a
+1000 um x 0.9 um native between the source mirror and source_tail, the node
+shared by the main and dummy switches. On the pump bench at tt the first
+harmonic of the vctl_p ripple rose from 1.7 to 8.8 mV and the reference spur
+from -61.1 to -46.7 dBc. With its gate tied to vdd the ripple stayed high
+(12.8 mV against 5.4 mV without the device, fb 40 ps late), so the cause was
+the device's channel charge on source_tail, which swings by about 60 mV at
+every dn edge, and not the limiting itself. The limit now sits after each
+steering switch, one 100 um x 0.5 um native on the main path and one on the
+dummy path, which gives 5.0 mV in the same case.
+
+Stop level of cp_int below its target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 10 uA copy into 133 kOhm that sets the stop level of cp_int gave 1.22,
+1.26 and 1.30 V at ss, tt and ff instead of about 1.29 to 1.34 V, because the
+copy runs with about 0.5 V across it against 0.75 V on its diode. The
+resistor was lengthened by 3.5 %, which gives 1.346 V at ff.
+
+Pump bench operating point in gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With pfd_en high at time zero the operating point of the pump bench failed
+dynamic gmin stepping and took 9 s in true gmin stepping, once for every run.
+pfd_en now rises at 0.3 ns, so the operating point finds the PFD in reset and
+takes under 2 s.
+
+Measures lost with their plot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cp_offset deck ran destroy all between its two transients, which
+also removed the measures of the first run, and every offset failed. The deck
+now keeps both plots and reads the first run's measures as tran1.NAME.

@@ -52,7 +52,7 @@ xrs2     vwin_hi vmid    vss sky130_fd_pr__res_high_po w=0.69 l=73.2   $ 35 kOhm
 xrs3     vmid    vwin_lo vss sky130_fd_pr__res_high_po w=0.69 l=73.2   $ 35 kOhm
 xrs4     vwin_lo vtap_lo vss sky130_fd_pr__res_high_po w=0.69 l=9.5    $ 5 kOhm
 xrs5     vtap_lo vss     vss sky130_fd_pr__res_high_po w=0.69 l=105    $ 50 kOhm
-xcmid    vmid vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                 $ 2 pF, filters string noise on vmid
+xcmid    vmid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100               $ 20 pF, string and mirror noise pole near 90 kHz
 
 * ---------------------------------------------------------------------------
 * Pump reference, 20 uA

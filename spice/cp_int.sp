@@ -59,8 +59,49 @@ xpr      source_ref source_gate vdd vdd sky130_fd_pr__pfet_01v8
 +        w=31.45 l=1 nf=4 ad=5.7003 as=5.7003 pd=40.7625 ps=40.7625 $ xpo less 1.7 %
 xprs     source_gate vss source_ref vdd sky130_fd_pr__pfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copy of xdno, puts xpr at the source drop
-xpo      source_tail source_gate vdd vdd sky130_fd_pr__pfet_01v8
-+        w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long for output resistance at vctl_i 1.35 V
+xpo      source_mirror source_gate vdd vdd sky130_fd_pr__pfet_01v8
++        w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long for output resistance at vctl_i 1.3 V
+xstop    source_tail stop source_mirror vdd sky130_fd_pr__pfet_01v8
++        w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ open while vctl_i is above v_stop
+
+* ---------------------------------------------------------------------------
+* Source stop against varactor oxide stress
+* ---------------------------------------------------------------------------
+* Above v_stop (1.33 V) the comparator opens xstop, so vctl_i cannot rise to
+* where the varactor gate-to-well voltage passes 1.95 V. The sink side keeps
+* working, so the loop can pull vctl_i back.
+xssn     stop_diode ibias vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ 10 uA
+xssd     stop_diode stop_diode vdd vdd sky130_fd_pr__pfet_01v8
++        w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long, so the copy follows its drain voltage less
+xssm     v_stop stop_diode vdd vdd sky130_fd_pr__pfet_01v8
++        w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ matches xssd
+* The resistor is 3.5 % above 1.33 V / 10 uA, which makes up for the copy's
+* low current at its 0.5 V drain drop and puts v_stop at 1.26 V (ss) to
+* 1.35 V (ff).
+xsres    v_stop vss vss sky130_fd_pr__res_high_po
++        w=0.69 l=291                                            $ 138 kOhm
+xscap    v_stop vss sky130_fd_pr__cap_mim_m3_1
++        w=22.2 l=22.2                                           $ 1 pF against comparator kickback
+
+xsct     cmp_tail ibias vss vss sky130_fd_pr__nfet_01v8
++        w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ 20 uA, vctl_i peaks within 30 mV above v_stop
+xsca     cmp_mirror vctl_i cmp_tail vss sky130_fd_pr__nfet_01v8
++        w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ gate load only on vctl_i
+xscb     cmp_amp v_stop cmp_tail vss sky130_fd_pr__nfet_01v8
++        w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ matches xsca
+xspa     cmp_mirror cmp_mirror vdd vdd sky130_fd_pr__pfet_01v8
++        w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ mirror load
+xspb     cmp_amp cmp_mirror vdd vdd sky130_fd_pr__pfet_01v8
++        w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ matches xspa
+xscs     cmp_stage cmp_amp vdd vdd sky130_fd_pr__pfet_01v8
++        w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ twice xspa, balances xscn
+xscn     cmp_stage ibias vss vss sky130_fd_pr__nfet_01v8
++        w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ 20 uA
+xsin     stop cmp_stage vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ minimum inverter
+xsip     stop cmp_stage vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ minimum inverter
 
 * ---------------------------------------------------------------------------
 * Hold gating

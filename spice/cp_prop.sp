@@ -65,6 +65,34 @@ xpo      source_tail source_gate vdd vdd sky130_fd_pr__pfet_01v8
 +        w=320 l=1 nf=16 ad=49.3 as=49.3 pd=344.93 ps=344.93     $ long for output resistance, 0.3 V drop at 870 uA
 
 * ---------------------------------------------------------------------------
+* Source limit against varactor oxide stress
+* ---------------------------------------------------------------------------
+* xlimm and xlimd stop sourcing as vctl_p nears stop_level (1.3 V), so the
+* varactor gate-to-well voltage stays under 1.95 V in acquisition. They sit
+* after the steering switches, so the limit follows vctl_p and not the switch
+* drop, and source_tail carries no extra channel charge (a limiter between
+* xpo and source_tail raised the vctl_p ripple five times). Their replica
+* runs at one tenth of the width and the same current, which puts the limit
+* near 100 uA, the R_p current at 1.4 V. The 20 pF holds v_lim against the
+* gate-source capacitance of both limiters.
+xlimm    main_limit v_lim vctl_p vss sky130_fd_pr__nfet_03v3_nvt
++        w=100 l=0.5 nf=2 ad=21.75 as=21.75 pd=150.87 ps=150.87  $ code 31 current falls 0.6 % from vctl_p 0.8 to 1.0 V
+xlimd    dummy_limit v_lim dummy vss sky130_fd_pr__nfet_03v3_nvt
++        w=100 l=0.5 nf=2 ad=21.75 as=21.75 pd=150.87 ps=150.87  $ matches xlimm
+xlrep    v_lim v_lim stop_level vss sky130_fd_pr__nfet_03v3_nvt
++        w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58              $ one tenth of xlimm
+xlsn     stop_diode ibias vss vss sky130_fd_pr__nfet_01v8
++        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ 10 uA
+xlsd     stop_diode stop_diode vdd vdd sky130_fd_pr__pfet_01v8
++        w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long, so the copy follows its drain voltage less
+xlsm     v_lim stop_diode vdd vdd sky130_fd_pr__pfet_01v8
++        w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ matches xlsd
+xlres    stop_level vss vss sky130_fd_pr__res_high_po
++        w=0.69 l=281                                            $ 133 kOhm, 1.33 V at 10 uA
+xlcap    v_lim vss sky130_fd_pr__cap_mim_m3_1
++        w=100 l=100                                             $ 20 pF
+
+* ---------------------------------------------------------------------------
 * Switch drivers
 * ---------------------------------------------------------------------------
 * The PFD sees one small inverter on upb and one on dnb and nothing on up or
@@ -112,9 +140,9 @@ xupo     vctl_p up_drive sink_tail vss sky130_fd_pr__nfet_01v8
 +        w=24 l=0.15 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03      $ cascodes the sink above vctl_p 0.9 V
 xupd     dummy upb_drive sink_tail vss sky130_fd_pr__nfet_01v8
 +        w=24 l=0.15 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03      $ matches xupo
-xdno     vctl_p dnb_drive source_tail vdd sky130_fd_pr__pfet_01v8
+xdno     main_limit dnb_drive source_tail vdd sky130_fd_pr__pfet_01v8
 +        w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61    $ low drop at vctl_p 1.35 V
-xdnd     dummy dn_drive source_tail vdd sky130_fd_pr__pfet_01v8
+xdnd     dummy_limit dn_drive source_tail vdd sky130_fd_pr__pfet_01v8
 +        w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61    $ matches xdno
 
 * ---------------------------------------------------------------------------

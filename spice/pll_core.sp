@@ -42,17 +42,24 @@ xfbbuf   vdd_clk vss i_p i_n fbclk fbclk_n cml2cmos
 xqdummy  vdd_clk vss q_p q_n qdum_p qdum_n cml2cmos
 
 * dummy loads match the 50 fF PHY input on wck_p and wck_n
+* (xcfbp is smaller by the tspc_div12 input, about 22 fF by estimate)
 xcfbn    fbclk_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcfbp    fbclk   vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcfbp    fbclk   vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xcqp     qdum_p  vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcqn     qdum_n  vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ---------------------------------------------------------------------------
 * Feedback and logic-clock dividers
 * ---------------------------------------------------------------------------
-xdiv12   vdd_clk vss fbclk fb tspc_div12
-xrdiv2   vdd_clk vss ref ref_div2 tspc_div2
-xfdiv2   vdd_clk vss fb fb_div2 tspc_div2
+* fb passes through its own ref_buf, so the PFD sees the same edge and
+* source on both pins. Each tspc_div2 hangs behind a ref_buf of its own,
+* because its input load differs between its two states.
+xdiv12   vdd_clk vss fbclk fb_div12 tspc_div12
+xfbrbuf  vdd_clk vss fb_div12 fb ref_buf
+xrdbuf   vdd_clk vss ref ref_log ref_buf
+xfdbuf   vdd_clk vss fb fb_log ref_buf
+xrdiv2   vdd_clk vss ref_log ref_div2 tspc_div2
+xfdiv2   vdd_clk vss fb_log fb_div2 tspc_div2
 
 * ---------------------------------------------------------------------------
 * Estimated wire capacitance
@@ -64,8 +71,18 @@ cw_i_n      i_n      vss 12f
 cw_q_p      q_p      vss 12f
 cw_q_n      q_n      vss 12f
 cw_fbclk    fbclk    vss 6f
+cw_fbclk_n  fbclk_n  vss 6f
+cw_fb_div12 fb_div12 vss 4f
 cw_fb       fb       vss 10f
 cw_ref      ref      vss 10f
+cw_fb_log   fb_log   vss 4f
+cw_ref_log  ref_log  vss 4f
+cw_wck_p    wck_p    vss 20f
+cw_wck_n    wck_n    vss 20f
+cw_dqs_p    dqs_p    vss 20f
+cw_dqs_n    dqs_n    vss 20f
+cw_qdum_p   qdum_p   vss 6f
+cw_qdum_n   qdum_n   vss 6f
 cw_up       up       vss 6f
 cw_upb      upb      vss 6f
 cw_dn       dn       vss 6f
@@ -85,4 +102,6 @@ cw_vgate    vgate    vss 8f
 cw_vclk_ref vclk_ref vss 10f
 cw_ref_div2 ref_div2 vss 10f
 cw_fb_div2  fb_div2  vss 10f
+cw_vi_low   vi_low   vss 10f
+cw_vi_high  vi_high  vss 10f
 .ends pll_core

@@ -9,28 +9,33 @@
 * ---------------------------------------------------------------------------
 * Each flip-flop stores the complement of its input, so every /2 stage feeds
 * its own output straight back.
-xp11  s11      q1       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8  w=1.5 l=0.15           ad=0.435 as=0.435 pd=3.58 ps=3.58            $ series pair, doubled against the ss corner
-xp12  a1       in       s11      vdd_clk  sky130_fd_pr__pfet_01v8  w=1.5 l=0.15           ad=0.435 as=0.435 pd=3.58 ps=3.58            $ matches xp11
-xn11  a1       q1       vss      vss      sky130_fd_pr__nfet_01v8  w=0.6 l=0.15           ad=0.174 as=0.174 pd=1.78 ps=1.78            $ sole pull-down, kept light for the q1 load
-xp13  b1       in       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8  w=1 l=0.15             ad=0.29 as=0.29 pd=2.58 ps=2.58              $ precharge within a 208 ps half cycle
-xn12  b1       a1       s12      vss      sky130_fd_pr__nfet_01v8  w=1.5 l=0.15           ad=0.435 as=0.435 pd=3.58 ps=3.58            $ series evaluate pair
-xn13  s12      in       vss      vss      sky130_fd_pr__nfet_01v8  w=1.5 l=0.15           ad=0.435 as=0.435 pd=3.58 ps=3.58            $ matches xn12
-xp14  q1       b1       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8  w=2.5 l=0.15           ad=0.725 as=0.725 pd=5.58 ps=5.58            $ drives the next stage clock
-xn14  q1       in       s13      vss      sky130_fd_pr__nfet_01v8  w=1.5 l=0.15           ad=0.435 as=0.435 pd=3.58 ps=3.58            $ series pull-down pair
-xn15  s13      b1       vss      vss      sky130_fd_pr__nfet_01v8  w=1.5 l=0.15           ad=0.435 as=0.435 pd=3.58 ps=3.58            $ matches xn14
+* Both /2 stages use low-threshold devices. With regular-threshold devices the
+* first stage toggled on only every third edge at 1.35 V of vdd_clk at ss and -40 C,
+* and the divider counted 18. The low-threshold pfet has a 0.35 um minimum
+* length, so its widths are 2.1 times the regular ones in the first stage
+* and 1.5 times in the second.
+xp11  s11      q1       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8_lvt  w=3.15 l=0.35    ad=0.9135 as=0.9135 pd=6.88 ps=6.88      $ series pair, sized for ss at -40 C and 1.15 V
+xp12  a1       in       s11      vdd_clk  sky130_fd_pr__pfet_01v8_lvt  w=3.15 l=0.35    ad=0.9135 as=0.9135 pd=6.88 ps=6.88      $ matches xp11
+xn11  a1       q1       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=0.6 l=0.15     ad=0.174 as=0.174 pd=1.78 ps=1.78        $ sole pull-down, kept light for the q1 load
+xp13  b1       in       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8_lvt  w=2.1 l=0.35     ad=0.609 as=0.609 pd=4.78 ps=4.78        $ precharge within a 208 ps half cycle
+xn12  b1       a1       s12      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15     ad=0.435 as=0.435 pd=3.58 ps=3.58        $ series evaluate pair
+xn13  s12      in       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15     ad=0.435 as=0.435 pd=3.58 ps=3.58        $ matches xn12
+xp14  q1       b1       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8_lvt  w=5.25 l=0.35    ad=1.5225 as=1.5225 pd=11.08 ps=11.08    $ drives the next stage clock
+xn14  q1       in       s13      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15     ad=0.435 as=0.435 pd=3.58 ps=3.58        $ series pull-down pair
+xn15  s13      b1       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15     ad=0.435 as=0.435 pd=3.58 ps=3.58        $ matches xn14
 
 * ---------------------------------------------------------------------------
 * Second divide-by-2 at 1.2 GHz
 * ---------------------------------------------------------------------------
-xp21  s21      q2       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8  w=1 l=0.15             ad=0.29 as=0.29 pd=2.58 ps=2.58              $ series pair at half the rate
-xp22  a2       q1       s21      vdd_clk  sky130_fd_pr__pfet_01v8  w=1 l=0.15             ad=0.29 as=0.29 pd=2.58 ps=2.58              $ matches xp21
-xn21  a2       q2       vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum width
-xp23  b2       q1       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8  w=1 l=0.15             ad=0.29 as=0.29 pd=2.58 ps=2.58              $ precharge
-xn22  b2       a2       s22      vss      sky130_fd_pr__nfet_01v8  w=1.2 l=0.15           ad=0.348 as=0.348 pd=2.98 ps=2.98            $ series evaluate pair
-xn23  s22      q1       vss      vss      sky130_fd_pr__nfet_01v8  w=1.2 l=0.15           ad=0.348 as=0.348 pd=2.98 ps=2.98            $ matches xn22
-xp24  q2       b2       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8  w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58              $ drives two /3 clock inputs
-xn24  q2       q1       s23      vss      sky130_fd_pr__nfet_01v8  w=1.2 l=0.15           ad=0.348 as=0.348 pd=2.98 ps=2.98            $ series pull-down pair
-xn25  s23      b2       vss      vss      sky130_fd_pr__nfet_01v8  w=1.2 l=0.15           ad=0.348 as=0.348 pd=2.98 ps=2.98            $ matches xn24
+xp21  s21      q2       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=0.35     ad=0.435 as=0.435 pd=3.58 ps=3.58        $ series pair at half the rate
+xp22  a2       q1       s21      vdd_clk  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=0.35     ad=0.435 as=0.435 pd=3.58 ps=3.58        $ matches xp21
+xn21  a2       q2       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15    ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum width
+xp23  b2       q1       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=0.35     ad=0.435 as=0.435 pd=3.58 ps=3.58        $ precharge
+xn22  b2       a2       s22      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.2 l=0.15     ad=0.348 as=0.348 pd=2.98 ps=2.98        $ series evaluate pair
+xn23  s22      q1       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.2 l=0.15     ad=0.348 as=0.348 pd=2.98 ps=2.98        $ matches xn22
+xp24  q2       b2       vdd_clk  vdd_clk  sky130_fd_pr__pfet_01v8_lvt  w=3 l=0.35       ad=0.87 as=0.87 pd=6.58 ps=6.58          $ drives two /3 clock inputs
+xn24  q2       q1       s23      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.2 l=0.15     ad=0.348 as=0.348 pd=2.98 ps=2.98        $ series pull-down pair
+xn25  s23      b2       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.2 l=0.15     ad=0.348 as=0.348 pd=2.98 ps=2.98        $ matches xn24
 
 * ---------------------------------------------------------------------------
 * Divide-by-3 at 600 MHz

@@ -193,6 +193,18 @@ def test_frequency_after_start():
     assert measure.frequency(t, v, 0.0) < 4.0e9
 
 
+def test_frequency_is_mean_of_every_period():
+    # periods alternate 400 and 440 ps, so the first period alone reads 2.5 GHz
+    periods = np.tile([400e-12, 440e-12], 5)
+    rises = 0.1e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    t = np.linspace(0.0, rises[-1] + 0.3e-9, 40001)
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += square(t, 1.0, rise, 150e-12, edge=2e-12) * (t < rise + 0.5)
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx(rises, abs=0.05e-12)
+    assert measure.frequency(t, v, 0.5) == pytest.approx(10 / 4.2e-9, rel=1e-5)
+
+
 def test_frequency_needs_three_edges():
     t = np.linspace(0.0, 1.9e-9, 1901)
     v = np.sin(2 * np.pi * 1e9 * t - 0.1)
@@ -236,6 +248,38 @@ def test_phase_errors_nearest_edge_and_extra_fb_edges():
     fb = np.concatenate(([0.0], ref + np.linspace(-1e-9, 1e-9, 8), [50e-9]))
     assert measure.phase_errors(ref, fb, 5e-9) == pytest.approx(
         np.linspace(-1e-9, 1e-9, 8), abs=1e-18)
+
+
+def test_phase_errors_late_edge_is_a_slip():
+    # one fb edge 2.6 ns late still leaves one fb edge a reference period,
+    # so only the half-period check sees it
+    ref = 5e-9 * np.arange(1, 11)
+    fb = ref + 10e-12
+    fb[5] = ref[5] + 2.6e-9
+    with pytest.raises(MeasureError, match="half a period"):
+        measure.phase_errors(ref, fb, 5e-9)
+    fb[5] = ref[5] + 2.4e-9
+    errors = measure.phase_errors(ref, fb, 5e-9)
+    assert errors[5] == pytest.approx(2.4e-9, abs=0.01e-12)
+    assert errors[4] == pytest.approx(10e-12, abs=0.01e-12)
+
+
+def test_phase_errors_extra_edge_is_a_slip():
+    # an extra fb edge mid-period leaves every error at 10 ps, so only the
+    # one-edge-a-period check sees it
+    ref = 5e-9 * np.arange(1, 11)
+    fb = np.sort(np.append(ref + 10e-12, ref[4] + 2.0e-9))
+    with pytest.raises(MeasureError, match="enclose 2 feedback edges"):
+        measure.phase_errors(ref, fb, 5e-9)
+
+
+def test_phase_errors_each_edge_its_own_value():
+    ref = 5e-9 * np.arange(1, 7)
+    offsets = np.array([-40e-12, 25e-12, 0.0, 13e-12, -7e-12, 90e-12])
+    errors = measure.phase_errors(ref, ref + offsets, 5e-9)
+    assert errors == pytest.approx(offsets, abs=0.01e-12)
+    errors = measure.phase_errors(ref, ref - offsets, 5e-9)
+    assert errors == pytest.approx(-offsets, abs=0.01e-12)
 
 
 def test_phase_errors_cycle_slip_raises():
@@ -339,6 +383,15 @@ def test_lock_ok_limits_are_arguments():
     assert measure.lock_ok(errors, cycles=20, spread=5e-12)[0] == 0
 
 
+def test_lock_ok_spread_at_limit_fails():
+    errors = np.tile([0.0, 10e-12], 25)
+    ok, offset, spread = measure.lock_ok(errors)
+    assert spread == 10e-12
+    assert ok == 0
+    assert offset == pytest.approx(5e-12, abs=0.01e-12)
+    assert measure.lock_ok(errors * 0.99)[0] == 1
+
+
 def test_lock_ok_too_few_errors():
     with pytest.raises(MeasureError, match="need 50"):
         measure.lock_ok(np.zeros(49))
@@ -351,6 +404,12 @@ def test_settled_offset():
     assert spread == pytest.approx(8e-12)
     with pytest.raises(MeasureError):
         measure.settled_offset(errors, cycles=51)
+
+
+def test_settled_offset_is_a_mean():
+    offset, spread = measure.settled_offset([5e-12, 0.0, 0.0, 0.0, 9e-12], cycles=4)
+    assert offset == pytest.approx(2.25e-12, abs=0.001e-12)
+    assert spread == pytest.approx(9e-12, abs=0.001e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -376,6 +435,23 @@ def test_power_window_between_samples():
     # trapezoid of the interpolated ramp from 0.5 to 1, flat to 2, ramp to 2.5
     expected = (0.5 * (1.0 + 2.0) / 2 + 1.0 * 2.0 + 0.5 * (2.0 + 1.0) / 2) / 2.0
     assert measure.average_power(t, current, 1.0, 0.5, 2.5) == pytest.approx(expected)
+
+
+def test_power_of_a_ramp_is_its_trapezoid():
+    # current ramps from 0 to -4 mA on five samples; rectangles would read
+    # 2.4 or 1.6 mA against the true mean of 2 mA
+    t = np.linspace(0.0, 4e-9, 5)
+    current = np.linspace(0.0, -4e-3, 5)
+    assert measure.average_power(t, current, 1.5, 0.0, 4e-9) == pytest.approx(3e-3, rel=1e-9)
+    assert measure.average_power(t[::1], current[::-1], 1.5, 0.0, 4e-9) == \
+        pytest.approx(3e-3, rel=1e-9)
+
+
+def test_power_scales_with_supply():
+    t = np.linspace(0.0, 10e-9, 11)
+    current = np.full(11, -2e-3)
+    assert measure.average_power(t, current, 1.71, 0.0, 10e-9) == pytest.approx(3.42e-3)
+    assert measure.average_power(t, current, 1.89, 0.0, 10e-9) == pytest.approx(3.78e-3)
 
 
 def test_power_from_ngspice_file():
