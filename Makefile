@@ -47,7 +47,7 @@ vco: deps
 	$(SIM) vco --corner $(CORNER)
 
 blocks: deps
-	for bench in bias cp pfd div cml vco; do \
+	for bench in bias cp cp_window cp_offset pfd div cml pump vco; do \
 	    $(SIM) $$bench --corner $(CORNER) || exit 1; \
 	done
 

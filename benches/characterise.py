@@ -41,7 +41,7 @@ PFD_OFFSETS    = [0.0, -50e-12, -20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20
 PFD_EDGE       = 50e-12
 PFD_STEP       = 2e-12
 PFD_LARGEST    = 20e-12       # between edges, where nothing moves
-FIT_POINTS     = 3            # offsets around the lock point in the gain fit
+FIT_POINTS     = 5            # offsets around the lock point in the gain fit
 
 PATH_STEP      = 5e-12
 PATH_STOP      = 15e-9
@@ -292,6 +292,9 @@ cw_vclk  vclk_ref  0 10f
 """
 
 CURRENT_DECK = """
+* Every operating point here ends in gmin stepping, so the direct attempt
+* is skipped.
+.options noopiter
 * steering inputs at PFD levels: each pin has a 1 kOhm pull to vdd_clk or
 * ground, the other pull opened to 1 GOhm
 {steering}
@@ -313,6 +316,7 @@ quit
 """
 
 NODE_DECK = """
+.options noopiter
 * idle pumps into the VCO
 xcpp     vdd 0 low vdd_clk low vdd_clk trim4 trim3 trim2 trim1 trim0 cal_up cal_dn
 +        ibias_cp vmid vtap_hi vtap_lo vctl_p cp_prop
@@ -355,8 +359,7 @@ quit
 
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
 CURRENT_CODES = [0, 1, 2, 4, 8, 16, 31]
-COMPLIANCE_STEP = 0.05
-COMPLIANCE_GRID = [round(0.1 + COMPLIANCE_STEP * index, 3) for index in range(33)]
+COMPLIANCE_GRID = [0.1, 0.3, 0.45, 0.9, 1.2, 1.3, 1.35, 1.4, 1.6]
 SUPERPOSITION_LIMIT = 0.05    # code 31 against the sum of its bits
 SUPPLY_NODES = ("vdd_clk", "pbias_vco", "vgate", "vctl_p", "vctl_i")
 CLOCK_LOADS = [0.0, 2e-3, 4e-3, 6e-3, 8e-3, 10e-3]
@@ -445,16 +448,16 @@ def current_deck(setup, vctl_lock):
             control.append(say(f"prop_{state}_{code}", "i(vheldp)"))
             control.append(say(f"int_{state}_{code}", "i(vheldi)"))
 
-    # compliance: each output swept at one code, the other held
+    # Compliance: both outputs stepped together at one code. Each operating
+    # point needs gmin stepping here, a DC sweep included, so the points are
+    # few and packed near the stops.
     control.append(_trim(PFD_CODE, setup.vdd))
-    low, high, step = COMPLIANCE_GRID[0], COMPLIANCE_GRID[-1], COMPLIANCE_STEP
     for state, (up, dn) in STATES.items():
         control.append(_steering(up, dn))
-        for pump, source in (("prop", "vheldp"), ("int", "vheldi")):
-            control.append(f"dc {source} {low} {high + step / 2:.4f} {step}")
-            control.append("let k = 0\nwhile k < length(i(" + source + "))")
-            control.append(say(f"reach_{pump}_{state}_$&k", f"i({source})[k]"))
-            control.append("let k = k + 1\nend\ndestroy all")
+        for index, level in enumerate(COMPLIANCE_GRID):
+            control.append(f"alter vheldp dc = {level}\nalter vheldi dc = {level}\nop")
+            control.append(say(f"reach_prop_{state}_{index}", "i(vheldp)"))
+            control.append(say(f"reach_int_{state}_{index}", "i(vheldi)"))
     text = HEAD.format(title="model pump currents", header=setup.header,
                        netlist=setup.netlist)
     text += REFERENCES.format(vdd=setup.vdd, codes=_codes(setup.vdd, 0, 0))

@@ -81,8 +81,10 @@ rref     ref_s    ref_in   50
 rfb      fb_s     fb_in    50
 
 * ---------------------------------------------------------------------------
-* Cases: trim code 18 and 31, vctl_i 0.45, 0.9 and 1.2 V
+* Cases: trim code 18 and 31, vctl_i 0.45, 0.9 and 1.25 V (vwin_hi)
 * ---------------------------------------------------------------------------
+* Every case hangs on the same ibias_cp, so changing one case moves the others
+* by a few ps.
 x18lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo hi lo lo
 +        vp18lo vi18lo offset_chain
 x18md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo hi lo lo
@@ -104,10 +106,10 @@ vp31md   vp31md   0        0.9
 vp31hi   vp31hi   0        0.9
 vi18lo   vi18lo   0        0.45
 vi18md   vi18md   0        0.9
-vi18hi   vi18hi   0        1.2
+vi18hi   vi18hi   0        1.25
 vi31lo   vi31lo   0        0.45
 vi31md   vi31md   0        0.9
-vi31hi   vi31hi   0        1.2
+vi31hi   vi31hi   0        1.25
 
 .control
 set num_threads=1

@@ -238,32 +238,104 @@ quit
 .end
 """
 
+# The limiter gate charge of cp_prop lifts v_lim when vctl_p swings up from
+# the bottom rail, so the rail start gives a higher peak than the vmid start.
+RAIL_DECK = """\
+* pump compliance from the bottom rail
+.include {header}
+.include {netlist}
+
+.options method=trap
+
+vsup     vdd       0          dc {{vdd}}
+xbias    vdd 0 ibias_cp nbias_cml pbias_vco vmid vtap_hi vtap_lo vpre vwin_lo
++        vwin_hi vgate vclk_ref bias
+xmnb     nbias_cml nbias_cml 0 0 sky130_fd_pr__nfet_01v8_lvt
++        w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=16.35 ps=16.35
+xmpb     pbias_vco pbias_vco vdd vdd sky130_fd_pr__pfet_01v8
++        w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+
+* trim code 31; up held on from 1 ns until v_lim has settled, then dn held on
+vclk     vclk      0          dc {{0.7*vdd + 0.14}}
+vup      upin      0          pulse(0 {{0.7*vdd + 0.14}} 1n 50p 50p {settle} 1)
+vupb     upbin     0          pulse({{0.7*vdd + 0.14}} 0 1n 50p 50p {settle} 1)
+vdn      dnin      0          pulse(0 {{0.7*vdd + 0.14}} {turn} 50p 50p 1 2)
+vdnb     dnbin     0          pulse({{0.7*vdd + 0.14}} 0 {turn} 50p 50p 1 2)
+rtrim    trim      vdd        1k
+rlow     low       0          1k
+
+rrup     upin      rup        200
+rrupb    upbin     rupb       200
+rrdn     dnin      rdn        200
+rrdnb    dnbin     rdnb       200
+xcppr    vdd 0 rup rupb rdn rdnb trim trim trim trim trim low low ibias_cp vmid vtap_hi
++        vtap_lo vctl_p_rail cp_prop
+xcpir    vdd 0 rup rupb rdn rdnb trim trim trim trim trim low low ibias_cp vpre vctl_i_rail cp_int
+
+cvpr     vctl_p_rail   0      0.35p
+cvir     vctl_i_rail   0      0.45p
+
+.control
+set num_threads=1
+tran 200p {stop} 0 1n
+foreach node vctl_p_rail vctl_i_rail
+  meas tran peak max v($node) from={turn}
+  echo "compliance $node $&peak"
+  unlet peak
+end
+meas tran v_lim_peak max v(xcppr.v_lim) from={turn}
+echo "compliance v_lim_rail $&v_lim_peak"
+quit
+.endc
+.end
+"""
+
 COMPLIANCE_STOP = 200e-9
+RAIL_SETTLE     = 8e-6       # v_lim recovers within this after the up hold
+RAIL_HOLD       = 400e-9
+
+COMPLIANCE_NAMES = {"vctl_p_held", "vctl_i_held", "vctl_p_pulsed", "vctl_i_pulsed",
+                    "v_lim", "v_stop", "vctl_p_rail", "vctl_i_rail", "v_lim_rail"}
 
 
-def pump_compliance(header, netlist, workdir):
-    """Highest vctl_p and vctl_i (V) that the pumps reach from vmid and vpre
-    with dn held on or pulsed at 90 % duty, trim code 31, as in a long
-    acquisition, the peak of the limiter gate in cp_prop and cp_int's stop
-    level."""
-    os.makedirs(workdir, exist_ok=True)
-    deck = os.path.join(workdir, "vco_compliance.sp")
-    with open(deck, "w") as handle:
-        handle.write(COMPLIANCE_DECK.format(header=os.path.abspath(header),
-                                            netlist=os.path.abspath(netlist),
-                                            stop=COMPLIANCE_STOP))
-    text, _ = run_ngspice(deck, os.path.join(workdir, "vco_compliance.log"), workdir)
-    values = {}
+def read_compliance(text, values):
+    """Adds the 'compliance NAME VALUE' lines of a log to values."""
     for line in text.splitlines():
         cells = line.split()
         if len(cells) == 3 and cells[0] == "compliance":
             values[cells[1]] = float(cells[2])
-    names = {"vctl_p_held", "vctl_i_held", "vctl_p_pulsed", "vctl_i_pulsed", "v_lim", "v_stop"}
-    if set(values) != names:
-        raise MeasureError(f"pump compliance run printed {sorted(values)}, not {sorted(names)}")
-    return {"vctl_p": max(values["vctl_p_held"], values["vctl_p_pulsed"]),
-            "vctl_i": max(values["vctl_i_held"], values["vctl_i_pulsed"]),
-            "v_lim": values["v_lim"], "v_stop": values["v_stop"]}
+    return values
+
+
+def worst_compliance(values):
+    """Worst of the vmid, pulsed and rail starts for each pump."""
+    if set(values) != COMPLIANCE_NAMES:
+        raise MeasureError(f"pump compliance runs printed {sorted(values)}, "
+                           f"not {sorted(COMPLIANCE_NAMES)}")
+    return {"vctl_p": max(values["vctl_p_held"], values["vctl_p_pulsed"], values["vctl_p_rail"]),
+            "vctl_i": max(values["vctl_i_held"], values["vctl_i_pulsed"], values["vctl_i_rail"]),
+            "v_lim": max(values["v_lim"], values["v_lim_rail"]), "v_stop": values["v_stop"]}
+
+
+def pump_compliance(header, netlist, workdir):
+    """Highest vctl_p and vctl_i (V) that the pumps reach with dn held on or
+    pulsed at 90 % duty from vmid and vpre, and with dn held on after a long
+    up hold at the bottom rail, trim code 31, the peak of the limiter gate in
+    cp_prop and cp_int's stop level."""
+    os.makedirs(workdir, exist_ok=True)
+    values = {}
+    decks = [("vco_compliance", COMPLIANCE_DECK, {"stop": COMPLIANCE_STOP}),
+             ("vco_compliance_rail", RAIL_DECK,
+              {"settle": RAIL_SETTLE, "turn": RAIL_SETTLE + 1e-9,
+               "stop": RAIL_SETTLE + 1e-9 + RAIL_HOLD})]
+    for name, template, timing in decks:
+        deck = os.path.join(workdir, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(template.format(header=os.path.abspath(header),
+                                         netlist=os.path.abspath(netlist), **timing))
+        text, _ = run_ngspice(deck, os.path.join(workdir, f"{name}.log"), workdir)
+        read_compliance(text, values)
+    return worst_compliance(values)
 
 
 def gate_to_well_max(wave, start=0.0):

@@ -692,8 +692,10 @@ grows by 0.99 of the pump current per unit of offset within 10 ps of zero,
 but by only 0.90 between -50 and +50 ps, because the pump current rings for
 about 1 ns after each edge. Fitted over all offsets, the gain understated
 the locked loop's proportional path by 10%. The gain is now fitted to the
-three offsets nearest the lock point, the offset at which the integral
-pump's charge a cycle crosses zero.
+five offsets nearest the lock point (about 20 ps of span), the offset at
+which the integral pump's charge a cycle crosses zero. Three points gave a
+gain 2% higher, within the charge's numerical scatter of about 4% from one
+5 ps step to the next.
 
 Deck values split by the simulator's notes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -797,3 +799,17 @@ Measures lost with their plot
 The first cp_offset deck ran destroy all between its two transients, which
 also removed the measures of the first run, and every offset failed. The deck
 now keeps both plots and reads the first run's measures as tran1.NAME.
+
+cp_int offset followed vctl_i
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Behind the real PFD, cp_int's static offset ran from -15.3 to +7.5 ps at tt
+and from -23.5 to +9.4 ps at ss over vctl_i 0.45 to 1.2 V. Each steering
+switch turns on at a gate voltage that follows vctl_i (the nfet source sits
+just under vctl_i), and the narrow gate drivers of the first cut gave about
+100 ps edges, so the effective up pulse grew at low vctl_i. Three times wider
+gate drivers cut the spread to about 12 ps, but they also loaded the first up
+inverter and moved the balance by +28 ps at ss and +6 ps at tt. That inverter
+is now 1.5 times the minimum, which gives -11.4 to +3.7 ps at tt, -8.6 to
++14.9 ps at ss and -14.2 to -4.3 ps at ff (codes 18 and 31). The offset at
+vctl_i 0.9 V moved from -0.6, +4.0 and -5.6 ps to -2.3, +8.6 and -8.5 ps.

@@ -7,7 +7,10 @@ dilcpll design review of the plan
 
 The plan was reviewed before design work against the requirements alone, by
 hand calculation and without simulation. A second reading of the plan added
-three cases (rows R1 to R3). Each finding below gives the failing case, its
+three cases (rows R1 to R3). The first closed loop was then reviewed as built
+(findings 15 to 25, section 3), and the mend of the varactor oxide stress,
+which changes the pumps' range, was reviewed twice: once as a plan and once
+as built (section 4). Each finding below gives the failing case, its
 severity, the fix carried into the design and the bench, row or run that
 covers it. A finding whose cover is not built yet says so, and the item
 stands in signoff/pending.
@@ -155,3 +158,201 @@ The findings are listed in the following table.
      - Not built yet. The rule stands in the logic description
        (dilcpll control logic, section 2) and the case (straddled bands over swept fb_div2
        phase) in signoff/pending.
+
+3 Review of the first loop
+==========================
+
+The first closed loop was reviewed as built. Every block netlist and bench
+was read, the cp, bias and cml benches were rerun at one corner, the cml
+bench ran over 16 mismatch seeds at tt, and the measurement code was mutated
+94 times under its own tests. The findings are listed in the following
+table, with the state of each at the latest runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - 16 seeded samples at tt give 0.60 deg sigma of quadrature error at
+       the CML outputs but 2.65 deg at the CMOS outputs, because each
+       cml2cmos squares a 0.43 V pp AC-coupled signal through three
+       self-biased stages.
+     - serious
+     - An offset and duty correction loop in each cml2cmos (not built yet).
+     - The quad bench on the extracted divider, 30 samples at tt, ss and
+       ff. Not built yet, listed in signoff/pending.
+   * - 16
+     - lock_ok judged only the ref-to-fb phase, so a loop locked at the
+       wrong ratio (tspc_div12 dividing by 18) or a lost start passed.
+     - serious
+     - lock_ok also requires exactly 24 VCO periods in each judged
+       reference period, the bench checks vctl_i at pfd_en against its
+       preset within 1 mV and the start offset from the pre-roll, and it
+       prints worst_error_ps.
+     - Tests of the judgement on synthetic waves (ref against ref, ratio
+       18, a slip inside the window, a clean lock). LOOPHOLD
+   * - 17
+     - The loop had not settled in 1.0 us, and its settled offset of 29 to
+       47 ps left 3 ps of margin at ss.
+     - serious
+     - The run goes on in 200 ns pieces until lock_ok has held for 100
+       reference cycles, up to a fixed count. The offset at the PFD pins
+       came from the unequal edges of ref (ref_buf) and fb (tspc_div12
+       output straight in): with fb driven through 50 Ohm the pump bench
+       found zero integral charge at +52 ps, and at -3 ps with fb through
+       its own ref_buf. fb now passes through its own ref_buf, each
+       tspc_div2 sits behind its own ref_buf, and the integral pump's gate
+       drivers were rebalanced.
+     - lock_corners with worst_error_ps and the cycles needed in the log
+       (LOOPFIG). The cp_offset bench holds the integral pump's offset at
+       vctl_i 0.45, 0.9 and 1.25 V and codes 18 and 31 within 15 ps
+       (project row int_pump_offset).
+   * - 18
+     - At ff, -40 C, 1.89 V, band 0 the varactor gate-to-well voltage
+       reaches 1.88 V at vctl 1.35 V and about 2.2 V at the pumps'
+       compliance.
+     - serious
+     - A stop comparator and series switch in cp_int and a native source
+       limiter in cp_prop bound both control nodes near 1.3 to 1.4 V
+       (section 4).
+     - Project row varactor_oxide (vco.vgw_max_v at most 1.95 V): 1.84,
+       1.73 and 1.91 V at tt, ss and ff (schematic, vco bench).
+   * - 19
+     - tspc_div12 divides by 18 at ss, -40 C on the 1.31 V that vreg_clk
+       gives there, and its bench drove it from an ideal source.
+     - serious
+     - The two /2 stages of tspc_div12 use low-threshold devices. It
+       divides by 12 at ss, -40 C from a clean clock down to 1.15 V. The
+       div bench drives it from the real cml_div2 and feedback cml2cmos on
+       vreg_clk. The feedback cml2cmos itself stops switching at ss,
+       -40 C on the 1.38 V rail, which stays open.
+     - Project rows div12_ratio, div12_ratio_low_rail and
+       div12_rail_margin at tt, ss and ff. The slow-cold crossing
+       (doc/crossings.rst) shows the cml2cmos miss, listed in
+       signoff/pending.
+   * - 20
+     - CI never ran the block benches, and 31 of 94 mutants of the
+       measurement code survived its tests.
+     - serious
+     - The block figures the design relies on are the project's own rows
+       (rail rejection, reference start-up, divider ratios, CML division,
+       tap buffer impedance, PFD disabled, integral pump offset, varactor
+       stress). The cp bench was split into cp, cp_window and cp_offset.
+       New tests use picosecond tolerances.
+     - Those rows at tt, ss and ff. 24 mutants of the measurement code
+       were applied to a copy and every one fails a test.
+   * - 21
+     - The PFD reset overlap of 242 to 368 ps raises pump noise and cuts
+       the spur margin.
+     - minor
+     - The reset path is shortened only if pump.spur_dbc has less than
+       6 dB of margin. It has 19 dB or more, so the path is unchanged.
+     - pump.spur_dbc: -63.7, -61.1 and -67.2 dBc at tt, ss and ff. The
+       overlap with the real pump loads is 350, 393 and 307 ps (pfd bench).
+   * - 22
+     - vmid noise behind 2 pF is about five times its budget line
+       (estimate).
+     - minor
+     - 20 pF of cap_mim_m3_1 on vmid.
+     - The phase-noise estimate, not built yet.
+   * - 23
+     - vpre reaches 1 % only at 1.02 us through about 22 kOhm at ss, after
+       the first count.
+     - minor
+     - The start-up wait is 120 clk cycles, so the first count starts at
+       1.34 us.
+     - Logic bench case preset_ss: vctl_i 2.2 mV from vpre at the first
+       count with the ss parameter set.
+   * - 24
+     - The loop bench took 27 to 32 CPU minutes a corner, and its first
+       pre-roll missed by more than 2 MHz.
+     - minor
+     - KLU in the transient decks, the preset found by secant steps on
+       pre-rolls of the whole core with the PFD off.
+     - The CPU time a corner in the README.
+   * - 25
+     - VCO pushing of -8.9 MHz/V at ff against its 6 MHz/V line.
+     - minor
+     - Pushing is taken over the ripple band: the static sensitivity to
+       each tuning node times the AC transfer from vdd to that node.
+     - model.sij_pp_ps: 4.75, 3.36 and 1.64 ps at tt, ss and ff (model).
+
+4 Review of the varactor stress mend
+====================================
+
+The mend of finding 18 bounds both control nodes. It was reviewed first as a
+plan (rows V1 to V4) and again as built (rows L1 to L4), because the built
+limiter in cp_prop differs from the plan. Both reviews worked from the
+specification, the plan and schematic runs of their own. The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The gate capacitance of the planned cp_prop limiter lifts its gate
+       bias, so at ff with dn pulsed vctl_p still peaks at 1.77 V.
+     - serious
+     - 20 pF of cap_mim_m3_1 on the limiter gate. The compliance transient
+       then gives a gate peak of 1.35 V at ff.
+     - vco bench compliance run, v_lim_peak_v in the log.
+   * - V2
+     - No single limiter size gives both a clamp under 1.37 V at ff and
+       full source current in the lock range.
+     - serious
+     - Built in another form: one 100/0.5 um native after each steering
+       switch, because the planned 1000 um device on the shared source
+       node raised the reference spur to -46.7 dBc. At trim 31 the source
+       current falls 0.3, 0.6 and 0.2 % from vctl_p 0.8 to 1.0 V.
+     - pump.spur_dbc, cp bench currents, vco.vgw_max_v.
+   * - V3
+     - The stop level of cp_int, made locally, lies at 1.25 to 1.28 V at
+       ss, under the planned top of the range.
+     - minor
+     - The checked range ends at vwin_hi (1.25 V) in the vco, cp and
+       cp_offset benches. A stop level taken from the bias tap string
+       needs a new bias port and was not built.
+     - vco band rows with the range ending at 1.25 V.
+   * - V4
+     - The overshoot budget of the stop comparator is 30 mV, not 40 mV.
+     - minor
+     - Comparator built with two stages. vctl_i peaks 29 to 33 mV above
+       the stop level at ff.
+     - vco bench compliance run.
+   * - L1
+     - Local mismatch moves the stop levels by 37 to 50 mV sigma at ff.
+       Over 8 samples one reaches 1.98 V of gate-to-well voltage, and one
+       puts the stop level under vwin_hi.
+     - serious
+     - MISMATCHFIX
+     - MISMATCHCOVER
+   * - L2
+     - The compliance run starts vctl_p at vmid. From the other rail the
+       limiter gate is lifted and vctl_p peaks at 1.40 V at ff (1.935 V of
+       stress).
+     - minor
+     - COMPLIANCEFIX
+     - vco bench compliance run.
+   * - L3
+     - The limiter gate settles with a 2.7 us time constant, so at ss the
+       first acquisition runs with a lower clamp.
+     - minor
+     - None yet. A low clamp does not stress the oxide. Lock from a supply
+       ramp is not run.
+     - Listed in signoff/pending.
+   * - L4
+     - The cp_offset bench checked vctl_i only up to 1.2 V.
+     - minor
+     - OFFSETFIX
+     - Project row int_pump_offset.

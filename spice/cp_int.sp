@@ -70,17 +70,35 @@ xstop    source_tail stop source_mirror vdd sky130_fd_pr__pfet_01v8
 * Above v_stop (1.33 V) the comparator opens xstop, so vctl_i cannot rise to
 * where the varactor gate-to-well voltage passes 1.95 V. The sink side keeps
 * working, so the loop can pull vctl_i back.
-xssn     stop_diode ibias vss vss sky130_fd_pr__nfet_01v8
-+        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ 10 uA
+* The 10 uA copy is eight L = 1 devices in series, so it keeps the threshold
+* of the ibias reference at every corner while its area holds the mismatch
+* of the level near 0.5 %. A single L = 8 device tracked the corners 2 %
+* worse. Every device of the copy carries DC only.
+xssn1    stop_diode ibias stop_stack1 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ eight in series, 10 uA
+xssn2    stop_stack1 ibias stop_stack2 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xssn3    stop_stack2 ibias stop_stack3 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xssn4    stop_stack3 ibias stop_stack4 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xssn5    stop_stack4 ibias stop_stack5 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xssn6    stop_stack5 ibias stop_stack6 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xssn7    stop_stack6 ibias stop_stack7 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xssn8    stop_stack7 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
 xssd     stop_diode stop_diode vdd vdd sky130_fd_pr__pfet_01v8
-+        w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long, so the copy follows its drain voltage less
++        w=64 l=8 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61       $ long and large for matching, copy follows its drain less
 xssm     v_stop stop_diode vdd vdd sky130_fd_pr__pfet_01v8
-+        w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ matches xssd
-* The resistor is 3.5 % above 1.33 V / 10 uA, which makes up for the copy's
++        w=64 l=8 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61       $ matches xssd
+* The resistor is 3.9 % above 1.33 V / 10 uA, which makes up for the copy's
 * low current at its 0.5 V drain drop and puts v_stop at 1.26 V (ss) to
-* 1.35 V (ff).
+* 1.34 V (ff).
 xsres    v_stop vss vss sky130_fd_pr__res_high_po
-+        w=0.69 l=291                                            $ 138 kOhm
++        w=0.69 l=292                                            $ 138 kOhm
 xscap    v_stop vss sky130_fd_pr__cap_mim_m3_1
 +        w=22.2 l=22.2                                           $ 1 pF against comparator kickback
 
@@ -127,21 +145,25 @@ xdgp1    d_stack hold vdd vdd sky130_fd_pr__pfet_01v8
 xdgp2    d_nor dnb d_stack vdd sky130_fd_pr__pfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
 
-* The up switch is two inverters from its NOR and the dn switch one. The
-* narrow pull-up of xubp trims the up pulse so that the net charge of the
-* reset overlap stays within 0.6 fC from vctl_i 0.6 to 1.2 V.
+* The up switch is two inverters from its NOR and the dn switch one. Both
+* switch gates are driven hard, because each switch turns on at a gate
+* voltage that follows vctl_i, and the slower gates of the first cut turned
+* that into 33 ps of offset spread from vctl_i 0.45 to 1.2 V at ss. xuan and
+* xuap set the balance between the paths at every corner, so their width is
+* a trim (1.0 and 2.0 times the minimum moved the offset at vctl_i 0.9 V by
+* +20 and -14 ps at ss against this 1.5 times).
 xuan     u_inv u_nor vss vss sky130_fd_pr__nfet_01v8
-+        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ same load on u_nor as xdin
++        w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84       $ balance trim, see above
 xuap     u_inv u_nor vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ same load on u_nor as xdin
++        w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ balance trim, see above
 xubn     up_gated u_inv vss vss sky130_fd_pr__nfet_01v8
-+        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ sharp edge on the nfet switch
++        w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ sharp edge on the nfet switch
 xubp     up_gated u_inv vdd vdd sky130_fd_pr__pfet_01v8
-+        w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78          $ trims the up pulse width
++        w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18          $ sharp edge on the nfet switch
 xdin     dnb_gated d_nor vss vss sky130_fd_pr__nfet_01v8
-+        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ sharp edge on the pfet switch
++        w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ sharp edge on the pfet switch
 xdip     dnb_gated d_nor vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ sharp edge on the pfet switch
++        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ sharp edge on the pfet switch
 
 * Each dummy switch is driven from its main switch gate one inverter later.
 * The main switch then turns on before the dummy turns off, so the tail

@@ -81,12 +81,30 @@ xlimd    dummy_limit v_lim dummy vss sky130_fd_pr__nfet_03v3_nvt
 +        w=100 l=0.5 nf=2 ad=21.75 as=21.75 pd=150.87 ps=150.87  $ matches xlimm
 xlrep    v_lim v_lim stop_level vss sky130_fd_pr__nfet_03v3_nvt
 +        w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58              $ one tenth of xlimm
-xlsn     stop_diode ibias vss vss sky130_fd_pr__nfet_01v8
-+        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ 10 uA
+* The 10 uA copy is eight L = 1 devices in series, so it keeps the threshold
+* of the ibias reference at every corner while its area holds the mismatch
+* of the level near 0.5 %. A single L = 8 device tracked the corners 2 %
+* worse. Every device of the copy carries DC only.
+xlsn1    stop_diode ibias stop_stack1 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ eight in series, 10 uA
+xlsn2    stop_stack1 ibias stop_stack2 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xlsn3    stop_stack2 ibias stop_stack3 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xlsn4    stop_stack3 ibias stop_stack4 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xlsn5    stop_stack4 ibias stop_stack5 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xlsn6    stop_stack5 ibias stop_stack6 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xlsn7    stop_stack6 ibias stop_stack7 vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
+xlsn8    stop_stack7 ibias vss vss sky130_fd_pr__nfet_01v8
++        w=17.72 l=1 nf=2 ad=3.8541 as=3.8541 pd=27.45 ps=27.45  $ stack of 8, see above
 xlsd     stop_diode stop_diode vdd vdd sky130_fd_pr__pfet_01v8
-+        w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long, so the copy follows its drain voltage less
++        w=64 l=8 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61       $ long and large for matching, copy follows its drain less
 xlsm     v_lim stop_diode vdd vdd sky130_fd_pr__pfet_01v8
-+        w=32 l=4 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ matches xlsd
++        w=64 l=8 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61       $ matches xlsd
 xlres    stop_level vss vss sky130_fd_pr__res_high_po
 +        w=0.69 l=281                                            $ 133 kOhm, 1.33 V at 10 uA
 xlcap    v_lim vss sky130_fd_pr__cap_mim_m3_1

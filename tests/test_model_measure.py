@@ -77,7 +77,7 @@ def test_pump_compliance_shares():
     shares = characterise.pump_compliance(compliance_values(), {"prop": 0.9, "int": 1.0})
     grid = characterise.COMPLIANCE_GRID
     assert shares["prop_up"][grid.index(0.3)] == pytest.approx(1 / 3)
-    assert shares["int_dn"][grid.index(1.5)] == pytest.approx(1 / 3)
+    assert shares["int_dn"][grid.index(1.4)] == pytest.approx(2 / 3)
     assert shares["prop_up"][grid.index(0.9)] == pytest.approx(1.0)
     assert shares["int_up"][0] == 0.0
 

@@ -64,3 +64,36 @@ def test_missing_or_garbled_input():
         vco.gate_to_well_max(wave)
     with pytest.raises(MeasureError, match="no samples"):
         vco.gate_to_well_max(stress_wave(), start=1e-6)
+
+
+def compliance_log(**override):
+    values = {"vctl_p_held": 1.378, "vctl_i_held": 1.372, "vctl_p_pulsed": 1.370,
+              "vctl_i_pulsed": 1.365, "v_lim": 1.341, "v_stop": 1.344,
+              "vctl_p_rail": 1.401, "vctl_i_rail": 1.369, "v_lim_rail": 1.365}
+    values.update(override)
+    return "\n".join(f"compliance {name} {value}" for name, value in values.items())
+
+
+def test_worst_of_all_starts():
+    limits = vco.worst_compliance(vco.read_compliance(compliance_log(), {}))
+    assert limits == {"vctl_p": 1.401, "vctl_i": 1.372, "v_lim": 1.365, "v_stop": 1.344}
+    text = compliance_log(vctl_i_rail=1.39, v_lim_rail=1.30)
+    limits = vco.worst_compliance(vco.read_compliance(text, {}))
+    assert limits["vctl_i"] == 1.39 and limits["v_lim"] == 1.341
+
+
+def test_compliance_logs_add_up():
+    held, rail = compliance_log().split("\ncompliance vctl_p_rail")
+    values = vco.read_compliance(held, {})
+    with pytest.raises(MeasureError, match="vctl_p_rail"):
+        vco.worst_compliance(values)
+    vco.read_compliance("compliance vctl_p_rail" + rail, values)
+    assert vco.worst_compliance(values)["vctl_p"] == 1.401
+
+
+def test_compliance_line_out_of_shape():
+    text = compliance_log().replace("compliance v_stop 1.344", "compliance v_stop")
+    with pytest.raises(MeasureError, match="v_stop"):
+        vco.worst_compliance(vco.read_compliance(text, {}))
+    with pytest.raises(ValueError):
+        vco.read_compliance("compliance v_stop failed", {})
