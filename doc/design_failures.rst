@@ -813,3 +813,32 @@ inverter and moved the balance by +28 ps at ss and +6 ps at tt. That inverter
 is now 1.5 times the minimum, which gives -11.4 to +3.7 ps at tt, -8.6 to
 +14.9 ps at ss and -14.2 to -4.3 ps at ff (codes 18 and 31). The offset at
 vctl_i 0.9 V moved from -0.6, +4.0 and -5.6 ps to -2.3, +8.6 and -8.5 ps.
+
+Stop levels spread with local mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over eight mismatch samples at ff, with the ibias gate held at its nominal
+voltage so that only the pump devices vary, v_lim of cp_prop spread by 30 mV
+and v_stop of cp_int by 48 mV (one sigma, schematic, runs fix/mm oploc_old).
+The 10 uA copy that sets each level was a single 2 um x 1 um nfet_01v8 and a
+pair of 32 um x 4 um pfets. The copy is now eight 17.72 um x 1 um nfets in
+series and a pair of 64 um x 8 um pfets. A single 8 um long nfet gave the same
+area but a threshold 60 to 100 mV lower than the L = 1 reference, and its
+level moved 2 % apart between ss and ff (run fix/size). The cp_int resistor
+went from 291 to 292 um to keep v_stop within 2 mV of its old value at ss and
+ff. Over 30 samples the same case now gives 6.5 mV on v_lim and 8.0 mV on
+v_stop (schematic, runs fix/mm oplocff). The spread of the ibias gate itself
+is not in the pump and still moves both levels together by 37 mV (one sigma,
+runs fix/mm tr_ff1 to tr_ff30).
+
+Compliance run started only from vmid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vco bench took the highest vctl_p and vctl_i from transients that start
+at vmid and vpre. After a long up hold at the bottom rail, the gate charge of
+the cp_prop limiters lifts v_lim when dn turns on, and cp_int's comparator
+acts later on a faster ramp. The bench now also holds up on for 8 us and then
+dn, and takes the worst of both starts. At ff the rail start gives 1.397 V on
+vctl_p and 1.396 V on vctl_i against 1.372 and 1.369 V from vmid, and the
+gate-to-well stress is 1.930 V (schematic, run fix/vco_ff). The vmid start
+alone gave 1.911 V before the copies were resized (run pump/vco_ff_h).

@@ -195,7 +195,10 @@ table, with the state of each at the latest runs.
        preset within 1 mV and the start offset from the pre-roll, and it
        prints worst_error_ps.
      - Tests of the judgement on synthetic waves (ref against ref, ratio
-       18, a slip inside the window, a clean lock). LOOPHOLD
+       18, a slip inside the window, a clean lock). A recorded transistor
+       run at tt with int_hold forced high (pll.py --int-hold --cycles 120,
+       on the core before fb was buffered) gave lock_ok 0, with the error
+       standing at 124.4 ps (spread 3.7 ps).
    * - 17
      - The loop had not settled in 1.0 us, and its settled offset of 29 to
        47 ps left 3 ps of margin at ss.
@@ -335,15 +338,23 @@ listed in the following table.
        Over 8 samples one reaches 1.98 V of gate-to-well voltage, and one
        puts the stop level under vwin_hi.
      - serious
-     - MISMATCHFIX
-     - MISMATCHCOVER
+     - The 10 uA copies that set both levels are now stacks of eight
+       17.72/1 um devices under 64/8 um mirrors, which match to 0.5 to 0.6 %
+       on their own (30 seeds at ff). The levels still spread 37 and
+       39 mV sigma with every device in mismatch, because both follow the
+       ibias_cp gate of the bias block. Open: the levels must come from a
+       ratio of the bias tap string, or the ibias_cp spread must shrink.
+     - Listed in signoff/pending. A 30-sample run of vco.vgw_max_v is not
+       in CI yet.
    * - L2
      - The compliance run starts vctl_p at vmid. From the other rail the
        limiter gate is lifted and vctl_p peaks at 1.40 V at ff (1.935 V of
        stress).
      - minor
-     - COMPLIANCEFIX
-     - vco bench compliance run.
+     - The compliance run of the vco bench also starts from the other
+       rail (up held for 8 us, then dn) and takes the worst of the starts.
+       It gives 1.93 V at ff.
+     - Project row varactor_oxide.
    * - L3
      - The limiter gate settles with a 2.7 us time constant, so at ss the
        first acquisition runs with a lower clamp.
@@ -354,5 +365,6 @@ listed in the following table.
    * - L4
      - The cp_offset bench checked vctl_i only up to 1.2 V.
      - minor
-     - OFFSETFIX
+     - The top cases are back at 1.25 V (vwin_hi). The worst offsets are
+       -9.2, +14.2 and -14.9 ps at tt, ss and ff.
      - Project row int_pump_offset.
