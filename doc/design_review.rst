@@ -212,7 +212,7 @@ table, with the state of each at the latest runs.
        tspc_div2 sits behind its own ref_buf, and the integral pump's gate
        drivers were rebalanced.
      - lock_corners with worst_error_ps and the cycles needed in the log
-       (LOOPFIG). The cp_offset bench holds the integral pump's offset at
+       (CI run: offset 4.5 ps at tt and 19.0 ps at ss, worst error 6.7 and 19.7 ps; the aim of 15 ps is missed at ss and listed in signoff/pending). The cp_offset bench holds the integral pump's offset at
        vctl_i 0.45, 0.9 and 1.25 V and codes 18 and 31 within 15 ps
        (project row int_pump_offset).
    * - 18
