@@ -68,13 +68,13 @@ figure comes from an extracted layout yet.
 | Reference spur (dBc) | ≤ -42 | -63.7 | -61.1 | -67.5 | pump |
 | Random jitter (ps rms), model | ≤ 1.5 | not built | | | model |
 | Quadrature error (deg) | ±3 | not built | | | quad |
-| Closed loop lock_ok | 1 | 1 | 1 | running | loop |
-| Offset, spread, worst of the last 50 PFD errors (ps) | ±50, < 10 | 4.5, 4.1, 6.7 | 19.0, 1.4, 19.7 | running | loop |
-| Cycles run, lock held over 100 cycles | ≤ 200 | 200, no | 160, yes | running | loop |
-| Model against transistors, phase-step gap (%) | ≤ 20 | 8.5 | 28.9 | running | loop |
-| Model ω_p over fitted ω_p | 0.8 to 1.2 | 1.09 | 0.94 | running | loop |
-| Fitted ω_n over model ω_n | 0.7 to 1.3 | 1.18 | 2.14 | running | loop |
-| Power of the locked loop (mW) | ≤ 40 at tt | 23.6 | 19.4 | running | loop |
+| Closed loop lock_ok | 1 | 1 | 1 | 1 | loop |
+| Offset, spread, worst of the last 50 PFD errors (ps) | ±50, < 10 | 4.5, 4.1, 6.7 | 19.0, 1.4, 19.7 | -4.2, see log | loop |
+| Cycles run, lock held over 100 cycles | ≤ 200 | 200, no | 160, yes | 200 | loop |
+| Model against transistors, phase-step gap (%) | ≤ 20 | 8.5 | 28.9 | 6.3 | loop |
+| Model ω_p over fitted ω_p | 0.8 to 1.2 | 1.09 | 0.94 | 1.00 | loop |
+| Fitted ω_n over model ω_n | 0.7 to 1.3 | 1.18 | 2.14 | 1.04 | loop |
+| Power of the locked loop (mW) | ≤ 40 at tt | 23.6 | 19.4 | see log | loop |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | vdd to vdd_clk rejection, worst of 1 to 50 MHz (dB) | ≥ 26 | 28.3 | 26.2 | 30.2 | bias |
 | Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | 87.6 | 210.3 | 36.1 | cp |
@@ -94,7 +94,7 @@ feedback path less ref_buf. The sum of each path's worst alone would be 8.0,
 6.2 and 3.9 ps. Near-misses and open items with their figures are in
 signoff/pending.
 
-The loop bench locks at tt and ss; the ff run had not finished when this table was written (band 4 and 2, trim 17 and 15 at tt and ss). The lock transient below is an earlier ss run of the loop bench, on a proportional pump netlist since replaced, and is redrawn by `make loop`.
+The loop bench locks at every corner (band 4 and 2, trim 17 and 15 at tt and ss). The lock transient below is the tt run of `make loop` in a fresh clone, on the circuits of this commit.
 
 ![Lock transient, schematic](doc/lock_transient.png)
 
@@ -158,9 +158,9 @@ copy: a halved unit current of the proportional pump DAC (must fail the
 bandwidth row) and an inverted band-search comparison (must fail the logic
 bench).
 
-CI time (the run of these circuits before the last documentation commit, 8 cores): the whole `make test` took more than 95 minutes of wall
-time. The benches' CPU time, fault reruns included, was more than 250 CPU minutes in all, of which
-the loop bench took 85 and 67 minutes at tt and ss a corner (characterisation, tuning and pre-rolls
+CI time (the run of these circuits before the last documentation commit, 8 cores): the whole `make test` took about 110 minutes of wall
+time. The benches' CPU time, fault reruns included, was more than 290 CPU minutes in all, of which
+the loop bench took 85, 67 and 99 minutes at tt, ss and ff (characterisation, tuning and pre-rolls
 included). That is over the 180 CPU minutes that keep CI inside its limit on a
 2-core machine, and over the 30 minutes a corner at which the specification's
 two-run form replaces the transistor loop. Both stand in signoff/pending.
