@@ -651,6 +651,18 @@ def loaded_rail(loads, rail_voltage):
     return transfer, load
 
 
+def rail_line(loads, rail_voltage):
+    """DC load that brings vdd_clk to rail_voltage, and the rail's output
+    resistance there (V/A), from the same bracketing loads."""
+    _, load = loaded_rail(loads, rail_voltage)
+    currents = np.array([current for current, _, _ in loads])
+    voltages = np.array([voltage for _, voltage, _ in loads])
+    index = min(int(np.searchsorted(currents, load, side="right")) - 1, len(loads) - 2)
+    index = max(index, 0)
+    resistance = (voltages[index] - voltages[index + 1]) / (currents[index + 1] - currents[index])
+    return load, float(resistance)
+
+
 # ---------------------------------------------------------------------------
 # Phase detector behind ref_buf
 # ---------------------------------------------------------------------------
@@ -664,6 +676,10 @@ xbias    vdd 0 ibias_cp nbias_cml pbias_vco vmid vtap_hi vtap_lo vpre vwin_lo
 xvreg    vdd 0 vclk_ref vdd_clk vreg_clk
 cw_ibias ibias_cp  0 15f
 cw_vclk  vclk_ref  0 10f
+
+* mean draw of the clock buffers and dividers, which sets the rail the
+* PFD and the pump drivers run on
+iclk     vdd_clk   0          dc {clock_load:.6e}
 
 * reference and feedback pads through 50 Ohm
 vref     ref_s     0          pwl({ref_wave})
@@ -716,7 +732,7 @@ def _pulses(starts, high, width, edge):
     return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
 
 
-def pfd_deck(setup):
+def pfd_deck(setup, clock_load):
     period = 1.0 / F_REF
     first = 2e-9
     starts = [first + index * period for index in range(len(PFD_OFFSETS))]
@@ -731,7 +747,8 @@ def pfd_deck(setup):
     stop = starts[-1] + period
     text = HEAD.format(title="model phase detector gain and overlap", header=setup.header,
                        netlist=setup.netlist)
-    text += PFD_DECK.format(vdd=setup.vdd, ref_wave=ref_wave, fb_wave=fb_wave,
+    text += PFD_DECK.format(vdd=setup.vdd, clock_load=clock_load, ref_wave=ref_wave,
+                            fb_wave=fb_wave,
                             codes="\n".join(codes), vctl_ref=VCTL_REF, step=PFD_STEP,
                             largest=PFD_LARGEST, stop=stop, data=data)
     run(setup, "pfd", text)

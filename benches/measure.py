@@ -292,6 +292,40 @@ def vco_counts(ref_edges, vco_edges):
     return np.diff(phase)
 
 
+def _lock_window(t, ref, fb, level, period, start, cycles):
+    """The last cycles + 1 reference edges after start, and every fb edge."""
+    ref_edges = crossings(t, ref, level)
+    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < t[-1] - period / 2)]
+    if ref_edges.size < cycles + 1:
+        raise MeasureError(f"need {cycles + 1} reference edges after {start}, "
+                           f"got {ref_edges.size}")
+    fb_edges = crossings(t, fb, level)
+    if fb_edges.size == 0:
+        raise MeasureError("no feedback edges")
+    return ref_edges[-(cycles + 1):], fb_edges
+
+
+def _judge_window(window, fb_edges, counts, period, divide, limit, spread):
+    errors, slips = edge_errors(window, fb_edges)
+    inside = fb_edges[(fb_edges >= window[0] - period / 2) & (fb_edges < window[-1] + period / 2)]
+    slips = max(slips, abs(inside.size - window.size))
+    count_error = float(np.max(np.abs(counts - divide)))
+
+    errors = errors[1:]
+    worst = float(errors[np.argmax(np.abs(errors))])
+    width = float(np.max(errors) - np.min(errors))
+    ok = (slips == 0 and abs(worst) <= limit and width < spread
+          and count_error * period / divide < spread)
+    return {"ok": int(ok), "offset": float(np.mean(errors)), "spread": width,
+            "worst": worst, "slips": slips, "count_error": count_error,
+            "end": float(window[-1])}
+
+
+def _check_division(period, divide):
+    if not period > 0.0 or int(divide) != divide or divide < 1:
+        raise MeasureError(f"bad period {period} or divide {divide}")
+
+
 def judge_lock(t, ref, fb, vco_p, vco_n, level, period, divide, start=0.0,
                cycles=50, limit=50e-12, spread=10e-12):
     """Lock over the last cycles reference periods after start.
@@ -303,32 +337,39 @@ def judge_lock(t, ref, fb, vco_p, vco_n, level, period, divide, start=0.0,
     t, ref = _pair(t, ref, "ref")
     fb = _pair(t, fb, "fb")[1]
     vco = _pair(t, vco_p, "vco_p")[1] - _pair(t, vco_n, "vco_n")[1]
-    if not period > 0.0 or int(divide) != divide or divide < 1:
-        raise MeasureError(f"bad period {period} or divide {divide}")
-    ref_edges = crossings(t, ref, level)
-    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < t[-1] - period / 2)]
-    if ref_edges.size < cycles + 1:
-        raise MeasureError(f"need {cycles + 1} reference edges after {start}, "
-                           f"got {ref_edges.size}")
-    window = ref_edges[-(cycles + 1):]
-    fb_edges = crossings(t, fb, level)
-    if fb_edges.size == 0:
-        raise MeasureError("no feedback edges")
-
-    errors, slips = edge_errors(window, fb_edges)
-    inside = fb_edges[(fb_edges >= window[0] - period / 2) & (fb_edges < window[-1] + period / 2)]
-    slips = max(slips, abs(inside.size - window.size))
+    _check_division(period, divide)
+    window, fb_edges = _lock_window(t, ref, fb, level, period, start, cycles)
     counts = vco_counts(window, crossings(t, vco, 0.0))
-    count_error = float(np.max(np.abs(counts - divide)))
+    return _judge_window(window, fb_edges, counts, period, divide, limit, spread)
 
-    errors = errors[1:]
-    worst = float(errors[np.argmax(np.abs(errors))])
-    width = float(np.max(errors) - np.min(errors))
-    ok = (slips == 0 and abs(worst) <= limit and width < spread
-          and count_error * period / divide < spread)
-    return {"ok": int(ok), "offset": float(np.mean(errors)), "spread": width,
-            "worst": worst, "slips": slips, "count_error": count_error,
-            "end": float(window[-1])}
+
+def judge_lock_phase(t, ref, fb, vco_phase, level, period, divide, start=0.0,
+                     cycles=50, limit=50e-12, spread=10e-12):
+    """judge_lock for an oscillator given as its phase in cycles, as a
+    behavioural oscillator gives it, instead of as a waveform."""
+    t, ref = _pair(t, ref, "ref")
+    fb = _pair(t, fb, "fb")[1]
+    phase = _pair(t, vco_phase, "vco_phase")[1]
+    _check_division(period, divide)
+    if np.any(np.diff(phase) < 0.0):
+        raise MeasureError("the oscillator phase runs backwards")
+    window, fb_edges = _lock_window(t, ref, fb, level, period, start, cycles)
+    counts = np.diff(np.interp(window, t, phase))
+    return _judge_window(window, fb_edges, counts, period, divide, limit, spread)
+
+
+def correction(errors, offset=0.0):
+    """How far a short run's PFD error moved towards offset from its first
+    edge to its last (s), positive for a correction of the right sign, and
+    the largest step between two errors."""
+    errors = _vector(errors, "errors")
+    if errors.size < 3:
+        raise MeasureError(f"need 3 errors or more, got {errors.size}")
+    first = errors[0] - offset
+    if first == 0.0:
+        raise MeasureError("the run starts at its offset, so no correction can show")
+    moved = float(np.sign(first) * (errors[0] - errors[-1]))
+    return moved, float(np.max(np.abs(np.diff(errors))))
 
 
 def step_agreement(measured, modelled, settle=50):

@@ -41,9 +41,7 @@ def characterise_corner(header, netlist, workdir, vdd, corner, step_only=False):
     with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
         lower = pool.submit(characterise.band_tables, setup, [0, 1, 2, 3])
         upper = pool.submit(characterise.band_tables, setup, [4, 5, 6, 7])
-        pfd = pool.submit(characterise.pfd_deck, setup)
         tables = np.vstack([lower.result(), upper.result()])
-        pfd = pfd.result()
     for band in range(characterise.BANDS):
         if np.any(np.diff(tables[band]) >= 0.0):
             raise MeasureError(f"band {band}: frequency does not fall with vctl_i")
@@ -68,6 +66,10 @@ def characterise_corner(header, netlist, workdir, vdd, corner, step_only=False):
     else:
         path = characterise.path_sensitivity(*runs)
         delays = path["delay"]
+
+    # the PFD on the clock rail as the loaded core has it
+    load, resistance = characterise.rail_line(nodes["rail_loads"], delays["vdd_clk"])
+    pfd = characterise.pfd_deck(setup, load)
 
     prop = currents["prop_up"][characterise.PFD_CODE] + currents["prop_dn"][characterise.PFD_CODE]
     gain = -pfd["charge_slope"] / (0.5 * prop)
@@ -101,6 +103,8 @@ def characterise_corner(header, netlist, workdir, vdd, corner, step_only=False):
                   "cml_div2": delays["cml_div2"], "fb_buffer": delays["fb_buffer"],
                   "out_buffer": delays["out_buffer"], "fb_divider": delays["fb_divider"]},
     }
+    params["clock_rail"] = {"voltage": delays["vdd_clk"], "load": load,
+                            "resistance": resistance}
     if not step_only:
         rail, load = characterise.loaded_rail(nodes["rail_loads"], delays["vdd_clk"])
         nodes["transfer"]["vdd_clk"] = rail

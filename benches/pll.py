@@ -10,6 +10,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,9 +18,10 @@ BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 sys.path.insert(1, ROOT)
-from measure import (MeasureError, average_power, crossings,  # noqa: E402
-                     diff_frequency, edge_errors, judge_lock, ngspice_failed,
-                     read_wrdata, step_agreement)
+from measure import (MeasureError, average_power, correction,  # noqa: E402
+                     crossings, diff_frequency, edge_errors, judge_lock_phase,
+                     ngspice_failed, read_wrdata, step_agreement, vco_counts)
+from model import params as parameter_set  # noqa: E402
 from simulate import SPICEINIT, run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -32,11 +34,8 @@ DIVIDE         = 24
 F_TARGET       = F_REF * DIVIDE
 
 VCTL_MID       = 0.9
-VCTL_LOW       = 0.45
-VCTL_HIGH      = 1.35
 BANDS          = 8
-KP_LOW         = 0.8
-KP_HIGH        = 1.0
+SHOWN_LEVELS   = [0.45, 0.9, 1.35]
 
 UNIT_CURRENT   = 28e-6        # proportional pump current per trim step (A)
 TARGET_GAIN    = 500e-6 * 200e6   # I_p times |K_p| (A Hz/V)
@@ -54,24 +53,36 @@ TANK_COMMON    = 0.61
 
 PREROLL        = 20e-9        # PFD held off while the VCO and dividers start
 INITIAL_ERROR  = 200e-12      # ref edge ahead of the fb edge at enable
-TIME_STEP      = 4e-12        # about 50 points a cycle at 4.8 GHz
-PRESET_STEPS   = 3            # whole-core pre-rolls that may set the preset
+PRESET_STEPS   = 3            # pre-rolls that may set the preset
 FREQ_TOLERANCE = 0.5e6        # start frequency against the intended one (Hz)
 PRESET_HOLD    = 1e-3         # vctl_i at pfd_en against its preset (V)
 LOCK_CYCLES    = 50
 SETTLE_CYCLES  = 100
-MAX_CYCLES     = 200          # 1.0 us, what the CPU budget of CI allows
 PIECE          = 200e-9       # run length between two judgements
-POWER_WINDOW   = 200e-9
-VCO_WINDOW     = 100e-9
 EDGE           = 50e-12       # 10 to 90 % of the reference and enable
 
-VECTORS = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)", "v(xcore.vctl_p)",
-           "v(xcore.tank_p)", "v(xcore.tank_n)", "v(xcore.vdd_clk)", "v(xcore.vgate)",
-           "i(vsupply)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.xvco.gi_p)",
-           "v(xcore.xcpi.dummy)", "v(xcore.vmid)"]
-JUDGED = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.tank_p)", "v(xcore.tank_n)",
-          "v(xcore.vdd_clk)", "v(xcore.vctl_i)"]
+# settling run, oscillator and dividers behavioural
+SETTLE_STEP    = 10e-12
+SETTLE_LARGEST = 40e-12       # between edges, where only the filters move
+MAX_CYCLES     = 600          # 3.0 us
+RAIL_TOLERANCE = 2e-3         # stand-in's vdd_clk against the whole core's (V)
+
+# ten cycles on transistors, started in lock
+TIME_STEP      = 4e-12        # about 50 points a cycle at 4.8 GHz
+SHORT_CYCLES   = 10
+SHORT_ERROR    = 100e-12      # ref edge ahead of the fb edge at enable
+POWER_CYCLES   = 8
+VCO_WINDOW     = 8 * T_REF
+
+CORE_VECTORS   = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)", "v(xcore.vctl_p)",
+                  "v(xcore.tank_p)", "v(xcore.tank_n)", "v(xcore.vdd_clk)",
+                  "v(xcore.vgate)", "i(vsupply)", "v(xcore.up)", "v(xcore.dn)",
+                  "v(xcore.xvco.gi_p)", "v(xcore.xcpi.dummy)", "v(xcore.vmid)"]
+SETTLE_VECTORS = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)", "v(xcore.vctl_p)",
+                  "v(xcore.xosc.phase)", "v(xcore.vdd_clk)", "v(xcore.up)",
+                  "v(xcore.dn)", "v(xcore.xcpi.dummy)", "v(xcore.vmid)"]
+SETTLE_JUDGED  = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)",
+                  "v(xcore.xosc.phase)", "v(xcore.vdd_clk)"]
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -121,11 +132,7 @@ cfdiv2   fb_div2   0          20f
 cvilow   vi_low    0          20f
 cvihigh  vi_high   0          20f
 
-* preset voltages and the tank kick; the operating point settles the rest
-.ic v(xcore.vctl_p)={vctl_p:.6f} v(xcore.vctl_i)={vctl_i:.6f}
-+   v(xcore.tank_p)={tank_p:.4f} v(xcore.tank_n)={tank_n:.4f}
-+   v(xcore.i_p)={cml_low:.3f} v(xcore.i_n)={cml_high:.3f} v(xcore.q_p)={cml_high:.3f} v(xcore.q_n)={cml_low:.3f}
-
+{initial}
 .control
 set num_threads=1
 set wr_singlescale
@@ -136,7 +143,19 @@ save {vectors}
 .end
 """
 
-BATCH = """tran {step} {stop:.6e} 0 {step}
+CORE_INITIAL = """\
+* preset voltages and the tank kick; the operating point settles the rest
+.ic v(xcore.vctl_p)={vctl_p:.6f} v(xcore.vctl_i)={vctl_i:.6f}
++   v(xcore.tank_p)={tank_p:.4f} v(xcore.tank_n)={tank_n:.4f}
++   v(xcore.i_p)={cml_low:.3f} v(xcore.i_n)={cml_high:.3f} v(xcore.q_p)={cml_high:.3f} v(xcore.q_n)={cml_low:.3f}
+"""
+
+SETTLE_INITIAL = """\
+* preset voltages; the operating point settles the rest
+.ic v(xcore.vctl_p)={vctl_p:.6f} v(xcore.vctl_i)={vctl_i:.6f}
+"""
+
+BATCH = """tran {step} {stop:.6e} 0 {largest}
 wrdata {data} {vectors}
 quit
 """
@@ -155,76 +174,65 @@ def code_sources(band, trim, hold=0):
     return "\n".join(lines)
 
 
+def vectors(setup):
+    return SETTLE_VECTORS if setup["kind"] == "settle" else CORE_VECTORS
+
+
+def steps(setup):
+    """Printing step and largest time step of the run's transient."""
+    if setup["kind"] == "settle":
+        return SETTLE_STEP, SETTLE_LARGEST
+    return TIME_STEP, TIME_STEP
+
+
 def write_deck(path, tag, setup, ref_delay, enable, stop=None, data=None):
     """A batch deck with stop and data, else a deck for piped commands."""
+    step, largest = steps(setup)
+    saved = " ".join(vectors(setup))
     commands = "" if stop is None else BATCH.format(
-        step=TIME_STEP, stop=stop, data=data, vectors=" ".join(VECTORS))
+        step=step, largest=largest, stop=stop, data=data, vectors=saved)
+    if setup["kind"] == "settle":
+        initial = SETTLE_INITIAL.format(vctl_p=VCTL_MID, vctl_i=setup["vctl_i_start"])
+    else:
+        initial = CORE_INITIAL.format(
+            vctl_p=VCTL_MID, vctl_i=setup["vctl_i_start"],
+            tank_p=TANK_COMMON + TANK_KICK, tank_n=TANK_COMMON - TANK_KICK,
+            cml_high=setup["vdd"], cml_low=setup["vdd"] - 0.5)
     text = DECK.format(
-        tag=tag, header=setup["header"], netlist=setup["netlist"],
-        core=os.path.join(ROOT, "spice", "pll_core.sp"),
+        tag=tag, header=setup["header"], netlist=setup["netlist"], core=setup["core"],
         ref_delay=ref_delay, frequency=F_REF,
         sharpness=np.arctanh(0.8) / (np.pi * F_REF * EDGE),
         codes=code_sources(setup["band"], setup["trim"], setup.get("hold", 0)),
-        enable=enable, enable_edge=EDGE / 2,
-        vctl_p=VCTL_MID, vctl_i=setup["vctl_i_start"],
-        tank_p=TANK_COMMON + TANK_KICK, tank_n=TANK_COMMON - TANK_KICK,
-        cml_high=setup["vdd"], cml_low=setup["vdd"] - 0.5,
-        vectors=" ".join(VECTORS), commands=commands)
+        enable=enable, enable_edge=EDGE / 2, initial=initial,
+        vectors=saved, commands=commands)
     with open(path, "w") as handle:
         handle.write(text)
 
 
 # ---------------------------------------------------------------------------
-# Preset from the VCO tuning at this corner
+# Preset from the corner's parameter set
 # ---------------------------------------------------------------------------
 
-def crossing_voltage(vctl, freq):
-    """vctl_i where a falling tuning curve meets F_TARGET, extrapolated
-    from the end segments when the band misses it."""
-    order = np.argsort(vctl)
-    vctl = np.asarray(vctl, dtype=float)[order]
-    freq = np.asarray(freq, dtype=float)[order]
-    for index in range(len(vctl) - 1):
-        high, low = freq[index], freq[index + 1]
-        if min(high, low) <= F_TARGET <= max(high, low) and high != low:
-            return vctl[index] + (F_TARGET - high) * (vctl[index + 1] - vctl[index]) / (low - high)
-    index = 0 if F_TARGET > freq[0] else len(vctl) - 2
-    slope = (freq[index + 1] - freq[index]) / (vctl[index + 1] - vctl[index])
-    if slope == 0.0:
-        raise MeasureError("flat tuning curve")
-    return vctl[index] + (F_TARGET - freq[index]) / slope
-
-
-def choose_preset(header, netlist, workdir, vdd):
-    from vco import tuning_sweep
-
-    levels = [VCTL_LOW, VCTL_MID, VCTL_HIGH]
-    points = [(band, level, VCTL_MID) for band in range(BANDS) for level in levels]
-    freqs = tuning_sweep(header, netlist, os.path.join(workdir, "tune_bands"),
-                         points, vdd)
-    if len(freqs) != len(points):
-        raise MeasureError("tuning sweep returned the wrong number of points")
-    table = np.asarray(freqs, dtype=float).reshape(BANDS, len(levels))
-    reach = [crossing_voltage(levels, table[band]) for band in range(BANDS)]
-    band = int(np.argmin([abs(level - VCTL_MID) for level in reach]))
-    vctl_tuned = reach[band]
-
-    # local gains at the crossing
-    freq_low, freq_high, freq_below, freq_above = tuning_sweep(
-        header, netlist, os.path.join(workdir, "tune_local"),
-        [(band, vctl_tuned, KP_LOW), (band, vctl_tuned, KP_HIGH),
-         (band, vctl_tuned - START_OFFSET, VCTL_MID),
-         (band, vctl_tuned + START_OFFSET, VCTL_MID)], vdd)
-    k_i_local = (freq_above - freq_below) / (2 * START_OFFSET)
-    k_p = (freq_high - freq_low) / (KP_HIGH - KP_LOW)
+def trim_for(k_p):
+    """Trim code that brings I_p times |K_p| nearest its target."""
     if k_p == 0.0:
         raise MeasureError("proportional varactor shows no gain")
     trim = int(round(TARGET_GAIN / (UNIT_CURRENT * abs(k_p))))
-    trim = min(max(trim, CODE_MIN), CODE_MAX)
+    return min(max(trim, CODE_MIN), CODE_MAX)
 
-    return {"band": band, "trim": trim, "vctl_i_tuned": vctl_tuned,
-            "k_i_local": k_i_local, "k_p": k_p,
-            "k_i": (table[band][2] - table[band][0]) / (VCTL_HIGH - VCTL_LOW),
+
+def preset_from_params(params):
+    """Band, trim, the vctl_i that tunes the band to F_TARGET, and the
+    local gains there, all from the tables the characterisation measured."""
+    band = parameter_set.lock_band(params, F_TARGET)
+    vctl_tuned = parameter_set.lock_voltage(params, band, F_TARGET)
+    k_p = parameter_set.k_p(params, band, vctl_tuned, params["vmid"])
+    oscillator = parameter_set.Oscillator(params)
+    table = np.array([[oscillator(code, level, VCTL_MID) for level in SHOWN_LEVELS]
+                      for code in range(BANDS)])
+    return {"band": band, "trim": trim_for(k_p), "vctl_i_tuned": vctl_tuned,
+            "k_i_local": parameter_set.k_i(params, band, vctl_tuned), "k_p": k_p,
+            "k_i": (table[band][-1] - table[band][0]) / (SHOWN_LEVELS[-1] - SHOWN_LEVELS[0]),
             "band_table": table}
 
 
@@ -270,14 +278,14 @@ def netlist_kind(path):
 
 
 # ---------------------------------------------------------------------------
-# Loop run
+# Pre-rolls and preset
 # ---------------------------------------------------------------------------
 
-def off_grid(stop):
+def off_grid(stop, step=TIME_STEP):
     """Stop half a step off the time-step grid. A stop time on the grid can
     leave a last step of 1e-23 s, which fails the transistor decks with
     "timestep too small"."""
-    return (np.floor(stop / TIME_STEP) + 0.5) * TIME_STEP
+    return (np.floor(stop / step) + 0.5) * step
 
 
 def edge_level(wave):
@@ -286,14 +294,14 @@ def edge_level(wave):
 
 def pre_roll(setup, workdir, tag):
     """Short run with the PFD off: fb edges, ref_buf delay, free-running
-    frequency, and the enable time with vctl_i there."""
+    frequency, the clock rail, and the enable time with vctl_i there."""
     deck = os.path.join(workdir, f"{tag}.sp")
     data = os.path.join(workdir, f"{tag}.txt")
-    stop = off_grid(PREROLL + 2.3 * T_REF)
+    stop = off_grid(PREROLL + 2.3 * T_REF, steps(setup)[0])
     write_deck(deck, "pre-roll", setup, ref_delay=0.0, enable=10 * stop,
                stop=stop, data=data)
     run_ngspice(deck, os.path.join(workdir, f"{tag}.log"), workdir)
-    wave = read_wrdata(data, ["time"] + VECTORS)
+    wave = read_wrdata(data, ["time"] + vectors(setup))
     level = edge_level(wave)
     fb_edges = crossings(wave["time"], wave["v(xcore.fb)"], level)
     ref_edges = crossings(wave["time"], wave["v(xcore.ref)"], level)
@@ -310,20 +318,24 @@ def pre_roll(setup, workdir, tag):
     if chosen.size == 0:
         raise MeasureError("no feedback edge after the pre-roll")
     enable = float(chosen[0]) - T_REF / 2
+    rail = wave["v(xcore.vdd_clk)"][wave["time"] > PREROLL / 2]
     return {"fb_edge": float(chosen[0]), "enable": enable,
             "ref_buf_delay": float(np.mean(late % T_REF)),
             "f_vco": DIVIDE / float(np.mean(np.diff(steady))),
+            "vdd_clk": float(np.mean(rail)),
             "vctl_i": float(np.interp(enable, wave["time"], wave["v(xcore.vctl_i)"]))}
 
 
 def find_preset(setup, workdir):
-    """vctl_i start for the intended start offset, by secant steps on whole
-    core pre-rolls with the PFD off. The VCO bench alone runs several MHz
-    away from the core, so its crossing is only the first guess. The start
-    of the oscillation also moves vctl_i by several mV, so the preset is the
-    value the pre-roll reaches at pfd_en, not the one set at time zero."""
+    """vctl_i start for the intended start offset, by secant steps on
+    pre-rolls with the PFD off. On transistors the VCO runs several MHz
+    away from its bench, so the bench's crossing is only the first guess,
+    and the start of the oscillation moves vctl_i by several mV, so the
+    preset is the value the pre-roll reaches at pfd_en, not the one set at
+    time zero."""
+    offset = setup.get("start_offset", START_OFFSET)
     slope = setup["k_i_local"]
-    start = setup["vctl_i_tuned"] + START_OFFSET
+    start = setup["vctl_i_tuned"] + offset
     tried = []
     for step in range(PRESET_STEPS):
         setup["vctl_i_start"] = start
@@ -331,7 +343,7 @@ def find_preset(setup, workdir):
         tried.append((start, roll["f_vco"]))
         if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 1e-4:
             slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-        intended = F_TARGET + slope * START_OFFSET
+        intended = F_TARGET + slope * offset
         if abs(roll["f_vco"] - intended) <= FREQ_TOLERANCE:
             setup["vctl_i_preset"] = roll["vctl_i"]
             setup["vctl_i_lock"] = roll["vctl_i"] + (F_TARGET - roll["f_vco"]) / slope
@@ -343,6 +355,43 @@ def find_preset(setup, workdir):
     raise MeasureError(
         f"start frequency {1e-9 * roll['f_vco']:.5f} GHz still misses the intended "
         f"{1e-9 * intended:.5f} GHz after {PRESET_STEPS} pre-rolls")
+
+
+def fit_rail(setup, params, workdir):
+    """Stand-in's draw on vdd_clk that brings the rail to the voltage it
+    has on the whole core, from the rail's own load line."""
+    rail = params["clock_rail"]
+    load = rail["load"]
+    setup["vctl_i_start"] = setup["vctl_i_tuned"] + START_OFFSET
+    for step in range(PRESET_STEPS):
+        write_standin(setup, params, load)
+        roll = pre_roll(setup, workdir, f"rail{step}")
+        miss = roll["vdd_clk"] - rail["voltage"]
+        if abs(miss) <= RAIL_TOLERANCE:
+            setup["standin_load"] = load
+            return
+        load = max(load + miss / rail["resistance"], 0.0)
+    raise MeasureError(f"vdd_clk of the settling core stays {1e3 * miss:.1f} mV from "
+                       f"the whole core's {rail['voltage']:.4f} V")
+
+
+def write_standin(setup, params, load):
+    import settle
+
+    standin = settle.standin_text(params, setup["band"], setup["c_var_i"],
+                                  setup["c_var_p"], settle.standin_delay(params), load)
+    settle.settle_core(setup["core"], standin)
+
+
+def check_start(vctl_i_at_enable, preset, f_start, intended):
+    """The loop must start from the preset it was given."""
+    if abs(vctl_i_at_enable - preset) > PRESET_HOLD:
+        raise MeasureError(
+            f"vctl_i is {vctl_i_at_enable:.5f} V at pfd_en, preset {preset:.5f} V")
+    if abs(f_start - intended) > FREQ_TOLERANCE:
+        raise MeasureError(
+            f"start frequency {1e-6 * (f_start - F_TARGET):.3f} MHz off target, "
+            f"intended {1e-6 * (intended - F_TARGET):.3f} MHz")
 
 
 class PipedRun:
@@ -395,24 +444,20 @@ class PipedRun:
         return status
 
 
-def check_start(vctl_i_at_enable, preset, f_start, intended):
-    """The loop must start from the preset it was given."""
-    if abs(vctl_i_at_enable - preset) > PRESET_HOLD:
-        raise MeasureError(
-            f"vctl_i is {vctl_i_at_enable:.5f} V at pfd_en, preset {preset:.5f} V")
-    if abs(f_start - intended) > FREQ_TOLERANCE:
-        raise MeasureError(
-            f"start frequency {1e-6 * (f_start - F_TARGET):.3f} MHz off target, "
-            f"intended {1e-6 * (intended - F_TARGET):.3f} MHz")
-
+# ---------------------------------------------------------------------------
+# Settling run: behavioural oscillator and dividers, every other block on
+# transistors
+# ---------------------------------------------------------------------------
 
 def judged(wave, enable, cycles):
-    return judge_lock(wave["time"], wave["v(xcore.ref)"], wave["v(xcore.fb)"],
-                      wave["v(xcore.tank_p)"], wave["v(xcore.tank_n)"],
-                      edge_level(wave), T_REF, DIVIDE, start=enable, cycles=cycles)
+    return judge_lock_phase(wave["time"], wave["v(xcore.ref)"], wave["v(xcore.fb)"],
+                            DIVIDE * wave["v(xcore.xosc.phase)"]
+                            + DIVIDE * F_REF * wave["time"],
+                            edge_level(wave), T_REF, DIVIDE, start=enable, cycles=cycles)
 
 
-def loop_run(setup, workdir):
+def settle_run(setup, params, workdir):
+    fit_rail(setup, params, workdir)
     roll = find_preset(setup, workdir)
     enable = roll["enable"]
     ref_delay = (roll["fb_edge"] - INITIAL_ERROR - roll["ref_buf_delay"]) % T_REF
@@ -421,11 +466,12 @@ def loop_run(setup, workdir):
     deck = os.path.join(workdir, "loop.sp")
     data = os.path.join(workdir, "loop.txt")
     piece_data = os.path.join(workdir, "loop_piece.txt")
-    write_deck(deck, "lock transient", setup, ref_delay=ref_delay, enable=enable)
+    write_deck(deck, "settling run, behavioural oscillator and dividers", setup,
+               ref_delay=ref_delay, enable=enable)
 
-    # pieces until lock holds over SETTLE_CYCLES, at most MAX_CYCLES
+    # pieces until lock holds over SETTLE_CYCLES, at most the cycles asked for
     most = setup.get("cycles", MAX_CYCLES)
-    stop = off_grid(enable + most * T_REF + T_REF / 2)
+    stop = off_grid(enable + most * T_REF + T_REF / 2, SETTLE_STEP)
     ends = [enable + length for length in np.arange(PIECE, most * T_REF, PIECE)
             if length >= (SETTLE_CYCLES + 1) * T_REF]
     run = PipedRun(deck, os.path.join(workdir, "loop.log"), workdir)
@@ -434,11 +480,11 @@ def loop_run(setup, workdir):
         for index, end in enumerate(ends + [None]):
             pause = [] if end is None else [f"stop when time > {end:.6e}"]
             if index == 0:
-                run.command(*pause, f"tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}")
+                run.command(*pause, f"tran {SETTLE_STEP} {stop:.6e} 0 {SETTLE_LARGEST}")
             else:
                 run.command("delete all", *pause, "resume")
-            run.command(f"wrdata {piece_data} {' '.join(JUDGED)}")
-            wave = read_wrdata(piece_data, ["time"] + JUDGED)
+            run.command(f"wrdata {piece_data} {' '.join(SETTLE_JUDGED)}")
+            wave = read_wrdata(piece_data, ["time"] + SETTLE_JUDGED)
             if index == 0:
                 setup["vctl_i_enable"] = float(np.interp(enable, wave["time"],
                                                          wave["v(xcore.vctl_i)"]))
@@ -446,11 +492,11 @@ def loop_run(setup, workdir):
             settle = judged(wave, enable, SETTLE_CYCLES)
             if settle["ok"]:
                 break
-        run.command(f"wrdata {data} {' '.join(VECTORS)}")
+        run.command(f"wrdata {data} {' '.join(SETTLE_VECTORS)}")
     finally:
         run.close()
 
-    wave = read_wrdata(data, ["time"] + VECTORS)
+    wave = read_wrdata(data, ["time"] + SETTLE_VECTORS)
     time = wave["time"]
     stop = time[-1]
     level = edge_level(wave)
@@ -458,16 +504,14 @@ def loop_run(setup, workdir):
     ref_edges = ref_edges[(ref_edges > enable) & (ref_edges < stop - T_REF / 2)]
     fb_all = crossings(time, wave["v(xcore.fb)"], level)
     if fb_all.size == 0 or ref_edges.size < SETTLE_CYCLES:
-        raise MeasureError("too few reference or feedback edges in the loop run")
+        raise MeasureError("too few reference or feedback edges in the settling run")
     errors, slips = edge_errors(ref_edges, fb_all)
     lock = judged(wave, enable, LOCK_CYCLES)
 
     figures = {
-        "lock_ok": lock["ok"],
+        "settle_lock_ok": lock["ok"],
         "settled": settle["ok"],
         "loop_cycles": int(ref_edges.size),
-        "power_mw": 1e3 * average_power(time, wave["i(vsupply)"], setup["vdd"],
-                                        stop - POWER_WINDOW, stop),
         "settled_offset_ps": 1e12 * lock["offset"],
         "settled_spread_ps": 1e12 * lock["spread"],
         "worst_error_ps": 1e12 * lock["worst"],
@@ -478,19 +522,12 @@ def loop_run(setup, workdir):
         "start_offset_mhz": 1e-6 * (f_vco - F_TARGET),
         "intended_offset_mhz": 1e-6 * (intended - F_TARGET),
         "cycle_slips": slips,
-        "vco_ghz": 1e-9 * diff_frequency(time, wave["v(xcore.tank_p)"],
-                                         wave["v(xcore.tank_n)"], stop - VCO_WINDOW),
-        "band": setup["band"],
-        "trim": setup["trim"],
         "vctl_i_lock_v": setup["vctl_i_lock"],
         "vctl_i_preset_v": setup["vctl_i_preset"],
         "vctl_i_enable_v": setup["vctl_i_enable"],
-        "vctl_i_ic_v": setup["vctl_i_start"],
-        "vctl_i_tuned_v": setup["vctl_i_tuned"],
-        "preset_steps": setup["preset_steps"],
-        "k_p_mhz_per_v": 1e-6 * setup["k_p"],
-        "k_i_mhz_per_v": 1e-6 * setup["k_i"],
-        "k_i_core_mhz_per_v": 1e-6 * setup["k_i_core"],
+        "standin_load_ma": 1e3 * setup["standin_load"],
+        "c_var_i_pf": 1e12 * setup["c_var_i"],
+        "c_var_p_pf": 1e12 * setup["c_var_p"],
     }
     start = {"vctl_i": setup["vctl_i_enable"], "frequency": f_vco,
              "vctl_p": float(np.interp(enable, time, wave["v(xcore.vctl_p)"]))}
@@ -498,11 +535,68 @@ def loop_run(setup, workdir):
 
 
 # ---------------------------------------------------------------------------
+# Ten reference cycles on transistors, started in lock
+# ---------------------------------------------------------------------------
+
+def short_run(setup, workdir):
+    roll = find_preset(setup, workdir)
+    enable = roll["enable"]
+    ref_delay = (roll["fb_edge"] - SHORT_ERROR - roll["ref_buf_delay"]) % T_REF
+    deck = os.path.join(workdir, "short.sp")
+    data = os.path.join(workdir, "short.txt")
+    stop = off_grid(enable + (SHORT_CYCLES + 1) * T_REF)
+    write_deck(deck, "ten cycles on transistors", setup, ref_delay=ref_delay,
+               enable=enable, stop=stop, data=data)
+    run_ngspice(deck, os.path.join(workdir, "short.log"), workdir)
+
+    wave = read_wrdata(data, ["time"] + CORE_VECTORS)
+    time = wave["time"]
+    vctl_i_enable = float(np.interp(enable, time, wave["v(xcore.vctl_i)"]))
+    check_start(vctl_i_enable, setup["vctl_i_preset"], roll["f_vco"], roll["intended"])
+    level = edge_level(wave)
+    ref_edges = crossings(time, wave["v(xcore.ref)"], level)
+    ref_edges = ref_edges[(ref_edges > enable) & (ref_edges < time[-1] - T_REF / 2)]
+    if ref_edges.size < SHORT_CYCLES:
+        raise MeasureError(f"{ref_edges.size} reference edges in the ten-cycle run")
+    ref_edges = ref_edges[:SHORT_CYCLES]
+    errors, slips = edge_errors(ref_edges, crossings(time, wave["v(xcore.fb)"], level))
+    vco = wave["v(xcore.tank_p)"] - wave["v(xcore.tank_n)"]
+    counts = vco_counts(ref_edges, crossings(time, vco, 0.0))
+    moved, largest_step = correction(errors)
+    # The correction itself moves the VCO by a few hundredths of a period
+    # each cycle, so the count is judged to the nearest whole period here.
+    count_ok = int(np.all(np.abs(counts - DIVIDE) < 0.5))
+    stop = float(ref_edges[-1])
+    figures = {
+        "short_count_ok": count_ok,
+        "short_sign_ok": int(moved > 0.0 and slips == 0),
+        "short_moved_ps": 1e12 * moved,
+        "short_first_error_ps": 1e12 * float(errors[0]),
+        "short_last_error_ps": 1e12 * float(errors[-1]),
+        "short_largest_step_ps": 1e12 * largest_step,
+        "short_count_error": float(np.max(np.abs(counts - DIVIDE))),
+        "short_slips": slips,
+        "short_start_offset_mhz": 1e-6 * (roll["f_vco"] - F_TARGET),
+        "power_mw": 1e3 * average_power(time, wave["i(vsupply)"], setup["vdd"],
+                                        stop - POWER_CYCLES * T_REF, stop),
+        "vco_ghz": 1e-9 * diff_frequency(time, wave["v(xcore.tank_p)"],
+                                         wave["v(xcore.tank_n)"], stop - VCO_WINDOW),
+        "vctl_i_short_v": setup["vctl_i_preset"],
+        "k_i_core_mhz_per_v": 1e-6 * setup["k_i_core"],
+        "short_preset_steps": setup["preset_steps"],
+    }
+    start = {"vctl_i": vctl_i_enable, "frequency": roll["f_vco"],
+             "vctl_p": float(np.interp(enable, time, wave["v(xcore.vctl_p)"]))}
+    return figures, errors, start
+
+
+# ---------------------------------------------------------------------------
 # Comparison with the model
 # ---------------------------------------------------------------------------
 
 def characterise(setup):
-    """The block figures that the step-response model needs, at this corner."""
+    """The block figures that the step-response model and the stand-in
+    need, at this corner."""
     from model_bench import characterise_params
 
     return characterise_params(setup["header"], setup["netlist"],
@@ -510,10 +604,24 @@ def characterise(setup):
                                setup["corner"], step_only=True)
 
 
+def varactor_loads(setup, params):
+    import characterise as blocks
+    import settle
+
+    bench = blocks.Setup(setup["header"], setup["netlist"],
+                         os.path.join(setup["workdir"], "model"), setup["vdd"],
+                         setup["corner"])
+    return settle.varactor_loads(bench, setup["band"], setup["vctl_i_tuned"],
+                                 params["vmid"])
+
+
 def compare_with_model(setup, params, errors, start):
     """Model started from the deck's own frequency, phase and voltages; both
-    error sequences compared after their settled offsets, and both paths
-    fitted to the transistor sequence."""
+    error sequences compared after their settled offsets. Both paths are
+    fitted to each sequence by the same fit, because the 200 ps step is
+    large enough that the fit returns less than the small-signal omega_p
+    of a loop whose charge and K_p bend over the step, the model's own
+    loop included."""
     from model.analysis import loop_constants
     from model.response import fit_crossover, step_errors
 
@@ -521,19 +629,39 @@ def compare_with_model(setup, params, errors, start):
                            start["vctl_p"], start["frequency"], float(errors[0]),
                            errors.size)
     constants = loop_constants(params, setup["trim"], setup["band"])
-    offset = float(np.mean(errors[-LOCK_CYCLES:]))
-    omega_p, omega_n, residual = fit_crossover(errors - offset, T_REF,
-                                               constants["tau_ripple"], constants["delay"])
+    fits = {}
+    for name, sequence in (("deck", errors), ("model", modelled)):
+        offset = float(np.mean(sequence[-LOCK_CYCLES:]))
+        fits[name] = fit_crossover(sequence - offset, T_REF, constants["tau_ripple"],
+                                   constants["delay"])
+    omega_p, omega_n, residual = fits["deck"]
+    model_p, model_n, model_residual = fits["model"]
     return {
         "agree_pct": step_agreement(errors, modelled, LOCK_CYCLES),
-        "wp_ratio": constants["omega_p"] / omega_p,
-        "wn_ratio": omega_n / constants["omega_n"],
+        "wp_ratio": model_p / omega_p,
+        "wn_ratio": omega_n / model_n,
         "fit_wp_mrad_s": 1e-6 * omega_p,
         "fit_wn_mrad_s": 1e-6 * omega_n,
+        "model_fit_wp_mrad_s": 1e-6 * model_p,
+        "model_fit_wn_mrad_s": 1e-6 * model_n,
         "model_wp_mrad_s": 1e-6 * constants["omega_p"],
         "model_wn_mrad_s": 1e-6 * constants["omega_n"],
+        "wp_ratio_small_signal": constants["omega_p"] / omega_p,
+        "wn_ratio_small_signal": omega_n / constants["omega_n"],
         "fit_residual_ps": 1e12 * residual,
+        "model_fit_residual_ps": 1e12 * model_residual,
     }
+
+
+def short_model(setup, params, errors, start):
+    """The model's own correction over the ten cycles from the same start."""
+    from model.response import step_errors
+
+    modelled = step_errors(params, setup["band"], setup["trim"], start["vctl_i"],
+                           start["vctl_p"], start["frequency"], float(errors[0]),
+                           errors.size)
+    return {"short_model_moved_ps": 1e12 * correction(modelled)[0],
+            "short_model_last_error_ps": 1e12 * float(modelled[-1])}
 
 
 # ---------------------------------------------------------------------------
@@ -553,7 +681,17 @@ def write_csv(path, wave, ref_edges, errors, enable):
                              f"{vctl_i[index]:.5f}", f"{vctl_p[index]:.5f}"])
 
 
-def plot(path, wave, errors, enable, title):
+def read_errors(path, least):
+    errors = []
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            errors.append(1e-12 * float(row["error_ps"]))
+    if len(errors) < least:
+        raise MeasureError(f"{path}: {len(errors)} cycles, need {least}")
+    return np.asarray(errors)
+
+
+def plot(path, wave, errors, short_errors, enable, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -564,17 +702,22 @@ def plot(path, wave, errors, enable, title):
     t_ns = 1e9 * (time[shown][::step] - enable)
 
     figure, axes = plt.subplots(3, 1, sharex=False, figsize=(7, 7))
-    axes[0].plot(np.arange(len(errors)), 1e12 * errors, ".-", markersize=3)
+    axes[0].plot(np.arange(len(errors)), 1e12 * errors, ".-", markersize=3,
+                 label="settling run, behavioural oscillator and dividers")
+    if short_errors is not None:
+        axes[0].plot(np.arange(len(short_errors)), 1e12 * short_errors, "o-",
+                     markersize=3, label="ten cycles, every block on transistors")
     axes[0].axhline(50, color="grey", linewidth=0.5)
     axes[0].axhline(-50, color="grey", linewidth=0.5)
     axes[0].set_xlabel("reference cycle after pfd_en")
     axes[0].set_ylabel("fb - ref (ps)")
+    axes[0].legend(fontsize=7)
     axes[1].plot(t_ns, wave["v(xcore.vctl_i)"][shown][::step])
     axes[1].set_ylabel("vctl_i (V)")
     axes[2].plot(t_ns, wave["v(xcore.vctl_p)"][shown][::step], linewidth=0.5)
     axes[2].set_ylabel("vctl_p (V)")
-    axes[2].set_xlabel("time after pfd_en (ns)")
-    axes[1].set_xlabel("time after pfd_en (ns)")
+    axes[2].set_xlabel("time after pfd_en, settling run (ns)")
+    axes[1].set_xlabel("time after pfd_en, settling run (ns)")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     figure.suptitle(title, fontsize=10)
@@ -587,14 +730,18 @@ def replot(folder, path):
     """Plot a finished loop run from its own folder."""
     with open(os.path.join(folder, "loop_run.json")) as handle:
         run = json.load(handle)
-    wave = read_wrdata(os.path.join(folder, "loop.txt"), ["time"] + VECTORS)
-    errors = []
-    with open(os.path.join(folder, "loop_errors.csv"), newline="") as handle:
-        for row in csv.DictReader(handle):
-            errors.append(1e-12 * float(row["error_ps"]))
-    if len(errors) < LOCK_CYCLES:
-        raise MeasureError(f"{folder}: too few cycles in loop_errors.csv")
-    plot(path, wave, np.asarray(errors), float(run["enable"]), run["title"])
+    wave = read_wrdata(os.path.join(folder, "loop.txt"), ["time"] + SETTLE_VECTORS)
+    errors = read_errors(os.path.join(folder, "loop_errors.csv"), LOCK_CYCLES)
+    short_errors = read_errors(os.path.join(folder, "short_errors.csv"), SHORT_CYCLES)
+    plot(path, wave, errors, short_errors, float(run["enable"]), run["title"])
+
+
+def write_short_csv(path, errors):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "error_ps"])
+        for index, error in enumerate(errors):
+            writer.writerow([index, f"{1e12 * error:.3f}"])
 
 
 # ---------------------------------------------------------------------------
@@ -633,16 +780,30 @@ def model_main():
     return bench_main()
 
 
+def both_runs(setup, params):
+    """The settling run and the ten transistor cycles, side by side."""
+    workdir = setup["workdir"]
+    setup["c_var_i"], setup["c_var_p"] = varactor_loads(setup, params)
+    settling = dict(setup, kind="settle", core=os.path.join(workdir, "settle_core.sp"))
+    short = dict(setup, kind="core", core=os.path.join(ROOT, "spice", "pll_core.sp"),
+                 start_offset=0.0)
+    os.makedirs(os.path.join(workdir, "short"), exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(settle_run, settling, params, workdir)
+        second = pool.submit(short_run, short, os.path.join(workdir, "short"))
+        return first.result(), second.result(), short
+
+
 def main():
     parser = argparse.ArgumentParser(description="dilcpll closed-loop bench")
     parser.add_argument("--loop", action="store_true",
-                        help="run the closed-loop transient of the whole core")
+                        help="run the settling run and the ten transistor cycles")
     parser.add_argument("--model", action="store_true",
                         help="run the model bench instead")
     parser.add_argument("--int-hold", action="store_true",
                         help="hold the integral pump for the whole run (a run that must fail lock_ok)")
     parser.add_argument("--cycles", type=int, default=MAX_CYCLES,
-                        help=f"most reference cycles after pfd_en (default {MAX_CYCLES})")
+                        help=f"most reference cycles of the settling run (default {MAX_CYCLES})")
     parser.add_argument("--plot", metavar="PATH",
                         help="write the lock transient as a PNG")
     parser.add_argument("--from", dest="source", metavar="DIR",
@@ -673,28 +834,32 @@ def main():
         status = os.path.join(setup["workdir"], "loop_run.json")
         if os.path.exists(status):
             os.remove(status)
-        setup.update(choose_preset(setup["header"], setup["netlist"],
-                                   setup["workdir"], setup["vdd"]))
-        figures, wave, ref_edges, errors, enable, start = loop_run(setup, setup["workdir"])
+        params = characterise(setup)
+        parameter_set.save(params, os.path.join(setup["workdir"], "model_params.json"))
+        setup.update(preset_from_params(params))
+        settled, shortened, short = both_runs(setup, params)
+        figures, wave, ref_edges, errors, enable, start = settled
+        short_figures, short_errors, short_start = shortened
     except (MeasureError, OSError, subprocess.SubprocessError) as failure:
         print(f"pll.py: {failure}", file=sys.stderr)
         return 1
+    except Exception as failure:  # noqa: BLE001, the model's own errors
+        print(f"pll.py: {type(failure).__name__}: {failure}", file=sys.stderr)
+        return 1
 
-    # Without the model the agreement figures stay unprinted, so their rows
-    # fail as unmeasured while the loop's own figures still count. A failed
-    # simulation in the characterisation fails the whole bench.
-    comparison, status_code = None, 0
-    if setup["hold"]:
-        comparison = "the integral path is held"
-    try:
-        params = None if comparison else characterise(setup)
-    except (MeasureError, OSError, subprocess.SubprocessError) as failure:
-        comparison, status_code = f"{type(failure).__name__}: {failure}", 1
-    except ImportError as failure:
-        comparison = f"{type(failure).__name__}: {failure}"
+    # lock on the two runs together
+    figures.update(short_figures)
+    figures = dict({"lock_ok": int(figures["settle_lock_ok"] and figures["short_count_ok"]
+                                   and figures["short_sign_ok"])}, **figures)
+    figures.update(band=setup["band"], trim=setup["trim"],
+                   vctl_i_tuned_v=setup["vctl_i_tuned"],
+                   k_p_mhz_per_v=1e-6 * setup["k_p"], k_i_mhz_per_v=1e-6 * setup["k_i"])
+
+    comparison = "the integral path is held" if setup["hold"] else None
     if comparison is None:
         try:
             figures.update(compare_with_model(setup, params, errors, start))
+            figures.update(short_model(short, params, short_errors, short_start))
         except Exception as failure:  # noqa: BLE001, the model's own errors
             comparison = f"{type(failure).__name__}: {failure}"
     if comparison:
@@ -705,17 +870,25 @@ def main():
         kind += ", int_hold high"
     write_csv(os.path.join(setup["workdir"], "loop_errors.csv"), wave, ref_edges,
               errors, enable)
+    write_short_csv(os.path.join(setup["workdir"], "short_errors.csv"), short_errors)
     title = f"dilcpll lock transient, {setup['corner']}, {kind}"
     if arguments.plot:
-        plot(arguments.plot, wave, errors, enable, title)
+        plot(arguments.plot, wave, errors, short_errors, enable, title)
     figures["cpu_s"] = cpu_seconds()
 
     print(f"# netlist: {kind}")
+    print("# settling run: oscillator, quadrature divider, its buffers and tspc_div12 "
+          "behavioural, fitted to this corner's block decks; every other block on "
+          "transistors (settle_*, settled*, loop_cycles, offsets, errors, comparison)")
+    print("# short run: ten reference cycles with every block on transistors, started "
+          "at the lock frequency (short_*, power_mw, vco_ghz)")
     for band in range(BANDS):
         row = " ".join(f"{1e-9 * freq:.4f}" for freq in setup["band_table"][band])
         print(f"# band {band} at vctl_i 0.45 0.9 1.35 V: {row} GHz")
+    print("# short run errors (ps): " + " ".join(f"{1e12 * value:.1f}"
+                                                for value in short_errors))
     for name, value in figures.items():
-        if isinstance(value, int):
+        if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.6g}")
@@ -724,7 +897,7 @@ def main():
     with open(status, "w") as handle:
         json.dump({"enable": enable, "title": title, "figures": figures,
                    "comparison_failure": comparison}, handle)
-    return status_code
+    return 0
 
 
 if __name__ == "__main__":

@@ -842,3 +842,41 @@ dn, and takes the worst of both starts. At ff the rail start gives 1.397 V on
 vctl_p and 1.396 V on vctl_i against 1.372 and 1.369 V from vmid, and the
 gate-to-well stress is 1.930 V (schematic, run fix/vco_ff). The vmid start
 alone gave 1.911 V before the copies were resized (run pump/vco_ff_h).
+
+Transistor loop too slow for CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The closed loop with every block on transistors took 67 to 99 CPU minutes a
+corner for 1.0 us, and at tt it had not settled over 100 cycles in that time.
+The loop bench now makes the specification's two runs. The settling run keeps
+the pumps, the PFD, the bias, vreg_clk, the ref_bufs and the logic-clock
+dividers on transistors and replaces the oscillator, cml_div2, the four
+cml2cmos and tspc_div12 by a stand-in fitted at the corner: the lock band's
+tuning tables over vctl_i and vctl_p, the varactors' measured load on both
+control nodes, the path delay from the tank to fb_div12, and the draw on
+vdd_clk that brings the rail to its level on the whole core. The second run
+takes ten reference cycles with every block on transistors, started at the
+lock frequency with 100 ps of phase error. Both take 9.5 to 10.3 CPU minutes
+a corner together, characterisation included (schematic, runs tworun/loop3_tt,
+loop3_ss and loop3_ff).
+
+Model crossover against a large step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the behavioural oscillator fitted to the same tables as the model, the
+settling run gave model ω_p over fitted ω_p of 1.18, 1.14 and 1.28 at tt, ss
+and ff, where the transistor loop had given 1.09, 0.94 and 1.00 (schematic,
+runs tworun/loop_tt, loop_ss and loop_ff). Two causes were found. The fit,
+applied to the model's own 200 ps step, returns 7 to 15 % less than the
+model's small-signal ω_p, because the charge of the PFD and pump bends over
+the step (520 uA of charge slope within ±20 ps, 471 uA from 100 to 250 ps at
+tt) and K_p bends over the vctl_p excursion. The PFD deck also ran on an
+unloaded vdd_clk of 1.44 V against 1.37 V in the core, which raised the
+measured gain near zero by 4 % at tt. Why the transistor loop read
+closer to the model was not found. Its oscillator's K_i at the lock agrees
+with the VCO deck's within 3 % (354 against 359 MHz/V at tt, 394 against
+395 at ss, 295 against 304 at ff), and its K_p on the core was not measured.
+The PFD deck now carries the clock path's draw on vdd_clk, and the model's
+ω_p and ω_n are fitted to the model's own step response by the same fit as
+the transistor sequence. The small-signal ratio stays in the log
+(wp_ratio_small_signal, 1.13, 1.11 and 1.28).

@@ -195,10 +195,14 @@ table, with the state of each at the latest runs.
        preset within 1 mV and the start offset from the pre-roll, and it
        prints worst_error_ps.
      - Tests of the judgement on synthetic waves (ref against ref, ratio
-       18, a slip inside the window, a clean lock). A recorded transistor
+       18, a slip inside the window, a clean lock), and of the same
+       judgement on a behavioural oscillator's phase. A recorded transistor
        run at tt with int_hold forced high (pll.py --int-hold --cycles 120,
        on the core before fb was buffered) gave lock_ok 0, with the error
-       standing at 124.4 ps (spread 3.7 ps).
+       standing at 124.4 ps (spread 3.7 ps). The settling run of the
+       two-run form with int_hold high (pll.py --int-hold --cycles 400 at
+       tt, run tworun/hold) gives lock_ok 0 with the error standing at
+       95.8 ps after 400 cycles (spread 5.2 ps).
    * - 17
      - The loop had not settled in 1.0 us, and its settled offset of 29 to
        47 ps left 3 ps of margin at ss.
@@ -211,10 +215,15 @@ table, with the state of each at the latest runs.
        its own ref_buf. fb now passes through its own ref_buf, each
        tspc_div2 sits behind its own ref_buf, and the integral pump's gate
        drivers were rebalanced.
-     - lock_corners with worst_error_ps and the cycles needed in the log
-       (CI run: offset 4.5 ps at tt and 19.0 ps at ss, worst error 6.7 and 19.7 ps; the aim of 15 ps is missed at ss and listed in signoff/pending). The cp_offset bench holds the integral pump's offset at
-       vctl_i 0.45, 0.9 and 1.25 V and codes 18 and 31 within 15 ps
-       (project row int_pump_offset).
+     - lock_corners with worst_error_ps and the cycles needed in the log.
+       The last run with every block on transistors gave an offset of
+       4.5 ps at tt and 19.0 ps at ss (worst error 6.7 and 19.7 ps), which
+       misses the aim of 15 ps at ss. The settling run of the two-run form
+       (finding 24), with the PFD, pumps and ref_bufs on transistors, gives
+       0.5, 11.7 and -8.6 ps at tt, ss and ff; the offset with the real
+       tspc_div12 edge is listed in signoff/pending. The cp_offset bench
+       holds the integral pump's offset at vctl_i 0.45, 0.9 and 1.25 V and
+       codes 18 and 31 within 15 ps (project row int_pump_offset).
    * - 18
      - At ff, -40 C, 1.89 V, band 0 the varactor gate-to-well voltage
        reaches 1.88 V at vctl 1.35 V and about 2.2 V at the pumps'
@@ -276,8 +285,14 @@ table, with the state of each at the latest runs.
        pre-roll missed by more than 2 MHz.
      - minor
      - KLU in the transient decks, the preset found by secant steps on
-       pre-rolls of the whole core with the PFD off.
-     - The CPU time a corner in the README.
+       pre-rolls of the whole core with the PFD off. The transistor loop
+       still took 67 to 99 CPU minutes a corner for 1.0 us, so the
+       specification's two-run form replaced it: a settling run with the
+       oscillator and dividers behavioural, fitted at the corner, and ten
+       reference cycles on transistors started in lock, which must show 24
+       VCO periods in each and a correction of the right sign.
+     - The loop bench at tt, ss and ff (lock_typical, lock_corners,
+       agreement rows), with its CPU time a corner in the README.
    * - 25
      - VCO pushing of -8.9 MHz/V at ff against its 6 MHz/V line.
      - minor

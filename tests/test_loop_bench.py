@@ -6,42 +6,49 @@ import numpy as np
 import pytest
 
 import pll
-from measure import MeasureError, edge_errors, judge_lock, step_agreement
+from measure import (MeasureError, correction, edge_errors, judge_lock, judge_lock_phase,
+                     step_agreement)
 
 F_TARGET = 4.8e9
 T_REF = 5e-9
 
 
 # ---------------------------------------------------------------------------
-# Preset voltage from a falling tuning curve
+# Preset from the corner's parameter set
 # ---------------------------------------------------------------------------
 
-def falling(vctl, f_at_mid, slope=-300e6):
-    return [f_at_mid + slope * (level - 0.9) for level in vctl]
+def shifted_nominal(shift=10e6):
+    from model import params as parameter_set
+
+    params = parameter_set.nominal()
+    params["vco"]["bands"] = [[freq + shift for freq in table]
+                              for table in params["vco"]["bands"]]
+    return params
 
 
-def test_crossing_inside_the_band():
-    vctl = [0.45, 0.9, 1.35]
-    # 4.83 GHz at 0.9 V and -300 MHz/V meet 4.8 GHz at 1.0 V
-    assert pll.crossing_voltage(vctl, falling(vctl, 4.83e9)) == pytest.approx(1.0, abs=1e-9)
+def test_preset_takes_the_band_nearest_vmid_and_its_crossing():
+    # band 4 meets 4.8 GHz at 0.8 V, band 3 at 1.067 V
+    preset = pll.preset_from_params(shifted_nominal())
+    assert preset["band"] == 4
+    assert preset["vctl_i_tuned"] == pytest.approx(0.8, abs=1e-6)
+    assert preset["k_i_local"] == pytest.approx(-300e6, rel=1e-3)
+    assert preset["k_p"] == pytest.approx(-200e6, rel=1e-3)
+    # 500 uA x 200 MHz/V over 28 uA x 200 MHz/V
+    assert preset["trim"] == 18
 
 
-def test_crossing_order_of_points_does_not_matter():
-    vctl = [1.35, 0.45, 0.9]
-    assert pll.crossing_voltage(vctl, falling(vctl, 4.77e9)) == pytest.approx(0.8, abs=1e-9)
+def test_preset_band_moves_with_the_tables():
+    assert pll.preset_from_params(shifted_nominal(-30e6))["band"] == 3
 
 
-def test_crossing_extrapolated_on_both_sides():
-    vctl = [0.45, 0.9, 1.35]
-    # band too slow: the target lies below 0.45 V
-    assert pll.crossing_voltage(vctl, falling(vctl, 4.7e9)) == pytest.approx(0.9 - 1 / 3, abs=1e-9)
-    # band too fast: the target lies above 1.35 V
-    assert pll.crossing_voltage(vctl, falling(vctl, 4.95e9)) == pytest.approx(1.4, abs=1e-9)
+@pytest.mark.parametrize("k_p, code", [(-200e6, 18), (200e6, 18), (-50e6, 31), (-2e9, 8)])
+def test_trim_rounds_and_clips(k_p, code):
+    assert pll.trim_for(k_p) == code
 
 
-def test_crossing_of_a_flat_curve_fails():
+def test_trim_without_gain_fails():
     with pytest.raises(MeasureError):
-        pll.crossing_voltage([0.45, 0.9, 1.35], [4.7e9, 4.7e9, 4.7e9])
+        pll.trim_for(0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -185,6 +192,74 @@ def test_judgement_without_enough_input_fails():
     fb[100] = np.nan
     with pytest.raises(MeasureError):
         judge(t, ref, fb, vco_p, vco_n)
+
+
+# ---------------------------------------------------------------------------
+# Lock judgement of a behavioural oscillator given by its phase
+# ---------------------------------------------------------------------------
+
+def phase_waves(fb_delay, ratio=24, vco_frequency=None):
+    t, ref, fb, _, _ = waves(fb_delay, ratio=ratio, vco_frequency=vco_frequency)
+    vco_frequency = vco_frequency or ratio / T_REF
+    return t, ref, fb, vco_frequency * (t - fb_delay(t))
+
+
+def judge_phase(t, ref, fb, phase, cycles=50):
+    return judge_lock_phase(t, ref, fb, phase, 0.9, T_REF, 24, start=ENABLE, cycles=cycles)
+
+
+def test_phase_judgement_gives_offset_and_spread():
+    def delay(t):
+        return -15e-12 + 2e-12 * np.sin(2 * np.pi * t / (9 * T_REF))
+    result = judge_phase(*phase_waves(delay))
+    expected = delay(np.arange(CYCLES)[-50:] * T_REF)
+    assert result["ok"] == 1
+    assert result["offset"] == pytest.approx(np.mean(expected), abs=0.1e-12)
+    assert result["spread"] == pytest.approx(np.ptp(expected), abs=0.1e-12)
+    assert result["worst"] == pytest.approx(np.min(expected), abs=0.1e-12)
+
+
+def test_phase_judgement_counts_the_division():
+    result = judge_phase(*phase_waves(constant(5e-12), ratio=12))
+    assert result["count_error"] == pytest.approx(12.0, abs=0.01)
+    assert result["ok"] == 0
+    result = judge_phase(*phase_waves(constant(5e-12), vco_frequency=1.01 * 24 / T_REF))
+    assert result["count_error"] == pytest.approx(0.24, abs=0.005)
+    assert result["ok"] == 0
+
+
+def test_phase_judgement_fails_on_backward_or_short_phase():
+    t, ref, fb, phase = phase_waves(constant(0.0))
+    with pytest.raises(MeasureError):
+        judge_phase(t, ref, fb, phase[::-1])
+    with pytest.raises(MeasureError):
+        judge_phase(t, ref, fb, phase[:-1])
+
+
+# ---------------------------------------------------------------------------
+# Correction of a short run
+# ---------------------------------------------------------------------------
+
+def test_correction_towards_the_offset_in_both_signs():
+    late = 100e-12 * np.exp(-np.arange(10) / 8.0)
+    moved, largest = correction(late)
+    assert moved == pytest.approx(late[0] - late[-1], abs=1e-15)
+    assert largest == pytest.approx(late[0] - late[1], abs=1e-15)
+    moved, _ = correction(-late)
+    assert moved == pytest.approx(late[0] - late[-1], abs=1e-15)
+
+
+def test_correction_of_the_wrong_sign_is_negative():
+    growing = 50e-12 * np.exp(np.arange(10) / 8.0)
+    assert correction(growing)[0] < -40e-12
+    assert correction(-growing)[0] < -40e-12
+
+
+def test_correction_needs_a_start_off_its_offset():
+    with pytest.raises(MeasureError):
+        correction(np.full(10, 20e-12), offset=20e-12)
+    with pytest.raises(MeasureError):
+        correction([1e-12, 2e-12])
 
 
 # ---------------------------------------------------------------------------

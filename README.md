@@ -132,7 +132,7 @@ The benches are listed in the following table.
 | vco | command, benches/vco.py | band coverage and overlap, varactor stress from the pumps' compliance; K per band, pushing |
 | pump | command, benches/pump.py | reference spur at the loop's own static offset, control ripple, tap impedance |
 | model | command, benches/pll.py --model | bandwidth, peaking, supply-induced jitter, lock time (model, with the RTL in Icarus) |
-| loop | command, benches/pll.py --loop | lock_ok, power; model comparison, offset, spread, worst error, cycles, CPU |
+| loop | command, benches/pll.py --loop | lock_ok, power; settling run with behavioural oscillator and dividers, ten transistor cycles, model comparison, CPU |
 | logic | command, tb/logic_bench.py | failed checks of the cocotb bench against the model, unknown outputs after reset |
 | bias | deck, benches/bias.sp | references, vdd_clk, rail rejection, start-up |
 | cp, cp_window, cp_offset | decks | pump currents, tap buffer, preset, window trips, integral pump offset behind the real PFD |
@@ -140,18 +140,29 @@ The benches are listed in the following table.
 | div | deck, benches/div.sp | division ratios from the real feedback buffer on vreg_clk, with a rail 100 mV lower |
 | cml | deck, benches/cml.sp | division at 4.4, 4.8 and 5.2 GHz, systematic quadrature error, duty, currents |
 
-The loop bench runs the VCO tuning it needs and the characterisation of the
-step-response model at its corner, finds the preset by secant steps on
-pre-rolls of the whole core with the PFD off, and starts the transistor deck
-from that band, trim and vctl_p = vmid, with vctl_i 30 mV from its lock value
-and about 200 ps of phase error when pfd_en rises. A dead integral path would
-leave about 90 ps of static error from that start. The run goes on in 200 ns
-pieces until lock_ok has held over 100 reference cycles, up to 200 cycles.
-lock_ok is 1 when every PFD edge difference over the last 50 reference cycles
-lies within ±50 ps, their spread is under 10 ps, each reference period holds
-exactly one feedback edge and the VCO made exactly 24 periods in each. The
-model is then started from the deck's own initial frequency and phase, and
-both error sequences are compared after their settled offsets are removed.
+The closed loop on transistors took 67 to 99 CPU minutes a corner for 1.0 us,
+so the loop bench makes the specification's two runs instead. It first runs
+the characterisation of the step-response model at its corner. The settling
+run keeps the PFD, both pumps, the bias, vreg_clk, the ref_bufs and the
+logic-clock dividers on transistors and replaces the oscillator, cml_div2, its
+four cml2cmos and tspc_div12 with a stand-in fitted at that corner: the lock
+band's tuning tables over vctl_i and vctl_p, the varactors' measured load on
+both control nodes, the path delay from the tank to fb_div12 and the clock
+path's draw on vdd_clk (benches/settle.py). It starts from the band and trim
+of the measured tables, vctl_p = vmid and vctl_i 30 mV from its lock value,
+with about 200 ps of phase error when pfd_en rises. A dead integral path
+would leave about 90 ps of static error from that start. The run goes on in
+200 ns pieces until lock has held over 100 reference cycles, up to 600
+cycles. The second run takes ten reference cycles with every block on
+transistors, started at the lock frequency (vctl_i found by secant steps on
+pre-rolls of the whole core with the PFD off) and 100 ps of phase error. It
+must show 24 VCO periods in each reference period and a PFD error that moves
+towards zero. lock_ok is 1 when both hold and the settling run's last 50 PFD
+edge differences lie within ±50 ps with a spread under 10 ps, each reference
+period holding exactly one feedback edge. The power comes from the ten
+transistor cycles. The model is started from the settling run's own initial
+frequency and phase, both error sequences are compared after their settled
+offsets are removed, and ω_p and ω_n are fitted to both by the same fit.
 
 The planted faults are patches in tests/faults/ that signoff applies to a
 copy: a halved unit current of the proportional pump DAC (must fail the
