@@ -36,8 +36,10 @@ SUPPLY_STEP    = 0.025        # VCO supply either side of nominal (V)
 BIAS_STEP      = 0.010        # pbias_vco and vgate either side (V)
 
 PFD_CODE       = 18
-PFD_OFFSETS    = [0.0, -50e-12, -20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12,
-                  50e-12]
+PFD_OFFSETS    = [0.0, -260e-12, -200e-12, -100e-12, -50e-12, -20e-12, -10e-12, -5e-12,
+                  0.0, 5e-12, 10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 260e-12]
+TRANSFER       = [5e-12, 10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 250e-12]
+CHORD_SPAN     = 60e-12       # chord gain over the offsets within this
 PFD_EDGE       = 50e-12
 PFD_STEP       = 2e-12
 PFD_LARGEST    = 20e-12       # between edges, where nothing moves
@@ -815,13 +817,19 @@ def pfd_figures(wave, starts, vdd):
     nearest = np.argsort(np.abs(offsets - locked))[:FIT_POINTS]
     if np.ptp(offsets[nearest]) < 5e-12:
         raise MeasureError("PFD deck: the offsets nearest the lock point coincide")
+    chord = np.abs(offsets) <= CHORD_SPAN
     zero = np.abs(offsets) < 2e-12
     if not np.any(zero):
         raise MeasureError("PFD deck: no cycle at zero offset")
     return {
         "width_gain": float(np.polyfit(offsets[nearest], widths[nearest], 1)[0]),
         "charge_slope": float(np.polyfit(offsets[nearest], prop[nearest], 1)[0]),
-        "chord_slope": float((prop[-1] - prop[0]) / (offsets[-1] - offsets[0])),
+        "chord_slope": float((prop[chord][-1] - prop[chord][0])
+                             / (offsets[chord][-1] - offsets[chord][0])),
+        "charge_pairs": [[size, 0.5 * float(np.interp(size, offsets, prop)
+                                            - np.interp(-size, offsets, prop))]
+                         for size in TRANSFER
+                         if -size >= offsets[0] and size <= offsets[-1]],
         "locked_offset": float(locked),
         "overlap": float(np.mean(overlaps[zero])),
         "ref_buf": float(np.mean(buffer)),

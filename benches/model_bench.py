@@ -97,6 +97,9 @@ def characterise_corner(header, netlist, workdir, vdd, corner, step_only=False):
         "r_preset": nodes["r_preset"],
         "pfd": {"gain": gain, "overlap": pfd["overlap"], "width_gain": pfd["width_gain"],
                 "chord_gain": -pfd["chord_slope"] / (0.5 * prop),
+                "transfer": {"offset": [size for size, _ in pfd["charge_pairs"]],
+                             "width": [-charge / (0.5 * prop)
+                                       for _, charge in pfd["charge_pairs"]]},
                 "locked_offset": pfd["locked_offset"]},
         "delay": {"fb_path": delays["cml_div2"] + delays["fb_buffer"] + delays["fb_divider"],
                   "ref_buf": delays["ref_buf"],
@@ -218,6 +221,12 @@ def report(params, workdir):
         if calibrate.trim_code(d_count, logic) != locked["trim"]:
             raise MeasureError(f"the logic chose trim {locked['trim']} for D = {d_count}, "
                                f"the model's rule gives {calibrate.trim_code(d_count, logic)}")
+
+    transfer = params["pfd"].get("transfer")
+    if transfer is not None:
+        pairs = ", ".join(f"{1e12 * size:.0f} ps {1e12 * width:.1f} ps" for size, width
+                          in zip(transfer["offset"], transfer["width"]))
+        lines.append(f"# PFD and pump charge as an up-minus-dn width: {pairs}")
 
     cases = trim_cases(params, band, d_count, logic)
     bw_name, peaking_name = worst_cases(cases)

@@ -876,7 +876,13 @@ measured gain near zero by 4 % at tt. Why the transistor loop read
 closer to the model was not found. Its oscillator's K_i at the lock agrees
 with the VCO deck's within 3 % (354 against 359 MHz/V at tt, 394 against
 395 at ss, 295 against 304 at ff), and its K_p on the core was not measured.
-The PFD deck now carries the clock path's draw on vdd_clk, and the model's
-ω_p and ω_n are fitted to the model's own step response by the same fit as
-the transistor sequence. The small-signal ratio stays in the log
-(wp_ratio_small_signal, 1.13, 1.11 and 1.28).
+The PFD deck now carries the clock path's draw on vdd_clk and steps the
+offset out to ±260 ps, and the model's PFD makes the pulses differ by the
+measured width of the pump charge at each offset (93 ps at 100 ps and
+185 ps at 200 ps at tt) instead of its gain near zero up to 50 ps and the
+offset itself beyond. The model's ω_p and ω_n are fitted to the model's own
+step response by the same fit as the settling run's sequence. With both
+changes the ratios are 0.95, 0.95 and 1.03 for ω_p and 1.06, 1.08 and 0.96
+for ω_n, and the step responses agree within 7.4, 8.2 and 5.1 % (schematic,
+runs tworun/loop4_tt, loop4_ss and loop4_ff). The small-signal ratio stays
+in the log (wp_ratio_small_signal).

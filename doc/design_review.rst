@@ -94,8 +94,13 @@ The findings are listed in the following table.
      - The agreement figure measures the preset error rather than the loop.
      - serious
      - The model starts from the deck's own initial frequency and phase,
-       offsets are removed, and ω_p and ω_n are fitted.
-     - Not built yet (loop.agree_pct and loop.wp_ratio).
+       offsets are removed, and ω_p and ω_n are fitted to both sequences by
+       the same fit. The fit applied to the model's own 200 ps step returns
+       7 to 15 % less than the model's small-signal ω_p, because the pump
+       charge and K_p bend over the step, so the small-signal ω_p is kept
+       for the log (wp_ratio_small_signal).
+     - loop.agree_pct and loop.wp_ratio at tt, ss and ff on the settling
+       run of the loop bench.
    * - 10
      - The proportional pump multiplies the integral pump's offset by 12.
      - minor
@@ -147,7 +152,8 @@ The findings are listed in the following table.
      - Loop bench (start offset printed as start_offset_mhz). Behavioural
        loop at tt with hold forced high: lock_ok 0 from the 30 mV start
        (90.9 ps static error) and 1 from a 0 mV start (0.4 ps). The ω_n
-       agreement needs the model and stands in signoff/pending.
+       agreement is the project row wn_agreement (loop.wn_ratio) at tt,
+       ss and ff.
    * - R3
      - One count of the band counter is 37.5 MHz, so a cal_fail limit of
        half a band step (1.07 counts) fails about 1 reset in 200 on good

@@ -2,6 +2,7 @@
 # loop.py : sampled time-domain model of the dilcpll loop
 # ---------------------------------------------------------------------------
 
+import bisect
 import math
 
 from model import params as parameter_set
@@ -38,6 +39,10 @@ class LoopModel:
         self.delay = params["delay"]["fb_path"]
         self.overlap = params["pfd"]["overlap"]
         self.gain = params["pfd"]["gain"]
+        transfer = params["pfd"].get("transfer")
+        self._transfer = None if transfer is None else (
+            [0.0] + [float(size) for size in transfer["offset"]],
+            [0.0] + [float(width) for width in transfer["width"]])
         self.r_total = params["r_p"] + params["r_tap"]
         self.c_p = params["c_vctl_p"]
         self.c_i = params["c_vctl_i"]
@@ -182,14 +187,26 @@ class LoopModel:
             self._first_edge = self._time
             return
 
-        # Both set: reset after the overlap. The measured gain near zero
-        # offset lengthens the leading pulse.
+        # Both set: reset after the overlap. The leading pulse is lengthened
+        # so that the pulses differ by the measured width at this offset,
+        # or by the gain near zero where no transfer was measured.
         offset = self._time - self._first_edge
-        extra = (self.gain - 1.0) * min(offset, GAIN_RANGE)
+        extra = self._width(offset) - offset
         leading = self._time + max(self.overlap + extra, 0.0)
         lagging = self._time + self.overlap
         self._up_end = leading if up_first else lagging
         self._dn_end = lagging if up_first else leading
+
+    def _width(self, offset):
+        """Equivalent up-minus-dn width of the pump charge at an offset."""
+        if self._transfer is None:
+            return offset + (self.gain - 1.0) * min(offset, GAIN_RANGE)
+        sizes, widths = self._transfer
+        if offset >= sizes[-1]:
+            return widths[-1] + offset - sizes[-1]
+        index = bisect.bisect_right(sizes, offset) - 1
+        fraction = (offset - sizes[index]) / (sizes[index + 1] - sizes[index])
+        return widths[index] + fraction * (widths[index + 1] - widths[index])
 
     # -----------------------------------------------------------------------
     # Time advance

@@ -136,6 +136,16 @@ def check(params):
         raise ParamsError("pfd.gain must be positive")
     if _number(pfd.get("overlap"), "pfd.overlap") < 0.0:
         raise ParamsError("pfd.overlap is negative")
+    transfer = pfd.get("transfer")
+    if transfer is not None:
+        if not isinstance(transfer, dict):
+            raise ParamsError("pfd.transfer is not a mapping")
+        sizes = _numbers(transfer.get("offset"), "pfd.transfer.offset")
+        widths = _numbers(transfer.get("width"), "pfd.transfer.width", len(sizes))
+        if not sizes or sizes[0] <= 0.0 or np.any(np.diff(sizes) <= 0.0):
+            raise ParamsError("pfd.transfer.offset must be positive and rise")
+        if widths[0] <= 0.0 or np.any(np.diff(widths) <= 0.0):
+            raise ParamsError("pfd.transfer.width must be positive and rise")
     delay = _section(params, "delay")
     if _number(delay.get("fb_path"), "delay.fb_path") < 0.0:
         raise ParamsError("delay.fb_path is negative")

@@ -166,6 +166,48 @@ def test_feedback_lead_charges_both_nodes():
     assert model.vctl_i > vctl
 
 
+def transfer_step(transfer):
+    params, band, vctl = locked()
+    params["pfd"]["gain"] = 1.0
+    if transfer is not None:
+        params["pfd"]["transfer"] = transfer
+    model = LoopModel(params, band=band, trim=18, vctl_i=vctl, phase=-0.05)
+    model.pfd_en = True
+    model.step()
+    model.step()
+    return model.vctl_i - vctl
+
+
+def test_measured_transfer_sets_the_pump_charge():
+    # about 250 ps of reference lead, on a transfer 0.8 times the offset
+    plain = transfer_step(None)
+    bent = transfer_step({"offset": [50e-12, 400e-12], "width": [40e-12, 320e-12]})
+    assert plain < 0.0
+    assert bent / plain == pytest.approx(0.8, abs=0.01)
+
+
+def test_transfer_width_inside_and_past_the_table():
+    params, band, vctl = locked()
+    params["pfd"]["transfer"] = {"offset": [50e-12, 200e-12], "width": [60e-12, 180e-12]}
+    model = LoopModel(params, band=band, trim=18, vctl_i=vctl)
+    assert model._width(25e-12) == pytest.approx(30e-12, abs=1e-16)
+    assert model._width(100e-12) == pytest.approx(100e-12, abs=1e-16)
+    assert model._width(300e-12) == pytest.approx(280e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("transfer", [
+    {"offset": [50e-12, 200e-12], "width": [60e-12, 50e-12]},
+    {"offset": [200e-12, 50e-12], "width": [60e-12, 180e-12]},
+    {"offset": [50e-12, 200e-12], "width": [60e-12]},
+    {"offset": [0.0, 200e-12], "width": [0.0, 180e-12]},
+])
+def test_transfer_that_falls_or_is_short_fails(transfer):
+    params = parameter_set.nominal()
+    params["pfd"]["transfer"] = transfer
+    with pytest.raises(parameter_set.ParamsError):
+        parameter_set.check(params)
+
+
 def test_preset_relaxes_with_its_time_constant():
     params = parameter_set.nominal()
     model = LoopModel(params, band=4, vctl_i=0.5)

@@ -207,6 +207,10 @@ def test_pfd_gain_overlap_and_buffer(gain):
     assert figures["overlap"] == pytest.approx(300e-12, abs=2e-12)
     assert figures["ref_buf"] == pytest.approx(120e-12, abs=2e-12)
     assert figures["locked_offset"] == pytest.approx(30e-12 / gain, abs=1.5e-12)
+    sizes = [size for size, _ in figures["charge_pairs"]]
+    assert sizes == characterise.TRANSFER
+    for size, charge in figures["charge_pairs"]:
+        assert charge == pytest.approx(-500e-6 * gain * size, rel=0.02, abs=0.05e-15)
 
 
 def test_pfd_cycle_without_a_pulse_fails():
