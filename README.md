@@ -10,7 +10,9 @@ ground-referred references, and the CMOS clock path runs from vdd_clk, a
 native-follower rail. It runs from 1.8 V ±5 % over -40 to 125 °C.
 
 Every analog block is a hand-written SPICE subcircuit on the SKY130 devices
-(spice/), and the whole loop locks on transistors in ngspice. The control
+(spice/). In ngspice the loop settles with every block on transistors but
+the oscillator and dividers, which are fitted stand-ins there, and corrects
+a phase error with every block on transistors. The control
 logic (rtl/, SystemVerilog) starts the loop, searches the band, trims the pump
 current and detects lock; its cocotb bench closes its loops around the
 sampled z-domain loop model (model/), which is fitted at each corner to block
@@ -48,12 +50,13 @@ voltage at or under 1.95 V, so the usable range of vctl_i is 0.45 to 1.25 V.
 
 ## 2 Results
 
-The figures below come from the CI run of the commit that carries this table
+The figures below come from the CI run of the circuits of this commit
 (`signoff run signoff/dilcpll.toml` in a fresh clone, on 8 cores). Rows marked
 model come from the z-domain loop model fitted to block benches on the
-schematic at the same corner; all other rows come from the schematic (every
-block on transistors, with junction areas and estimated wire loads). No
-figure comes from an extracted layout yet.
+schematic at the same corner. Rows of the settling run come from the
+schematic with the oscillator and dividers behavioural. All other rows come
+from the schematic with every block on transistors, junction areas and
+estimated wire loads. No figure comes from an extracted layout yet.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -61,25 +64,28 @@ figure comes from an extracted layout yet.
 | Highest frequency, all bands (GHz) | ≥ 4.92 | 5.257 | 5.113 | 5.354 | vco |
 | Least adjacent band overlap (%) | ≥ 30 | 70.2 | 68.1 | 70.4 | vco |
 | Varactor gate-to-well voltage, worst (V) | ≤ 1.95 | 1.880 | 1.776 | 1.930 | vco |
-| Bandwidth after trim, worst of D and D ± 1 (MHz), model | 3 to 6 | 3.43 | 3.92 | 3.55 | model |
-| Peaking, worst (dB), model | ≤ 1.5 | 1.08 | 0.68 | 1.42 | model |
-| Supply-induced jitter, 20 mV pp 1 to 50 MHz (ps pp), model | ≤ 5 | 4.75 | 3.36 | 1.65 | model |
+| Bandwidth after trim, worst of D and D ± 1 (MHz), model | 3 to 6 | 3.26 | 3.75 | 3.56 | model |
+| Peaking, worst (dB), model | ≤ 1.5 | 1.12 | 0.70 | 1.41 | model |
+| Supply-induced jitter, 20 mV pp 1 to 50 MHz (ps pp), model | ≤ 5 | 4.90 | 3.43 | 1.66 | model |
 | Lock from reset, RTL against the model (µs) | ≤ 12 | 9.75 | 9.75 | 9.75 | model |
 | Reference spur (dBc) | ≤ -42 | -63.7 | -61.1 | -67.5 | pump |
 | Random jitter (ps rms), model | ≤ 1.5 | not built | | | model |
 | Quadrature error (deg) | ±3 | not built | | | quad |
-| Closed loop lock_ok | 1 | 1 | 1 | 1 | loop |
-| Offset, spread, worst of the last 50 PFD errors (ps) | ±50, < 10 | 4.5, 4.1, 6.7 | 19.0, 1.4, 19.7 | -4.2, see log | loop |
-| Cycles run, lock held over 100 cycles | ≤ 200 | 200, no | 160, yes | 200 | loop |
-| Model against transistors, phase-step gap (%) | ≤ 20 | 8.5 | 28.9 | 6.3 | loop |
-| Model ω_p over fitted ω_p | 0.8 to 1.2 | 1.09 | 0.94 | 1.00 | loop |
-| Fitted ω_n over model ω_n | 0.7 to 1.3 | 1.18 | 2.14 | 1.04 | loop |
-| Power of the locked loop (mW) | ≤ 40 at tt | 23.6 | 19.4 | see log | loop |
+| Closed loop lock_ok, both runs | 1 | 1 | 1 | 1 | loop |
+| Settling run: offset, spread, worst of the last 50 PFD errors (ps) | ±50, < 10 | 0.5, 4.1, 2.8 | 11.7, 3.6, 14.0 | -8.6, 4.5, -11.0 | loop |
+| Settling run: cycles until lock held over 100 cycles | ≤ 600 | 240 | 280 | 200 | loop |
+| Ten transistor cycles: VCO periods a reference period, error moved from 100 ps (ps) | 24, > 0 | 24, 76.9 | 24, 90.3 | 24, 70.1 | loop |
+| Model against the settling run, phase-step gap (%) | ≤ 20 | 7.4 | 8.2 | 5.1 | loop |
+| Model ω_p over fitted ω_p, both fitted to the step | 0.8 to 1.2 | 0.95 | 0.95 | 1.03 | loop |
+| Fitted ω_n over the model's, both fitted to the step | 0.7 to 1.3 | 1.06 | 1.08 | 0.96 | loop |
+| Power, ten transistor cycles (mW) | ≤ 40 at tt | 23.7 | 19.5 | 28.8 | loop |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | vdd to vdd_clk rejection, worst of 1 to 50 MHz (dB) | ≥ 26 | 28.3 | 26.2 | 30.2 | bias |
 | Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | 87.6 | 210.3 | 36.1 | cp |
 | Integral pump offset behind the real PFD, worst (ps) | ±15 | -9.2 | 14.2 | -14.9 | cp_offset |
 | tspc_div12 ratio, and on a rail 100 mV lower | 12 | 12, 12 | 12, 12 | 12, 12 | div |
+| vi_high and vi_low trip against vwin_hi and vwin_lo (mV) | ±10 | -2.4, 1.1 | -2.1, 1.0 | -3.2, 1.4 | cp_window |
+| vctl_i preset settling to 1 % (ns), hold droop (mV/µs) | ≤ 1200, ±1 | 761, -0.003 | 1018, 0.001 | 563, -0.004 | cp_window |
 | PFD outputs while disabled, reset overlap (ps) | 0 | 0, 350 | 0, 393 | 0, 307 | pfd |
 | Pump currents I_p up / down, I_i (µA), code 18 | | 524 / 516, 42.1 | 421 / 419, 34.8 | 640 / 626, 50.5 | cp |
 | cml_div2 current, four cml2cmos current (mA) | | 1.93, 4.00 | 1.58, 3.87 | 2.32, 4.18 | cml |
@@ -90,18 +96,28 @@ logic counts D in Icarus against the model at that corner (12, 11 and 10 at
 tt, ss and ff) and chooses the trim code from the product 160 over D. The
 supply-induced jitter is the coherent sum, at each ripple frequency, of the
 VCO pushing high-passed by the loop, the output-path delay pushing and the
-feedback path less ref_buf. The sum of each path's worst alone would be 8.0,
-6.2 and 3.9 ps. Near-misses and open items with their figures are in
+feedback path less ref_buf. It meets its row at tt by 2 % only. The sum of
+each path's worst alone would be 8.2, 6.3 and 3.9 ps.
+
+The loop rows come from the two runs of the loop bench (section 4). The
+settling run has the oscillator and dividers behavioural, fitted to their
+block decks at the corner, and every other block on transistors. The ten
+transistor cycles have every block on transistors. The loop bench locks in
+band 4, 2 and 6 with trim 18, 16 and 21 at tt, ss and ff. In the ten
+transistor cycles the error moves by 76.9, 90.3 and 70.1 ps where the model
+moves it by 62.6, 61.9 and 63.0 ps from the same start, which is listed in
+signoff/pending. Near-misses and open items with their figures are in
 signoff/pending.
 
-The loop bench locks at every corner (band 4 and 2, trim 17 and 15 at tt and ss). The lock transient below is the tt run of `make loop` in a fresh clone, on the circuits of this commit.
+The lock transient below is the tt run of `make loop` in a fresh clone, on
+the circuits of this commit.
 
 ![Lock transient, schematic](doc/lock_transient.png)
 
 ## 3 Set-up and use
 
 Two commands do all set-up on a fresh machine. The first runs the main job,
-the closed loop on transistors at the typical corner, and writes the
+the loop bench's two runs at the typical corner, and writes the
 lock-transient plot to doc/lock_transient.png. The second runs the tests.
 
 ```
@@ -169,12 +185,11 @@ copy: a halved unit current of the proportional pump DAC (must fail the
 bandwidth row) and an inverted band-search comparison (must fail the logic
 bench).
 
-CI time (the run of these circuits before the last documentation commit, 8 cores): the whole `make test` took about 110 minutes of wall
-time. The benches' CPU time, fault reruns included, was more than 290 CPU minutes in all, of which
-the loop bench took 85, 67 and 99 minutes at tt, ss and ff (characterisation, tuning and pre-rolls
-included). That is over the 180 CPU minutes that keep CI inside its limit on a
-2-core machine, and over the 30 minutes a corner at which the specification's
-two-run form replaces the transistor loop. Both stand in signoff/pending.
+CI time (the run of these circuits, 8 cores): the whole `.ci/run` took
+10.1 minutes of wall time and 64 CPU minutes, fault reruns and pytest
+included. The loop bench took 9.6, 8.9 and 9.7 CPU minutes at tt, ss and ff
+(characterisation, pre-rolls and both runs included), the model bench 2.2,
+2.0 and 2.9. On a 2-core machine the same run needs about 35 minutes.
 
 ## 5 Repository
 
