@@ -326,20 +326,23 @@ def pre_roll(setup, workdir, tag):
             "vctl_i": float(np.interp(enable, wave["time"], wave["v(xcore.vctl_i)"]))}
 
 
-def find_preset(setup, workdir):
+def find_preset(setup, workdir, first=None):
     """vctl_i start for the intended start offset, by secant steps on
     pre-rolls with the PFD off. On transistors the VCO runs several MHz
     away from its bench, so the bench's crossing is only the first guess,
     and the start of the oscillation moves vctl_i by several mV, so the
     preset is the value the pre-roll reaches at pfd_en, not the one set at
-    time zero."""
+    time zero. first is a pre-roll already run from the first guess."""
     offset = setup.get("start_offset", START_OFFSET)
     slope = setup["k_i_local"]
     start = setup["vctl_i_tuned"] + offset
     tried = []
     for step in range(PRESET_STEPS):
         setup["vctl_i_start"] = start
-        roll = pre_roll(setup, workdir, f"preroll{step}")
+        if step == 0 and first is not None:
+            roll = first
+        else:
+            roll = pre_roll(setup, workdir, f"preroll{step}")
         tried.append((start, roll["f_vco"]))
         if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 1e-4:
             slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
@@ -359,7 +362,8 @@ def find_preset(setup, workdir):
 
 def fit_rail(setup, params, workdir):
     """Stand-in's draw on vdd_clk that brings the rail to the voltage it
-    has on the whole core, from the rail's own load line."""
+    has on the whole core, from the rail's own load line. Returns the last
+    pre-roll, which started from the preset's first guess."""
     rail = params["clock_rail"]
     load = rail["load"]
     setup["vctl_i_start"] = setup["vctl_i_tuned"] + START_OFFSET
@@ -369,7 +373,7 @@ def fit_rail(setup, params, workdir):
         miss = roll["vdd_clk"] - rail["voltage"]
         if abs(miss) <= RAIL_TOLERANCE:
             setup["standin_load"] = load
-            return
+            return roll
         load = max(load + miss / rail["resistance"], 0.0)
     raise MeasureError(f"vdd_clk of the settling core stays {1e3 * miss:.1f} mV from "
                        f"the whole core's {rail['voltage']:.4f} V")
@@ -457,8 +461,7 @@ def judged(wave, enable, cycles):
 
 
 def settle_run(setup, params, workdir):
-    fit_rail(setup, params, workdir)
-    roll = find_preset(setup, workdir)
+    roll = find_preset(setup, workdir, first=fit_rail(setup, params, workdir))
     enable = roll["enable"]
     ref_delay = (roll["fb_edge"] - INITIAL_ERROR - roll["ref_buf_delay"]) % T_REF
     f_vco, intended = roll["f_vco"], roll["intended"]
@@ -615,6 +618,14 @@ def varactor_loads(setup, params):
                                  params["vmid"])
 
 
+def modelled_errors(setup, params, errors, start):
+    """The model's PFD errors from a run's own start, as many as the run's."""
+    from model.response import step_errors
+
+    return step_errors(params, setup["band"], setup["trim"], start["vctl_i"],
+                       start["vctl_p"], start["frequency"], float(errors[0]), errors.size)
+
+
 def compare_with_model(setup, params, errors, start):
     """Model started from the deck's own frequency, phase and voltages; both
     error sequences compared after their settled offsets. Both paths are
@@ -623,11 +634,9 @@ def compare_with_model(setup, params, errors, start):
     of a loop whose charge and K_p bend over the step, the model's own
     loop included."""
     from model.analysis import loop_constants
-    from model.response import fit_crossover, step_errors
+    from model.response import fit_crossover
 
-    modelled = step_errors(params, setup["band"], setup["trim"], start["vctl_i"],
-                           start["vctl_p"], start["frequency"], float(errors[0]),
-                           errors.size)
+    modelled = modelled_errors(setup, params, errors, start)
     constants = loop_constants(params, setup["trim"], setup["band"])
     fits = {}
     for name, sequence in (("deck", errors), ("model", modelled)):
@@ -655,11 +664,7 @@ def compare_with_model(setup, params, errors, start):
 
 def short_model(setup, params, errors, start):
     """The model's own correction over the ten cycles from the same start."""
-    from model.response import step_errors
-
-    modelled = step_errors(params, setup["band"], setup["trim"], start["vctl_i"],
-                           start["vctl_p"], start["frequency"], float(errors[0]),
-                           errors.size)
+    modelled = modelled_errors(setup, params, errors, start)
     return {"short_model_moved_ps": 1e12 * correction(modelled)[0],
             "short_model_last_error_ps": 1e12 * float(modelled[-1])}
 
@@ -704,9 +709,8 @@ def plot(path, wave, errors, short_errors, enable, title):
     figure, axes = plt.subplots(3, 1, sharex=False, figsize=(7, 7))
     axes[0].plot(np.arange(len(errors)), 1e12 * errors, ".-", markersize=3,
                  label="settling run, behavioural oscillator and dividers")
-    if short_errors is not None:
-        axes[0].plot(np.arange(len(short_errors)), 1e12 * short_errors, "o-",
-                     markersize=3, label="ten cycles, every block on transistors")
+    axes[0].plot(np.arange(len(short_errors)), 1e12 * short_errors, "o-",
+                 markersize=3, label="ten cycles, every block on transistors")
     axes[0].axhline(50, color="grey", linewidth=0.5)
     axes[0].axhline(-50, color="grey", linewidth=0.5)
     axes[0].set_xlabel("reference cycle after pfd_en")

@@ -416,3 +416,14 @@ def test_preset_search_that_cannot_converge_fails(monkeypatch):
     monkeypatch.setattr(pll, "pre_roll", wandering)
     with pytest.raises(MeasureError):
         pll.find_preset({"vctl_i_tuned": 0.7836, "k_i_local": -324e6}, "unused")
+
+
+def test_preset_reuses_a_pre_roll_already_made(monkeypatch):
+    pre_roll, calls = linear_core(lock=0.8006, slope=-360e6)
+    monkeypatch.setattr(pll, "pre_roll", pre_roll)
+    setup = {"vctl_i_tuned": 0.7836, "k_i_local": -324e6}
+    first = pre_roll(dict(setup, vctl_i_start=0.7836 + pll.START_OFFSET), "unused", "rail0")
+    calls.clear()
+    roll = pll.find_preset(setup, "unused", first=first)
+    assert calls[0] != pytest.approx(0.7836 + pll.START_OFFSET)
+    assert roll["f_vco"] - 4.8e9 == pytest.approx(-360e6 * pll.START_OFFSET, abs=pll.FREQ_TOLERANCE)
