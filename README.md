@@ -186,10 +186,10 @@ bandwidth row) and an inverted band-search comparison (must fail the logic
 bench).
 
 CI time (the run of these circuits, 8 cores): the whole `.ci/run` took
-10.1 minutes of wall time and 64 CPU minutes, fault reruns and pytest
-included. The loop bench took 9.6, 8.9 and 9.7 CPU minutes at tt, ss and ff
+9.8 minutes of wall time and 61 CPU minutes, fault reruns and pytest
+included. The loop bench took 8.4, 8.2 and 9.3 CPU minutes at tt, ss and ff
 (characterisation, pre-rolls and both runs included), the model bench 2.2,
-2.0 and 2.9. On a 2-core machine the same run needs about 35 minutes.
+2.0 and 2.8. On a 2-core machine the same run needs about 35 minutes.
 
 ## 5 Repository
 
