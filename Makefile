@@ -20,7 +20,7 @@ build/.deps: requirements.txt
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync >/dev/null
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	mkdir -p build && touch $@
@@ -33,7 +33,7 @@ build/.deps: requirements.txt
 LOOP_OUT := build/loop/$(CORNER)
 LOOP_DIR := $(LOOP_OUT)/spec/loop/$(CORNER)
 
-loop: deps
+loop: deps layout
 	$(SIM) loop --corner $(CORNER) -j 1 --out $(LOOP_OUT); echo $$? > build/loop_verdict
 	@test -f $(LOOP_DIR)/loop_run.json || { \
 	    echo "loop run failed at $(CORNER), see $(LOOP_DIR)/command.log" >&2; exit 1; }
@@ -43,10 +43,10 @@ loop: deps
 # ---------------------------------------------------------------------------
 # Block benches at one corner
 # ---------------------------------------------------------------------------
-vco: deps
+vco: deps layout
 	$(SIM) vco --corner $(CORNER)
 
-blocks: deps
+blocks: deps layout
 	for bench in bias cp cp_window cp_offset pfd div cml pump vco; do \
 	    $(SIM) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -60,7 +60,7 @@ test: deps
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -98,3 +98,21 @@ logic-cases:
 
 crossings: deps
 	$(PYTHON) benches/crossings.py
+
+# ---------------------------------------------------------------------------
+# Drawn divider: Magic layout and its picture
+# ---------------------------------------------------------------------------
+.PHONY: layout layout-plot
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic redraws the whole cell in about a second, so it is never skipped.
+layout:
+	rm -rf build/layout && mkdir -p build
+	$(MAGIC) layout/cml_div2.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log >&2; exit 1; }
+	@test -s build/layout/cml_div2.gds || { echo "Magic wrote no GDS, see build/layout.log" >&2; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/cml_div2.gds doc/cml_div2_layout.png

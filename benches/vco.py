@@ -459,9 +459,9 @@ def main():
         ranges.append((f_band[-1], f_band[0]))
         if not np.all(np.diff(f_band) < 0.0):
             raise MeasureError(f"band {band}: frequency does not fall with vctl_i")
-    for band in range(BANDS - 1):
-        if not freq[band + 1][2] < freq[band][2]:
-            raise MeasureError(f"band {band + 1} is not below band {band}")
+    # A band out of order is measured, not refused: the overlap of adjacent
+    # codes then falls to zero and the band_overlap row fails.
+    in_order = all(freq[band + 1][2] < freq[band][2] for band in range(BANDS - 1))
 
     fmin = min(low for low, high in ranges)
     fmax = max(high for low, high in ranges)
@@ -520,6 +520,7 @@ def main():
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.1f}")
+    print(f"bands_in_order = {int(in_order)}")
     for band in range(BANDS):
         print(f"f_band{band}_low_ghz = {ranges[band][0] / 1e9:.4f}")
         print(f"f_band{band}_mid_ghz = {freq[band][2] / 1e9:.4f}")

@@ -456,6 +456,16 @@ A probe of v(xsub.b), where b is a port of the subcircuit, failed with
 "no such vector xsub.b". ngspice names only internal nodes as xsub.node, and a
 port node is reached by its name in the parent.
 
+Out-of-order bands refused by the vco bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vco bench stopped with an error when a band code did not lie below the
+one before it. With the bit-2 bank switch driven from band1 (the
+bank_bit2_slip fault) the bench therefore crashed instead of printing a
+missed overlap, and a crash is no catch. The bench now measures every band
+whatever its order, prints bands_in_order, and the overlap of adjacent codes
+falls to 0 % (schematic, tt, run s7/slip_out).
+
 9 Loop bench and behavioural stand-ins
 ======================================
 
