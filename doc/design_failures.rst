@@ -896,3 +896,51 @@ changes the ratios are 0.95, 0.95 and 1.03 for ω_p and 1.06, 1.08 and 0.96
 for ω_n, and the step responses agree within 7.4, 8.2 and 5.1 % (schematic,
 runs tworun/loop4_tt, loop4_ss and loop4_ff). The small-signal ratio stays
 in the log (wp_ratio_small_signal).
+
+16 Divider layout
+=================
+
+
+Port labels on device subcells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first LVS run refused every port, because each label sat on metal that
+belonged to a generated device cell and not to the top cell. Each label now
+stands on a rectangle of metal painted in the top cell.
+
+GDS without the top cell's name
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Saving to a path made Magic name the cell after the path, so the GDS held no
+cell called cml_div2. The script now changes into the output folder before it
+writes.
+
+MIM top-plate vias too close to the bottom plate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The via3 islands on the decoupling capacitors' top plates lay 0.6 um from the
+bottom plates and failed capm.2b_a and capm.11, which ask for 1.2 um (1.34 um
+from the capacitor in Magic's rules). The islands were moved, and every other
+metal 3 keeps 1.2 um from a bottom plate.
+
+Dummy gate pads under the minimum metal 1 area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The one-finger dummies at the array ends left an unused gate pad of
+0.067 um2, which failed met1.6. Both gate pads of each dummy are now tied to
+its source and drain on metal 1.
+
+Instances placed by their default names
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Moving and flipping generated cells by Magic's default instance name picked
+an earlier copy of the same cell, which then landed on top of an identical
+one. Each instance is renamed right after it is placed.
+
+Divider sweep voided by its own last point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the first frequency that the extracted divider no longer halves (8.0 GHz
+at tt) the ninth Q crossing does not exist, and signoff voids a run whose
+measure fails. The deck presets every crossing time to zero and judges the
+point as not dividing, so these measures are listed in the bench's may_fail.

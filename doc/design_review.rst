@@ -10,7 +10,8 @@ hand calculation and without simulation. A second reading of the plan added
 three cases (rows R1 to R3). The first closed loop was then reviewed as built
 (findings 15 to 25, section 3), and the mend of the varactor oxide stress,
 which changes the pumps' range, was reviewed twice: once as a plan and once
-as built (section 4). Each finding below gives the failing case, its
+as built (section 4). The quadrature correction in the output buffers was
+reviewed twice as a plan (section 5). Each finding below gives the failing case, its
 severity, the fix carried into the design and the bench, row or run that
 covers it. A finding whose cover is not built yet says so, and the item
 stands in signoff/pending.
@@ -389,3 +390,115 @@ listed in the following table.
      - The top cases are back at 1.25 V (vwin_hi). The worst offsets are
        -9.2, +14.2 and -14.9 ps at tt, ss and ff.
      - Project row int_pump_offset.
+
+5 Review of the quadrature correction
+=====================================
+
+Design-review finding 15 asks for an offset and duty correction loop in each
+cml2cmos. That plan was reviewed with schematic runs of its own: the quad
+bench's rising and falling errors split over 30 seeds at tt, ss and ff, and
+an ideal loop (ideal sense, integrator and differential injection) over 30
+seeds at tt (rows Q1 to Q5). Its findings led to a second plan, which adds a
+phase loop on wck against dqs, and that plan was reviewed by reading alone
+(rows Q6 to Q11). The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A duty loop leaves the delay part. The duty part, half of rise
+       minus fall, is 2.49, 3.43 and 1.89 deg sigma at tt, ss and ff and
+       follows (d_p - d_n) T/4. The delay part, the mean of rise and fall,
+       is 2.56, 2.10 and 2.47 deg sigma, of which the CML outputs give
+       0.37 deg. With the ideal duty loop the worst of both edges is still
+       2.62 deg sigma and 5.94 deg worst at tt.
+     - serious
+     - The duty loop alone is not built. The second plan adds a phase
+       loop (rows Q6 to Q11).
+     - quad bench, quad_rise_deg and quad_fall_deg in the log.
+   * - Q2
+     - The plant gain is 105 mV of avg(out_p - out_n) per uA of
+       differential injection, seven times the plan's figure, so the
+       planned loop crosses unity at 140 to 280 MHz, above its sense pole.
+       An ideal loop crossing at 750 MHz went into a limit cycle.
+     - serious
+     - Size the loop from the measured gain, with its crossover at a fifth
+       of the sense pole or lower.
+     - Not built. Listed in signoff/pending.
+   * - Q3
+     - A common current of 5 uA into both stage-1 gates, as planned, takes
+       the single-ended duty from 48.0 to 19.9 %, and 2 uA to 40.0 %. The
+       worst of 30 seeds needs only 0.58 uA of differential current.
+     - serious
+     - A 1 to 2 uA tail, its common part cancelled by matched pfet sources.
+     - Not built. Listed in signoff/pending.
+   * - Q4
+     - The single-ended duty of fbclk spreads from 43.2 to 50.0 %, which
+       leaves tspc_div12 about 180 ps of half cycle where it expects 208 ps.
+     - minor
+     - Clock the first divide-by-2 from both buffer outputs (design-review
+       finding 19).
+     - Not built. Listed in signoff/pending (corner_crossings).
+   * - Q5
+     - The three corners reuse the same seeds (correlation 0.97 to 0.99),
+       so the 90 samples behave like 30 draws.
+     - minor
+     - None. The figure is read as 30 draws.
+     - quad bench.
+   * - Q6
+     - A detector on wck_p and dqs_p alone sees only the p chains, which
+       are independent of the n chains, so it corrects none of the
+       differential crossing's delay part.
+     - serious
+     - Four identical XOR gates on both polarities, every line driving one
+       A and one B input, and matching dummy inputs on the feedback and
+       Q-dummy outputs.
+     - Not built. Listed in signoff/pending.
+   * - Q7
+     - The bench costs about 0.44 CPU s per ns before the loops. A phase
+       loop five times slower than a 30 to 50 MHz duty loop needs 75 to
+       120 ns to settle, 35 to 55 CPU s a sample.
+     - serious
+     - Duty loops near 50 MHz and the phase loop near 25 MHz, because the
+       two loops move orthogonal parts, with 35 ns of settling.
+     - Not built. Listed in signoff/pending.
+   * - Q8
+     - The delay part is 2.4 to 3.0 ps sigma, so a trim of +-12 ps covers
+       4 sigma only, and an OTA on a 1.31 V vdd_clk reaches only 0.2 V
+       above a 0.9 V centre tap.
+     - serious
+     - A ground-referred tap near 0.6 V of its own, and +-15 ps of range
+       at every corner and temperature end.
+     - Not built. Listed in signoff/pending.
+   * - Q9
+     - A MOS-capacitor trim follows vdd_clk minus its control, about
+       40 ps/V, against a supply-induced jitter of 4.90 ps at tt, 2 %
+       under its row.
+     - minor
+     - Trim loads whose pushing opposes the inverters', integrators set by
+       .ic in the path deck, and the worse of wck and dqs as the output
+       path.
+     - Not built. model.sij_pp_ps once built.
+   * - Q10
+     - Detector mismatch sets the residual: 1 ps of pulse-width spread at
+       4.8 GHz is 0.86 deg, and half of one gate's spread stays at the
+       null.
+     - minor
+     - Gates sized for under 1 ps sigma.
+     - Not built. Listed in signoff/pending.
+   * - Q11
+     - With no clock every integrator runs to a rail, so fbclk can reach
+       tspc_div12 at 42 or 58 % duty during band search. A railed loop also
+       shows no drift, so drift alone does not prove settling.
+     - serious
+     - Hold the integrators at their taps until the sequencer's start-up
+       wait ends, and print each integrator's headroom to both rails and
+       its drift over the last two windows.
+     - Not built. Listed in signoff/pending.
+
