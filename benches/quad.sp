@@ -73,14 +73,11 @@ cw_qdum_n   qdum_n   0 6f
 cw_nbias    nbias_cml 0 10f
 cw_vclk_ref vclk_ref 0 10f
 
-* The latches start in a divided state. With every device in mismatch the
-* operating point can fail gmin and source stepping and hang in ngspice's
-* pseudo-transient.
+* The latches start in a divided state, because a balanced start left some
+* seeds with buffers that did not switch rail to rail.
 .ic v(i_p)={vdd} v(i_n)={vdd-0.55} v(q_p)={vdd} v(q_n)={vdd-0.55}
 
-* Where that still happens, the pseudo-transient is bounded to 5 ns.
 .options method=trap rshunt=1e12
-.options optran 0 0 0 50p 5n 0
 .control
 set num_threads=1
 

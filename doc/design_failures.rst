@@ -413,6 +413,19 @@ pull-down strengths by more than 10 %. A tripled first stage or a differential
 preamplifier on vdd_clk only brought the sigma to about 4 degrees. This is not
 fixed yet.
 
+Quadrature samples without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the extracted divider a few seeds of the quad bench (tt sample 23, ss
+samples 12, 27 and 30) failed gmin and source stepping and ran on in ngspice's
+pseudo-transient for over 8 CPU minutes. The same deck converged in dynamic gmin
+stepping when ngspice ran without the hsa compatibility mode that signoff sets.
+A divided start by .ic, a 1 TOhm shunt on every node, KLU and a bounded
+pseudo-transient (optran) did not help under that mode. The bench now stops a
+run after 2 minutes, so such a seed counts as not measured and the row stays
+open. Two seeds that had started balanced read 166 and -63 degrees with wck
+never reaching the low rail, and the divided start by .ic removed both.
+
 8 Measurement code
 ==================
 
