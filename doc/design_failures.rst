@@ -410,8 +410,19 @@ Removing the mismatch from one buffer stage at a time shows that the first
 self-biased inverter dominates, because its devices run at about 0.15 V of
 overdrive on vdd_clk, so a few mV of threshold mismatch shifts its pull-up and
 pull-down strengths by more than 10 %. A tripled first stage or a differential
-preamplifier on vdd_clk only brought the sigma to about 4 degrees. This is not
-fixed yet.
+preamplifier on vdd_clk only brought the sigma to about 4 degrees. With mismatch
+removed from all but one group of devices (30 seeds at tt, quad bench,
+schematic divider), stage 1 alone gives 3.0 degrees sigma, stage 2 2.9,
+stage 3 1.3, the drivers 0.6 and the divider 1.1, and the error splits into
+about equal duty and delay parts, so a duty loop alone cannot meet the row
+(design review section 5). A build with duty equalisers in every buffer and
+an XOR/XNOR phase loop driving MOS-capacitor delay trims in the dqs buffer
+was worse: on the extracted divider the worst seed read 45.9, 68.2 and
+25.7 degrees at tt, ss and ff, because the transmission-gate detector also
+reads line levels and duty and ran its integrator into a rail, the duty loop
+rang at ss, and a sample took 38 to 47 CPU s. It was not kept (runs
+quad/phase2). On the extracted divider the present buffers read 20.0 degrees
+worst at tt (8.5 sigma). This is not fixed yet.
 
 Quadrature samples without an operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -957,3 +968,14 @@ At the first frequency that the extracted divider no longer halves (8.0 GHz
 at tt) the ninth Q crossing does not exist, and signoff voids a run whose
 measure fails. The deck presets every crossing time to zero and judges the
 point as not dividing, so these measures are listed in the bench's may_fail.
+
+Extracted divider in the loop configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the layout key of cml_div2 in the loop configuration, so that every
+bench holding the divider simulated its extraction, the model's peaking read
+1.5055 dB at ff against its 1.5 dB row, and the ff short run's preset search
+still missed the intended start frequency by 1.1 MHz after three pre-rolls
+(run s7/ci_final). At tt the loop bench locked with agreement 9.5 % and power
+23.3 mW (run s7/loop_ext_tt). The key is left out of the loop configuration
+until both are mended.

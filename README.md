@@ -16,8 +16,10 @@ a phase error with every block on transistors. The control
 logic (rtl/, SystemVerilog) starts the loop, searches the band, trims the pump
 current and detects lock; its cocotb bench closes its loops around the
 sampled z-domain loop model (model/), which is fitted at each corner to block
-benches run in the same command. The layout of the divider, the logic's flow
-and the phase-noise estimate are not built yet. They are listed in
+benches run in the same command. The CML divider is drawn in Magic from the
+kit's device generators (layout/cml_div2.tcl) and signed off on its own with
+its extraction; the loop benches still hold its schematic. The logic's flow and the phase-noise estimate are
+not built yet, and the quadrature row is missed. They are listed in
 signoff/pending.
 
 ## 1 Block diagram
@@ -56,7 +58,12 @@ model come from the z-domain loop model fitted to block benches on the
 schematic at the same corner. Rows of the settling run come from the
 schematic with the oscillator and dividers behavioural. All other rows come
 from the schematic with every block on transistors, junction areas and
-estimated wire loads. No figure comes from an extracted layout yet.
+estimated wire loads. The divider row (marked ext) comes from the extracted
+layout of cml_div2 (Magic, capacitance only) in signoff/cml_div2.toml. In
+signoff/dilcpll.toml the divider is still simulated from its schematic,
+because with the extraction there the model's peaking read 1.5055 dB at ff
+against 1.5 and the ff short run's preset search missed; this is listed in
+signoff/pending.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -70,7 +77,7 @@ estimated wire loads. No figure comes from an extracted layout yet.
 | Lock from reset, RTL against the model (µs) | ≤ 12 | 9.75 | 9.75 | 9.75 | model |
 | Reference spur (dBc) | ≤ -42 | -63.7 | -61.1 | -67.5 | pump |
 | Random jitter (ps rms), model | ≤ 1.5 | not built | | | model |
-| Quadrature error (deg) | ±3 | not built | | | quad |
+| Quadrature error, worst of 30 seeds (deg) | ±3 | 10.9 | 13.7 (28 measured) | 7.6 | quad |
 | Closed loop lock_ok, both runs | 1 | 1 | 1 | 1 | loop |
 | Settling run: offset, spread, worst of the last 50 PFD errors (ps) | ±50, < 10 | 0.5, 4.1, 2.8 | 11.7, 3.6, 14.0 | -8.6, 4.5, -11.0 | loop |
 | Settling run: cycles until lock held over 100 cycles | ≤ 600 | 240 | 280 | 200 | loop |
@@ -89,6 +96,7 @@ estimated wire loads. No figure comes from an extracted layout yet.
 | PFD outputs while disabled, reset overlap (ps) | 0 | 0, 350 | 0, 393 | 0, 307 | pfd |
 | Pump currents I_p up / down, I_i (µA), code 18 | | 524 / 516, 42.1 | 421 / 419, 34.8 | 640 / 626, 50.5 | cp |
 | cml_div2 current, four cml2cmos current (mA) | | 1.93, 4.00 | 1.58, 3.87 | 2.32, 4.18 | cml |
+| Divider: highest clock still halved (GHz) | ≥ 5.4 | 7.8 | 6.0 | 9.8 | divider, ext |
 | Systematic I to Q error at the CMOS outputs (deg) | | -0.09 | -0.09 | -0.06 | cml |
 
 The model's bandwidth, peaking and trim follow the logic's own rule: the
@@ -114,7 +122,27 @@ the circuits of this commit.
 
 ![Lock transient, schematic](doc/lock_transient.png)
 
-## 3 Set-up and use
+## 3 Divider layout
+
+cml_div2 and its tail-bias branch are drawn by layout/cml_div2.tcl, a Magic
+script that places the kit's device generators and wires them with its own
+rectangles and vias. The master (I) latch and the slave (Q) latch are mirror
+images about the cell's centre line. The track and clock pairs are laid out
+AABBBBAA and the hold pairs ABBAABBA, with grounded dummies at every array
+end. The two tails and the mirror diode share one common-centroid array, and
+both clock phases reach the four clock switches over mirror-equal wires. The
+figures below come from `signoff run signoff/cml_div2.toml` in the CI run.
+
+| Figure | Value |
+|---|---|
+| Cell size (µm) | 45.20 × 71.10 (3214 µm²) |
+| Extracted wiring capacitance, all nets (fF) | 314.7 |
+| Extracted wiring on i_p, i_n, q_p, q_n (fF) | 30.5, 29.5, 31.1, 30.2 |
+| DRC (KLayout deck and Magic's full rules, antenna and density rules not run), LVS | clean, match |
+
+![cml_div2 layout, drawn by KLayout from build/layout/cml_div2.gds](doc/cml_div2_layout.png)
+
+## 4 Set-up and use
 
 Two commands do all set-up on a fresh machine. The first runs the main job,
 the loop bench's two runs at the typical corner, and writes the
@@ -127,8 +155,9 @@ make test
 
 Both install what they need (Debian's make and rsync, and numpy, matplotlib,
 pytest and cocotb 2.1 from PyPI) on their first run. The machine must already
-hold ngspice 45, Icarus Verilog 13, Yosys, the SKY130 kit under $PDK_ROOT and
-`signoff`, the project's sign-off tool. `make test` runs the pytest suite and
+hold ngspice 45, Icarus Verilog 13, Yosys, Magic, Netgen, KLayout, the SKY130
+kit under $PDK_ROOT and `signoff`, the project's sign-off tool. Both commands
+first draw the divider into build/layout/ (`make layout`). `make test` runs the pytest suite and
 then `signoff run` on every configuration in signoff/. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 pending list, signoff/pending, which `make test` prints first.
@@ -139,7 +168,7 @@ block bench at `CORNER` (default tt), `make logic` the logic bench with a
 latch check of the synthesised logic, and `make crossings` the block benches at
 the corner crossings (doc/crossings.rst, outside CI).
 
-## 4 Verification
+## 5 Verification
 
 The benches are listed in the following table.
 
@@ -155,6 +184,8 @@ The benches are listed in the following table.
 | pfd | deck, benches/pfd.sp | up minus dn against offset, reset overlap, outputs while disabled |
 | div | deck, benches/div.sp | division ratios from the real feedback buffer on vreg_clk, with a rail 100 mV lower |
 | cml | deck, benches/cml.sp | division at 4.4, 4.8 and 5.2 GHz, systematic quadrature error, duty, currents |
+| quad | deck, benches/quad.sp | wck against dqs at differential crossings, rising and falling, over 30 seeds; CML error and duties in the log |
+| divider | deck, benches/divider.sp (signoff/cml_div2.toml) | highest clock, in 200 MHz steps, that the extracted divider still halves from the tank's swing and source resistance |
 
 The closed loop on transistors took 67 to 99 CPU minutes a corner for 1.0 us,
 so the loop bench makes the specification's two runs instead. It first runs
@@ -182,8 +213,17 @@ offsets are removed, and ω_p and ω_n are fitted to both by the same fit.
 
 The planted faults are patches in tests/faults/ that signoff applies to a
 copy: a halved unit current of the proportional pump DAC (must fail the
-bandwidth row) and an inverted band-search comparison (must fail the logic
-bench).
+bandwidth row), the bit-2 bank switch driven from band1 (must fail the band
+overlap row), an inverted band-search comparison (must fail the logic bench)
+and a tail contact left out of the divider's layout script (must fail LVS).
+
+The quad bench clocks the divider from a source with the tank's
+swing at the corner and half of the tank's parallel loss (199 Ω a side),
+with vdd_clk from vreg_clk, the four cml2cmos loaded as in the core and
+tspc_div12 on fbclk. After 10 ns it averages four cycles of the differential
+crossings of wck and dqs and prints the worse of the rising and falling
+errors. A seed whose operating point does not converge is stopped after
+2 minutes and counts as not measured.
 
 CI time (the run of these circuits, 8 cores): the whole `.ci/run` took
 9.8 minutes of wall time and 61 CPU minutes, fault reruns and pytest
@@ -191,7 +231,7 @@ included. The loop bench took 8.4, 8.2 and 9.3 CPU minutes at tt, ss and ff
 (characterisation, pre-rolls and both runs included), the model bench 2.2,
 2.0 and 2.8. On a 2-core machine the same run needs about 35 minutes.
 
-## 5 Repository
+## 6 Repository
 
 | Folder | Contents |
 |---|---|
@@ -199,6 +239,7 @@ included. The loop bench took 8.4, 8.2 and 9.3 CPU minutes at tt, ss and ff
 | benches/ | block bench decks, the command benches, measurement code (measure.py) and the ngspice runner |
 | model/ | the z-domain loop model, its parameter sets, the small-signal analysis, supply-jitter estimate and step response |
 | rtl/, tb/ | the control logic, its cocotb bench against the model and the Icarus reset test |
-| signoff/ | dilcpll.toml, the locked limits copies, pending |
+| signoff/ | dilcpll.toml, cml_div2.toml (the drawn divider), the locked limits copies, pending |
 | tests/ | pytest of the measurement, model and logic code, tests/cases/, tests/faults/ |
+| layout/ | the Magic script of cml_div2 and its KLayout plot script |
 | doc/ | design_review.rst, design_failures.rst, logic.rst, crossings.rst, plots |
