@@ -226,10 +226,15 @@ errors. A seed whose operating point does not converge is stopped after
 2 minutes and counts as not measured.
 
 CI time (the run of these circuits, 8 cores): the whole `.ci/run` took
-9.8 minutes of wall time and 61 CPU minutes, fault reruns and pytest
-included. The loop bench took 8.4, 8.2 and 9.3 CPU minutes at tt, ss and ff
-(characterisation, pre-rolls and both runs included), the model bench 2.2,
-2.0 and 2.8. On a 2-core machine the same run needs about 35 minutes.
+about 16 minutes of wall time, on a machine where other simulations were
+running too. Its CPU time was not measured as a whole. From the benches' own
+figures it comes to about 92 CPU minutes, fault reruns included: 61 for the
+benches of the last measured run, about 18 for the 90 quad seeds (about 12 s
+each, and 2 minutes for each seed stopped), 6 for the bank-slip fault's vco
+reruns and about 3 for signoff/cml_div2.toml. This is under the 180-minute
+limit. The loop bench took 8.4, 8.2 and 9.3 CPU minutes at tt, ss and ff in
+the last run that measured it. On a 2-core machine the whole run needs about
+50 minutes.
 
 ## 6 Repository
 
