@@ -71,9 +71,9 @@ signoff/pending.
 | Highest frequency, all bands (GHz) | ≥ 4.92 | 5.257 | 5.113 | 5.354 | vco |
 | Least adjacent band overlap (%) | ≥ 30 | 70.2 | 68.1 | 70.4 | vco |
 | Varactor gate-to-well voltage, worst (V) | ≤ 1.95 | 1.880 | 1.776 | 1.930 | vco |
-| Bandwidth after trim, worst of D and D ± 1 (MHz), model | 3 to 6 | 3.26 | 3.75 | 3.56 | model |
-| Peaking, worst (dB), model | ≤ 1.5 | 1.12 | 0.70 | 1.41 | model |
-| Supply-induced jitter, 20 mV pp 1 to 50 MHz (ps pp), model | ≤ 5 | 4.90 | 3.43 | 1.66 | model |
+| Bandwidth after trim, worst of D and D ± 1 (MHz), model | 3 to 6 | 3.26 | 3.75 | 3.55 | model |
+| Peaking, worst (dB), model | ≤ 1.5 | 1.12 | 0.70 | 1.42 | model |
+| Supply-induced jitter, 20 mV pp 1 to 50 MHz (ps pp), model | ≤ 5 | 4.90 | 3.43 | 3.65 | model |
 | Lock from reset, RTL against the model (µs) | ≤ 12 | 9.75 | 9.75 | 9.75 | model |
 | Reference spur (dBc) | ≤ -42 | -63.7 | -61.1 | -67.5 | pump |
 | Random jitter (ps rms), model | ≤ 1.5 | not built | | | model |
