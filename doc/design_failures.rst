@@ -420,9 +420,11 @@ an XOR/XNOR phase loop driving MOS-capacitor delay trims in the dqs buffer
 was worse: on the extracted divider the worst seed read 45.9, 68.2 and
 25.7 degrees at tt, ss and ff, because the transmission-gate detector also
 reads line levels and duty and ran its integrator into a rail, the duty loop
-rang at ss, and a sample took 38 to 47 CPU s. It was not kept (runs
-quad/phase2). On the extracted divider the present buffers read 20.0 degrees
-worst at tt (8.5 sigma). This is not fixed yet.
+rang at ss, and a sample took 38 to 47 CPU s. It was not kept, so its
+netlist is not in the repository, and the runs that gave these figures are
+not recorded (they were first recorded with commit 2644bb8). On the
+extracted divider the present buffers read 20.0 degrees worst at tt
+(8.5 sigma). This is not fixed yet.
 
 Quadrature samples without an operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -488,7 +490,10 @@ one before it. With the bit-2 bank switch driven from band1 (the
 bank_bit2_slip fault) the bench therefore crashed instead of printing a
 missed overlap, and a crash is no catch. The bench now measures every band
 whatever its order, prints bands_in_order, and the overlap of adjacent codes
-falls to 0 % (schematic, tt, run s7/slip_out).
+falls to 0 % (schematic, tt). The figure was first recorded with commit
+90a281d, and the run that made it is not recorded. The faults check of
+``signoff run signoff/dilcpll.toml`` reruns the vco bench on a copy with this
+patch.
 
 9 Loop bench and behavioural stand-ins
 ======================================
@@ -853,17 +858,19 @@ Stop levels spread with local mismatch
 
 Over eight mismatch samples at ff, with the ibias gate held at its nominal
 voltage so that only the pump devices vary, v_lim of cp_prop spread by 30 mV
-and v_stop of cp_int by 48 mV (one sigma, schematic, runs fix/mm oploc_old).
+and v_stop of cp_int by 48 mV (one sigma, schematic).
 The 10 uA copy that sets each level was a single 2 um x 1 um nfet_01v8 and a
 pair of 32 um x 4 um pfets. The copy is now eight 17.72 um x 1 um nfets in
 series and a pair of 64 um x 8 um pfets. A single 8 um long nfet gave the same
 area but a threshold 60 to 100 mV lower than the L = 1 reference, and its
-level moved 2 % apart between ss and ff (run fix/size). The cp_int resistor
+level moved 2 % apart between ss and ff. The cp_int resistor
 went from 291 to 292 um to keep v_stop within 2 mV of its old value at ss and
 ff. Over 30 samples the same case now gives 6.5 mV on v_lim and 8.0 mV on
-v_stop (schematic, runs fix/mm oplocff). The spread of the ibias gate itself
-is not in the pump and still moves both levels together by 37 mV (one sigma,
-runs fix/mm tr_ff1 to tr_ff30).
+v_stop (schematic). The spread of the ibias gate itself is not in the pump
+and still moves both levels together by 37 mV (one sigma, 30 samples with
+every device in mismatch). These figures come from decks that are not in
+the repository. They were first recorded with commit 5865774, and
+their runs are not recorded.
 
 Compliance run started only from vmid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -874,8 +881,11 @@ the cp_prop limiters lifts v_lim when dn turns on, and cp_int's comparator
 acts later on a faster ramp. The bench now also holds up on for 8 us and then
 dn, and takes the worst of both starts. At ff the rail start gives 1.397 V on
 vctl_p and 1.396 V on vctl_i against 1.372 and 1.369 V from vmid, and the
-gate-to-well stress is 1.930 V (schematic, run fix/vco_ff). The vmid start
-alone gave 1.911 V before the copies were resized (run pump/vco_ff_h).
+gate-to-well stress is 1.930 V (schematic, vco bench). These figures were
+first recorded with commit 5865774, and ``signoff run signoff/dilcpll.toml``
+on commit e121e9c, whose circuits are those of 5865774, gives the same
+1.930 V at ff. The vmid start alone gave 1.911 V before the copies were resized
+(schematic, first recorded with commit 5865774, run not recorded).
 
 Transistor loop too slow for CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -891,21 +901,24 @@ control nodes, the path delay from the tank to fb_div12, and the draw on
 vdd_clk that brings the rail to its level on the whole core. The second run
 takes ten reference cycles with every block on transistors, started at the
 lock frequency with 100 ps of phase error. Both take 9.5 to 10.3 CPU minutes
-a corner together, characterisation included (schematic, runs tworun/loop3_tt,
-loop3_ss and loop3_ff).
+a corner together, characterisation included (schematic, loop bench at tt,
+ss and ff, first recorded with commit 3b265a4, runs not recorded).
 
 Model crossover against a large step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the behavioural oscillator fitted to the same tables as the model, the
 settling run gave model ω_p over fitted ω_p of 1.18, 1.14 and 1.28 at tt, ss
-and ff, where the transistor loop had given 1.09, 0.94 and 1.00 (schematic,
-runs tworun/loop_tt, loop_ss and loop_ff). Two causes were found. The fit,
-applied to the model's own 200 ps step, returns 7 to 15 % less than the
-model's small-signal ω_p, because the charge of the PFD and pump bends over
-the step (520 uA of charge slope within ±20 ps, 471 uA from 100 to 250 ps at
-tt) and K_p bends over the vctl_p excursion. The PFD deck also ran on an
-unloaded vdd_clk of 1.44 V against 1.37 V in the core, which raised the
+and ff, where the transistor loop had given 1.09, 0.94 and 1.00 (schematic).
+The settling-run ratios were first recorded with commit 3b265a4, and their
+runs are not recorded. The transistor-loop ratios come from
+``signoff run signoff/dilcpll.toml`` on the circuits of commit e121e9c,
+recorded there for tt and ss and with commit a74067f for ff. Two causes were
+found. The fit, applied to the model's own 200 ps step, returns 7 to 15 % less
+than the model's small-signal ω_p, because the charge of the PFD and pump
+bends over the step (520 uA of charge slope within ±20 ps, 471 uA from 100 to
+250 ps at tt) and K_p bends over the vctl_p excursion. The PFD deck also ran
+on an unloaded vdd_clk of 1.44 V against 1.37 V in the core, which raised the
 measured gain near zero by 4 % at tt. Why the transistor loop read
 closer to the model was not found. Its oscillator's K_i at the lock agrees
 with the VCO deck's within 3 % (354 against 359 MHz/V at tt, 394 against
@@ -918,7 +931,9 @@ offset itself beyond. The model's ω_p and ω_n are fitted to the model's own
 step response by the same fit as the settling run's sequence. With both
 changes the ratios are 0.95, 0.95 and 1.03 for ω_p and 1.06, 1.08 and 0.96
 for ω_n, and the step responses agree within 7.4, 8.2 and 5.1 % (schematic,
-runs tworun/loop4_tt, loop4_ss and loop4_ff). The small-signal ratio stays
+loop bench at tt, ss and ff, first recorded with commit 48f6b8c).
+``signoff run signoff/dilcpll.toml`` on commit 7080a5d, whose circuits are
+those of 48f6b8c, gives the same figures. The small-signal ratio stays
 in the log (wp_ratio_small_signal).
 
 16 Divider layout
@@ -976,6 +991,10 @@ With the layout key of cml_div2 in the loop configuration, so that every
 bench holding the divider simulated its extraction, the model's peaking read
 1.5055 dB at ff against its 1.5 dB row, and the ff short run's preset search
 still missed the intended start frequency by 1.1 MHz after three pre-rolls
-(run s7/ci_final). At tt the loop bench locked with agreement 9.5 % and power
-23.3 mW (run s7/loop_ext_tt). The key is left out of the loop configuration
-until both are mended.
+(model and schematic with the extracted divider, ``signoff run
+signoff/dilcpll.toml`` with the key in place as on commit d935da6, first
+recorded with commit 2644bb8). At tt the loop bench locked with agreement
+9.5 % and power 23.3 mW (schematic with the extracted divider, with the key
+in place as on commit d935da6, first recorded with commit 1a6b348, run not
+recorded). The key is left out of the loop configuration until both are
+mended.

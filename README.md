@@ -231,10 +231,12 @@ running too. Its CPU time was not measured as a whole. From the benches' own
 figures it comes to about 92 CPU minutes, fault reruns included: 61 for the
 benches of the last measured run, about 18 for the 90 quad seeds (about 12 s
 each, and 2 minutes for each seed stopped), 6 for the bank-slip fault's vco
-reruns and about 3 for signoff/cml_div2.toml. This is under the 180-minute
-limit. The loop bench took 8.4, 8.2 and 9.3 CPU minutes at tt, ss and ff in
-the last run that measured it. On a 2-core machine the whole run needs about
-50 minutes.
+reruns and about 3 for signoff/cml_div2.toml. This is inside the project's
+own budget for CI, which keeps the CPU time of all CI's benches, fault reruns
+included, under 180 minutes so that CI finishes within its 120 minutes of wall
+time on a 2-core machine. The loop bench took 8.4, 8.2 and 9.3 CPU minutes
+at tt, ss and ff in the last run that measured it. On a 2-core machine the
+whole run needs about 50 minutes.
 
 ## 6 Repository
 
