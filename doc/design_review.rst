@@ -11,10 +11,12 @@ three cases (rows R1 to R3). The first closed loop was then reviewed as built
 (findings 15 to 25, section 3), and the mend of the varactor oxide stress,
 which changes the pumps' range, was reviewed twice: once as a plan and once
 as built (section 4). The quadrature correction in the output buffers was
-reviewed twice as a plan (section 5). Each finding below gives the failing case, its
-severity, the fix carried into the design and the bench, row or run that
-covers it. A finding whose cover is not built yet says so, and the item
-stands in signoff/pending.
+reviewed twice as a plan (section 5). The calibrated loop, its model and
+logic and the drawn divider were reviewed as built, and the buffer change
+that followed was read as a plan (section 6). Each finding below gives the
+failing case, its severity, the fix carried into the design and the bench,
+row or run that covers it. A finding whose cover is not built yet says so,
+and the item stands in signoff/pending.
 
 2 Findings
 ==========
@@ -190,9 +192,11 @@ table, with the state of each at the latest runs.
        cml2cmos squares a 0.43 V pp AC-coupled signal through three
        self-biased stages.
      - serious
-     - An offset and duty correction loop in each cml2cmos (not built yet).
-     - The quad bench on the extracted divider, 30 samples at tt, ss and
-       ff. Not built yet, listed in signoff/pending.
+     - An offset and duty correction loop in each cml2cmos was planned and
+       not built. Finding 26 replaces both the CML-level figure and this
+       fix.
+     - quad.quad_err_deg on the extracted divider, 30 samples at tt, ss and
+       ff (finding 26).
    * - 16
      - lock_ok judged only the ref-to-fb phase, so a loop locked at the
        wrong ratio (tspc_div12 dividing by 18) or a lost start passed.
@@ -204,12 +208,14 @@ table, with the state of each at the latest runs.
      - Tests of the judgement on synthetic waves (ref against ref, ratio
        18, a slip inside the window, a clean lock), and of the same
        judgement on a behavioural oscillator's phase. A recorded transistor
-       run at tt with int_hold forced high (pll.py --int-hold --cycles 120,
-       on the core before fb was buffered) gave lock_ok 0, with the error
-       standing at 124.4 ps (spread 3.7 ps). The settling run of the
-       two-run form with int_hold high (pll.py --int-hold --cycles 400 at
-       tt, run tworun/hold) gives lock_ok 0 with the error standing at
-       95.8 ps after 400 cycles (spread 5.2 ps).
+       run at tt with int_hold forced high (``benches/pll.py --loop
+       --int-hold --cycles 120`` on the core before fb was buffered, first
+       recorded with commit 5865774, run not recorded) gave lock_ok 0, with
+       the error standing at 124.4 ps (spread 3.7 ps). The settling run of
+       the two-run form with int_hold high (``benches/pll.py --loop
+       --int-hold --cycles 400`` at tt, first recorded with commit 3b265a4,
+       run not recorded) gives lock_ok 0 with the error standing at 95.8 ps
+       after 400 cycles (spread 5.2 ps).
    * - 17
      - The loop had not settled in 1.0 us, and its settled offset of 29 to
        47 ps left 3 ps of margin at ss.
@@ -400,7 +406,9 @@ bench's rising and falling errors split over 30 seeds at tt, ss and ff, and
 an ideal loop (ideal sense, integrator and differential injection) over 30
 seeds at tt (rows Q1 to Q5). Its findings led to a second plan, which adds a
 phase loop on wck against dqs, and that plan was reviewed by reading alone
-(rows Q6 to Q11). The findings are listed in the following table.
+(rows Q6 to Q11). Neither plan is kept, because finding 26 (section 6)
+moves the first decision of each buffer onto the differential crossing
+instead. The findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -502,3 +510,267 @@ phase loop on wck against dqs, and that plan was reviewed by reading alone
        its drift over the last two windows.
      - Not built. Listed in signoff/pending.
 
+6 Review of the calibrated loop and the drawn divider
+=====================================================
+
+The calibrated loop, its model and logic and the drawn divider were reviewed
+as built. A CI run in a fresh clone reproduced every figure of the results
+table. The quad bench was rerun over 8 seeds at tt with the kit's mismatch
+switched on one group of devices at a time, on the schematic and on the
+extracted divider. The loop bench was rerun at tt beside a twin deck whose
+PFD is held off, the model's bandwidth and peaking were recomputed in
+continuous time, the logic was synthesised and its benches were run on
+mutated copies, and ``make loop`` was run in a fresh clone. Findings 26 to 33
+come from that review, and their figures come from the schematic unless
+marked extracted, model or estimate. Findings 34 to 38 come from a reading of
+the buffer change of finding 26 against the specification and the changed
+plan, by hand calculation, so their figures are estimates. Finding 39 comes
+from a trial buffer, not a product design, run in the quad bench on the
+schematic divider. The review's own runs are not recorded in the repository.
+Most covers below are still being built, and a cover marked result pending
+has no figure yet. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Every cml2cmos makes its first decision single-ended, each AC-coupled
+       chain switching at its own trip point where the input rises at only
+       3 to 6 mV/ps. Over 30 seeds the worst quadrature error is 10.9, 13.7
+       (28 seeds measured) and 7.6 deg at tt, ss and ff on the schematic
+       divider and 20.0 deg at tt on the extracted divider, three to seven
+       times the row. Switched on group by group (8 seeds, tt), mismatch in
+       the buffers gives 82 % of the variance and the divider 6 %, yet the
+       divider's part still costs 0.90 deg an edge, because the chains do
+       not switch on the differential crossing (which moves only 0.32 deg).
+       The extracted divider adds no I to Q skew but lowers the
+       differential slope at the buffer inputs from 10.8 to 7.9 mV/ps,
+       which scales the buffers' part by 1.78. Buffers four times wider
+       collapse the CML swing to 0.377 V, and a duty loop leaves the delay
+       part (row Q1).
+     - serious
+     - A new cml2cmos decides on the differential crossing of its inputs:
+       an AC-coupled regular-Vt input pair on a common-mode bias, a second
+       differential stage, then a restoring stage with cross-coupled p and
+       n outputs and the drivers. One bias branch (cml2cmos_bias) serves all
+       four buffers. The divider's tail current and loads are raised so that
+       the extracted slope at the buffer inputs stays at 10 mV/ps or more.
+       The budget is 0.57 deg sigma a buffer (finding 37). This replaces the
+       correction of finding 15 and section 5.
+     - quad.quad_err_deg over 30 seeds at tt, ss and ff on the extracted
+       divider, every seed measured, with the slope at the buffer inputs and
+       quad_cml_deg in the quad bench's log. Result pending.
+   * - 27
+     - The ten transistor cycles pass with the loop open. At tt with
+       pfd_en held low from the same start they still show 24 VCO periods
+       in each reference period (count error 0.004), and free-running drift
+       moves the error 4.69 ps towards zero, so both checks hold. The count
+       is a ratio of VCO to reference periods, which the preset fixes, and
+       not a count of fb edges from the real tspc_div12.
+     - serious
+     - The loop bench runs a twin of the ten cycles with the PFD held off
+       from the same start, and judges the closed run's movement less the
+       twin's, which must lie within 20 % of the model's from the same
+       start. The count is taken from the fb_div12 edges of the real
+       tspc_div12. The twin costs about 4 CPU minutes a corner (estimate).
+     - loop.lock_ok (lock_typical and lock_corners) with the PFD-off twin
+       judged inside the ten transistor cycles. The fault swapped_prop_pump
+       (up and dn of the proportional pump swapped in pll_core) must fail
+       spec:lock_typical. Result pending.
+   * - 28
+     - The transistor start drifts and the model misses a static pump
+       charge. At tt the AC-coupled varactor gate nodes are still charging
+       when pfd_en rises (gi_p from 52.9 to 59.3 mV against 61 mV settled,
+       time constant about 39 ns), so the free VCO moves from -0.07 to
+       +0.83 MHz inside the ten cycles, 7.9 ps of the 14.3 ps gap to the
+       model. The proportional pump delivers -8.3 fC a cycle at zero offset
+       (held_p at 0.900 V against the tap at 0.8917 V), about 5 ps, which
+       the model leaves out.
+     - serious
+     - The varactor gate nodes start at their settled level (a pre-roll of
+       150 ns or more, or initial conditions from the vco bench), and the
+       start frequency is read over the last cycles before pfd_en. The
+       proportional pump's even charge, measured with held_p at the tap
+       level, enters the model's PFD parameters.
+     - loop.agree_pct on the ten transistor cycles. The
+       short_run_model_gap item stays in signoff/pending until it holds.
+       Result pending.
+   * - 29
+     - The agreement row is judged on a partly behavioural run at a trim
+       that the logic never picks. The settling run's stand-in takes the
+       model's own tuning tables and divides by exactly 24, so it checks
+       only the PFD, pumps and filter. The loop and pump benches pick trim
+       18 from their own target gain, while the logic's rule (TRIM_PRODUCT
+       over D) gives 13 at tt. The model reads 4.87 MHz at trim 18 against
+       3.18 to 3.99 MHz at trims 12 to 15, where the bandwidth rows are
+       judged. On the ten transistor cycles alone the gap is 13.6 % at tt
+       and about 28 % at ss (estimate), which fails.
+     - serious
+     - One trim rule, the logic's, from the D that the model counts at the
+       corner, in the loop, pump and model benches, each of which prints its
+       code. loop.agree_pct is judged on the ten transistor cycles with the
+       twin's drift removed. The comparison with the settling run stays as
+       a project row of its own, named for the parts that it checks.
+     - loop.agree_pct, loop.wp_ratio and loop.wn_ratio on the ten
+       transistor cycles at tt, ss and ff, the trim code in the logs of the
+       loop, pump and model benches, and the settling-run row. Result
+       pending.
+   * - 30
+     - Bandwidth and peaking sit at the edges of their window. One count
+       of D moves the bandwidth 8 to 10 % and one trim step 7 %. The
+       nominal 3.44 MHz at tt lies 19 % under the window's geometric centre
+       of 4.24 MHz, and peaking reaches 1.413 dB at ff (damping factor
+       about 1.07) and 1.5055 dB with the extracted divider in the loop
+       (model). A continuous-time recomputation from the model's parameters
+       agrees with the model within 2 %, so the loop is off centre, not the
+       model.
+     - serious
+     - More damping, for example R_p from 5.0 to 5.6 kOhm (3.57 to
+       4.55 MHz at tt and at most 0.83 dB, estimate on older parameter
+       sets), or C_int 1.5 times larger with TRIM_PRODUCT 180 and a preset
+       path 1.5 times stronger. The choice is made on the model bench at all
+       three corners. R_p at 5.6 kOhm moves the spur by under 0.1 dB and
+       leaves preset settling and lock time unchanged (estimate).
+     - model.bw_mhz with 10 % margin to both limits and model.peaking_db
+       at 1.2 dB or less, over D and D ± 1 at every corner, with the
+       extracted divider in the loop. Result pending.
+   * - 31
+     - The logic's benches miss rules that they claim. The reset test
+       checks 24 of the 25 output bits, so an unknown reg_rdata[7] prints
+       0 unknowns. With the cal_fail rule for D out of range disabled the
+       bench still prints 0 failures. The straddle case expects counts of
+       129.01 and 126.99, so its 16 phases test only the tie rule, and the
+       temperature ramp passes when lol never arrives. rst_n is released
+       asynchronously in both clock domains. For the flow, fb_div2 (up to
+       111.5 MHz) is a second clock and reg_addr to reg_rdata is a
+       combinational path.
+     - serious
+     - The reset test checks every bit. New cases cover D outside 6 to 21
+       and a target on a half-count boundary counted from 16 phases, and
+       the ramp asserts lol's arrival time. A reset synchroniser sits in
+       each clock domain. The second clock and the combinational read path
+       go into the flow's constraints, which are not built yet.
+     - logic.failures and logic.reset_unknowns with the new cases and the
+       reset synchronisers, each disabled rule run once on a copy and
+       recorded. Result pending.
+   * - 32
+     - signoff/pending and the design failure notes cited runs by the
+       names of private folders that are not in the repository. The corner
+       crossings predate the pump changes, yet their cp figures are quoted
+       as current. The README described the CI CPU budget as if the
+       specification set it.
+     - minor
+     - Every figure in signoff/pending, the README and doc/ names the
+       command and the commit that made it, or says that its run is not
+       recorded. The README gives 180 CPU minutes as the project's own
+       budget for CI. The crossings are rerun.
+     - Each citation of such a run now names the command and the commit
+       that first recorded the figure, or says that its run is not
+       recorded, and the README gives the budget as the project's own.
+       Figures that name no commit remain elsewhere, for example the
+       results of dilcpll control logic, section 6.3, and the date-stamped
+       corner crossings. ``make crossings`` on the present circuits and
+       those figures: result pending.
+   * - 33
+     - ``make loop`` prints nothing for about 5.5 minutes and then one long
+       line.
+     - minor
+     - One line a stage: characterisation, each settling piece, the ten
+       cycles and the plot's path.
+     - ``make loop`` in a fresh clone. Result pending.
+   * - 34
+     - A pair DC-coupled to the divider has no headroom. The divider's
+       outputs sit 0.28 V under vdd, at 1.43 to 1.61 V, so at ff, 1.89 V,
+       125 C (vdd_clk about 1.45 V) the pair keeps at most 0.14 V across its
+       loads and runs in triode with a gain near 2. At the ff sign-off
+       corner (-40 C) it keeps 0.22 V.
+     - serious
+     - The input pair is AC-coupled to a common-mode bias of its own from
+       cml2cmos_bias, with at least 0.2 V across its loads at ff, 1.89 V,
+       125 C. That case joins the crossings.
+     - The rail-to-rail rows of the cml and div benches at every corner and
+       at the crossings. Result pending.
+   * - 35
+     - The restoring stage cannot switch from the pair's levels. The pair's
+       outputs stay between about 0.8 and 1.45 V, while an inverter on
+       vdd_clk trips near 0.7 V, so fbclk stops and band search ends in
+       cal_fail.
+     - serious
+     - A second differential stage centres the levels on the restoring
+       stage's trip point.
+     - The cml and div benches at every corner and at the crossings: every
+       buffer toggles rail to rail and tspc_div12 divides by 12. Result
+       pending.
+   * - 36
+     - The gain of 3 holds for small signals only. An 8/0.3 um pair at
+       70 uA a side drives 140 uA into about 22 fF, 6 mV/ps against a
+       10 mV/ps input, an edge gain of 0.6, and a gain of 3 needs about
+       0.66 mA a buffer. The divider's 7.9 mV/ps at 0.97 mA means about
+       123 fF a node, so lighter buffer loads alone give only 8.9 mV/ps.
+     - serious
+     - The divider runs about 1.15 mA a latch into about 475 Ohm loads. The
+       edge gain is measured as the ratio of slopes at the pair's drains.
+       The rail rejection row is rerun with the buffers' new draw on
+       vdd_clk.
+     - The slope figures in the quad bench's log and bias.rr_worst_db with
+       the new load. Result pending.
+   * - 37
+     - A budget of 0.78 deg a buffer passes 30 seeds only by chance. wck
+       against dqs at 1.14 deg sigma with 0.5 deg systematic exceeds 3 deg
+       on an edge with 1.55 % probability, so all 30 seeds pass at one
+       corner with a probability of only 39 to 63 %.
+     - serious
+     - Budget 0.57 deg (0.66 ps) sigma a buffer, which leaves about 13 mV
+       for the restoring stage's offset behind an edge gain of 3.
+     - quad.quad_err_deg over 30 seeds at tt, ss and ff. Result pending.
+   * - 38
+     - cp_offset is measured at trim codes 18 and 31, but the logic picks
+       13, 14 and 16, where I_i is 11 % lower at ff and 22 % lower at ss.
+       Any fixed charge grows as 1/I_i, and the row holds by only 0.1 ps at
+       ff (-14.86 ps) and 0.8 ps at ss.
+     - serious
+     - cp_offset is measured at the codes that the logic picks and at the
+       DAC's ends, and the term that scales as 1/I_i is removed.
+     - cp_offset.int_offset_ps at the logic's codes and at the DAC's ends.
+       Result pending.
+   * - 39
+     - A trial buffer shows where the remaining spread lives. An
+       AC-coupled regular-Vt pair of 16/0.15 um, 0.7 mA tail and 1.2 kOhm
+       loads, then a second AC coupling into two self-biased inverter
+       stages with half-size cross-coupled inverters between the p and n
+       paths, replaced all four cml2cmos, each with its own common-mode
+       replica, tail mirror and loads. Over 8 seeds at tt, switched on
+       group by group, the pair's transistors give 0.42 deg a buffer, but
+       the whole buffer about 3.0 deg (9.03 deg worst for wck against dqs):
+       about 2.2 deg from the pair's own bias parts (the 1.14/0.15 um
+       replica nfet alone has about 8 mV of threshold sigma) and about
+       1.9 deg from the restoring inverters, which again decide single-ended
+       at about 7 mV/ps. The edge gain at the drains was 2.3 and the current
+       1.67 mA a buffer. At ss, 1.71 V, -40 C (vdd_clk 1.345 V) neither the
+       trial nor the present cml2cmos toggles, because the first
+       self-biased inverter moves only from 0.39 to 0.74 V. Three variants
+       (a latch-dominated restoring stage, a 32/0.15 um pair behind 128 fF,
+       a single stage into the driver) did not toggle or gave duties far
+       from 50 %.
+     - serious
+     - Every stage after the pair is DC-coupled and differential up to the
+       restoring stage. One bias branch (cml2cmos_bias) serves the wck and
+       dqs buffers and their twins. Every stage must switch at slow-cold on
+       vreg_clk's rail. The input devices are regular-Vt (3.36 mV·um of
+       threshold mismatch in the kit against 5.46 for lvt) where the
+       headroom allows.
+     - quad.quad_err_deg with its group split recorded once outside CI,
+       and the rail-to-rail rows of the cml bench at the crossings. Result
+       pending.
+
+6.1 Review of the differential output buffer
+--------------------------------------------
+
+The changed buffer plan was read by one reviewer with the specification and
+the plan before it was built, by hand calculation.
