@@ -7,8 +7,9 @@ module fb_counter #(
     parameter int WIDTH = 10
 ) (
     input  logic             clk,
-    input  logic             rst_n,
+    input  logic             clk_rst_n,
     input  logic             fb_div2,
+    input  logic             fb_rst_n,
     output logic [WIDTH-1:0] total
 );
 
@@ -30,8 +31,8 @@ module fb_counter #(
     endfunction
 
     // Counters in the fb_div2 domain, one per edge
-    always_ff @(posedge fb_div2 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge fb_div2 or negedge fb_rst_n) begin
+        if (!fb_rst_n) begin
             rise_binary <= '0;
             rise_gray   <= '0;
         end else begin
@@ -40,8 +41,8 @@ module fb_counter #(
         end
     end
 
-    always_ff @(negedge fb_div2 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge fb_div2 or negedge fb_rst_n) begin
+        if (!fb_rst_n) begin
             fall_binary <= '0;
             fall_gray   <= '0;
         end else begin
@@ -53,17 +54,17 @@ module fb_counter #(
     // Only the Gray registers cross into clk, so a sample caught mid-edge
     // reads either the old or the new count.
     sync2 #(.WIDTH(WIDTH)) u_rise_sync (
-        .clk(clk), .rst_n(rst_n), .in(rise_gray), .out(rise_gray_sync)
+        .clk(clk), .rst_n(clk_rst_n), .in(rise_gray), .out(rise_gray_sync)
     );
     sync2 #(.WIDTH(WIDTH)) u_fall_sync (
-        .clk(clk), .rst_n(rst_n), .in(fall_gray), .out(fall_gray_sync)
+        .clk(clk), .rst_n(clk_rst_n), .in(fall_gray), .out(fall_gray_sync)
     );
 
     assign rise_count = from_gray(rise_gray_sync);
     assign fall_count = from_gray(fall_gray_sync);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) total <= '0;
+    always_ff @(posedge clk or negedge clk_rst_n) begin
+        if (!clk_rst_n) total <= '0;
         else        total <= rise_count + fall_count;
     end
 

@@ -28,6 +28,7 @@ module pll_ctrl (
 
     localparam int WIDTH = 10;
 
+    logic                  clk_rst_n, fb_rst_n;
     logic [WIDTH-1:0]      total;
     logic                  vi_low_sync, vi_high_sync;
 
@@ -45,19 +46,24 @@ module pll_ctrl (
     logic [WIDTH-1:0]      band_count, count_hi, count_lo, window_count;
     logic signed [WIDTH:0] d_count;
 
+    // Reset release, one synchroniser a clock domain
+    reset_sync u_clk_reset (.clk(clk), .rst_n(rst_n), .rst_sync_n(clk_rst_n));
+    reset_sync u_fb_reset (.clk(fb_div2), .rst_n(rst_n), .rst_sync_n(fb_rst_n));
+
     // Clock-domain crossings
     fb_counter #(.WIDTH(WIDTH)) u_fb_counter (
-        .clk(clk), .rst_n(rst_n), .fb_div2(fb_div2), .total(total)
+        .clk(clk), .clk_rst_n(clk_rst_n), .fb_div2(fb_div2), .fb_rst_n(fb_rst_n),
+        .total(total)
     );
 
     sync2 #(.WIDTH(2)) u_window_sync (
-        .clk(clk), .rst_n(rst_n),
+        .clk(clk), .rst_n(clk_rst_n),
         .in({vi_high, vi_low}), .out({vi_high_sync, vi_low_sync})
     );
 
     // Sequencer and registers
     pll_seq #(.WIDTH(WIDTH)) u_seq (
-        .clk(clk), .rst_n(rst_n), .total(total),
+        .clk(clk), .rst_n(clk_rst_n), .total(total),
         .vi_low(vi_low_sync), .vi_high(vi_high_sync),
         .recalibrate(recalibrate), .clear_lol(clear_lol),
         .band_override(band_override), .band_set(band_set),
@@ -72,7 +78,7 @@ module pll_ctrl (
     );
 
     ctrl_regs #(.WIDTH(WIDTH)) u_regs (
-        .clk(clk), .rst_n(rst_n),
+        .clk(clk), .rst_n(clk_rst_n),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .band_override(band_override), .trim_override(trim_override),
         .loop_override(loop_override), .recalibrate(recalibrate), .clear_lol(clear_lol),
@@ -85,8 +91,8 @@ module pll_ctrl (
     );
 
     // Registered outputs, so the analog blocks see static levels
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge clk_rst_n) begin
+        if (!clk_rst_n) begin
             band       <= 3'd4;
             trim       <= 5'd16;
             pfd_en     <= 1'b0;

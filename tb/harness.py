@@ -39,6 +39,8 @@ class LoopHarness:
         self.fb_edges = 0
         self.last_edge = 0.0
         self.drop_edges = 0
+        self.delivered = 0
+        self.delivered_at = []
         self.start_ps = None
         self.task = None
         self._last = None
@@ -103,7 +105,10 @@ class LoopHarness:
                 await self._wait_until(self.start_ps + round(edge * 1e12))
                 fb_level ^= 1
                 self.dut.fb_div2.value = fb_level
+                self.delivered += 1
 
+            # Edges on fb_div2 before each clk toggle, by toggle number
+            self.delivered_at.append(self.delivered)
             self.periods += 1
             await self._wait_until(self.start_ps + self.periods * self.period_ps)
             clock ^= 1

@@ -7,9 +7,10 @@ import os
 import pathlib
 
 import cocotb
+from cocotb.triggers import RisingEdge, Timer
 
 from harness import reset, read_register, run_until, signal, write_register
-from logic_results import ever, first_time, lock_time_us
+from logic_results import d_range, ever, first_off, first_time, lock_time_us, window_counts
 
 from model import params as parameter_set
 
@@ -20,6 +21,8 @@ RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
 
 # Logic constants the checks use
 TARGET_COUNT   = 128
+BAND_ERROR     = 3
+LOL_ERROR      = 2
 LOCK_WINDOW    = 64
 TRIM_WINDOW    = 192
 TRIM_PRODUCT   = 160
@@ -41,6 +44,11 @@ A_BAND_COUNT   = 0x8
 
 S_STARTUP      = 0
 S_BAND_COUNT   = 2
+S_LOCKED       = 9
+
+# Output levels in reset
+RESET_LEVELS   = {"band": 4, "trim": 16, "pfd_en": 0, "int_hold": 0, "int_preset": 1,
+                  "cal_up": 0, "cal_dn": 0, "lock": 0, "lol": 0, "cal_fail": 0, "drift": 0}
 
 
 def load_params(corner):
@@ -61,6 +69,11 @@ def band_frequency(params, band, vctl_i=None, vctl_p=None):
 def expected_count(params, frequency, cycles):
     """fb_div2 edges (both) over clk cycles: one per fb period."""
     return frequency / params["divide"] * cycles * 2.0 / params["f_ref"]
+
+
+def count_frequency(params, count, cycles):
+    """VCO frequency whose fb_div2 edges over clk cycles number count."""
+    return count * params["divide"] * params["f_ref"] / (2.0 * cycles)
 
 
 def trim_rule(d_count):
@@ -288,10 +301,158 @@ async def straddle_phases(dut, case):
 
 
 # ---------------------------------------------------------------------------
+# Kept band count at the cal_fail boundary, swept fb_div2 phase
+# ---------------------------------------------------------------------------
+
+@recorded
+async def half_count_phases(dut, case):
+    params = load_params("tt")
+
+    # Every band fast, the slowest counting half a count inside the
+    # cal_fail limit, so the phase decides between the two readings.
+    boundary = TARGET_COUNT + BAND_ERROR - 0.5
+    shift = count_frequency(params, boundary, LOCK_WINDOW) - band_frequency(params, 7)
+    case.figure("expected_count", round(expected_count(params, band_frequency(params, 7) + shift,
+                                                       LOCK_WINDOW), 3))
+    readings = set()
+
+    for index in range(16):
+        harness = await reset(dut, params, phase=index / 16.0)
+        harness.model.frequency_shift = shift
+        await run_until(dut, lambda: signal(dut, "cal_up") or signal(dut, "cal_fail"),
+                        8 * CYCLES_PER_US)
+        band = signal(dut, "band")
+        count = int(dut.u_seq.band_count.value)
+        readings.add(count)
+        failed = signal(dut, "cal_fail")
+        fails_by_rule = abs(count - TARGET_COUNT) >= BAND_ERROR
+        ok = (band == 7 and count in (int(boundary), int(boundary) + 1)
+              and failed == fails_by_rule and signal(dut, "cal_up") == (not fails_by_rule))
+        case.check(f"phase {index}/16", ok, f"band {band}, count {count}, cal_fail {failed}")
+        harness.stop()
+
+    case.figure("readings", " ".join(str(count) for count in sorted(readings)))
+    case.check("both readings met over the phases", len(readings) == 2)
+
+
+# ---------------------------------------------------------------------------
+# Count difference D at and beyond the ends of the trim range
+# ---------------------------------------------------------------------------
+
+@recorded
+async def trim_range(dut, case):
+    params = load_params("tt")
+    low, high = d_range(TRIM_PRODUCT, CODE_MIN, CODE_MAX)
+    case.figure("d_range", f"{low} to {high}")
+
+    for d_set in (low - 1, low, high, high + 1):
+        # Each tap held at a frequency that counts a whole number of edges
+        count_hi = 3 * TARGET_COUNT - d_set // 2
+        tap_frequency = {"hi": count_frequency(params, count_hi, TRIM_WINDOW),
+                         "lo": count_frequency(params, count_hi + d_set, TRIM_WINDOW)}
+
+        def hold(harness):
+            model = harness.model
+            tap = "hi" if model.cal_up else "lo" if model.cal_dn else None
+            if tap is None:
+                model.frequency_shift = 0.0
+            else:
+                vctl_p = params["vtap_" + tap]
+                model.frequency_shift = (tap_frequency[tap]
+                                         - band_frequency(params, model.band, vctl_p=vctl_p))
+
+        harness = await reset(dut, params)
+        harness.hooks.append(hold)
+        await run_until(dut, lambda: signal(dut, "pfd_en") or signal(dut, "cal_fail"),
+                        10 * CYCLES_PER_US)
+        d_count = int(dut.u_seq.d_count.value.to_signed())
+        outside = not low <= d_set <= high
+        failed = signal(dut, "cal_fail")
+        detail = f"D {d_count}, cal_fail {failed}, trim {signal(dut, 'trim')}"
+        case.check(f"D {d_set} counted", d_count == d_set, detail)
+        if outside:
+            case.check(f"D {d_set} sets cal_fail", failed == 1 and signal(dut, "lock") == 0, detail)
+        else:
+            case.check(f"D {d_set} closes the loop at the rule's code",
+                       failed == 0 and signal(dut, "pfd_en") == 1
+                       and signal(dut, "trim") == trim_rule(d_set), detail)
+        harness.stop()
+
+
+# ---------------------------------------------------------------------------
+# Asynchronous reset while locked
+# ---------------------------------------------------------------------------
+
+async def edges_to_release(dut, clock, released, limit=8):
+    """Rising edges of clock until released() reads 1, checked 1 ns after each."""
+    for edges in range(1, limit + 1):
+        await RisingEdge(clock)
+        await Timer(1, unit="ns")
+        if released():
+            return edges
+    return None
+
+
+@recorded
+async def async_reset(dut, case):
+    params = load_params("tt")
+    harness = await lock_from_reset(dut, params)
+    case.check("lock before the reset", signal(dut, "lock") == 1)
+
+    # Asserted and released 3 ns after a clk rising edge
+    await RisingEdge(dut.clk)
+    await Timer(3, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    levels = harness.read_outputs()
+    case.check("outputs at reset levels before the next clk edge", levels == RESET_LEVELS,
+               str({name: level for name, level in levels.items() if RESET_LEVELS[name] != level}))
+    counter = dut.u_fb_counter
+    cleared = int(counter.rise_binary.value) == 0 and int(counter.fall_binary.value) == 0
+    case.check("fb_div2 counters cleared without a clock edge", cleared)
+
+    await run_until(dut, lambda: False, 3)
+    await Timer(3, unit="ns")
+    dut.rst_n.value = 1
+    fb_task = cocotb.start_soon(edges_to_release(dut, dut.fb_div2,
+                                                 lambda: int(dut.fb_rst_n.value) == 1))
+    clk_edges = await edges_to_release(dut, dut.clk, lambda: int(dut.clk_rst_n.value) == 1)
+    fb_edges = await fb_task
+    case.figure("release_clk_edges", clk_edges)
+    case.figure("release_fb_div2_edges", fb_edges)
+    case.check("clk domain released at the second clk edge", clk_edges == 2)
+    case.check("fb_div2 domain released at the second fb_div2 edge", fb_edges == 2)
+
+    relocked = await run_until(dut, lambda: signal(dut, "lock") or signal(dut, "cal_fail"),
+                               15 * CYCLES_PER_US)
+    case.check("lock after the reset", relocked and signal(dut, "lock") == 1)
+    harness.stop()
+
+
+# ---------------------------------------------------------------------------
 # Temperature ramp after lock
 # ---------------------------------------------------------------------------
 
 RAMP_HZ_PER_US = -20e6
+
+# A window's count holds the edges up to three clk cycles before its
+# window_done, which a hook first sees one toggle after the rising edge, so
+# the model's edges are counted seven clk toggles back.
+WINDOW_LATENCY = 7
+
+
+def window_recorder(harness, windows):
+    """Hook that records (toggle, count, state) at each window_done."""
+    seen = [0]
+
+    def record(harness):
+        logic = harness.dut.u_seq
+        done = int(logic.window_done.value)
+        if done and not seen[0]:
+            windows.append((harness.periods, int(logic.window_result.value),
+                            int(logic.state.value)))
+        seen[0] = done
+    harness.hooks.append(record)
 
 
 @recorded
@@ -300,17 +461,26 @@ async def temperature_ramp(dut, case):
     harness = await lock_from_reset(dut, params)
     case.check("lock before the ramp", signal(dut, "lock") == 1)
     start = harness.model.time
+    windows = []
+    lol_toggle = []
 
     def ramp(harness):
         harness.model.frequency_shift = RAMP_HZ_PER_US * (harness.model.time - start) * 1e6
+        if not lol_toggle and signal(harness.dut, "lol"):
+            lol_toggle.append(harness.periods)
 
     harness.hooks.append(ramp)
+    window_recorder(harness, windows)
     await run_until(dut, lambda: signal(dut, "lol"), 40 * CYCLES_PER_US)
+    await run_until(dut, lambda: False, 4)
     events = harness.events + [(harness.model.time, harness.read_outputs())]
 
     drift = first_time(events, "drift", 1, after=start)
     lol = first_time(events, "lol", 1, after=start)
     case.check("drift rises", drift is not None)
+    case.check("lol rises", lol is not None)
+    if lol is not None:
+        case.figure("lol_after_ramp_us", round((lol - start) * 1e6, 2))
     if drift is not None:
         case.figure("drift_after_ramp_us", round((drift - start) * 1e6, 2))
         locked_then = [levels["lock"] for time, levels in events if time <= drift][-1]
@@ -321,7 +491,31 @@ async def temperature_ramp(dut, case):
                    and not ever(events, "pfd_en", 0, start=drift, stop=stop))
         margin = (stop - drift) * 1e6
         case.figure("lol_after_drift_us", round(margin, 2) if lol is not None else "none")
-        case.check("drift 2 us or more before lol", margin >= 2.0, f"{margin:.2f} us")
+        case.check("drift 2 us or more before lol", lol is not None and margin >= 2.0,
+                   f"{margin:.2f} us")
+
+    # Locked windows, as the logic read them and as the model's edges count
+    locked = [window for window in windows if window[2] == S_LOCKED]
+    ends = [window[0] for window in locked]
+    read = [window[1] for window in locked]
+    model = window_counts(harness.delivered_at, ends, 2 * LOCK_WINDOW, WINDOW_LATENCY)
+    disagree = sum(1 for first, second in zip(read, model) if first != second)
+    case.check("locked windows read the model's edge counts", bool(locked) and disagree == 0,
+               f"{disagree} of {len(locked)} differ")
+
+    # lol from the first window that the model's edges put two counts off
+    predicted = first_off(model, TARGET_COUNT, LOL_ERROR)
+    if predicted is None:
+        case.check("lol at the window the model predicts", False, "no window off by two")
+    else:
+        window = ends[predicted]
+        case.figure("lol_window_model", model[predicted])
+        case.figure("predicted_window_end_us", round((window / params["f_ref"] - start) * 1e6, 2))
+        delay = lol_toggle[0] - window if lol_toggle else None
+        case.check("lol at the window the model predicts",
+                   delay is not None and 0 <= delay <= 4,
+                   f"lol {delay} clk toggles after window {predicted + 1} of lock" if delay is not None
+                   else "no lol")
     harness.stop()
 
 
@@ -389,6 +583,12 @@ async def registers(dut, case):
     params = load_params("tt")
     harness = await reset(dut, params)
 
+    # The port leaves reset at the second clk edge after rst_n rises, so it
+    # takes writes from the third.
+    for _ in range(2):
+        await write_register(dut, A_BAND_SET, 6)
+    case.check("writes at the first two clk edges after release ignored",
+               await read_register(dut, A_BAND_SET) == 4)
     await write_register(dut, A_BAND_SET, 5)
     await write_register(dut, A_TRIM_SET, 20)
     await write_register(dut, A_CONTROL, 0x03)

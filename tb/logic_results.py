@@ -68,6 +68,46 @@ def ever(events, name, level, start=0.0, stop=float("inf")):
 
 
 # ---------------------------------------------------------------------------
+# Rules and counts the cases predict
+# ---------------------------------------------------------------------------
+
+def d_range(product, code_min, code_max):
+    """Least and greatest count difference D for which a code of code_min to
+    code_max meets product within half a code."""
+    if not (isinstance(product, int) and isinstance(code_min, int) and isinstance(code_max, int)):
+        raise ValueError("product and codes must be integers")
+    if product <= 0 or code_min < 1 or code_max < code_min:
+        raise ValueError(f"no code range {code_min} to {code_max} for product {product}")
+    low = -(-2 * product // (2 * code_max + 1))
+    high = 2 * product // (2 * code_min - 1)
+    return low, high
+
+
+def window_counts(delivered_at, ends, length, latency):
+    """Edges delivered over windows of length clk toggles that end at the
+    toggle numbers in ends, moved back by the logic's latency in toggles.
+    delivered_at[n] holds the edges delivered before toggle n + 1."""
+    if length <= 0 or latency < 0:
+        raise ValueError("window length and latency must be positive")
+    counts = []
+    for end in ends:
+        last = end - latency - 1
+        first = last - length
+        if first < 0 or last >= len(delivered_at):
+            raise ResultError(f"window ending at toggle {end} lies outside the record")
+        counts.append(delivered_at[last] - delivered_at[first])
+    return counts
+
+
+def first_off(counts, target, error):
+    """Index of the first count error or more from target, or None."""
+    for index, count in enumerate(counts):
+        if abs(count - target) >= error:
+            return index
+    return None
+
+
+# ---------------------------------------------------------------------------
 # Case records
 # ---------------------------------------------------------------------------
 

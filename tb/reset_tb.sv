@@ -7,7 +7,7 @@ module reset_tb;
 
     localparam int RESET_CYCLES = 20;
     localparam int RUN_CYCLES   = 1500;
-    localparam int OUTPUT_BITS  = 24;
+    localparam int OUTPUT_BITS  = 25;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;

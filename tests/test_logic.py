@@ -13,8 +13,9 @@ if str(TB) not in sys.path:
     sys.path.insert(0, str(TB))
 
 import make_cases  # noqa: E402
-from logic_results import (ResultError, count_failures, ever, first_time,  # noqa: E402
-                           lock_time_us, read_records, reset_unknowns)
+from logic_results import (ResultError, count_failures, d_range, ever, first_off,  # noqa: E402
+                           first_time, lock_time_us, read_records, reset_unknowns,
+                           window_counts)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SAMPLES = 1520
@@ -88,6 +89,71 @@ def test_ever_keeps_to_its_span():
     assert ever(TRACE, "drift", 1, start=1e-6, stop=3e-6)
     assert not ever(TRACE, "drift", 1, start=3e-6)
     assert not ever(TRACE, "lol", 1, stop=14.0e-6)
+
+
+# ---------------------------------------------------------------------------
+# Trim range, window counts and the first window off
+# ---------------------------------------------------------------------------
+
+def rtl_out_of_range(d_count, product, code_min, code_max):
+    """The sequencer's d_out_of_range expression."""
+    return ((2 * code_min - 1) * d_count > 2 * product
+            or (2 * code_max + 1) * d_count < 2 * product)
+
+
+def test_d_range_of_the_dac():
+    assert d_range(160, 8, 31) == (6, 21)
+    assert d_range(180, 8, 31) == (6, 24)
+
+
+def test_d_range_ends_met_exactly():
+    # 2 * 63 = 63 * 2 sits on the low end, 2 * 15 = 15 * 2 on the high end
+    assert d_range(63, 8, 31) == (2, 8)
+    assert d_range(15, 8, 31) == (1, 2)
+
+
+@pytest.mark.parametrize("product", [15, 63, 100, 160, 180, 230])
+def test_d_range_matches_the_rtl_rule(product):
+    low, high = d_range(product, 8, 31)
+    for d_count in range(-4, 60):
+        assert (not low <= d_count <= high) == rtl_out_of_range(d_count, product, 8, 31)
+
+
+@pytest.mark.parametrize("arguments", [(160.0, 8, 31), (0, 8, 31), (160, 31, 8), (160, 0, 31)])
+def test_d_range_bad_input_fails(arguments):
+    with pytest.raises(ValueError):
+        d_range(*arguments)
+
+
+# one edge a toggle, two in toggle 10, none in toggle 20
+DELIVERED = [index + (index >= 10) - (index >= 20) for index in range(40)]
+
+
+def test_window_counts_known_answer():
+    assert window_counts(DELIVERED, [16, 30, 36], 8, 0) == [9, 8, 8]
+    assert window_counts(DELIVERED, [16, 30, 36], 8, 4) == [9, 7, 8]
+
+
+def test_window_counts_latency_moves_the_window_back():
+    assert window_counts(DELIVERED, [20, 30], 8, 0) == [8, 8]
+    assert window_counts(DELIVERED, [20, 30], 8, 9) == [9, 7]
+
+
+def test_window_counts_outside_record_fails():
+    with pytest.raises(ResultError):
+        window_counts(DELIVERED, [41], 8, 0)
+    with pytest.raises(ResultError):
+        window_counts(DELIVERED, [12], 8, 4)
+    with pytest.raises(ValueError):
+        window_counts(DELIVERED, [30], 0, 0)
+
+
+def test_first_off_in_both_directions():
+    assert first_off([128, 127, 126, 131], 128, 2) == 2
+    assert first_off([128, 129, 130, 125], 128, 2) == 2
+    assert first_off([131, 128, 126], 128, 3) == 0
+    assert first_off([127, 129, 128], 128, 2) is None
+    assert first_off([], 128, 2) is None
 
 
 # ---------------------------------------------------------------------------
@@ -213,6 +279,17 @@ def test_reset_test_counts_every_unknown_bit(tmp_path):
                          text=True).stdout
     # two unknown bits at each of the 1520 samples
     assert reset_unknowns(log, SAMPLES) == 2 * SAMPLES
+
+
+def test_reset_test_counts_all_25_output_bits(tmp_path):
+    import subprocess
+    image = tmp_path / "stub_x.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CASES / "logic_reset_stub_x.sv"),
+                    str(TB / "reset_tb.sv")], check=True)
+    log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
+                         text=True).stdout
+    # reg_rdata 8, band 3, trim 5, nine single-bit outputs
+    assert reset_unknowns(log, SAMPLES) == 25 * SAMPLES
 
 
 def test_run_name_from_signoff_folder(tmp_path):
