@@ -39,6 +39,7 @@ class LoopHarness:
         self.fb_edges = 0
         self.last_edge = 0.0
         self.drop_edges = 0
+        self.extra_edges = 0
         self.delivered = 0
         self.delivered_at = []
         self.start_ps = None
@@ -106,6 +107,12 @@ class LoopHarness:
                 fb_level ^= 1
                 self.dut.fb_div2.value = fb_level
                 self.delivered += 1
+                if self.extra_edges > 0:
+                    self.extra_edges -= 1
+                    await Timer(1, unit="ns")
+                    fb_level ^= 1
+                    self.dut.fb_div2.value = fb_level
+                    self.delivered += 1
 
             # Edges on fb_div2 before each clk toggle, by toggle number
             self.delivered_at.append(self.delivered)

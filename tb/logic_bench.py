@@ -15,7 +15,8 @@ from logic_results import ResultError, count_failures, read_records, reset_unkno
 from rtl_sim import SimulationError, run_cocotb, run_reset_test  # noqa: E402
 
 CASES = ("lock_tt", "lock_ss", "lock_ff", "no_band_reaches", "railed_20mhz",
-         "straddle_phases", "half_count_phases", "trim_range", "temperature_ramp",
+         "straddle_phases", "half_count_phases", "trim_range", "lock_rule_terms",
+         "temperature_ramp",
          "preset_ss", "lol_recovery", "async_reset", "registers")
 
 # reset_tb.sv samples 20 clk edges in reset and 1500 after release

@@ -10,7 +10,8 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
 from harness import reset, read_register, run_until, signal, write_register
-from logic_results import d_range, ever, first_off, first_time, lock_time_us, window_counts
+from logic_results import (d_range, ever, first_off, first_time, lock_time_us, lock_window,
+                           window_counts)
 
 from model import params as parameter_set
 
@@ -22,6 +23,7 @@ RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
 # Logic constants the checks use
 TARGET_COUNT   = 128
 BAND_ERROR     = 3
+LOCK_ERROR     = 1
 LOL_ERROR      = 2
 LOCK_WINDOW    = 64
 TRIM_WINDOW    = 192
@@ -427,6 +429,59 @@ async def async_reset(dut, case):
                                15 * CYCLES_PER_US)
     case.check("lock after the reset", relocked and signal(dut, "lock") == 1)
     harness.stop()
+
+
+# ---------------------------------------------------------------------------
+# Terms of the lock rule, one window pair at a time
+# ---------------------------------------------------------------------------
+
+S_ACQUIRE = 8
+
+# Edges added to (or withheld from) the first three windows after the loop
+# closes. The first is pulled three counts short so that no pair with it
+# passes, and the next two test one term of the rule each.
+LOCK_PAIRS = {"each two off, sum on target": (-3, -2, +2),
+              "each one off, sum two off":   (-3, +1, +1),
+              "each one off, sum on target": (-3, -1, +1)}
+
+
+@recorded
+async def lock_rule_terms(dut, case):
+    params = load_params("tt")
+
+    for label, changes in LOCK_PAIRS.items():
+        windows = []
+        closed = []
+
+        # Edges changed in the middle of a window, far from its ends
+        def disturb(harness):
+            if not closed:
+                if int(harness.dut.u_seq.state.value) == S_ACQUIRE:
+                    closed.append(harness.periods)
+                return
+            offset = harness.periods - closed[0] - LOCK_WINDOW
+            if offset >= 0 and offset % (2 * LOCK_WINDOW) == 0:
+                index = offset // (2 * LOCK_WINDOW)
+                if index < len(changes):
+                    if changes[index] < 0:
+                        harness.drop_edges = -changes[index]
+                    else:
+                        harness.extra_edges = changes[index]
+
+        harness = await reset(dut, params)
+        harness.hooks.append(disturb)
+        window_recorder(harness, windows)
+        locked = await run_until(dut, lambda: signal(dut, "lock") or signal(dut, "cal_fail"),
+                                 15 * CYCLES_PER_US)
+        acquire = [count for _, count, state in windows if state == S_ACQUIRE]
+        expected = [TARGET_COUNT + change for change in changes[1:]]
+        by_rule = lock_window(acquire, TARGET_COUNT, LOCK_ERROR)
+        detail = f"windows {acquire}"
+        case.check(f"{label}: windows 2 and 3 read {expected[0]} and {expected[1]}",
+                   acquire[1:3] == expected, detail)
+        case.check(f"{label}: lock at window {by_rule} by the rule",
+                   locked and signal(dut, "lock") == 1 and len(acquire) == by_rule, detail)
+        harness.stop()
 
 
 # ---------------------------------------------------------------------------

@@ -99,6 +99,18 @@ def window_counts(delivered_at, ends, length, latency):
     return counts
 
 
+def lock_window(counts, target, error):
+    """Window, counted from 1, at whose end the lock rule first holds: it and
+    the window before each within error of target, their sum within error
+    of twice the target. None if no pair passes."""
+    for index in range(1, len(counts)):
+        first, second = counts[index - 1], counts[index]
+        if (abs(first - target) <= error and abs(second - target) <= error
+                and abs(first + second - 2 * target) <= error):
+            return index + 1
+    return None
+
+
 def first_off(counts, target, error):
     """Index of the first count error or more from target, or None."""
     for index, count in enumerate(counts):

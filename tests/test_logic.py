@@ -14,8 +14,8 @@ if str(TB) not in sys.path:
 
 import make_cases  # noqa: E402
 from logic_results import (ResultError, count_failures, d_range, ever, first_off,  # noqa: E402
-                           first_time, lock_time_us, read_records, reset_unknowns,
-                           window_counts)
+                           first_time, lock_time_us, lock_window, read_records,
+                           reset_unknowns, window_counts)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SAMPLES = 1520
@@ -154,6 +154,20 @@ def test_first_off_in_both_directions():
     assert first_off([131, 128, 126], 128, 3) == 0
     assert first_off([127, 129, 128], 128, 2) is None
     assert first_off([], 128, 2) is None
+
+
+def test_lock_window_each_term():
+    assert lock_window([124, 126, 130, 128, 128], 128, 1) == 5
+    assert lock_window([124, 129, 129, 128], 128, 1) == 4
+    assert lock_window([124, 127, 129], 128, 1) == 3
+    assert lock_window([129, 127, 128], 128, 1) == 2
+
+
+def test_lock_window_none_and_short():
+    assert lock_window([127, 127, 129, 129, 130], 128, 1) == 3
+    assert lock_window([126, 130, 126, 130], 128, 1) is None
+    assert lock_window([128], 128, 1) is None
+    assert lock_window([], 128, 1) is None
 
 
 # ---------------------------------------------------------------------------
