@@ -11,16 +11,26 @@ import sys
 TB = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(TB))
 
-from logic_results import ResultError, count_failures, read_records, reset_unknowns  # noqa: E402
-from rtl_sim import SimulationError, run_cocotb, run_reset_test  # noqa: E402
+from logic_results import (ResultError, count_failures, crossing_errors, read_records,  # noqa: E402
+                           reset_unknowns)
+from rtl_sim import SimulationError, run_cocotb, run_crossing_test, run_reset_test  # noqa: E402
 
 CASES = ("lock_tt", "lock_ss", "lock_ff", "no_band_reaches", "railed_20mhz",
          "straddle_phases", "half_count_phases", "trim_range", "lock_rule_terms",
-         "temperature_ramp",
-         "preset_ss", "lol_recovery", "async_reset", "registers")
+         "temperature_ramp", "preset_ss", "lol_recovery", "async_reset", "registers",
+         "count_crossing")
 
-# reset_tb.sv samples 20 clk edges in reset and 1500 after release
+# reset_tb.sv samples 20 clk edges in reset and 1500 after release, cdc_tb.sv
+# 3990 after its settling cycles
 RESET_SAMPLES = 1520
+CROSSING_SAMPLES = 3990
+
+
+def crossing_record(text):
+    errors, samples = crossing_errors(text, CROSSING_SAMPLES)
+    check = {"name": "every total within one count of the edges before it", "ok": errors == 0,
+             "detail": f"{errors} of {samples} samples off"}
+    return {"case": "count_crossing", "checks": [check], "figures": {"samples_off": errors}}
 
 
 def main():
@@ -41,10 +51,11 @@ def main():
 
     try:
         unknowns = reset_unknowns(run_reset_test(workdir), RESET_SAMPLES)
+        crossing = crossing_record(run_crossing_test(workdir))
         run_cocotb("logic_cases", workdir, extra_env=env)
         if not results.exists():
             raise SimulationError("the cocotb run wrote no case record")
-        failures, lines = count_failures(read_records(results), CASES)
+        failures, lines = count_failures(read_records(results) + [crossing], CASES)
     except (SimulationError, ResultError, OSError) as failure:
         print(f"logic bench could not run: {failure}", file=sys.stderr)
         return 1

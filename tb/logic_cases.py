@@ -519,9 +519,16 @@ async def temperature_ramp(dut, case):
     windows = []
     lol_toggle = []
 
+    flag_toggle, drift_toggle = [], []
+
     def ramp(harness):
         harness.model.frequency_shift = RAMP_HZ_PER_US * (harness.model.time - start) * 1e6
-        if not lol_toggle and signal(harness.dut, "lol"):
+        dut = harness.dut
+        if not flag_toggle and (signal(dut, "vi_low") or signal(dut, "vi_high")):
+            flag_toggle.append(harness.periods)
+        if not drift_toggle and signal(dut, "drift"):
+            drift_toggle.append(harness.periods)
+        if not lol_toggle and signal(dut, "lol"):
             lol_toggle.append(harness.periods)
 
     harness.hooks.append(ramp)
@@ -548,6 +555,15 @@ async def temperature_ramp(dut, case):
         case.figure("lol_after_drift_us", round(margin, 2) if lol is not None else "none")
         case.check("drift 2 us or more before lol", lol is not None and margin >= 2.0,
                    f"{margin:.2f} us")
+
+    # Two synchroniser flops and the output register between flag and drift
+    if flag_toggle and drift_toggle:
+        delay = drift_toggle[0] - flag_toggle[0]
+        case.figure("drift_after_flag_toggles", delay)
+        case.check("drift 2 to 3 clk cycles after the window flag", 4 <= delay <= 7,
+                   f"{delay} clk toggles")
+    else:
+        case.check("drift 2 to 3 clk cycles after the window flag", False, "flag or drift missing")
 
     # Locked windows, as the logic read them and as the model's edges count
     locked = [window for window in windows if window[2] == S_LOCKED]

@@ -36,6 +36,19 @@ def reset_unknowns(text, least_samples):
     return _count(RESET_LINE, text, "reset_unknowns")
 
 
+CROSSING_LINE = re.compile(r"^cdc_errors = (\S+)\s*$", re.MULTILINE)
+CROSSING_SAMPLES = re.compile(r"^cdc_samples = (\S+)\s*$", re.MULTILINE)
+
+
+def crossing_errors(text, least_samples):
+    """Samples of the crossing test whose total lies more than one count from
+    the edges it should hold, and the number of samples."""
+    samples = _count(CROSSING_SAMPLES, text, "cdc_samples")
+    if samples < least_samples:
+        raise ResultError(f"crossing test took {samples} samples, expected {least_samples}")
+    return _count(CROSSING_LINE, text, "cdc_errors"), samples
+
+
 # ---------------------------------------------------------------------------
 # Output traces: lists of (model time in s, {output: level})
 # ---------------------------------------------------------------------------

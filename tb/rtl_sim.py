@@ -47,10 +47,24 @@ def run_cocotb(test_module, workdir, extra_env=None, testcase=None):
 
 def run_reset_test(workdir):
     """Compile and run the Icarus reset test; return its log text."""
+    sources = [str(path) for path in SOURCES] + [str(TB / "reset_tb.sv")]
+    return _run_icarus(workdir, "reset_tb", sources)
+
+
+def run_crossing_test(workdir):
+    """Compile and run the count crossing test, with the synchroniser model
+    in place of rtl/sync2.sv; return its log text."""
+    sources = ([str(path) for path in SOURCES if path.name != "sync2.sv"]
+               + [str(TB / "sync2_cdc.sv"), str(TB / "cdc_tb.sv")])
+    if len(sources) != len(SOURCES) + 1:
+        raise SimulationError("rtl/sync2.sv not found for the crossing test")
+    return _run_icarus(workdir, "cdc_tb", sources)
+
+
+def _run_icarus(workdir, name, sources):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    image = workdir / "reset_tb.vvp"
-    sources = [str(path) for path in SOURCES] + [str(TB / "reset_tb.sv")]
+    image = workdir / f"{name}.vvp"
     try:
         subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources,
                        check=True, capture_output=True, text=True)
@@ -59,6 +73,6 @@ def run_reset_test(workdir):
     except FileNotFoundError as failure:
         raise SimulationError(f"Icarus is not installed: {failure}") from failure
     except subprocess.CalledProcessError as failure:
-        raise SimulationError(f"reset test failed: {failure.stderr or failure.stdout}") from failure
-    (workdir / "reset_tb.log").write_text(run.stdout)
+        raise SimulationError(f"{name} failed: {failure.stderr or failure.stdout}") from failure
+    (workdir / f"{name}.log").write_text(run.stdout)
     return run.stdout

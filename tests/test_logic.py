@@ -13,9 +13,9 @@ if str(TB) not in sys.path:
     sys.path.insert(0, str(TB))
 
 import make_cases  # noqa: E402
-from logic_results import (ResultError, count_failures, d_range, ever, first_off,  # noqa: E402
-                           first_time, lock_time_us, lock_window, read_records,
-                           reset_unknowns, window_counts)
+from logic_results import (ResultError, count_failures, crossing_errors, d_range,  # noqa: E402
+                           ever, first_off, first_time, lock_time_us, lock_window,
+                           read_records, reset_unknowns, window_counts)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SAMPLES = 1520
@@ -47,6 +47,59 @@ def test_reset_bad_logs_fail(name):
 def test_reset_empty_log_fails():
     with pytest.raises(ResultError):
         reset_unknowns("", SAMPLES)
+
+
+# ---------------------------------------------------------------------------
+# Count crossing test
+# ---------------------------------------------------------------------------
+
+def test_crossing_log_read_as_printed():
+    text = "cdc_samples = 3990\ncdc_errors = 94\n"
+    assert crossing_errors(text, 3990) == (94, 3990)
+    assert crossing_errors("cdc_errors = 0\ncdc_samples = 4000\n", 3990) == (0, 4000)
+
+
+@pytest.mark.parametrize("text", ["", "cdc_samples = 3990\n", "cdc_errors = 0\n",
+                                  "cdc_samples = 3989\ncdc_errors = 0\n",
+                                  "cdc_samples = 3990\ncdc_errors = 0.5\n",
+                                  "cdc_samples = 3990\ncdc_errors = 0\ncdc_errors = 0\n"])
+def test_crossing_bad_logs_fail(text):
+    with pytest.raises(ResultError):
+        crossing_errors(text, 3990)
+
+
+def crossing_run(tmp_path, binary):
+    """The crossing test on a copy of the RTL, its counts Gray or binary."""
+    import shutil
+    import subprocess
+    rtl = tmp_path / "rtl"
+    shutil.copytree(TB.parent / "rtl", rtl)
+    if binary:
+        counter = rtl / "fb_counter.sv"
+        text = counter.read_text()
+        for gray, plain in (("to_gray(rise_binary + 1'b1)", "rise_binary + 1'b1"),
+                            ("to_gray(fall_binary + 1'b1)", "fall_binary + 1'b1"),
+                            ("from_gray(rise_gray_sync)", "rise_gray_sync"),
+                            ("from_gray(fall_gray_sync)", "fall_gray_sync")):
+            assert text.count(gray) == 1
+            text = text.replace(gray, plain)
+        counter.write_text(text)
+    sources = [str(path) for path in sorted(rtl.glob("*.sv")) if path.name != "sync2.sv"]
+    image = tmp_path / "cdc.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources
+                   + [str(TB / "sync2_cdc.sv"), str(TB / "cdc_tb.sv")], check=True)
+    log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
+                         text=True).stdout
+    return crossing_errors(log, 3990)[0]
+
+
+def test_crossing_test_passes_gray_counts(tmp_path):
+    assert crossing_run(tmp_path, binary=False) == 0
+
+
+def test_crossing_test_catches_binary_counts(tmp_path):
+    # A binary count caught mid-change mixes old and new bits
+    assert crossing_run(tmp_path, binary=True) > 10
 
 
 # ---------------------------------------------------------------------------
