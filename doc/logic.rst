@@ -31,6 +31,8 @@ The sources are listed in the following table.
      - Edge counters in the fb_div2 domain and their Gray-coded crossing
    * - sync2.sv
      - Two-flop synchroniser
+   * - reset_sync.sv
+     - Reset synchroniser, asynchronous assertion and two-flop release
    * - ctrl_regs.sv
      - Register block
 
@@ -51,7 +53,8 @@ The ports are listed in the following table.
      - ref_div2, 100 MHz
    * - rst_n
      - in
-     - Asynchronous reset, active low
+     - Reset, active low, asserted asynchronously and released through two
+       flops in each clock domain
    * - fb_div2
      - in
      - Feedback clock divided by 2, counted on both edges in its own domain
@@ -134,9 +137,9 @@ the R_p tap to settle.
 The start-up wait is 120 cycles, because the first count must see vctl_i
 settled at vpre with the slow corner's preset source resistance (about
 22 kOhm into C_int, 1% in about 1.0 us). The first count then starts about
-1.3 us after reset release. The earliest lock comes 975 cycles (9.75 us)
-after reset release, when the first two windows after the loop closes both
-pass. Each further window adds 0.64 us.
+1.3 us after reset release. The earliest lock comes 977 cycles (9.77 us)
+after rst_n rises, two of them in the reset synchroniser, when the first two
+windows after the loop closes both pass. Each further window adds 0.64 us.
 
 3.1 Band search
 ---------------
@@ -182,6 +185,17 @@ total. A window count is the difference of two totals, and a repeated window
 starts from the total at which the previous one ended, so two consecutive
 windows sum to the count over both without a lost edge.
 
+3.4 Reset
+---------
+
+rst_n clears every flip-flop asynchronously, so the outputs take their reset
+levels without a clock. Its release is synchronised by two flops in each
+clock domain (reset_sync.sv): the clk domain leaves reset at the second clk
+rising edge after rst_n rises, and the fb_div2 edge counters at the second
+fb_div2 rising edge. The register port therefore takes writes from the third
+clk rising edge after rst_n rises. If fb_div2 does not toggle, its counters
+stay cleared, every count reads zero and band search ends in cal_fail.
+
 4 Lock, loss of lock, drift and calibration failure
 ===================================================
 
@@ -220,7 +234,8 @@ The rules are listed in the following table. Counts are judged against
 ===========
 
 The registers are listed in the following table. Writes take effect on the
-clk rising edge with reg_we high. Unmapped addresses read zero.
+clk rising edge with reg_we high, from the third clk rising edge after rst_n
+rises. Unmapped addresses read zero.
 
 .. list-table::
    :header-rows: 1
@@ -298,14 +313,24 @@ clears cal_fail and the attempt count, and leaves lol as it was.
 6 Verification
 ==============
 
-6.1 Reset test
---------------
+6.1 Reset and crossing tests
+----------------------------
 
 tb/reset_tb.sv holds rst_n low for 20 clk cycles and runs 1500 cycles after
 release with fb_div2 toggling, the window flags low and no register written.
-It steps reg_addr through every address each cycle and counts the output
+It steps reg_addr through every address each cycle and counts the 25 output
 bits (reg_rdata included) that read X or Z 1 ns after every clk rising edge.
 It prints reset_unknowns, 0 in the run named in section 6.3.
+
+tb/cdc_tb.sv runs the logic for 4000 clk cycles with fb_div2 0.6% faster
+than clk, so its edges pass through every phase of clk. It replaces
+rtl/sync2.sv by tb/sync2_cdc.sv, a model in which a bit that changed within
+0.5 ns before the clk edge is captured old or new at random (fixed seed).
+After every clk edge the running total must lie within one count of the
+edges that fb_div2 made up to two clk edges earlier. The bench reports the
+samples outside as case count_crossing. With binary counts in place of Gray
+counts, on a copy of the RTL at commit ef97b78, the same test put 94 of 3990
+samples outside (logic bench through signoff sim, bench logic).
 
 6.2 Logic bench
 ---------------
@@ -341,11 +366,34 @@ count of failed checks. The cases are listed in the following table.
        exactly three loop closures.
    * - straddle_phases
      - Target midway between two bands at vpre, 16 starting phases of the
-       divider. No cal_fail and one of the two bands at every phase.
+       divider. No cal_fail and one of the two bands at every phase. The
+       two bands count about one count either side of 128, so the case
+       tests the choice on a tie.
+   * - half_count_phases
+     - VCO shifted so that every band is fast and the slowest, band 7,
+       counts 130.5 at vpre, half a count inside the cal_fail limit. 16
+       starting phases of the divider. Band 7 kept and a reading of 130 or
+       131 at every phase, cal_fail exactly when the reading lies 3 counts
+       or more from 128, and both readings met over the phases.
+   * - trim_range
+     - While cal_up or cal_dn is high, the VCO is held at frequencies that
+       count a whole number of edges, so that D reads exactly the ends of
+       the range that TRIM_PRODUCT, CODE_MIN and CODE_MAX give (6 and 21
+       at a product of 160) and one count beyond each. D as set, cal_fail
+       beyond the ends, and the loop closed at the rule's code at the ends.
+   * - lock_rule_terms
+     - Edges withheld from or added to the first three windows after the
+       loop closes: the first three counts short, then 126 and 130, 129
+       and 129, or 127 and 129. The windows read as set, and lock rises at
+       the end of the window where the rule, applied to the windows read,
+       first holds.
    * - temperature_ramp
      - After lock the VCO falls at 20 MHz/us. drift rises while lock is
        high, no recalibration follows it, and lol comes 2 us or more after
-       drift.
+       drift, which follows the window flag by two to three clk cycles.
+       Every locked window reads the model's edge count over the same span,
+       and lol rises within two clk cycles of the end of the first window
+       whose model count lies two or more from 128.
    * - preset_ss
      - ss set from reset with C_int discharged. int_preset high in reset
        and up to the first count, vctl_i within 1% of vpre when the first
@@ -355,19 +403,28 @@ count of failed checks. The cases are listed in the following table.
        window reads two to four counts short. lol rises and lock falls,
        lock returns after search and trim, lol stays set until cleared by
        CONTROL bit 6.
+   * - async_reset
+     - rst_n asserted 3 ns after a clk rising edge while locked. Every
+       output at its reset level and the fb_div2 counters cleared 1 ns
+       later. rst_n released 3 ns after a clk rising edge: the clk domain
+       leaves reset at the second clk rising edge, the fb_div2 domain at
+       the second fb_div2 rising edge, and lock returns.
    * - registers
-     - Band and trim overrides with readback, loop-control override, STATUS
+     - Writes at the first two clk edges after reset release ignored. Band
+       and trim overrides with readback, loop-control override, STATUS
        against the pins, an unmapped address, a recalibration command and
        lock after it.
+   * - count_crossing
+     - The crossing test of section 6.1, one check.
 
 6.3 Results
 -----------
 
-The results below come from the logic bench run at tt through signoff sim
-(bench logic), the RTL in Icarus against the loop model. The parameter sets
-in that run were fitted by the model bench to the schematic block benches
-of its runs tt, ss and ff at their corners. The results are listed in the
-following table.
+The results below come from the logic bench at commit ef97b78, run as
+``signoff sim signoff/dilcpll.toml logic --corner tt``, the RTL in Icarus
+against the loop model. The parameter sets in that run were fitted by the
+model bench to the schematic block benches of its runs tt, ss and ff at
+their corners. The results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -378,13 +435,13 @@ following table.
      - Figures
    * - lock_tt
      - 8 of 8
-     - lock 9.75 us, band 3 (count 129), D 12 (model 12.17), trim 13
+     - lock 9.77 us, band 3 (count 129), D 12 (model 12.17), trim 13
    * - lock_ss
      - 8 of 8
-     - lock 9.75 us, band 2 (count 127), D 11 (model 11.79), trim 15
+     - lock 9.77 us, band 2 (count 127), D 12 (model 11.79), trim 13
    * - lock_ff
      - 8 of 8
-     - lock 9.75 us, band 5 (count 129), D 10 (model 10.85), trim 16
+     - lock 9.77 us, band 5 (count 129), D 10 (model 10.85), trim 16
    * - no_band_reaches
      - 6 of 6
      - cal_fail at band 0 and at band 7
@@ -395,24 +452,47 @@ following table.
    * - straddle_phases
      - 16 of 16
      - bands 4 and 5, band 5 (count 127) at every phase
+   * - half_count_phases
+     - 17 of 17
+     - expected count 130.5, read as 130 at 8 phases and 131 (cal_fail)
+       at 8
+   * - trim_range
+     - 8 of 8
+     - D range 6 to 21, D 5 and 22 set cal_fail, D 6 gives code 27 and
+       D 21 code 8
+   * - lock_rule_terms
+     - 6 of 6
+     - windows 124, 126, 130, 128, 128 (lock at 5), 124, 129, 129, 128
+       (lock at 4) and 124, 127, 129 (lock at 3)
    * - temperature_ramp
-     - 5 of 5
-     - drift 4.6 us into the ramp, lol 9.5 us after drift
+     - 9 of 9
+     - drift 4.61 us into the ramp and 3 clk cycles after the flag, lol
+       13.43 us into the ramp and 8.82 us after drift, at the 21st locked
+       window (model count 126, window end 13.41 us)
    * - preset_ss
      - 4 of 4
-     - first count at 1.34 us from power-up (reset released at 0.05 us),
-       vctl_i within 1% of vpre at 1.03 us and -2.2 mV from vpre at the
+     - first count at 1.36 us from power-up (reset released at 0.05 us),
+       vctl_i within 1% of vpre at 1.03 us and -2.0 mV from vpre at the
        first count
    * - lol_recovery
      - 6 of 6
      - window 125 at lol
+   * - async_reset
+     - 6 of 6
+     - clk domain released at its second edge, fb_div2 domain at its
+       second edge
    * - registers
-     - 11 of 11
+     - 12 of 12
      - 
+   * - count_crossing
+     - 1 of 1
+     - 0 of 3990 samples outside one count
 
-The run printed failures = 0 and reset_unknowns = 0, in 43 s of CPU. With
-the band-search comparison inverted (fault inverted_band_compare, applied to
-a copy) the same bench failed 50 checks.
+The run printed failures = 0 and reset_unknowns = 0, in 37 s of CPU. Each
+rule of sections 3 to 5 was disabled once on a copy of the RTL, and the
+failures that the bench then counted are listed in the design review (dilcpll
+design review of the plan). With the band-search comparison inverted (fault
+inverted_band_compare) the bench failed 84 checks.
 
 Note that the model limits vctl_i only at 0 V and the supply, where the pump
 stops at about 0.45 and 1.35 V. The railed case and the margin between drift
@@ -422,5 +502,6 @@ and lol in the ramp are therefore wider in the model than on the part.
 -------------
 
 ``yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"`` builds the sources
-with no slang warning and infers no latch (make logic checks the latches).
-The generic netlist holds 2058 cells, 320 of them flip-flops.
+at commit ef97b78 with no slang warning and infers no latch (make logic
+checks the latches). The generic netlist holds 2063 cells, 324 of them
+flip-flops.
