@@ -36,6 +36,19 @@ def reset_unknowns(text, least_samples):
     return _count(RESET_LINE, text, "reset_unknowns")
 
 
+CROSSING_LINE = re.compile(r"^cdc_errors = (\S+)\s*$", re.MULTILINE)
+CROSSING_SAMPLES = re.compile(r"^cdc_samples = (\S+)\s*$", re.MULTILINE)
+
+
+def crossing_errors(text, least_samples):
+    """Samples of the crossing test whose total lies more than one count from
+    the edges it should hold, and the number of samples."""
+    samples = _count(CROSSING_SAMPLES, text, "cdc_samples")
+    if samples < least_samples:
+        raise ResultError(f"crossing test took {samples} samples, expected {least_samples}")
+    return _count(CROSSING_LINE, text, "cdc_errors"), samples
+
+
 # ---------------------------------------------------------------------------
 # Output traces: lists of (model time in s, {output: level})
 # ---------------------------------------------------------------------------
@@ -65,6 +78,58 @@ def lock_time_us(events, release_s):
 def ever(events, name, level, start=0.0, stop=float("inf")):
     """True if output name read level at any time in [start, stop)."""
     return any(start <= time < stop and levels[name] == level for time, levels in events)
+
+
+# ---------------------------------------------------------------------------
+# Rules and counts the cases predict
+# ---------------------------------------------------------------------------
+
+def d_range(product, code_min, code_max):
+    """Least and greatest count difference D for which a code of code_min to
+    code_max meets product within half a code."""
+    if not (isinstance(product, int) and isinstance(code_min, int) and isinstance(code_max, int)):
+        raise ValueError("product and codes must be integers")
+    if product <= 0 or code_min < 1 or code_max < code_min:
+        raise ValueError(f"no code range {code_min} to {code_max} for product {product}")
+    low = -(-2 * product // (2 * code_max + 1))
+    high = 2 * product // (2 * code_min - 1)
+    return low, high
+
+
+def window_counts(delivered_at, ends, length, latency):
+    """Edges delivered over windows of length clk toggles that end at the
+    toggle numbers in ends, moved back by the logic's latency in toggles.
+    delivered_at[n] holds the edges delivered before toggle n + 1."""
+    if length <= 0 or latency < 0:
+        raise ValueError("window length and latency must be positive")
+    counts = []
+    for end in ends:
+        last = end - latency - 1
+        first = last - length
+        if first < 0 or last >= len(delivered_at):
+            raise ResultError(f"window ending at toggle {end} lies outside the record")
+        counts.append(delivered_at[last] - delivered_at[first])
+    return counts
+
+
+def lock_window(counts, target, error):
+    """Window, counted from 1, at whose end the lock rule first holds: it and
+    the window before each within error of target, their sum within error
+    of twice the target. None if no pair passes."""
+    for index in range(1, len(counts)):
+        first, second = counts[index - 1], counts[index]
+        if (abs(first - target) <= error and abs(second - target) <= error
+                and abs(first + second - 2 * target) <= error):
+            return index + 1
+    return None
+
+
+def first_off(counts, target, error):
+    """Index of the first count error or more from target, or None."""
+    for index, count in enumerate(counts):
+        if abs(count - target) >= error:
+            return index
+    return None
 
 
 # ---------------------------------------------------------------------------
