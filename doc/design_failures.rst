@@ -668,6 +668,20 @@ and PFD changes. The product is now 160, which the model's sweep put at
 3.34 to 5.50 MHz with peaking of 1.42 dB or less over D one count either
 way at all three corners.
 
+Register writes lost after reset release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: with rst_n released through the clk-domain reset synchroniser, the
+register block stays in reset until the second clk rising edge after rst_n
+rises. The logic bench's registers case wrote BAND_SET and CONTROL at the
+first clk edges after release, so both writes were lost and the case failed
+3 of 11 checks (override readback [3, 4, 16], pins and readback at band 4).
+
+Fix: the port takes writes from the third clk rising edge after rst_n
+rises, and the control logic description says so (section 5). The case now
+writes twice in the first two cycles, checks that both writes are ignored,
+and then writes the overrides.
+
 12 Loop bench judgement and settling
 ====================================
 

@@ -53,6 +53,7 @@ The other logic files were written as text to test the reset-test reader and the
 | logic_reset_missing.log       | no count line                                        | ResultError             |
 | logic_reset_twice.log         | two count lines                                      | ResultError             |
 | logic_reset_stub.sv           | pll_ctrl with band[2] held at X and lol at Z         | 2 unknowns every sample |
+| logic_reset_stub_x.sv         | pll_ctrl with every output held at X                 | 25 unknowns every sample |
 | logic_records.jsonl           | failed checks, a case with no check, a missing case  | 5 failures              |
 | logic_records_garbled.jsonl   | a check whose result is a string                     | ResultError             |
 | logic_records_truncated.jsonl | a record cut off mid-line                            | ResultError             |
