@@ -657,8 +657,10 @@ has no figure yet. The findings are listed in the following table.
        each clock domain. The second clock and the combinational read path
        go into the flow's constraints, which are not built yet.
      - logic.failures and logic.reset_unknowns with the new cases and the
-       reset synchronisers, each disabled rule run once on a copy and
-       recorded. Result pending.
+       reset synchronisers: 0 and 0 (``signoff sim signoff/dilcpll.toml
+       logic --corner tt`` on commit ef97b78, RTL in Icarus against the
+       model). Each of 30 disabled rules was run once on a copy and each
+       gave failures or unknown bits (section 6.2).
    * - 32
      - signoff/pending and the design failure notes cited runs by the
        names of private folders that are not in the repository. The corner
@@ -774,3 +776,137 @@ has no figure yet. The findings are listed in the following table.
 
 The changed buffer plan was read by one reviewer with the specification and
 the plan before it was built, by hand calculation.
+
+6.2 Rules of the logic bench disabled on a copy
+-----------------------------------------------
+
+Each rule that the logic bench claims was disabled once on a copy of the RTL at commit ef97b78, outside CI, and the bench was run on that copy as ``signoff sim signoff/dilcpll.toml logic --corner tt``. The RTL here is run in Icarus against the loop model. The product RTL holds no switch for any of these changes. The failures and unknown reset bits that each run printed are listed in the following table, with the cases that failed. A row with no failure and no unknown bit is a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 14 36
+
+   * - Rule disabled
+     - How
+     - failures, reset_unknowns
+     - Cases that failed
+   * - Band search steers by count above 128
+     - fast = window_result < TARGET (fault inverted_band_compare)
+     - 84, 0
+     - 13 of 15 cases
+   * - Of the last search band and its neighbour, the nearer count is kept
+     - the neighbour's count is never taken
+     - 2, 0
+     - lock_ss, no_band_reaches
+   * - A kept count 3 or more from 128 sets cal_fail
+     - both band-error comparisons held false
+     - 10, 0
+     - no_band_reaches, half_count_phases
+   * - A kept count 3 or more from 128 sets cal_fail
+     - limit compared with > in place of >=
+     - 8, 0
+     - half_count_phases
+   * - A D outside 6 to 21 sets cal_fail
+     - d_out_of_range held low
+     - 2, 0
+     - trim_range
+   * - Trim code nearest TRIM_PRODUCT / D
+     - the search's best code dropped, code 16 kept
+     - 4, 0
+     - lock_tt, lock_ss, trim_range
+   * - Lock: each of two windows within one count of 128
+     - window_ok && previous_ok removed from the lock condition
+     - 1, 0
+     - lock_rule_terms
+   * - Lock: the two windows' sum within one count of 256
+     - pair_distance term removed
+     - 1, 0
+     - lock_rule_terms
+   * - Lock: neither vi_low nor vi_high set
+     - !vi_low && !vi_high removed
+     - 2, 0
+     - railed_20mhz
+   * - While locked a window 2 or more from 128 sets lol
+     - loss-of-lock comparison held false
+     - 6, 0
+     - temperature_ramp, lol_recovery
+   * - While locked a window 2 or more from 128 sets lol
+     - limit 3 counts in place of 2
+     - 1, 0
+     - temperature_ramp
+   * - lol stays set until CONTROL bit 6 is written
+     - lol cleared when lock rises
+     - 1, 0
+     - lol_recovery
+   * - CONTROL bit 6 clears lol
+     - clear_lol ignored
+     - 1, 0
+     - lol_recovery
+   * - drift follows vi_low or vi_high
+     - drift held low
+     - 3, 0
+     - railed_20mhz, temperature_ramp
+   * - drift never sets lol or starts a recalibration
+     - vi_low or vi_high while locked taken as loss of lock
+     - 2, 0
+     - temperature_ramp
+   * - Third failed attempt in a row sets cal_fail
+     - cal_fail on the first failed attempt
+     - 1, 0
+     - railed_20mhz
+   * - 120-cycle preset wait before the first count
+     - wait of 20 cycles
+     - 1, 0
+     - preset_ss
+   * - int_preset high in reset
+     - int_preset reset level low
+     - 3, 0
+     - preset_ss, async_reset
+   * - Back-to-back 64-cycle lock windows
+     - a repeated window one cycle longer
+     - 31, 0
+     - 9 of 15 cases
+   * - Unmapped addresses read zero
+     - default read data 0xFF
+     - 1, 0
+     - registers
+   * - CONTROL bit 7 restarts the sequencer
+     - recalibrate strobe never set
+     - 1, 0
+     - registers
+   * - Band override drives band and skips the search
+     - band_override never set
+     - 3, 0
+     - registers
+   * - Loop-control override drives the loop controls from LOOP_SET
+     - loop_override never set
+     - 1, 0
+     - registers
+   * - Every output defined from reset (reg_rdata[7:6] is STATUS attempts)
+     - reset of attempts removed
+     - 0, 190
+     - none, caught by the reset test
+   * - Every output defined from reset
+     - reset of the drift output removed
+     - 14, 24
+     - 14 of 15 cases, each stopped by drift unknown at 0 us
+   * - rst_n asserted asynchronously
+     - reset synchroniser flops reset synchronously
+     - 14, 0
+     - 14 of 15 cases, each stopped by band unknown at 0 us
+   * - rst_n released through two flops in the clk domain
+     - clk-domain synchroniser bypassed
+     - 2, 0
+     - async_reset, registers
+   * - rst_n released through two flops in the fb_div2 domain
+     - fb_div2-domain synchroniser bypassed
+     - 1, 0
+     - async_reset
+   * - vi_low and vi_high synchronised by two flops
+     - window-flag synchroniser bypassed
+     - 1, 0
+     - temperature_ramp
+   * - Only Gray-coded counts cross into clk
+     - binary counts cross in place of Gray
+     - 1, 0
+     - count_crossing
