@@ -18,10 +18,11 @@ WORK = ROOT / "build" / "crossings"
 # (1.71 to 1.89 V) and temperature (-40 to 125 C), but off the three sign-off
 # corners.
 CROSSINGS = [
-    ("slow_cold",   "ss", 1.71, -40, "high", "high", "slow devices and passives, cold, low supply"),
-    ("fast_hot",    "ff", 1.71, 125, "low",  "low",  "fast devices and passives, hot, low supply"),
-    ("ss_low_rc",   "ss", 1.71, 125, "low",  "low",  "slow devices against low resistance and capacitance"),
-    ("ff_high_rc",  "ff", 1.89, -40, "high", "high", "fast devices against high resistance and capacitance"),
+    ("slow_cold",     "ss", 1.71, -40, "high", "high", "slow devices and passives, cold, low supply"),
+    ("fast_hot",      "ff", 1.71, 125, "low",  "low",  "fast devices and passives, hot, low supply"),
+    ("fast_hot_high", "ff", 1.89, 125, "low",  "low",  "fast devices and passives, hot, high supply"),
+    ("ss_low_rc",     "ss", 1.71, 125, "low",  "low",  "slow devices against low resistance and capacitance"),
+    ("ff_high_rc",    "ff", 1.89, -40, "high", "high", "fast devices against high resistance and capacitance"),
 ]
 
 # the shortest bench of each block
@@ -153,7 +154,8 @@ def write_report(path, results, benches):
         "",
         "Each block's shortest bench is run once, outside CI, at the crossings below,",
         "which the specification's ranges allow but the three sign-off corners miss.",
-        "The figures come from the schematic netlists. The table was written on",
+        "The divider cml_div2 is simulated from its extracted layout, every other",
+        "block from its schematic. The table was written on",
         f"{stamp} from the runs in build/crossings.",
         "",
     ]
@@ -220,7 +222,7 @@ def main():
                 rows, failure = saved_bench(bench, crossing)
             results[(bench, crossing)] = (rows, failure)
             missed = [row["row"] for row in rows if row["status"] != "met"]
-            print(f"{bench:5s} {crossing:11s} {failure or ('missed ' + ', '.join(missed) if missed else 'ok')}",
+            print(f"{bench:5s} {crossing:13s} {failure or ('missed ' + ', '.join(missed) if missed else 'ok')}",
                   flush=True)
     write_report(pathlib.Path(args.report), results,
                  [bench for bench, _ in BENCHES if (bench, CROSSINGS[0][0]) in results])

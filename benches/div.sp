@@ -62,11 +62,6 @@ xdqs     vdd_clk 0 q_p q_n dqs_p dqs_n cml2cmos
 xfbbuf   vdd_clk 0 i_p i_n fbclk fbclk_n cml2cmos
 xqdummy  vdd_clk 0 q_p q_n qdum_p qdum_n cml2cmos
 
-cw_i_p   i_p   0 12f
-cw_i_n   i_n   0 12f
-cw_q_p   q_p   0 12f
-cw_q_n   q_n   0 12f
-
 * PHY inputs and the dummy loads of the core
 cl_wck_p wck_p 0 50f
 cl_wck_n wck_n 0 50f

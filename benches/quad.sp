@@ -54,13 +54,10 @@ cphy_wn  wck_n   0 50f
 cphy_dp  dqs_p   0 50f
 cphy_dn  dqs_n   0 50f
 
-* wiring, as estimated for the core
+* wiring, as estimated for the core; the extracted divider carries its own
+* output wiring, so i_p, i_n, q_p and q_n get no estimate
 cw_tank_p   tank_p   0 8f
 cw_tank_n   tank_n   0 8f
-cw_i_p      i_p      0 12f
-cw_i_n      i_n      0 12f
-cw_q_p      q_p      0 12f
-cw_q_n      q_n      0 12f
 cw_fbclk    fbclk    0 6f
 cw_fbclk_n  fbclk_n  0 6f
 cw_fb_div12 fb_div12 0 4f
@@ -74,10 +71,12 @@ cw_nbias    nbias_cml 0 10f
 cw_vclk_ref vclk_ref 0 10f
 
 * The latches start in a divided state, because a balanced start left some
-* seeds with buffers that did not switch rail to rail.
-.ic v(i_p)={vdd} v(i_n)={vdd-0.55} v(q_p)={vdd} v(q_n)={vdd-0.55}
+* seeds with buffers that did not switch rail to rail. A nodeset, not an
+* initial condition, because the operating point held at these levels
+* failed gmin and source stepping for some seeds.
+.nodeset v(i_p)={vdd} v(i_n)={vdd-0.55} v(q_p)={vdd} v(q_n)={vdd-0.55}
 
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e9
 .control
 set num_threads=1
 
@@ -159,10 +158,27 @@ meas tran t_b when v(dqs_n)=$&half fall=1 td=$&t_a
 meas tran t_c when v(dqs_n)=$&half rise=1 td=$&t_b
 let duty_dqs_n = (t_b - t_a)/(t_c - t_a)*100
 
+* ---------------------------------------------------------------------------
+* Differential slope at the buffer inputs
+* ---------------------------------------------------------------------------
+let slope_i = deriv(v(i_p) - v(i_n))
+let slope_q = deriv(v(q_p) - v(q_n))
+let t_si = 0
+let t_sq = 0
+meas tran t_si when v(i_p)=v(i_n) rise=1 td=$&tsettle
+meas tran t_sq when v(q_p)=v(q_n) rise=1 td=$&t_si
+meas tran slope_i_at find slope_i at=$&t_si
+meas tran slope_q_at find slope_q at=$&t_sq
+let slope_in = slope_i_at*1e-9
+if slope_q_at*1e-9 < slope_in
+  let slope_in = slope_q_at*1e-9
+end
+
 echo "quad_err_deg = $&quad"
 echo "quad_rise_deg = $&err_rise"
 echo "quad_fall_deg = $&err_fall"
 echo "quad_cml_deg = $&err_cml"
+echo "input_slope_mv_ps = $&slope_in"
 echo "duty_wck_p_pct = $&duty_wck_p"
 echo "duty_wck_n_pct = $&duty_wck_n"
 echo "duty_dqs_p_pct = $&duty_dqs_p"

@@ -2,7 +2,8 @@
 * pll_core.sp : dilcpll analog core, every leaf block
 * ---------------------------------------------------------------------------
 * Wire capacitances are estimates for a 300 um x 250 um floorplan at about
-* 0.1 fF/um on metal 2 to metal 4.
+* 0.1 fF/um on metal 2 to metal 4. The divider outputs (i_p, i_n, q_p, q_n)
+* carry none, because the extracted cml_div2 holds their wiring.
 
 .subckt pll_core vdd vss ref_in band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + pfd_en int_hold int_preset cal_up cal_dn
@@ -66,10 +67,6 @@ xfdiv2   vdd_clk vss fb_log fb_div2 tspc_div2
 * ---------------------------------------------------------------------------
 cw_tank_p   tank_p   vss 8f
 cw_tank_n   tank_n   vss 8f
-cw_i_p      i_p      vss 12f
-cw_i_n      i_n      vss 12f
-cw_q_p      q_p      vss 12f
-cw_q_n      q_n      vss 12f
 cw_fbclk    fbclk    vss 6f
 cw_fbclk_n  fbclk_n  vss 6f
 cw_fb_div12 fb_div12 vss 4f
