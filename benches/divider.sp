@@ -61,6 +61,14 @@ cl_qd_n  qd_n  0 50f
 * The latches start balanced and would stay so without a kick.
 ikick    i_n     0       pwl(0 0 10p 100u 60p 100u 70p 0)
 
+* ---------------------------------------------------------------------------
+* Known pair for the slope measurement
+* ---------------------------------------------------------------------------
+* Its differential slope is 30 mV/ps at the rising crossing and 15 mV/ps at
+* the falling one, so a swapped edge or a lost factor of 2 shows in the log.
+vchk_p   chk_p   0       pulse(0 0.6 0 40p 80p 150p 420p)
+vchk_n   chk_n   0       pulse(0.6 0 0 40p 80p 150p 420p)
+
 .options method=trap
 .control
 set num_threads=1
@@ -105,6 +113,38 @@ repeat $&npoint
     let swing = i_hi - i_lo
     if point = 0
       let swing0 = swing
+    end
+
+    * Differential slope at the crossings of the 4.8 GHz point, from a
+    * central difference of 5 ps on each side, averaged over four cycles.
+    if point = 0
+      let ts = ta + 8/fc
+      let h = 5p
+      foreach pair i q chk
+        let dv = v({$pair}_p) - v({$pair}_n)
+        let rise_sum = 0
+        let fall_sum = 0
+        let edge = 1
+        repeat 4
+          meas tran t_r when v({$pair}_p)=v({$pair}_n) rise=$&edge td=$&ts
+          meas tran t_f when v({$pair}_p)=v({$pair}_n) fall=$&edge td=$&ts
+          let t_a = t_r - h
+          let t_b = t_r + h
+          meas tran v_a find dv at=$&t_a
+          meas tran v_b find dv at=$&t_b
+          let rise_sum = rise_sum + (v_b - v_a)/(2*h)
+          let t_a = t_f - h
+          let t_b = t_f + h
+          meas tran v_a find dv at=$&t_a
+          meas tran v_b find dv at=$&t_b
+          let fall_sum = fall_sum + (v_a - v_b)/(2*h)
+          let edge = edge + 1
+        end
+        let slope_rise = rise_sum/4e9
+        let slope_fall = fall_sum/4e9
+        echo "slope_{$pair}_rise_mv_ps = $&slope_rise"
+        echo "slope_{$pair}_fall_mv_ps = $&slope_fall"
+      end
     end
 
     let ok = 0

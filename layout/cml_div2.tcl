@@ -203,10 +203,10 @@ proc pair_array {name x y w nf side pattern nets sd_offsets sd_height xlo xhi} {
 set latch_x  6.20
 set tail_y   0.00
 set clock_y  6.75
-set track_y  14.65
-set hold_y   24.05
-set load_y   32.75
-set bar_ys   {20.45 19.90 19.35 18.80}
+set track_y  15.15
+set hold_y   25.55
+set load_y   33.70
+set bar_ys   {21.45 20.90 20.35 19.80}
 set top_y    39.20
 set mim_y    -6.10
 set bias_y   -19.50
@@ -217,7 +217,6 @@ set via2_y   -8.80
 set via3_y   -8.00
 set edge_x   22.60
 
-set wide3 {A 0.9 S 0.0 B -0.9}
 set wide4 {A 1.25 S 0.0 B -1.25}
 
 # Net roles of each latch. Both clock arrays put ck_p on the outer finger
@@ -244,8 +243,9 @@ set latches {
 # ---------------------------------------------------------------------------
 
 # All four bars span the same width, so each output carries the same bar
-# whichever riser it joins.
-foreach y $bar_ys net {q_n q_p i_n i_p} {
+# whichever riser it joins. I and Q bars alternate, so that no bar runs
+# beside its own complement.
+foreach y $bar_ys net {q_n i_n q_p i_p} {
     hwire m2 $y -8.0 8.0 0.32
     track -1 $net $y
     track 1 $net $y
@@ -253,21 +253,28 @@ foreach y $bar_ys net {q_n q_p i_n i_p} {
 
 # Drain pairs along the array run M S M S ... R ... S M, with the mirror
 # diode R in the middle. Sources and the two end dummies go to vss below.
+# Each tail unit is two 3 um fingers on one drain contact, as is the diode.
+set tail_units 20
 set tail_pitch 0.79
+set fingers    [expr {4 * $tail_units + 4}]
+set centre     [expr {$fingers / 2}]
+set tail_edge  [expr {$centre * $tail_pitch}]
+set tail_ring  [expr {$tail_edge + 0.75}]
+set tail_track [expr {2 * $tail_units * $tail_pitch + 0.3}]
 device tail sky130_fd_pr__nfet_01v8_lvt 0 [expr {$tail_y + 0.155}] 0 \
-    w 3 l 0.5 nf 44 guard 0 topc 1 botc 0
-tap_ring -18.13 [expr {$tail_y - 2.1}] 18.13 [expr {$tail_y + 2.55}]
-hwire m2 [expr {$tail_y + 0.55}] -16.1 16.1 0.5
-hwire m2 [expr {$tail_y - 0.55}] -16.1 16.1 0.5
+    w 3 l 0.5 nf $fingers guard 0 topc 1 botc 0
+tap_ring -$tail_ring [expr {$tail_y - 2.1}] $tail_ring [expr {$tail_y + 2.55}]
+hwire m2 [expr {$tail_y + 0.55}] -$tail_track $tail_track 0.5
+hwire m2 [expr {$tail_y - 0.55}] -$tail_track $tail_track 0.5
 track -1 mtail [expr {$tail_y + 0.55}]
 track 1 stail [expr {$tail_y - 0.55}]
-foreach k {0 1 43 44} {
-    vwire m1 [expr {($k - 22) * $tail_pitch}] [expr {$tail_y - 2.1}] [expr {$tail_y - 1.45}] 0.23
+foreach k [list 0 1 [expr {$fingers - 1}] $fingers] {
+    vwire m1 [expr {($k - $centre) * $tail_pitch}] [expr {$tail_y - 2.1}] [expr {$tail_y - 1.45}] 0.23
 }
-for {set j 0} {$j <= 20} {incr j} {
-    set xc [expr {(2 * $j - 20) * $tail_pitch}]
+for {set j 0} {$j <= 2 * $tail_units} {incr j} {
+    set xc [expr {(2 * $j - 2 * $tail_units) * $tail_pitch}]
     vwire m1 [expr {$xc + $tail_pitch}] [expr {$tail_y - 2.1}] [expr {$tail_y - 1.45}] 0.23
-    if {$j == 10} {
+    if {$j == $tail_units} {
         vwire m1 $xc [expr {$tail_y + 1.45}] [expr {$tail_y + 1.7}] 0.23
     } elseif {$j % 2 == 0} {
         via1 $xc [expr {$tail_y + 0.55}] 0.5
@@ -275,9 +282,11 @@ for {set j 0} {$j <= 20} {incr j} {
         via1 $xc [expr {$tail_y - 0.55}] 0.5
     }
 }
-rect m1 -16.425 [expr {$tail_y + 1.66}] 16.425 [expr {$tail_y + 2.2}]
-rect m1 -18.13 [expr {$tail_y + 1.66}] -16.755 [expr {$tail_y + 1.89}]
-rect m1 16.755 [expr {$tail_y + 1.66}] 18.13 [expr {$tail_y + 1.89}]
+set bar_end  [expr {$tail_edge - 0.955}]
+set stub_end [expr {$tail_edge - 0.625}]
+rect m1 -$bar_end [expr {$tail_y + 1.66}] $bar_end [expr {$tail_y + 2.2}]
+rect m1 -$tail_ring [expr {$tail_y + 1.66}] -$stub_end [expr {$tail_y + 1.89}]
+rect m1 $stub_end [expr {$tail_y + 1.66}] $tail_ring [expr {$tail_y + 1.89}]
 
 # ---------------------------------------------------------------------------
 # Latches
@@ -288,26 +297,26 @@ foreach {side roles} $latches {
     set tag [expr {$side < 0 ? "i" : "q"}]
 
     # hold pair, track pair and clock pair
-    pair_array ${tag}_hold $x $hold_y 3 16 $side {A B B A A B B A} \
-        [dict get $roles hold] $wide3 0.4 [expr {$x - 4.0}] [expr {$x + 4.0}]
-    pair_array ${tag}_track $x $track_y 3 8 $side {A B B A} \
-        [dict get $roles track] $wide3 0.4 [expr {$x - 3.4}] [expr {$x + 3.4}]
+    pair_array ${tag}_hold $x $hold_y 4 8 $side {A B B A} \
+        [dict get $roles hold] $wide4 0.5 [expr {$x - 3.4}] [expr {$x + 3.4}]
+    pair_array ${tag}_track $x $track_y 4 8 $side {A B B A} \
+        [dict get $roles track] $wide4 0.5 [expr {$x - 3.4}] [expr {$x + 3.4}]
     pair_array ${tag}_clock $x $clock_y 4 8 $side {A B B A} \
         [dict get $roles clock] $wide4 0.5 [expr {$x - 3.4}] [expr {$x + 3.4}]
 
     # hold ring to track ring across the bars
     foreach offset {-3.67 3.67} {
-        vwire m1 [expr {$x + $offset}] [expr {$track_y + 3.7}] [expr {$hold_y - 3.7}] 0.35
+        vwire m1 [expr {$x + $offset}] [expr {$track_y + 4.2}] [expr {$hold_y - 4.2}] 0.35
     }
 
     # load resistors, the outer one on the negative output
     device ${tag}_loads sky130_fd_pr__res_high_po_2p85 $x $load_y 0 \
-        w 2.85 l 3.5 nx 2 viagb 100
-    rect m1 [expr {$x - 3.2}] [expr {$hold_y + 3.7}] [expr {$x + 3.2}] [expr {$load_y - 4.395}]
+        w 2.85 l 1.4 nx 2 viagb 100
+    rect m1 [expr {$x - 3.2}] [expr {$hold_y + 4.2}] [expr {$x + 3.2}] [expr {$load_y - 3.345}]
     foreach offset {-1.665 1.665} net [dict get $roles loads] {
         set xr [expr {$x - $side * $offset}]
-        rect m1 [expr {$xr - 1.405}] [expr {$load_y + 3.6}] [expr {$xr + 1.405}] 37.7
-        track $side $net [expr {$load_y - 2.75}] 1
+        rect m1 [expr {$xr - 1.405}] [expr {$load_y + 2.55}] [expr {$xr + 1.405}] 37.7
+        track $side $net [expr {$load_y - 1.70}] 1
     }
 
     # m3 risers, one a net
@@ -383,11 +392,13 @@ foreach side {-1 1} net {ck_p ck_n} {
 }
 
 # nref from the mirror gate bar to rb and to its decoupling capacitor
-device rb sky130_fd_pr__res_high_po_0p69 15.0 $bias_y 0 w 0.69 l 9.5 viagb 100
-via1 15.0 $pad_bottom
-vwire m2 15.0 [expr {$bus_y - 0.25}] [expr {$pad_bottom + 0.13}] 0.32
-via1 15.0 $pad_top
-vwire m2 15.0 [expr {$pad_top - 0.13}] $via2_y 0.32
+set rb_top    [expr {$bias_y + 6.5}]
+set rb_bottom [expr {$bias_y - 6.5}]
+device rb sky130_fd_pr__res_high_po_0p69 15.0 $bias_y 0 w 0.69 l 11 viagb 100
+via1 15.0 $rb_bottom
+vwire m2 15.0 [expr {$bus_y - 0.25}] [expr {$rb_bottom + 0.13}] 0.32
+via1 15.0 $rb_top
+vwire m2 15.0 [expr {$rb_top - 0.13}] $via2_y 0.32
 via2 15.0 $via2_y
 vwire m3 15.0 [expr {$via2_y - 0.2}] [expr {$tail_y + 2.13}] 0.4
 via2 15.0 [expr {$tail_y + 1.93}]
@@ -411,13 +422,14 @@ vwire m2 -15.0 [expr {$bus_y - 0.25}] $via2_y 0.32
 # vss
 # ---------------------------------------------------------------------------
 
-hwire m1 $vss_y -18.38 18.38 0.6
-foreach x {-18.13 18.13} {
+hwire m1 $vss_y [expr {-$tail_ring - 0.25}] [expr {$tail_ring + 0.25}] 0.6
+foreach x [list -$tail_ring $tail_ring] {
     vwire m1 $x $vss_y [expr {$tail_y - 2.1}] 0.5
 }
-foreach x {-10.3 10.3 15.0} {
+foreach x {-10.3 10.3} {
     rect m1 [expr {$x - 0.8}] $vss_y [expr {$x + 0.8}] [expr {$bias_y - 7.35}]
 }
+rect m1 14.2 $vss_y 15.8 [expr {$bias_y - 8.1}]
 foreach x {-17.0 -6.0 6.0 17.0} {
     rect m3 [expr {$x - 0.3}] [expr {$decap_y - 10.1}] [expr {$x + 0.3}] [expr {$vss_y - 0.3}]
     via2 $x $vss_y

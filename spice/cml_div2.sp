@@ -7,10 +7,10 @@
 * ---------------------------------------------------------------------------
 * Tail bias and clock gate bias
 * ---------------------------------------------------------------------------
-* nbias is lifted one resistor drop (0.5 V) above the mirror diode to about
-* 1.25 V, and that node biases the clock gates through resistors. The clock
-* switch sources then stay at least 0.15 V above the tail saturation voltage.
-xrb    nbias nref  vss sky130_fd_pr__res_high_po w=0.69 l=9.5               $ 5.1 kOhm, clock bias 0.5 V above the diode
+* nbias is lifted one resistor drop (0.57 V) above the mirror diode to about
+* 1.3 V, and that node biases the clock gates through resistors. The tail
+* then stays at least 0.12 V above its saturation voltage at ss.
+xrb    nbias nref  vss sky130_fd_pr__res_high_po w=0.69 l=11                $ 5.7 kOhm, clock bias 0.57 V above the diode
 xmref  nref  nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58                                    $ one tail finger, 0.2 V saturation at 100 uA
 xcnb   nbias vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                     $ 0.8 pF, clock bias decoupling
@@ -25,41 +25,41 @@ xrck_n nbias ck_n  vss sky130_fd_pr__res_high_po w=0.35 l=19                $ 19
 * ---------------------------------------------------------------------------
 * Master latch (I), transparent while ck_p is high
 * ---------------------------------------------------------------------------
-xrmp   vdd   i_p   vss sky130_fd_pr__res_high_po w=2.85 l=3.5               $ 562 Ohm, 0.56 V swing
-xrmn   vdd   i_n   vss sky130_fd_pr__res_high_po w=2.85 l=3.5               $ 562 Ohm, 0.56 V swing
-xmmd1  i_n   q_n   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                  $ track pair, light load on the other latch
-xmmd2  i_p   q_p   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                  $ track pair, light load on the other latch
-xmmx1  i_n   i_p   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8
-+      ad=3.915 as=3.915 pd=29.61 ps=29.61                                  $ hold pair at 2x, self-oscillation near 3 GHz
-xmmx2  i_p   i_n   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8
-+      ad=3.915 as=3.915 pd=29.61 ps=29.61                                  $ hold pair at 2x, self-oscillation near 3 GHz
+xrmp   vdd   i_p   vss sky130_fd_pr__res_high_po w=2.85 l=1.4               $ 303 Ohm, 0.58 V swing at 2.0 mA
+xrmn   vdd   i_n   vss sky130_fd_pr__res_high_po w=2.85 l=1.4               $ 303 Ohm, 0.58 V swing at 2.0 mA
+xmmd1  i_n   q_n   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
+xmmd2  i_p   q_p   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
+xmmx1  i_n   i_p   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.75x loses its state at ss
+xmmx2  i_p   i_n   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.75x loses its state at ss
 xmmc1  mtrk  ck_p  mtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
 xmmc2  mhld  ck_n  mtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
-xmmt   mtail nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=10
-+      ad=9.57 as=9.57 pd=69.19 ps=69.19                                    $ 10 reference fingers, 1.0 mA
+xmmt   mtail nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=20
++      ad=18.27 as=18.27 pd=132.1 ps=132.1                                  $ 20 reference fingers, 2.0 mA
 
 * ---------------------------------------------------------------------------
 * Slave latch (Q), transparent while ck_n is high
 * ---------------------------------------------------------------------------
-xrsp   vdd   q_p   vss sky130_fd_pr__res_high_po w=2.85 l=3.5               $ 562 Ohm, 0.56 V swing
-xrsn   vdd   q_n   vss sky130_fd_pr__res_high_po w=2.85 l=3.5               $ 562 Ohm, 0.56 V swing
-xmsd1  q_n   i_p   strk  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                  $ track pair, light load on the other latch
-xmsd2  q_p   i_n   strk  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
-+      ad=2.175 as=2.175 pd=16.45 ps=16.45                                  $ track pair, light load on the other latch
-xmsx1  q_n   q_p   shld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8
-+      ad=3.915 as=3.915 pd=29.61 ps=29.61                                  $ hold pair at 2x, self-oscillation near 3 GHz
-xmsx2  q_p   q_n   shld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8
-+      ad=3.915 as=3.915 pd=29.61 ps=29.61                                  $ hold pair at 2x, self-oscillation near 3 GHz
+xrsp   vdd   q_p   vss sky130_fd_pr__res_high_po w=2.85 l=1.4               $ 303 Ohm, 0.58 V swing at 2.0 mA
+xrsn   vdd   q_n   vss sky130_fd_pr__res_high_po w=2.85 l=1.4               $ 303 Ohm, 0.58 V swing at 2.0 mA
+xmsd1  q_n   i_p   strk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
+xmsd2  q_p   i_n   strk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
+xmsx1  q_n   q_p   shld  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.75x loses its state at ss
+xmsx2  q_p   q_n   shld  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.75x loses its state at ss
 xmsc1  strk  ck_n  stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
 xmsc2  shld  ck_p  stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
-xmst   stail nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=10
-+      ad=9.57 as=9.57 pd=69.19 ps=69.19                                    $ 10 reference fingers, 1.0 mA
+xmst   stail nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=20
++      ad=18.27 as=18.27 pd=132.1 ps=132.1                                  $ 20 reference fingers, 2.0 mA
 
 .ends cml_div2
