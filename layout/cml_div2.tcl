@@ -392,9 +392,9 @@ foreach side {-1 1} net {ck_p ck_n} {
 }
 
 # nref from the mirror gate bar to rb and to its decoupling capacitor
-set rb_top    [expr {$bias_y + 6.5}]
-set rb_bottom [expr {$bias_y - 6.5}]
-device rb sky130_fd_pr__res_high_po_0p69 15.0 $bias_y 0 w 0.69 l 11 viagb 100
+set rb_top    [expr {$bias_y + 6.0}]
+set rb_bottom [expr {$bias_y - 6.0}]
+device rb sky130_fd_pr__res_high_po_0p69 15.0 $bias_y 0 w 0.69 l 10 viagb 100
 via1 15.0 $rb_bottom
 vwire m2 15.0 [expr {$bus_y - 0.25}] [expr {$rb_bottom + 0.13}] 0.32
 via1 15.0 $rb_top
@@ -429,7 +429,7 @@ foreach x [list -$tail_ring $tail_ring] {
 foreach x {-10.3 10.3} {
     rect m1 [expr {$x - 0.8}] $vss_y [expr {$x + 0.8}] [expr {$bias_y - 7.35}]
 }
-rect m1 14.2 $vss_y 15.8 [expr {$bias_y - 8.1}]
+rect m1 14.2 $vss_y 15.8 [expr {$bias_y - 7.6}]
 foreach x {-17.0 -6.0 6.0 17.0} {
     rect m3 [expr {$x - 0.3}] [expr {$decap_y - 10.1}] [expr {$x + 0.3}] [expr {$vss_y - 0.3}]
     via2 $x $vss_y

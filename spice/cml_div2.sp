@@ -7,10 +7,11 @@
 * ---------------------------------------------------------------------------
 * Tail bias and clock gate bias
 * ---------------------------------------------------------------------------
-* nbias is lifted one resistor drop (0.57 V) above the mirror diode to about
-* 1.3 V, and that node biases the clock gates through resistors. The tail
-* then stays at least 0.12 V above its saturation voltage at ss.
-xrb    nbias nref  vss sky130_fd_pr__res_high_po w=0.69 l=11                $ 5.7 kOhm, clock bias 0.57 V above the diode
+* nbias is lifted one resistor drop (0.52 V) above the mirror diode to about
+* 1.27 V, and that node biases the clock gates through resistors. At ss the
+* tail and the clock switches then share the headroom, each staying about
+* 0.1 V above its saturation voltage while the clock crosses.
+xrb    nbias nref  vss sky130_fd_pr__res_high_po w=0.69 l=10                $ 5.2 kOhm, clock bias 0.52 V above the diode
 xmref  nref  nref  vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58                                    $ one tail finger, 0.2 V saturation at 100 uA
 xcnb   nbias vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                     $ 0.8 pF, clock bias decoupling
