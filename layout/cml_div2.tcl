@@ -208,13 +208,13 @@ set hold_y   25.55
 set load_y   33.70
 set bar_ys   {21.45 20.90 20.35 19.80}
 set top_y    39.20
-set mim_y    -6.10
-set bias_y   -19.50
-set decap_y  -20.70
-set bus_y    -28.50
-set vss_y    -31.40
-set via2_y   -8.80
-set via3_y   -8.00
+set mim_y    -10.75
+set bias_y   -24.15
+set decap_y  -25.35
+set bus_y    -33.15
+set vss_y    -36.05
+set via2_y   -13.45
+set via3_y   -12.65
 set edge_x   22.60
 
 set wide4 {A 1.25 S 0.0 B -1.25}
@@ -251,42 +251,62 @@ foreach y $bar_ys net {q_n i_n q_p i_p} {
     track 1 $net $y
 }
 
-# Drain pairs along the array run M S M S ... R ... S M, with the mirror
-# diode R in the middle. Sources and the two end dummies go to vss below.
 # Each tail unit is two 3 um fingers on one drain contact, as is the diode.
+# The units of both latches alternate M S M S along two rows, mirrored about
+# the centre line. The upper row holds the mirror diode R in its middle, the
+# lower row ends its two halves on S. Sources and the end dummies go to vss.
 set tail_units 20
 set tail_pitch 0.79
-set fingers    [expr {4 * $tail_units + 4}]
-set centre     [expr {$fingers / 2}]
-set tail_edge  [expr {$centre * $tail_pitch}]
-set tail_ring  [expr {$tail_edge + 0.75}]
-set tail_track [expr {2 * $tail_units * $tail_pitch + 0.3}]
-device tail sky130_fd_pr__nfet_01v8_lvt 0 [expr {$tail_y + 0.155}] 0 \
-    w 3 l 0.5 nf $fingers guard 0 topc 1 botc 0
-tap_ring -$tail_ring [expr {$tail_y - 2.1}] $tail_ring [expr {$tail_y + 2.55}]
-hwire m2 [expr {$tail_y + 0.55}] -$tail_track $tail_track 0.5
-hwire m2 [expr {$tail_y - 0.55}] -$tail_track $tail_track 0.5
-track -1 mtail [expr {$tail_y + 0.55}]
-track 1 stail [expr {$tail_y - 0.55}]
-foreach k [list 0 1 [expr {$fingers - 1}] $fingers] {
-    vwire m1 [expr {($k - $centre) * $tail_pitch}] [expr {$tail_y - 2.1}] [expr {$tail_y - 1.45}] 0.23
-}
-for {set j 0} {$j <= 2 * $tail_units} {incr j} {
-    set xc [expr {(2 * $j - 2 * $tail_units) * $tail_pitch}]
-    vwire m1 [expr {$xc + $tail_pitch}] [expr {$tail_y - 2.1}] [expr {$tail_y - 1.45}] 0.23
-    if {$j == $tail_units} {
-        vwire m1 $xc [expr {$tail_y + 1.45}] [expr {$tail_y + 1.7}] 0.23
-    } elseif {$j % 2 == 0} {
-        via1 $xc [expr {$tail_y + 0.55}] 0.5
-    } else {
-        via1 $xc [expr {$tail_y - 0.55}] 0.5
+set row_units  [expr {$tail_units / 2}]
+set tail_ring  [expr {(2 * $row_units + 2) * $tail_pitch + 0.75}]
+set row_b_y    [expr {$tail_y - 4.65}]
+
+proc tail_row {name y units with_ref} {
+    global tail_pitch tail_ring
+    set drains  [expr {$with_ref ? 2 * $units + 1 : 2 * $units}]
+    set fingers [expr {2 * $drains + 2}]
+    set centre  [expr {$fingers / 2.0}]
+    set edge    [expr {$centre * $tail_pitch}]
+    set reach   [expr {($drains - 1) * $tail_pitch + 0.3}]
+
+    device $name sky130_fd_pr__nfet_01v8_lvt 0 [expr {$y + 0.155}] 0 \
+        w 3 l 0.5 nf $fingers guard 0 topc 1 botc 0
+    tap_ring -$tail_ring [expr {$y - 2.1}] $tail_ring [expr {$y + 2.55}]
+    hwire m2 [expr {$y + 0.55}] -$reach $reach 0.5
+    hwire m2 [expr {$y - 0.55}] -$reach $reach 0.5
+    track -1 mtail [expr {$y + 0.55}]
+    track 1 stail [expr {$y - 0.55}]
+
+    # sources and the outer dummy contacts
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {$k % 2 == 1 || $k == 0 || $k == $fingers} {
+            vwire m1 [expr {($k - $centre) * $tail_pitch}] [expr {$y - 2.1}] [expr {$y - 1.45}] 0.23
+        }
     }
+
+    # drains, M on the upper track and S on the lower
+    for {set j 0} {$j < $drains} {incr j} {
+        set xc [expr {(2 * $j + 2 - $centre) * $tail_pitch}]
+        set from_end [expr {min($j, $drains - 1 - $j)}]
+        if {$with_ref && $j == $units} {
+            vwire m1 $xc [expr {$y + 1.45}] [expr {$y + 1.7}] 0.23
+        } elseif {$from_end % 2 == 0} {
+            via1 $xc [expr {$y + 0.55}] 0.5
+        } else {
+            via1 $xc [expr {$y - 0.55}] 0.5
+        }
+    }
+
+    # nref gate bar, end dummies' gates to the ring
+    set bar_end  [expr {$edge - 0.955}]
+    set stub_end [expr {$edge - 0.625}]
+    rect m1 -$bar_end [expr {$y + 1.66}] $bar_end [expr {$y + 2.2}]
+    rect m1 -$tail_ring [expr {$y + 1.66}] -$stub_end [expr {$y + 1.89}]
+    rect m1 $stub_end [expr {$y + 1.66}] $tail_ring [expr {$y + 1.89}]
 }
-set bar_end  [expr {$tail_edge - 0.955}]
-set stub_end [expr {$tail_edge - 0.625}]
-rect m1 -$bar_end [expr {$tail_y + 1.66}] $bar_end [expr {$tail_y + 2.2}]
-rect m1 -$tail_ring [expr {$tail_y + 1.66}] -$stub_end [expr {$tail_y + 1.89}]
-rect m1 $stub_end [expr {$tail_y + 1.66}] $tail_ring [expr {$tail_y + 1.89}]
+
+tail_row tail_a $tail_y $row_units 1
+tail_row tail_b $row_b_y $row_units 0
 
 # ---------------------------------------------------------------------------
 # Latches
@@ -401,8 +421,10 @@ via1 15.0 $rb_top
 vwire m2 15.0 [expr {$rb_top - 0.13}] $via2_y 0.32
 via2 15.0 $via2_y
 vwire m3 15.0 [expr {$via2_y - 0.2}] [expr {$tail_y + 2.13}] 0.4
-via2 15.0 [expr {$tail_y + 1.93}]
-via1 15.0 [expr {$tail_y + 1.93}]
+foreach y [list $tail_y $row_b_y] {
+    via2 15.0 [expr {$y + 1.93}]
+    via1 15.0 [expr {$y + 1.93}]
+}
 
 # ---------------------------------------------------------------------------
 # Decoupling capacitors
@@ -424,7 +446,7 @@ vwire m2 -15.0 [expr {$bus_y - 0.25}] $via2_y 0.32
 
 hwire m1 $vss_y [expr {-$tail_ring - 0.25}] [expr {$tail_ring + 0.25}] 0.6
 foreach x [list -$tail_ring $tail_ring] {
-    vwire m1 $x $vss_y [expr {$tail_y - 2.1}] 0.5
+    vwire m1 $x $vss_y [expr {$row_b_y - 2.1}] 0.5
 }
 foreach x {-10.3 10.3} {
     rect m1 [expr {$x - 0.8}] $vss_y [expr {$x + 0.8}] [expr {$bias_y - 7.35}]
