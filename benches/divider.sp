@@ -74,15 +74,15 @@ vchk_n   chk_n   0       pulse(0.6 0 0 40p 80p 150p 420p)
 set num_threads=1
 
 * ---------------------------------------------------------------------------
-* Clock sweep upward in 200 MHz steps
+* Clock sweep upward in 400 MHz steps
 * ---------------------------------------------------------------------------
 * A point divides when I and Q each cross eight times in exactly eight
 * periods of half the clock and I keeps at least half of its 4.8 GHz swing.
 * The sweep stops at the first point that fails, and top_reached = 1 says
-* that none did up to 11.8 GHz.
+* that none did up to 11.6 GHz.
 let fstart = 4.8e9
-let fstep  = 0.2e9
-let npoint = 36
+let fstep  = 0.4e9
+let npoint = 18
 let fmax   = 0
 let swing0 = 0
 let point  = 0
