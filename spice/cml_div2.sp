@@ -33,9 +33,9 @@ xmmd1  i_n   q_n   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 xmmd2  i_p   q_p   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
 xmmx1  i_n   i_p   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.75x loses its state at ss
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.6x loses its state at ss
 xmmx2  i_p   i_n   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.75x loses its state at ss
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.6x loses its state at ss
 xmmc1  mtrk  ck_p  mtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
 xmmc2  mhld  ck_n  mtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
@@ -53,9 +53,9 @@ xmsd1  q_n   i_p   strk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 xmsd2  q_p   i_n   strk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
 xmsx1  q_n   q_p   shld  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.75x loses its state at ss
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.6x loses its state at ss
 xmsx2  q_p   q_n   shld  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.75x loses its state at ss
++      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ hold pair at 1x, 0.6x loses its state at ss
 xmsc1  strk  ck_n  stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
 xmsc2  shld  ck_p  stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
