@@ -109,6 +109,13 @@ repeat 3
   end
   let quad = quadsum/4
   let duty = dutysum/4
+  let t_fa = 0
+  let t_fb = 0
+  let t_fc = 0
+  meas tran t_fa when v(fb_p)=$&thr rise=1 td=$&ta
+  meas tran t_fb when v(fb_p)=$&thr fall=1 td=$&t_fa
+  meas tran t_fc when v(fb_p)=$&thr rise=1 td=$&t_fb
+  let fb_duty = (t_fb - t_fa)/(t_fc - t_fa)*100
   meas tran wck_max_v max v(wck_p) from=$&ta to=$&tb
   meas tran wck_min_v min v(wck_p) from=$&ta to=$&tb
 
@@ -163,6 +170,7 @@ repeat 3
     echo "i_freq_ghz = $&ifreq_ghz"
     echo "quad_err_deg = $&quad"
     echo "duty_pct = $&duty"
+    echo "fb_duty_pct = $&fb_duty"
     echo "cml_swing_v = $&swing"
     echo "cml_ma = $&cml_ma_v"
     echo "buf_ma = $&buf_ma_v"

@@ -204,6 +204,18 @@ repeat 2
 end
 
 * ---------------------------------------------------------------------------
+* Duty of the feedback clock at tspc_div12, at half the rail
+* ---------------------------------------------------------------------------
+let t_fa = 0
+let t_fb = 0
+let t_fc = 0
+meas tran t_fa when v(fbclk)=$&thr rise=1 td=$&ta
+meas tran t_fb when v(fbclk)=$&thr fall=1 td=$&t_fa
+meas tran t_fc when v(fbclk)=$&thr rise=1 td=$&t_fb
+let fbclk_duty_pct = (t_fb - t_fa)/(t_fc - t_fa)*100
+echo "fbclk_duty_pct = $&fbclk_duty_pct"
+
+* ---------------------------------------------------------------------------
 * Logic clock dividers: input edges in one output period
 * ---------------------------------------------------------------------------
 let t_div1 = 0
