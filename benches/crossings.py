@@ -69,7 +69,8 @@ def write_config(path):
 # ---------------------------------------------------------------------------
 
 ROW = re.compile(r"^row (?P<row>\S+), (?P<status>met|missed) on the (?P<netlist>\w+): "
-                 r"(?P<worst>\S+)(?P<unit> \S+)? \((?P<limit>[^)]*)\) at (?P<where>\S+)$")
+                 r"(?P<worst>\S+)(?P<unit> \S+)? \((?P<limit>[^)]*)\) at (?P<where>[^;\s]+)"
+                 r"(?:; (?P<spread>.*))?$")
 UNMEASURED = re.compile(r"^row (?P<row>\S+), not measured: (?P<reason>.*)$")
 
 
