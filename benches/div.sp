@@ -62,11 +62,6 @@ xdqs     vdd_clk 0 q_p q_n dqs_p dqs_n cml2cmos
 xfbbuf   vdd_clk 0 i_p i_n fbclk fbclk_n cml2cmos
 xqdummy  vdd_clk 0 q_p q_n qdum_p qdum_n cml2cmos
 
-cw_i_p   i_p   0 12f
-cw_i_n   i_n   0 12f
-cw_q_p   q_p   0 12f
-cw_q_n   q_n   0 12f
-
 * PHY inputs and the dummy loads of the core
 cl_wck_p wck_p 0 50f
 cl_wck_n wck_n 0 50f
@@ -207,6 +202,18 @@ repeat 2
   end
   let copy = copy + 1
 end
+
+* ---------------------------------------------------------------------------
+* Duty of the feedback clock at tspc_div12, at half the rail
+* ---------------------------------------------------------------------------
+let t_fa = 0
+let t_fb = 0
+let t_fc = 0
+meas tran t_fa when v(fbclk)=$&thr rise=1 td=$&ta
+meas tran t_fb when v(fbclk)=$&thr fall=1 td=$&t_fa
+meas tran t_fc when v(fbclk)=$&thr rise=1 td=$&t_fb
+let fbclk_duty_pct = (t_fb - t_fa)/(t_fc - t_fa)*100
+echo "fbclk_duty_pct = $&fbclk_duty_pct"
 
 * ---------------------------------------------------------------------------
 * Logic clock dividers: input edges in one output period
