@@ -1012,3 +1012,105 @@ recorded with commit 2644bb8). At tt the loop bench locked with agreement
 in place as on commit d935da6, first recorded with commit 1a6b348, run not
 recorded). The key is left out of the loop configuration until both are
 mended.
+
+17 Divider drive and the differential output buffer
+===================================================
+
+The architecture's divider current fell short at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the planned buffer input stage as load, 1.15 mA a latch with 475 Ohm
+loads gave about 8.5 mV/ps of differential slope at ss on the extracted
+divider, because the CML reference is 0.9 V over a res_high_po, so the tail
+current falls at the high resistor corner while the high capacitor corner
+adds load. At constant device sizes more current moved the slope by only 4
+to 6 %, because most of each node's capacitance is the latch's own devices
+and the extracted wiring. The slope is now set at ss: 2.0 mA a latch,
+303 Ohm loads and the hold pair cut from twice to once the track pair's
+width (15.5 to 16.5, 11.3 to 12.0 and 18.9 to 20.2 mV/ps over 30 seeds at
+tt, ss and ff, extracted, quad bench on commit 697b4ae).
+
+Narrow hold pair lost its state at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 2.0 mA a 12 um hold pair against a 16 um track pair let the swing
+collapse to about 50 mV at ss, 125 C. Both pairs are now 16 um.
+
+Clock switches near the edge of saturation at 2.0 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clock gate bias 0.57 V above the mirror diode the clock switches
+kept only 0.03 V above saturation at ss, 125 C, because the track pair now
+needs more gate-source voltage. Wider switches made it worse and loaded the
+tank more. The clock gate bias now sits 0.52 V above the diode.
+
+One tail row widened the cell by half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single row of 84 tail fingers made the cell 68.5 um wide. The tail array
+is now two mirrored rows of the old width (45.2 x 75.8 um).
+
+Output bars beside their complements
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cross-coupling bars ran q_n q_p i_n i_p, so each output had a 16 um bar
+next to its complement. The order q_n i_n q_p i_p took the complement
+coupling on I from 8.3 to 6.8 fF.
+
+Quad bench seed lost to its operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The initial condition on the divider outputs was enforced during the
+transient's operating point, and with sample 23 at tt gmin and source
+stepping both failed, so the run went on in the pseudo-transient until it
+was stopped. The four nets now carry a nodeset, which still starts the
+latches in a divided state, and the shunt is 1 GOhm. Every one of 90 seeds
+converged at tt, ss and ff on the redrawn divider.
+
+Differential buffer: stage 2 did not centre on the inverter trip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A trial cml2cmos with an AC-coupled regular-Vt input pair and a shared bias
+branch used diode-connected pfet loads in its second stage. The diode sits
+0.67 to 1.10 V below vdd_clk over the corners and crossings, while a unit
+inverter trips at 0.60 to 0.75 V, so at slow-cold the stage-2 crossing lay
+0.35 V under the trip and the restoring stage never switched. Resistor loads
+centred it (0.62 V at tt, 0.64 V at slow-cold) but gave RC-tailed rising
+edges, about 70 ps against current-driven falling ones, so each restoring
+inverter again decided on its own line: 8 seeds at tt gave -12.2 to +5.0 deg.
+Current-source loads held by a replica loop at a shorted inverter railed the
+loop. No version was kept.
+
+Differential buffer: stage 1 edge gain stopped near 2.5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair's drains carry about 35 fF, mostly its own gate-drain capacitance
+multiplied by the stage gain, so at 0.8 mA the crossing is slew limited. A
+24 um pair, a 900 Ohm load, a cross-coupled nfet pair at the drains and
+neutralising devices each left the gain between 2.2 and 2.6 at tt, against
+the 3 that the offset budget needs. Not mended.
+
+Differential buffer: CMOS chain too slow at ss and slow-cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vdd_clk at 1.32 V under the buffers' heavier load (10 mA against
+today's 4.8 mA), the restoring stage reached only 0.5 to 0.9 V into the
+driver at ss and at slow-cold. Wider pfets, an lvt pfet chain, a pre-driver
+and a 3-unit driver were each tried and none switched rail to rail at both.
+At that load the rail rejection read 25.4 dB at ss against 26. Not mended.
+
+Cross-coupling the present inverter chains
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Half-unit cross-coupled inverters between the p and n chains of the present
+cml2cmos (trial copy) widened the spread on the redrawn divider: 8 seeds at
+tt gave -8.4 to +6.8 deg against -6.4 to +4.3 deg without them, because the
+lines still decide one by one at their own trip points. Not kept.
+
+Crossing rows judged over several values
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff sim ends a row line with the spread of the values when a run prints
+a figure more than once, and the crossings script's row pattern required the
+line to end at the corner name, so a missed row was reported as an
+unreadable line. The pattern now accepts the spread.
