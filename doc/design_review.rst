@@ -775,7 +775,70 @@ has no figure yet. The findings are listed in the following table.
 --------------------------------------------
 
 The changed buffer plan was read by one reviewer with the specification and
-the plan before it was built, by hand calculation.
+the plan before it was built, by hand calculation. The reviewer checked single
+device figures in ngspice operating points and ran no circuit simulation.
+The findings are listed in the following table. The buffer that the plan
+describes was tried in about thirty variants on the schematic and none met
+its rows (design failures section 17), so cml2cmos is still the AC-coupled
+inverter chain, and the covers below are the trial runs, not sign-off rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - An 8/0.3 regular-Vt pair at 330 uA sits deep in strong inversion,
+       so gm times the 900 Ohm load is only 1.39 to 1.85 over the corners
+       and the edge gain of 3 is out of reach.
+     - serious
+     - A wider pair in moderate inversion with a larger load.
+     - Trial runs at tt: a 16 and a 24 um pair with 900 Ohm loads and
+       0.8 mA gave an edge gain of 2.0 to 2.6. Not met.
+   * - B2
+     - The coupling capacitor passes only about 0.86 of the divider's
+       slope to the gates, so the pair's offset uses most of the 0.66 ps
+       a buffer and leaves under 9 mV for the later stages.
+     - serious
+     - A larger coupling capacitor and pair, and the budget written at
+       the gates.
+     - Trial runs: the gate slope was 0.78 to 0.81 of the pin slope with
+       128 fF. The larger capacitor was not tried.
+   * - B3
+     - A second stage with pfet diode loads crosses one pfet gate-source
+       voltage below vdd_clk, which spreads 0.44 V over the corners while
+       the inverter trip spreads 0.13 V, so the restoring inverters
+       decide single-ended again.
+     - serious
+     - Current-source loads held by common-mode feedback to a replica of
+       the restoring inverter.
+     - Trial runs: confirmed (the crossing lay 0.35 V under the trip at
+       slow-cold); the replica loop railed in its first form. Not met.
+   * - B4
+     - A diode-connected replica stacked on a mirror-gated tail puts two
+       current-setting devices in series, so one falls into triode.
+     - minor
+     - The replica's source on a res_high_po that carries a known current.
+     - Adopted in the trials (vcm about 1.12 V, tail 0.25 to 0.33 V).
+   * - B5
+     - The new buffers raise the vdd_clk load from about 7 to 11 mA and
+       lower slow-cold vdd_clk to about 1.32 V, and the rail rejection row
+       is judged at 6 mA.
+     - minor
+     - Rerun the rail rejection and every crossing on the loaded rail.
+     - Trial run at 10 mA: 27.6, 25.4 and 29.6 dB at tt, ss and ff. The
+       row stays at 6 mA, which covers the present rail load of about
+       4.8 mA.
+   * - B6
+     - 1.15 mA a latch does not fall on the tail mirror's 100 uA fingers.
+     - minor
+     - Whole fingers and the bias current left alone.
+     - The divider now runs 20 fingers, 2.0 mA a latch; divider.fmax_ghz
+       in signoff/cml_div2.toml.
 
 6.2 Rules of the logic bench disabled on a copy
 -----------------------------------------------
