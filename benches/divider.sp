@@ -45,10 +45,6 @@ xdqs     vdd_clk 0 q_p q_n dqs_p dqs_n cml2cmos
 xfbbuf   vdd_clk 0 i_p i_n fb_p  fb_n  cml2cmos
 xqdum    vdd_clk 0 q_p q_n qd_p  qd_n  cml2cmos
 
-cw_i_p   i_p   0 12f
-cw_i_n   i_n   0 12f
-cw_q_p   q_p   0 12f
-cw_q_n   q_n   0 12f
 cl_wck_p wck_p 0 50f
 cl_wck_n wck_n 0 50f
 cl_dqs_p dqs_p 0 50f

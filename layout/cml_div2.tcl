@@ -204,10 +204,11 @@ set latch_x  6.20
 set tail_y   0.00
 set clock_y  6.75
 set track_y  15.15
-set hold_y   25.55
-set load_y   33.70
+set hold_y   27.55
+set hold_w   8.0
+set load_y   37.70
 set bar_ys   {21.45 20.90 20.35 19.80}
-set top_y    39.20
+set top_y    43.20
 set mim_y    -10.75
 set bias_y   -24.15
 set decap_y  -25.35
@@ -317,7 +318,7 @@ foreach {side roles} $latches {
     set tag [expr {$side < 0 ? "i" : "q"}]
 
     # hold pair, track pair and clock pair
-    pair_array ${tag}_hold $x $hold_y 4 8 $side {A B B A} \
+    pair_array ${tag}_hold $x $hold_y $hold_w 8 $side {A B B A} \
         [dict get $roles hold] $wide4 0.5 [expr {$x - 3.4}] [expr {$x + 3.4}]
     pair_array ${tag}_track $x $track_y 4 8 $side {A B B A} \
         [dict get $roles track] $wide4 0.5 [expr {$x - 3.4}] [expr {$x + 3.4}]
@@ -326,16 +327,16 @@ foreach {side roles} $latches {
 
     # hold ring to track ring across the bars
     foreach offset {-3.67 3.67} {
-        vwire m1 [expr {$x + $offset}] [expr {$track_y + 4.2}] [expr {$hold_y - 4.2}] 0.35
+        vwire m1 [expr {$x + $offset}] [expr {$track_y + 4.2}] [expr {$hold_y - $hold_w / 2.0 - $ring_margin}] 0.35
     }
 
     # load resistors, the outer one on the negative output
     device ${tag}_loads sky130_fd_pr__res_high_po_2p85 $x $load_y 0 \
         w 2.85 l 1.4 nx 2 viagb 100
-    rect m1 [expr {$x - 3.2}] [expr {$hold_y + 4.2}] [expr {$x + 3.2}] [expr {$load_y - 3.345}]
+    rect m1 [expr {$x - 3.2}] [expr {$hold_y + $hold_w / 2.0 + $ring_margin}] [expr {$x + 3.2}] [expr {$load_y - 3.345}]
     foreach offset {-1.665 1.665} net [dict get $roles loads] {
         set xr [expr {$x - $side * $offset}]
-        rect m1 [expr {$xr - 1.405}] [expr {$load_y + 2.55}] [expr {$xr + 1.405}] 37.7
+        rect m1 [expr {$xr - 1.405}] [expr {$load_y + 2.55}] [expr {$xr + 1.405}] [expr {$load_y + 4.0}]
         track $side $net [expr {$load_y - 1.70}] 1
     }
 
@@ -361,7 +362,7 @@ foreach {side roles} $latches {
 }
 
 # vdd rail over the load resistors
-hwire m1 38.1 -10.0 10.0 1.0
+hwire m1 [expr {$load_y + 4.4}] -10.0 10.0 1.0
 
 # ---------------------------------------------------------------------------
 # Clock feed
@@ -462,7 +463,7 @@ foreach x {-17.0 -6.0 6.0 17.0} {
 # Ports, in the order of the schematic
 # ---------------------------------------------------------------------------
 
-label_port vdd   m1 0.0 38.1 1
+label_port vdd   m1 0.0 [expr {$load_y + 4.4}] 1
 label_port vss   m1 0.0 $vss_y 2
 label_port nbias m2 [expr {0.3 - $edge_x}] $bus_y 3
 label_port clk_p m4 [expr {0.3 - $edge_x}] $mim_y 4
