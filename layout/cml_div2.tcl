@@ -204,11 +204,11 @@ set latch_x  6.20
 set tail_y   0.00
 set clock_y  6.75
 set track_y  15.15
-set hold_y   27.55
-set hold_w   8.0
-set load_y   37.70
+set hold_y   26.55
+set hold_w   6.0
+set load_y   35.70
 set bar_ys   {21.45 20.90 20.35 19.80}
-set top_y    43.20
+set top_y    41.20
 set mim_y    -10.75
 set bias_y   -24.15
 set decap_y  -25.35

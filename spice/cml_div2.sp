@@ -32,10 +32,10 @@ xmmd1  i_n   q_n   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
 xmmd2  i_p   q_p   mtrk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
-xmmx1  i_n   i_p   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4
-+      ad=5.8 as=5.8 pd=41.45 ps=41.45                                      $ hold pair at 2x, 1x loses its state hot on 1.71 V
-xmmx2  i_p   i_n   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4
-+      ad=5.8 as=5.8 pd=41.45 ps=41.45                                      $ hold pair at 2x, 1x loses its state hot on 1.71 V
+xmmx1  i_n   i_p   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
++      ad=4.35 as=4.35 pd=31.45 ps=31.45                                    $ hold pair at 1.5x, 1x loses its state hot on 1.71 V, 2x slows the edges at ss
+xmmx2  i_p   i_n   mhld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
++      ad=4.35 as=4.35 pd=31.45 ps=31.45                                    $ hold pair at 1.5x, 1x loses its state hot on 1.71 V, 2x slows the edges at ss
 xmmc1  mtrk  ck_p  mtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
 xmmc2  mhld  ck_n  mtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
@@ -52,10 +52,10 @@ xmsd1  q_n   i_p   strk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
 xmsd2  q_p   i_n   strk  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ track pair, 16 um to steer 2.0 mA
-xmsx1  q_n   q_p   shld  vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4
-+      ad=5.8 as=5.8 pd=41.45 ps=41.45                                      $ hold pair at 2x, 1x loses its state hot on 1.71 V
-xmsx2  q_p   q_n   shld  vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4
-+      ad=5.8 as=5.8 pd=41.45 ps=41.45                                      $ hold pair at 2x, 1x loses its state hot on 1.71 V
+xmsx1  q_n   q_p   shld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
++      ad=4.35 as=4.35 pd=31.45 ps=31.45                                    $ hold pair at 1.5x, 1x loses its state hot on 1.71 V, 2x slows the edges at ss
+xmsx2  q_p   q_n   shld  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
++      ad=4.35 as=4.35 pd=31.45 ps=31.45                                    $ hold pair at 1.5x, 1x loses its state hot on 1.71 V, 2x slows the edges at ss
 xmsc1  strk  ck_n  stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
 +      ad=2.9 as=2.9 pd=21.45 ps=21.45                                      $ clock switch, 16 um for the tank load
 xmsc2  shld  ck_p  stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
