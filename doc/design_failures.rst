@@ -1057,6 +1057,36 @@ The cross-coupling bars ran q_n q_p i_n i_p, so each output had a 16 um bar
 next to its complement. The order q_n i_n q_p i_p took the complement
 coupling on I from 8.3 to 6.8 fF.
 
+Divider lost its state hot on the low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 2.0 mA a latch, 303 Ohm loads and a 1x (16 um) hold pair, the I latch of
+cml_div2 stayed balanced at the fast_hot and ss_low_rc crossings (1.71 V,
+125 C, low resistance and capacitance). Its differential output decayed from
+the start-up kick to below 1 uV, the outputs only rippled 0.03 to 0.05 V at the
+clock rate, and the cml bench failed at 4.4 and 4.8 GHz. The schematic fails in
+the same way, so the layout is not the cause. In the hold phase with the
+outputs balanced, the hold device carries about 1 mA into 271 Ohm (the low
+res_high_po at 125 C), and its gm of 5.5 to 6.0 mS gives a hold loop gain
+gm R of 1.37 to 1.39. At tt, ss and ff the same figure is 1.64 to 1.78, and the
+divider works. The lower load resistance at 2.0 mA had halved R against the
+earlier 562 Ohm design while the hold pair went from 2x to 1x, so the margin
+was gone where low resistance meets hot devices.
+
+The hold pair was set to 1.5x (24 um, four 6 um fingers a device), which gives
+a hold loop gain of 1.75 and 1.81 at the two crossings and 2.07 to 2.29 at the
+sign-off corners. A 2x pair (gain 2.0 to 2.1 at the crossings) also divided,
+but its extra output capacitance cut the extracted input slope at ss to
+9.46 mV/ps. With 1.5x the extracted input slope is 14.4, 10.6 and 17.8 mV/ps at
+tt, ss and ff, and both crossings divide at 4.4, 4.8 and 5.2 GHz.
+
+In the div bench the extracted divider counts 12 at fast_hot. At ss_low_rc the
+run with the extracted divider found no DC operating point by gmin or source
+stepping and stayed in the pseudo-transient operating point for more than
+17 minutes, so it was stopped and gave no count. With the schematic divider
+the same crossing counts 12 and meets every div row. This convergence stall is
+still open.
+
 Quad bench seed lost to its operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
