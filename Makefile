@@ -30,11 +30,18 @@ build/.deps: requirements.txt
 # ---------------------------------------------------------------------------
 # The run's own status file decides the plot. signoff's exit status also
 # counts rows that this bench alone cannot measure, so it is only reported.
+# signoff keeps the bench's output to itself until the run ends, so the
+# bench's progress lines are followed in its log while it runs.
 LOOP_OUT := build/loop/$(CORNER)
 LOOP_DIR := $(LOOP_OUT)/spec/loop/$(CORNER)
 
 loop: deps layout
-	$(SIM) loop --corner $(CORNER) -j 1 --out $(LOOP_OUT); echo $$? > build/loop_verdict
+	@rm -rf $(LOOP_OUT) && mkdir -p $(LOOP_OUT)
+	@echo "loop bench at $(CORNER), about 15 CPU minutes; progress from $(LOOP_DIR)/command.log"
+	@$(SIM) loop --corner $(CORNER) -j 1 --out $(LOOP_OUT) > build/loop_sim.log 2>&1 & sim=$$!; \
+	    tail -F -n +1 --pid=$$sim $(LOOP_DIR)/command.log 2>/dev/null | grep --line-buffered '^loop:'; \
+	    wait $$sim; echo $$? > build/loop_verdict
+	@cat build/loop_sim.log
 	@test -f $(LOOP_DIR)/loop_run.json || { \
 	    echo "loop run failed at $(CORNER), see $(LOOP_DIR)/command.log" >&2; exit 1; }
 	$(PYTHON) benches/pll.py --plot doc/lock_transient.png --from $(LOOP_DIR)

@@ -709,7 +709,7 @@ xcpp     vdd 0 up upb dn dnb trim4 trim3 trim2 trim1 trim0 low low
 +        ibias_cp vmid vtap_hi vtap_lo held_p cp_prop
 xcpi     vdd 0 up upb dn dnb trim4 trim3 trim2 trim1 trim0 low low
 +        ibias_cp vpre held_i cp_int
-vheldp   held_p    0          dc {vctl_ref}
+vheldp   held_p    0          dc {held_p:.6f}
 vheldi   held_i    0          dc {vctl_ref}
 
 .control
@@ -734,7 +734,9 @@ def _pulses(starts, high, width, edge):
     return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
 
 
-def pfd_deck(setup, clock_load):
+def pfd_deck(setup, clock_load, tap_level):
+    """PFD and pump charge over the offsets, with vctl_p held at the tap
+    level, so that no tap current through R_p adds to the pump's charge."""
     period = 1.0 / F_REF
     first = 2e-9
     starts = [first + index * period for index in range(len(PFD_OFFSETS))]
@@ -751,7 +753,8 @@ def pfd_deck(setup, clock_load):
                        netlist=setup.netlist)
     text += PFD_DECK.format(vdd=setup.vdd, clock_load=clock_load, ref_wave=ref_wave,
                             fb_wave=fb_wave,
-                            codes="\n".join(codes), vctl_ref=VCTL_REF, step=PFD_STEP,
+                            codes="\n".join(codes), vctl_ref=VCTL_REF, held_p=tap_level,
+                            step=PFD_STEP,
                             largest=PFD_LARGEST, stop=stop, data=data)
     run(setup, "pfd", text)
     names = ["time", "v(ref_in)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vdd_clk)",
@@ -831,6 +834,8 @@ def pfd_figures(wave, starts, vdd):
                          for size in TRANSFER
                          if -size >= offsets[0] and size <= offsets[-1]],
         "locked_offset": float(locked),
+        "even_charge_p": float(np.mean(prop[zero])),
+        "even_charge_i": float(np.mean(integral[zero])),
         "overlap": float(np.mean(overlaps[zero])),
         "ref_buf": float(np.mean(buffer)),
         "offsets": offsets.tolist(),

@@ -81,16 +81,43 @@ rref     ref_s    ref_in   50
 rfb      fb_s     fb_in    50
 
 * ---------------------------------------------------------------------------
-* Cases: trim code 18 and 31, vctl_i 0.45, 0.9 and 1.25 V (vwin_hi)
+* Cases: the codes that the logic picks at tt, ss and ff, the ends of the
+* DAC, and vctl_i at 0.45, 0.9 and 1.25 V (vwin_hi)
 * ---------------------------------------------------------------------------
-* Every case hangs on the same ibias_cp, so changing one case moves the others
-* by a few ps.
-x18lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo hi lo lo
-+        vp18lo vi18lo offset_chain
-x18md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo hi lo lo
-+        vp18md vi18md offset_chain
-x18hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo hi lo lo
-+        vp18hi vi18hi offset_chain
+* The logic's codes come from TRIM_PRODUCT over the D that the model counts,
+* and the D that the logic counts against it, at each corner (15 at tt, 13
+* and 14 at ss, 15 and 16 at ff). Every case hangs on the same ibias_cp, so
+* changing one case moves the others by a few ps.
+x08lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi lo lo lo lo
++        vp08lo vi08lo offset_chain
+x08md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi lo lo lo lo
++        vp08md vi08md offset_chain
+x08hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi lo lo lo lo
++        vp08hi vi08hi offset_chain
+x13lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi lo hi lo
++        vp13lo vi13lo offset_chain
+x13md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi lo hi lo
++        vp13md vi13md offset_chain
+x13hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi lo hi lo
++        vp13hi vi13hi offset_chain
+x14lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi lo lo
++        vp14lo vi14lo offset_chain
+x14md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi lo lo
++        vp14md vi14md offset_chain
+x14hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi lo lo
++        vp14hi vi14hi offset_chain
+x15lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi hi lo
++        vp15lo vi15lo offset_chain
+x15md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi hi lo
++        vp15md vi15md offset_chain
+x15hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi hi lo
++        vp15hi vi15hi offset_chain
+x16lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo lo lo
++        vp16lo vi16lo offset_chain
+x16md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo lo lo
++        vp16md vi16md offset_chain
+x16hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo lo lo
++        vp16hi vi16hi offset_chain
 x31lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi hi hi lo
 +        vp31lo vi31lo offset_chain
 x31md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi hi hi lo
@@ -98,15 +125,39 @@ x31md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi
 x31hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi hi hi lo
 +        vp31hi vi31hi offset_chain
 
-vp18lo   vp18lo   0        0.9
-vp18md   vp18md   0        0.9
-vp18hi   vp18hi   0        0.9
+vp08lo   vp08lo   0        0.9
+vp08md   vp08md   0        0.9
+vp08hi   vp08hi   0        0.9
+vp13lo   vp13lo   0        0.9
+vp13md   vp13md   0        0.9
+vp13hi   vp13hi   0        0.9
+vp14lo   vp14lo   0        0.9
+vp14md   vp14md   0        0.9
+vp14hi   vp14hi   0        0.9
+vp15lo   vp15lo   0        0.9
+vp15md   vp15md   0        0.9
+vp15hi   vp15hi   0        0.9
+vp16lo   vp16lo   0        0.9
+vp16md   vp16md   0        0.9
+vp16hi   vp16hi   0        0.9
 vp31lo   vp31lo   0        0.9
 vp31md   vp31md   0        0.9
 vp31hi   vp31hi   0        0.9
-vi18lo   vi18lo   0        0.45
-vi18md   vi18md   0        0.9
-vi18hi   vi18hi   0        1.25
+vi08lo   vi08lo   0        0.45
+vi08md   vi08md   0        0.9
+vi08hi   vi08hi   0        1.25
+vi13lo   vi13lo   0        0.45
+vi13md   vi13md   0        0.9
+vi13hi   vi13hi   0        1.25
+vi14lo   vi14lo   0        0.45
+vi14md   vi14md   0        0.9
+vi14hi   vi14hi   0        1.25
+vi15lo   vi15lo   0        0.45
+vi15md   vi15md   0        0.9
+vi15hi   vi15hi   0        1.25
+vi16lo   vi16lo   0        0.45
+vi16md   vi16md   0        0.9
+vi16hi   vi16hi   0        1.25
 vi31lo   vi31lo   0        0.45
 vi31md   vi31md   0        0.9
 vi31hi   vi31hi   0        1.25
@@ -120,7 +171,7 @@ set num_threads=1
 * Cycles 3 to 6 are integrated. Current into vi is charge taken off vctl_i.
 * Each run keeps its own plot (tran1, tran2), so both sets stay readable.
 tran 40p 31.01n 0 40p
-foreach case 18lo 18md 18hi 31lo 31md 31hi
+foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 16lo 16md 16hi 31lo 31md 31hi
   meas tran q0_$case integ i(vi$case) from=11n to=31n
 end
 meas tran vdd_clk_v avg v(vdd_clk) from=11n to=31n
@@ -128,7 +179,7 @@ print vdd_clk_v
 
 alter @vfb[pulse] = [ 0 $&vsup 1.04n 40p 40p 2.46n 5n ]
 tran 40p 31.01n 0 40p
-foreach case 18lo 18md 18hi 31lo 31md 31hi
+foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 16lo 16md 16hi 31lo 31md 31hi
   meas tran q1_$case integ i(vi$case) from=11n to=31n
 end
 
@@ -136,7 +187,7 @@ end
 * Offset of zero net charge, fb after ref counted positive
 * ---------------------------------------------------------------------------
 let int_offset_ps = 0
-foreach case 18lo 18md 18hi 31lo 31md 31hi
+foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 16lo 16md 16hi 31lo 31md 31hi
   let q0 = tran1.q0_$case
   let q1 = q1_$case
   let offset = -40*q0/(q1 - q0)

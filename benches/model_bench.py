@@ -69,7 +69,7 @@ def characterise_corner(header, netlist, workdir, vdd, corner, step_only=False):
 
     # the PFD on the clock rail as the loaded core has it
     load, resistance = characterise.rail_line(nodes["rail_loads"], delays["vdd_clk"])
-    pfd = characterise.pfd_deck(setup, load)
+    pfd = characterise.pfd_deck(setup, load, nodes["vmid"])
 
     prop = currents["prop_up"][characterise.PFD_CODE] + currents["prop_dn"][characterise.PFD_CODE]
     gain = -pfd["charge_slope"] / (0.5 * prop)
@@ -100,7 +100,9 @@ def characterise_corner(header, netlist, workdir, vdd, corner, step_only=False):
                 "transfer": {"offset": [size for size, _ in pfd["charge_pairs"]],
                              "width": [-charge / (0.5 * prop)
                                        for _, charge in pfd["charge_pairs"]]},
-                "locked_offset": pfd["locked_offset"]},
+                "locked_offset": pfd["locked_offset"],
+                "even_charge_p": pfd["even_charge_p"],
+                "even_charge_i": pfd["even_charge_i"]},
         "delay": {"fb_path": delays["cml_div2"] + delays["fb_buffer"] + delays["fb_divider"],
                   "ref_buf": delays["ref_buf"],
                   "cml_div2": delays["cml_div2"], "fb_buffer": delays["fb_buffer"],
@@ -274,6 +276,8 @@ def report(params, workdir):
                 ("pfd_chord_gain", params["pfd"]["chord_gain"]),
                 ("pfd_locked_offset_ps", params["pfd"]["locked_offset"] * 1e12),
                 ("pfd_overlap_ps", params["pfd"]["overlap"] * 1e12),
+                ("even_charge_p_fc", params["pfd"]["even_charge_p"] * 1e15),
+                ("even_charge_i_fc", params["pfd"]["even_charge_i"] * 1e15),
                 ("r_p_kohm", params["r_p"] / 1e3),
                 ("r_tap_ohm", params["r_tap"]),
                 ("c_vctl_p_pf", params["c_vctl_p"] * 1e12),

@@ -21,6 +21,7 @@ sys.path.insert(1, ROOT)
 from measure import (MeasureError, average_power, correction,  # noqa: E402
                      crossings, diff_frequency, edge_errors, judge_lock_phase,
                      ngspice_failed, read_wrdata, step_agreement, vco_counts)
+from model import calibrate  # noqa: E402
 from model import params as parameter_set  # noqa: E402
 from simulate import SPICEINIT, run_ngspice  # noqa: E402
 
@@ -36,11 +37,6 @@ F_TARGET       = F_REF * DIVIDE
 VCTL_MID       = 0.9
 BANDS          = 8
 SHOWN_LEVELS   = [0.45, 0.9, 1.35]
-
-UNIT_CURRENT   = 28e-6        # proportional pump current per trim step (A)
-TARGET_GAIN    = 500e-6 * 200e6   # I_p times |K_p| (A Hz/V)
-CODE_MIN       = 8
-CODE_MAX       = 31
 
 # A dead integral path leaves about 90 ps of static error from this start,
 # which fails lock_ok, so the offset must stay.
@@ -73,8 +69,17 @@ SHORT_CYCLES   = 10
 SHORT_ERROR    = 100e-12      # ref edge ahead of the fb edge at enable
 POWER_CYCLES   = 8
 VCO_WINDOW     = 8 * T_REF
+# The varactor gates are AC-coupled with a time constant near 40 ns, so the
+# ten cycles start only after they have settled at the running tank level.
+LONG_PREROLL   = 150e-9
+START_PERIODS  = 4            # reference periods before pfd_en that give the start frequency
+START_REACH    = 3e6          # start frequency against F_TARGET (Hz)
+TWIN_GAP       = 1e-12        # fb edges before pfd_en, closed run against its twin
+TWIN_SHARE     = 0.2          # loop correction against the model's, as a share
+NEVER          = 1.0          # enable time of a run whose PFD stays off (s)
 
-CORE_VECTORS   = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)", "v(xcore.vctl_p)",
+CORE_VECTORS   = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.fb_div12)",
+                  "v(xcore.vctl_i)", "v(xcore.vctl_p)",
                   "v(xcore.tank_p)", "v(xcore.tank_n)", "v(xcore.vdd_clk)",
                   "v(xcore.vgate)", "i(vsupply)", "v(xcore.up)", "v(xcore.dn)",
                   "v(xcore.xvco.gi_p)", "v(xcore.xcpi.dummy)", "v(xcore.vmid)"]
@@ -83,6 +88,13 @@ SETTLE_VECTORS = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)", "v(xcore.vct
                   "v(xcore.dn)", "v(xcore.xcpi.dummy)", "v(xcore.vmid)"]
 SETTLE_JUDGED  = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)",
                   "v(xcore.xosc.phase)", "v(xcore.vdd_clk)"]
+
+
+def say(text):
+    """A progress line on stderr; it holds no 'name = number' pair, so
+    signoff never reads it as a figure."""
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -213,24 +225,28 @@ def write_deck(path, tag, setup, ref_delay, enable, stop=None, data=None):
 # Preset from the corner's parameter set
 # ---------------------------------------------------------------------------
 
-def trim_for(k_p):
-    """Trim code that brings I_p times |K_p| nearest its target."""
-    if k_p == 0.0:
-        raise MeasureError("proportional varactor shows no gain")
-    trim = int(round(TARGET_GAIN / (UNIT_CURRENT * abs(k_p))))
-    return min(max(trim, CODE_MIN), CODE_MAX)
+def logic_trim(params, band, logic=None):
+    """The logic's trim code for the D that the model counts in band, and D."""
+    logic = calibrate.logic_parameters() if logic is None else logic
+    _, _, d_count = calibrate.gain_count(params, band, logic)
+    trim = calibrate.trim_code(d_count, logic)
+    if trim is None:
+        raise MeasureError(f"D = {d_count} lies outside the trim DAC's range")
+    return trim, d_count
 
 
-def preset_from_params(params):
-    """Band, trim, the vctl_i that tunes the band to F_TARGET, and the
-    local gains there, all from the tables the characterisation measured."""
+def preset_from_params(params, logic=None):
+    """Band, the logic's trim, the vctl_i that tunes the band to F_TARGET,
+    and the local gains there, all from the tables the characterisation
+    measured."""
     band = parameter_set.lock_band(params, F_TARGET)
     vctl_tuned = parameter_set.lock_voltage(params, band, F_TARGET)
     k_p = parameter_set.k_p(params, band, vctl_tuned, params["vmid"])
     oscillator = parameter_set.Oscillator(params)
     table = np.array([[oscillator(code, level, VCTL_MID) for level in SHOWN_LEVELS]
                       for code in range(BANDS)])
-    return {"band": band, "trim": trim_for(k_p), "vctl_i_tuned": vctl_tuned,
+    trim, d_count = logic_trim(params, band, logic)
+    return {"band": band, "trim": trim, "d_count": d_count, "vctl_i_tuned": vctl_tuned,
             "k_i_local": parameter_set.k_i(params, band, vctl_tuned), "k_p": k_p,
             "k_i": (table[band][-1] - table[band][0]) / (SHOWN_LEVELS[-1] - SHOWN_LEVELS[0]),
             "band_table": table}
@@ -319,7 +335,7 @@ def pre_roll(setup, workdir, tag):
         raise MeasureError("no feedback edge after the pre-roll")
     enable = float(chosen[0]) - T_REF / 2
     rail = wave["v(xcore.vdd_clk)"][wave["time"] > PREROLL / 2]
-    return {"fb_edge": float(chosen[0]), "enable": enable,
+    return {"fb_edge": float(chosen[0]), "fb_last": float(steady[-1]), "enable": enable,
             "ref_buf_delay": float(np.mean(late % T_REF)),
             "f_vco": DIVIDE / float(np.mean(np.diff(steady))),
             "vdd_clk": float(np.mean(rail)),
@@ -342,6 +358,7 @@ def find_preset(setup, workdir, first=None):
         if step == 0 and first is not None:
             roll = first
         else:
+            say(f"{setup.get('label', 'preset')}: preset pre-roll {step + 1} from vctl_i {start:.4f} V")
             roll = pre_roll(setup, workdir, f"preroll{step}")
         tried.append((start, roll["f_vco"]))
         if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 1e-4:
@@ -369,6 +386,7 @@ def fit_rail(setup, params, workdir):
     setup["vctl_i_start"] = setup["vctl_i_tuned"] + START_OFFSET
     for step in range(PRESET_STEPS):
         write_standin(setup, params, load)
+        say(f"settling run: clock rail pre-roll {step + 1}, stand-in load {1e3 * load:.2f} mA")
         roll = pre_roll(setup, workdir, f"rail{step}")
         miss = roll["vdd_clk"] - rail["voltage"]
         if abs(miss) <= RAIL_TOLERANCE:
@@ -493,6 +511,9 @@ def settle_run(setup, params, workdir):
                                                          wave["v(xcore.vctl_i)"]))
                 check_start(setup["vctl_i_enable"], setup["vctl_i_preset"], f_vco, intended)
             settle = judged(wave, enable, SETTLE_CYCLES)
+            reached = 1e9 * (float(wave["time"][-1]) - enable)
+            say(f"settling run: piece {index + 1} to {reached:.0f} ns after pfd_en, "
+                f"lock over {SETTLE_CYCLES} cycles {'held' if settle['ok'] else 'not yet held'}")
             if settle["ok"]:
                 break
         run.command(f"wrdata {data} {' '.join(SETTLE_VECTORS)}")
@@ -541,56 +562,166 @@ def settle_run(setup, params, workdir):
 # Ten reference cycles on transistors, started in lock
 # ---------------------------------------------------------------------------
 
-def short_run(setup, workdir):
-    roll = find_preset(setup, workdir)
-    enable = roll["enable"]
-    ref_delay = (roll["fb_edge"] - SHORT_ERROR - roll["ref_buf_delay"]) % T_REF
-    deck = os.path.join(workdir, "short.sp")
-    data = os.path.join(workdir, "short.txt")
-    stop = off_grid(enable + (SHORT_CYCLES + 1) * T_REF)
-    write_deck(deck, "ten cycles on transistors", setup, ref_delay=ref_delay,
-               enable=enable, stop=stop, data=data)
-    run_ngspice(deck, os.path.join(workdir, "short.log"), workdir)
+def window_frequency(time, vp, vn, start, stop):
+    """Frequency of a differential signal from its rising zero crossings
+    between start and stop."""
+    edges = crossings(time, np.asarray(vp) - np.asarray(vn), 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} oscillator crossings between {1e9 * start:.2f} "
+                           f"and {1e9 * stop:.2f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
-    wave = read_wrdata(data, ["time"] + CORE_VECTORS)
+
+def window_mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {1e9 * start:.2f} and {1e9 * stop:.2f} ns")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def edges_per_period(ref_edges, edges, period):
+    """Number of edges in the reference period centred on each ref edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if ref_edges.size == 0:
+        raise MeasureError("no reference edges to count against")
+    low = np.searchsorted(edges, ref_edges - period / 2, side="left")
+    high = np.searchsorted(edges, ref_edges + period / 2, side="left")
+    return high - low
+
+
+def drift_removed(closed, twin):
+    """Movement of each error from the first, less the twin's own."""
+    closed = np.asarray(closed, dtype=float)
+    twin = np.asarray(twin, dtype=float)
+    if closed.size != twin.size or closed.size < 3:
+        raise MeasureError(f"{closed.size} closed and {twin.size} twin errors")
+    return (closed - closed[0]) - (twin - twin[0])
+
+
+def twin_agreement(closed, twin, model, model_open):
+    """The loop's own correction on transistors and in the model, each with
+    its free-running twin removed: both corrections towards zero (s) and
+    the largest gap between them in percent of the model's."""
+    measured = drift_removed(closed, twin)
+    modelled = drift_removed(model, model_open)
+    if measured.size != modelled.size:
+        raise MeasureError(f"{measured.size} measured and {modelled.size} modelled errors")
+    sign = np.sign(closed[0])
+    if sign == 0.0:
+        raise MeasureError("the run starts at zero error, so no correction can show")
+    moved = float(-sign * measured[-1])
+    model_moved = float(-sign * modelled[-1])
+    if model_moved <= 0.0:
+        raise MeasureError("the model does not correct its start error")
+    gap = float(np.max(np.abs(measured - modelled)))
+    return moved, model_moved, 100.0 * gap / model_moved
+
+
+def core_run(setup, workdir, name, title, ref_delay, enable, stop):
+    deck = os.path.join(workdir, f"{name}.sp")
+    data = os.path.join(workdir, f"{name}.txt")
+    write_deck(deck, title, setup, ref_delay=ref_delay, enable=enable, stop=stop, data=data)
+    run_ngspice(deck, os.path.join(workdir, f"{name}.log"), workdir)
+    return read_wrdata(data, ["time"] + CORE_VECTORS)
+
+
+def long_start(roll):
+    """Enable time and reference delay for a run whose PFD stays off for
+    LONG_PREROLL, from the frequency and fb edges of a short pre-roll: the
+    reference must lead the first fb edge after pfd_en by SHORT_ERROR.
+    The frequency still moves a little while the varactor gates settle,
+    so the error at pfd_en lands within some tens of ps of SHORT_ERROR."""
+    period = DIVIDE / roll["f_vco"]
+    count = np.ceil((LONG_PREROLL + T_REF / 2 - roll["fb_last"]) / period)
+    predicted = roll["fb_last"] + count * period
+    ref_delay = (predicted - SHORT_ERROR - roll["ref_buf_delay"]) % T_REF
+    return predicted - T_REF / 2, ref_delay
+
+
+def short_run(setup, workdir):
+    """The ten cycles and their twin with pfd_en held low, one deck that
+    differs only in its enable time, so that both share every step up to
+    pfd_en."""
+    roll = find_preset(setup, workdir)
+    enable, ref_delay = long_start(roll)
+    stop = off_grid(enable + (SHORT_CYCLES + 1) * T_REF)
+    say(f"ten cycles: closed run and its twin with pfd_en held low, side by side, "
+        f"pfd_en at {1e9 * enable:.1f} ns")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        closed = pool.submit(core_run, setup, workdir, "short", "ten cycles on transistors",
+                             ref_delay, enable, stop)
+        paired = pool.submit(core_run, setup, workdir, "twin", "ten cycles, PFD-off twin",
+                             ref_delay, NEVER, stop)
+        wave, twin = closed.result(), paired.result()
+    fb_twin = crossings(twin["time"], twin["v(xcore.fb)"], edge_level(twin))
     time = wave["time"]
-    vctl_i_enable = float(np.interp(enable, time, wave["v(xcore.vctl_i)"]))
-    check_start(vctl_i_enable, setup["vctl_i_preset"], roll["f_vco"], roll["intended"])
     level = edge_level(wave)
+    fb_edges = crossings(time, wave["v(xcore.fb)"], level)
+
+    # same start as the twin, at a frequency measured just before pfd_en
+    before = (enable - START_PERIODS * T_REF, enable)
+    shown = fb_edges[(fb_edges > before[0]) & (fb_edges < before[1])]
+    twin_shown = fb_twin[(fb_twin > before[0]) & (fb_twin < before[1])]
+    if shown.size == 0 or shown.size != twin_shown.size:
+        raise MeasureError(f"{shown.size} fb edges before pfd_en in the closed run, "
+                           f"{twin_shown.size} in its twin")
+    twin_gap = float(np.max(np.abs(shown - twin_shown)))
+    f_start = window_frequency(time, wave["v(xcore.tank_p)"], wave["v(xcore.tank_n)"],
+                               *before)
+    f_twin = window_frequency(twin["time"], twin["v(xcore.tank_p)"],
+                              twin["v(xcore.tank_n)"], *before)
+    if abs(f_start - F_TARGET) > START_REACH:
+        raise MeasureError(f"the ten cycles start {1e-6 * (f_start - F_TARGET):.3f} MHz "
+                           f"from lock, more than {1e-6 * START_REACH:.0f} MHz")
+
     ref_edges = crossings(time, wave["v(xcore.ref)"], level)
     ref_edges = ref_edges[(ref_edges > enable) & (ref_edges < time[-1] - T_REF / 2)]
     if ref_edges.size < SHORT_CYCLES:
         raise MeasureError(f"{ref_edges.size} reference edges in the ten-cycle run")
     ref_edges = ref_edges[:SHORT_CYCLES]
-    errors, slips = edge_errors(ref_edges, crossings(time, wave["v(xcore.fb)"], level))
+    errors, slips = edge_errors(ref_edges, fb_edges)
+    twin_errors, _ = edge_errors(ref_edges, fb_twin)
     vco = wave["v(xcore.tank_p)"] - wave["v(xcore.tank_n)"]
     counts = vco_counts(ref_edges, crossings(time, vco, 0.0))
+    divided = edges_per_period(ref_edges, crossings(time, wave["v(xcore.fb_div12)"], level),
+                               T_REF)
     moved, largest_step = correction(errors)
-    # The correction itself moves the VCO by a few hundredths of a period
-    # each cycle, so the count is judged to the nearest whole period here.
-    count_ok = int(np.all(np.abs(counts - DIVIDE) < 0.5))
     stop = float(ref_edges[-1])
     figures = {
-        "short_count_ok": count_ok,
+        # The correction itself moves the VCO by a few hundredths of a
+        # period each cycle, so the count is judged to the nearest period.
+        "short_count_ok": int(np.all(np.abs(counts - DIVIDE) < 0.5)),
+        "short_div12_ok": int(np.all(divided == 1)),
         "short_sign_ok": int(moved > 0.0 and slips == 0),
         "short_moved_ps": 1e12 * moved,
+        "twin_moved_ps": 1e12 * float(np.sign(errors[0]) * (twin_errors[0] - twin_errors[-1])),
+        "twin_gap_ps": 1e12 * twin_gap,
         "short_first_error_ps": 1e12 * float(errors[0]),
         "short_last_error_ps": 1e12 * float(errors[-1]),
         "short_largest_step_ps": 1e12 * largest_step,
         "short_count_error": float(np.max(np.abs(counts - DIVIDE))),
         "short_slips": slips,
-        "short_start_offset_mhz": 1e-6 * (roll["f_vco"] - F_TARGET),
+        "short_start_offset_mhz": 1e-6 * (f_start - F_TARGET),
+        "twin_start_offset_mhz": 1e-6 * (f_twin - F_TARGET),
+        "short_preroll_ns": 1e9 * enable,
+        "gate_offset_mv": 1e3 * (window_mean(time, wave["v(xcore.xvco.gi_p)"], *before)
+                                 - window_mean(time, wave["v(xcore.vgate)"], *before)),
         "power_mw": 1e3 * average_power(time, wave["i(vsupply)"], setup["vdd"],
                                         stop - POWER_CYCLES * T_REF, stop),
         "vco_ghz": 1e-9 * diff_frequency(time, wave["v(xcore.tank_p)"],
                                          wave["v(xcore.tank_n)"], stop - VCO_WINDOW),
-        "vctl_i_short_v": setup["vctl_i_preset"],
+        "vctl_i_short_v": float(np.interp(enable, time, wave["v(xcore.vctl_i)"])),
         "k_i_core_mhz_per_v": 1e-6 * setup["k_i_core"],
         "short_preset_steps": setup["preset_steps"],
     }
-    start = {"vctl_i": vctl_i_enable, "frequency": roll["f_vco"],
+    if twin_gap > TWIN_GAP:
+        raise MeasureError(f"fb edges before pfd_en lie {1e12 * twin_gap:.2f} ps from the "
+                           f"twin's, more than {1e12 * TWIN_GAP:.1f} ps")
+    start = {"vctl_i": figures["vctl_i_short_v"], "frequency": f_start,
              "vctl_p": float(np.interp(enable, time, wave["v(xcore.vctl_p)"]))}
-    return figures, errors, start
+    return figures, errors, twin_errors, start
 
 
 # ---------------------------------------------------------------------------
@@ -618,12 +749,13 @@ def varactor_loads(setup, params):
                                  params["vmid"])
 
 
-def modelled_errors(setup, params, errors, start):
+def modelled_errors(setup, params, errors, start, enabled=True):
     """The model's PFD errors from a run's own start, as many as the run's."""
     from model.response import step_errors
 
     return step_errors(params, setup["band"], setup["trim"], start["vctl_i"],
-                       start["vctl_p"], start["frequency"], float(errors[0]), errors.size)
+                       start["vctl_p"], start["frequency"], float(errors[0]), errors.size,
+                       enabled)
 
 
 def compare_with_model(setup, params, errors, start):
@@ -646,7 +778,7 @@ def compare_with_model(setup, params, errors, start):
     omega_p, omega_n, residual = fits["deck"]
     model_p, model_n, model_residual = fits["model"]
     return {
-        "agree_pct": step_agreement(errors, modelled, LOCK_CYCLES),
+        "settle_agree_pct": step_agreement(errors, modelled, LOCK_CYCLES),
         "wp_ratio": model_p / omega_p,
         "wn_ratio": omega_n / model_n,
         "fit_wp_mrad_s": 1e-6 * omega_p,
@@ -662,11 +794,18 @@ def compare_with_model(setup, params, errors, start):
     }
 
 
-def short_model(setup, params, errors, start):
-    """The model's own correction over the ten cycles from the same start."""
+def short_model(setup, params, errors, twin_errors, start):
+    """The ten cycles against the model from the same start, each with its
+    PFD-off twin removed."""
     modelled = modelled_errors(setup, params, errors, start)
-    return {"short_model_moved_ps": 1e12 * correction(modelled)[0],
-            "short_model_last_error_ps": 1e12 * float(modelled[-1])}
+    drift = modelled_errors(setup, params, errors, start, enabled=False)
+    moved, model_moved, agreement = twin_agreement(errors, twin_errors, modelled, drift)
+    return {"agree_pct": agreement,
+            "short_twin_ok": int(abs(moved - model_moved) <= TWIN_SHARE * model_moved),
+            "short_net_moved_ps": 1e12 * moved,
+            "short_model_moved_ps": 1e12 * model_moved,
+            "short_model_last_error_ps": 1e12 * float(modelled[-1]),
+            "short_model_drift_ps": 1e12 * float(drift[0] - drift[-1])}
 
 
 # ---------------------------------------------------------------------------
@@ -686,17 +825,17 @@ def write_csv(path, wave, ref_edges, errors, enable):
                              f"{vctl_i[index]:.5f}", f"{vctl_p[index]:.5f}"])
 
 
-def read_errors(path, least):
+def read_errors(path, least, column="error_ps"):
     errors = []
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
-            errors.append(1e-12 * float(row["error_ps"]))
+            errors.append(1e-12 * float(row[column]))
     if len(errors) < least:
         raise MeasureError(f"{path}: {len(errors)} cycles, need {least}")
     return np.asarray(errors)
 
 
-def plot(path, wave, errors, short_errors, enable, title):
+def plot(path, wave, errors, short_errors, twin_errors, enable, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -711,6 +850,8 @@ def plot(path, wave, errors, short_errors, enable, title):
                  label="settling run, behavioural oscillator and dividers")
     axes[0].plot(np.arange(len(short_errors)), 1e12 * short_errors, "o-",
                  markersize=3, label="ten cycles, every block on transistors")
+    axes[0].plot(np.arange(len(twin_errors)), 1e12 * twin_errors, "x:", markersize=3,
+                 label="their twin with pfd_en held low")
     axes[0].axhline(50, color="grey", linewidth=0.5)
     axes[0].axhline(-50, color="grey", linewidth=0.5)
     axes[0].set_xlabel("reference cycle after pfd_en")
@@ -737,15 +878,17 @@ def replot(folder, path):
     wave = read_wrdata(os.path.join(folder, "loop.txt"), ["time"] + SETTLE_VECTORS)
     errors = read_errors(os.path.join(folder, "loop_errors.csv"), LOCK_CYCLES)
     short_errors = read_errors(os.path.join(folder, "short_errors.csv"), SHORT_CYCLES)
-    plot(path, wave, errors, short_errors, float(run["enable"]), run["title"])
+    twin_errors = read_errors(os.path.join(folder, "short_errors.csv"), SHORT_CYCLES,
+                              "twin_error_ps")
+    plot(path, wave, errors, short_errors, twin_errors, float(run["enable"]), run["title"])
 
 
-def write_short_csv(path, errors):
+def write_short_csv(path, errors, twin_errors):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "error_ps"])
-        for index, error in enumerate(errors):
-            writer.writerow([index, f"{1e12 * error:.3f}"])
+        writer.writerow(["cycle", "error_ps", "twin_error_ps"])
+        for index, (error, twin) in enumerate(zip(errors, twin_errors)):
+            writer.writerow([index, f"{1e12 * error:.3f}", f"{1e12 * twin:.3f}"])
 
 
 # ---------------------------------------------------------------------------
@@ -788,9 +931,10 @@ def both_runs(setup, params):
     """The settling run and the ten transistor cycles, side by side."""
     workdir = setup["workdir"]
     setup["c_var_i"], setup["c_var_p"] = varactor_loads(setup, params)
-    settling = dict(setup, kind="settle", core=os.path.join(workdir, "settle_core.sp"))
+    settling = dict(setup, kind="settle", core=os.path.join(workdir, "settle_core.sp"),
+                    label="settling run")
     short = dict(setup, kind="core", core=os.path.join(ROOT, "spice", "pll_core.sp"),
-                 start_offset=0.0)
+                 start_offset=0.0, label="ten cycles")
     os.makedirs(os.path.join(workdir, "short"), exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(settle_run, settling, params, workdir)
@@ -823,6 +967,7 @@ def main():
         except (MeasureError, OSError, ValueError, KeyError) as failure:
             print(f"pll.py: {failure}", file=sys.stderr)
             return 1
+        say(f"plot written to {arguments.plot}")
         return 0
     if not arguments.loop:
         parser.error("choose --loop, --model or --from")
@@ -838,12 +983,15 @@ def main():
         status = os.path.join(setup["workdir"], "loop_run.json")
         if os.path.exists(status):
             os.remove(status)
+        say(f"characterisation of the step-response model at {setup['corner']}")
         params = characterise(setup)
         parameter_set.save(params, os.path.join(setup["workdir"], "model_params.json"))
         setup.update(preset_from_params(params))
+        say(f"characterisation done: band {setup['band']}, D {setup['d_count']} "
+            f"counted on the model, trim {setup['trim']} by the logic's rule")
         settled, shortened, short = both_runs(setup, params)
         figures, wave, ref_edges, errors, enable, start = settled
-        short_figures, short_errors, short_start = shortened
+        short_figures, short_errors, twin_errors, short_start = shortened
     except (MeasureError, OSError, subprocess.SubprocessError) as failure:
         print(f"pll.py: {failure}", file=sys.stderr)
         return 1
@@ -851,33 +999,44 @@ def main():
         print(f"pll.py: {type(failure).__name__}: {failure}", file=sys.stderr)
         return 1
 
-    # lock on the two runs together
     figures.update(short_figures)
-    figures = dict({"lock_ok": int(figures["settle_lock_ok"] and figures["short_count_ok"]
-                                   and figures["short_sign_ok"])}, **figures)
-    figures.update(band=setup["band"], trim=setup["trim"],
+    figures.update(band=setup["band"], trim=setup["trim"], d_count=setup["d_count"],
                    vctl_i_tuned_v=setup["vctl_i_tuned"],
                    k_p_mhz_per_v=1e-6 * setup["k_p"], k_i_mhz_per_v=1e-6 * setup["k_i"])
 
+    # The twin check needs the model, so lock_ok stays 0 when the model
+    # cannot follow the ten cycles.
+    say("model from the same starts as both runs")
     comparison = "the integral path is held" if setup["hold"] else None
     if comparison is None:
         try:
             figures.update(compare_with_model(setup, params, errors, start))
-            figures.update(short_model(short, params, short_errors, short_start))
         except Exception as failure:  # noqa: BLE001, the model's own errors
-            comparison = f"{type(failure).__name__}: {failure}"
+            comparison = f"settling run, {type(failure).__name__}: {failure}"
+    try:
+        figures.update(short_model(short, params, short_errors, twin_errors, short_start))
+    except Exception as failure:  # noqa: BLE001, the model's own errors
+        figures["short_twin_ok"] = 0
+        comparison = f"ten cycles, {type(failure).__name__}: {failure}"
     if comparison:
         print(f"pll.py: no model comparison, {comparison}", file=sys.stderr)
+
+    # lock on the two runs together
+    figures = dict({"lock_ok": int(figures["settle_lock_ok"] and figures["short_count_ok"]
+                                   and figures["short_div12_ok"] and figures["short_sign_ok"]
+                                   and figures["short_twin_ok"])}, **figures)
 
     kind = netlist_kind(setup["netlist"])
     if setup["hold"]:
         kind += ", int_hold high"
     write_csv(os.path.join(setup["workdir"], "loop_errors.csv"), wave, ref_edges,
               errors, enable)
-    write_short_csv(os.path.join(setup["workdir"], "short_errors.csv"), short_errors)
+    write_short_csv(os.path.join(setup["workdir"], "short_errors.csv"), short_errors,
+                    twin_errors)
     title = f"dilcpll lock transient, {setup['corner']}, {kind}"
     if arguments.plot:
-        plot(arguments.plot, wave, errors, short_errors, enable, title)
+        plot(arguments.plot, wave, errors, short_errors, twin_errors, enable, title)
+        say(f"plot written to {arguments.plot}")
     figures["cpu_s"] = cpu_seconds()
 
     print(f"# netlist: {kind}")
@@ -885,12 +1044,17 @@ def main():
           "behavioural, fitted to this corner's block decks; every other block on "
           "transistors (settle_*, settled*, loop_cycles, offsets, errors, comparison)")
     print("# short run: ten reference cycles with every block on transistors, started "
-          "at the lock frequency (short_*, power_mw, vco_ghz)")
+          f"at the lock frequency after {1e9 * LONG_PREROLL:.0f} ns with pfd_en low, and "
+          "its twin with pfd_en held low from the same start (short_*, twin_*, power_mw, "
+          "vco_ghz, agree_pct)")
+    print(f"# trim {setup['trim']} from the logic's rule for D = {setup['d_count']} "
+          f"counted on the model in band {setup['band']}")
     for band in range(BANDS):
         row = " ".join(f"{1e-9 * freq:.4f}" for freq in setup["band_table"][band])
         print(f"# band {band} at vctl_i 0.45 0.9 1.35 V: {row} GHz")
     print("# short run errors (ps): " + " ".join(f"{1e12 * value:.1f}"
                                                 for value in short_errors))
+    print("# twin errors (ps): " + " ".join(f"{1e12 * value:.1f}" for value in twin_errors))
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")

@@ -10,8 +10,12 @@ import sys
 import numpy as np
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
+sys.path.insert(1, ROOT)
 from measure import MeasureError, read_wrdata  # noqa: E402
+from model import calibrate  # noqa: E402
+from model import params as parameter_set  # noqa: E402
 from simulate import run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -29,10 +33,7 @@ TUNE_BANDS     = (2, 3, 4, 5)
 K_STEP         = 0.1          # half-width of the K_i chord about mid-range (V)
 KP_STEP        = 0.05         # half-width of the K_p difference about vmid (V)
 
-UNIT_CURRENT   = 28e-6        # proportional pump current per trim step (A)
-TARGET_GAIN    = 500e-6 * 200e6   # I_p times |K_p|, as the trim aims (A Hz/V)
-CODE_MIN       = 8
-CODE_MAX       = 31
+CASES          = os.path.join(ROOT, "tests", "cases")
 
 TANK_COMMON    = 0.61         # running common mode of the tank (V)
 CLOCK_LOAD     = 230.0        # stands in for about 6 mA of buffers and dividers on vdd_clk (Ohm)
@@ -151,12 +152,20 @@ def crossing_voltage(v_low, f_low, v_high, f_high, target):
     return v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
 
 
-def trim_code(k_p):
-    """Trim code that sets I_p times |K_p| to the target, within the DAC range."""
-    if k_p == 0.0 or not np.isfinite(k_p):
-        raise MeasureError(f"K_p of {k_p} Hz/V gives no trim")
-    code = int(round(TARGET_GAIN / (UNIT_CURRENT * abs(k_p))))
-    return min(max(code, CODE_MIN), CODE_MAX)
+def logic_trim(corner, cases=CASES, logic=None):
+    """The logic's trim code at a corner, TRIM_PRODUCT over the D that the
+    model counts on the corner's recorded parameter set, which the logic
+    bench runs against too. Returns the code, D and the file."""
+    path = os.path.join(cases, f"logic_params_{corner}.json")
+    params = parameter_set.load(path)
+    if params["corner"] != corner:
+        raise MeasureError(f"{path} holds corner {params['corner']}, not {corner}")
+    logic = calibrate.logic_parameters() if logic is None else logic
+    _, _, d_count = calibrate.gain_count(params, params["vco"]["p_band"], logic)
+    code = calibrate.trim_code(d_count, logic)
+    if code is None:
+        raise MeasureError(f"D = {d_count} at {corner} lies outside the trim DAC's range")
+    return code, d_count, path
 
 
 # ---------------------------------------------------------------------------
@@ -428,7 +437,7 @@ def environment():
 def main():
     setup = environment()
     setup.update(tune(setup))
-    setup["trim"] = trim_code(setup["k_p"])
+    setup["trim"], d_count, source = logic_trim(setup["corner"])
 
     offset, charges, search_ripple, tap = search_offset(setup)
     wave = ripple_run(setup, offset)
@@ -452,6 +461,8 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# corner {setup['corner']}, band {setup['band']}, trim {setup['trim']}, "
           f"schematic, ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s")
+    print(f"# trim {setup['trim']} from the logic's rule for D = {d_count} counted on the "
+          f"model's parameter set {os.path.relpath(source, ROOT)}")
     for value, charge, ripple in zip(OFFSETS, charges, search_ripple):
         alone = spur_dbc(setup["k_p"] * ripple, 1, F_REF)
         print(f"# fb {value * 1e12:+.0f} ps after ref: net integral charge {charge * 1e15:+.3f} fC "
@@ -476,6 +487,7 @@ def main():
     print(f"k_i_mhz_per_v = {setup['k_i'] / 1e6:.1f}")
     print(f"band = {setup['band']}")
     print(f"trim = {setup['trim']}")
+    print(f"d_count = {d_count}")
     print(f"tap_ohm = {tap:.2f}")
     return 0
 
@@ -483,6 +495,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasureError, KeyError, ValueError, OSError) as failure:
+    except (MeasureError, parameter_set.ParamsError, calibrate.CalibrationError, KeyError,
+            ValueError, OSError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

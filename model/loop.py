@@ -43,6 +43,8 @@ class LoopModel:
         self._transfer = None if transfer is None else (
             [0.0] + [float(size) for size in transfer["offset"]],
             [0.0] + [float(width) for width in transfer["width"]])
+        self.even_charge_p = float(params["pfd"].get("even_charge_p", 0.0))
+        self.even_charge_i = float(params["pfd"].get("even_charge_i", 0.0))
         self.r_total = params["r_p"] + params["r_tap"]
         self.c_p = params["c_vctl_p"]
         self.c_i = params["c_vctl_i"]
@@ -186,6 +188,12 @@ class LoopModel:
         if not (self._up and self._dn):
             self._first_edge = self._time
             return
+
+        # Each pump leaves its charge at zero offset on its node once a
+        # cycle, as a step at the moment both flip-flops are set.
+        self._vctl_p += self.even_charge_p / self.c_p
+        if not self.int_hold:
+            self._vctl_i += self.even_charge_i / self.c_i
 
         # Both set: reset after the overlap. The leading pulse is lengthened
         # so that the pulses differ by the measured width at this offset,

@@ -146,6 +146,9 @@ def check(params):
             raise ParamsError("pfd.transfer.offset must be positive and rise")
         if widths[0] <= 0.0 or np.any(np.diff(widths) <= 0.0):
             raise ParamsError("pfd.transfer.width must be positive and rise")
+    for name in ("even_charge_p", "even_charge_i"):
+        if name in pfd:
+            _number(pfd[name], f"pfd.{name}")
     delay = _section(params, "delay")
     if _number(delay.get("fb_path"), "delay.fb_path") < 0.0:
         raise ParamsError("delay.fb_path is negative")

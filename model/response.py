@@ -13,11 +13,13 @@ class ResponseError(Exception):
     """An edge sequence that cannot be formed or fitted."""
 
 
-def step_errors(params, band, trim, vctl_i, vctl_p, frequency, error, cycles):
+def step_errors(params, band, trim, vctl_i, vctl_p, frequency, error, cycles,
+                enabled=True):
     """PFD edge errors (fb minus ref, seconds) of the closed loop over
     cycles reference periods, started with pfd_en high from the given
     codes and voltages, the VCO at frequency (Hz) and the first fb edge
-    error seconds after the first reference edge."""
+    error seconds after the first reference edge. enabled False holds
+    pfd_en low, which gives the free-running drift from the same start."""
     if cycles < 1:
         raise ResponseError("cycles must be positive")
     if frequency <= 0.0:
@@ -31,7 +33,7 @@ def step_errors(params, band, trim, vctl_i, vctl_p, frequency, error, cycles):
     model = LoopModel(params, band=band, trim=trim, vctl_i=vctl_i, vctl_p=vctl_p,
                       phase=phase)
     model.frequency_shift = frequency - model.vco_frequency
-    model.pfd_en = True
+    model.pfd_en = bool(enabled)
 
     errors = []
     edges = []

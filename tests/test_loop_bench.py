@@ -28,27 +28,35 @@ def shifted_nominal(shift=10e6):
 
 def test_preset_takes_the_band_nearest_vmid_and_its_crossing():
     # band 4 meets 4.8 GHz at 0.8 V, band 3 at 1.067 V
-    preset = pll.preset_from_params(shifted_nominal())
+    preset = pll.preset_from_params(shifted_nominal(), LOGIC)
     assert preset["band"] == 4
     assert preset["vctl_i_tuned"] == pytest.approx(0.8, abs=1e-6)
     assert preset["k_i_local"] == pytest.approx(-300e6, rel=1e-3)
     assert preset["k_p"] == pytest.approx(-200e6, rel=1e-3)
-    # 500 uA x 200 MHz/V over 28 uA x 200 MHz/V
-    assert preset["trim"] == 18
+    # 0.8 V of taps at 200 MHz/V is 6.67 MHz at fb, 12.8 counts in 384
+    # reference periods, so 12 whole edges apart
+    assert preset["d_count"] == 12
+
+
+LOGIC = {"TRIM_PRODUCT": 165, "CODE_MIN": 8, "CODE_MAX": 31, "TRIM_WINDOW": 192,
+         "SETTLE_CYCLES": 8}
+
+
+@pytest.mark.parametrize("product, code", [(165, 14), (150, 12), (162, 13), (375, 31),
+                                           (92, 8)])
+def test_trim_follows_the_logic_rule(product, code):
+    # D = 12: the code nearest product / 12, the lower one on a tie
+    logic = dict(LOGIC, TRIM_PRODUCT=product)
+    assert pll.preset_from_params(shifted_nominal(), logic)["trim"] == code
+
+
+def test_trim_outside_the_dac_fails():
+    with pytest.raises(MeasureError):
+        pll.logic_trim(shifted_nominal(), 4, dict(LOGIC, TRIM_PRODUCT=12 * 40))
 
 
 def test_preset_band_moves_with_the_tables():
-    assert pll.preset_from_params(shifted_nominal(-30e6))["band"] == 3
-
-
-@pytest.mark.parametrize("k_p, code", [(-200e6, 18), (200e6, 18), (-50e6, 31), (-2e9, 8)])
-def test_trim_rounds_and_clips(k_p, code):
-    assert pll.trim_for(k_p) == code
-
-
-def test_trim_without_gain_fails():
-    with pytest.raises(MeasureError):
-        pll.trim_for(0.0)
+    assert pll.preset_from_params(shifted_nominal(-30e6), LOGIC)["band"] == 3
 
 
 # ---------------------------------------------------------------------------
@@ -427,3 +435,91 @@ def test_preset_reuses_a_pre_roll_already_made(monkeypatch):
     roll = pll.find_preset(setup, "unused", first=first)
     assert calls[0] != pytest.approx(0.7836 + pll.START_OFFSET)
     assert roll["f_vco"] - 4.8e9 == pytest.approx(-360e6 * pll.START_OFFSET, abs=pll.FREQ_TOLERANCE)
+
+
+# ---------------------------------------------------------------------------
+# Ten cycles against their PFD-off twin
+# ---------------------------------------------------------------------------
+
+def test_edges_per_period_counts_each_reference_period():
+    ref = np.arange(1, 11) * T_REF
+    edges = ref + 130e-12
+    assert list(pll.edges_per_period(ref, edges, T_REF)) == [1] * 10
+    doubled = np.sort(np.append(edges, ref[3] + 2.4e-9))
+    assert list(pll.edges_per_period(ref, doubled, T_REF)) == [1, 1, 1, 2] + [1] * 6
+    missing = np.delete(edges, 6)
+    assert list(pll.edges_per_period(ref, missing, T_REF)) == [1] * 6 + [0] + [1] * 3
+    # an edge 0.6 periods after ref belongs to the next period
+    late = ref + 0.6 * T_REF
+    assert list(pll.edges_per_period(ref, late, T_REF)) == [0] + [1] * 9
+
+
+def test_edges_per_period_needs_reference_edges():
+    with pytest.raises(MeasureError):
+        pll.edges_per_period([], [1e-9], T_REF)
+
+
+def test_window_frequency_of_a_known_tone():
+    time = np.arange(0.0, 20e-9, 2e-12)
+    tone = np.sin(2 * np.pi * 4.81e9 * time)
+    found = pll.window_frequency(time, tone, -tone, 5e-9, 15e-9)
+    assert found == pytest.approx(4.81e9, rel=1e-4)
+    chirp = np.sin(2 * np.pi * (4.7e9 * time + 0.5 * 1e19 * time ** 2))
+    # the window's own mean frequency, not the run's
+    assert pll.window_frequency(time, chirp, 0 * chirp, 15e-9, 20e-9) == pytest.approx(
+        4.7e9 + 1e19 * 17.5e-9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        pll.window_frequency(time, tone, -tone, 5e-9, 5.3e-9)
+
+
+def ramp(start, step, count=10):
+    return start + step * np.arange(count)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_twin_agreement_removes_both_drifts(sign):
+    # 6 ps a cycle on transistors with 1 ps of it drift, 6.5 in the model
+    closed = sign * ramp(100e-12, -6e-12)
+    twin = sign * ramp(100e-12, -1e-12)
+    model = sign * ramp(100e-12, -6.5e-12)
+    drift = sign * ramp(100e-12, -1e-12)
+    moved, model_moved, gap = pll.twin_agreement(closed, twin, model, drift)
+    assert moved == pytest.approx(45e-12)
+    assert model_moved == pytest.approx(49.5e-12)
+    assert gap == pytest.approx(100.0 / 11, rel=1e-6)
+
+
+def test_twin_agreement_takes_the_largest_gap_in_either_order():
+    closed = ramp(100e-12, -5e-12)
+    twin = np.full(10, 100e-12)
+    model = closed.copy()
+    model[3] += 9e-12
+    model[6] -= 4.5e-12
+    assert pll.twin_agreement(closed, twin, model, twin)[2] == pytest.approx(20.0)
+    model = closed.copy()
+    model[3] -= 9e-12
+    model[6] += 4.5e-12
+    assert pll.twin_agreement(closed, twin, model, twin)[2] == pytest.approx(20.0)
+
+
+def test_twin_agreement_with_a_correction_of_the_wrong_sign():
+    # a pump that drives the error away from zero
+    closed = ramp(100e-12, 4e-12)
+    twin = np.full(10, 100e-12)
+    model = ramp(100e-12, -5e-12)
+    moved, model_moved, gap = pll.twin_agreement(closed, twin, model, twin)
+    assert moved == pytest.approx(-36e-12)
+    assert gap == pytest.approx(100.0 * 81 / 45)
+
+
+def test_twin_agreement_needs_whole_matching_input():
+    run = ramp(100e-12, -5e-12)
+    with pytest.raises(MeasureError):
+        pll.twin_agreement(run, run[:9], run, run)
+    with pytest.raises(MeasureError):
+        pll.twin_agreement(run, run, run[:9], run[:9])
+    with pytest.raises(MeasureError):
+        pll.twin_agreement(run - 100e-12, run, run, run)
+    with pytest.raises(MeasureError):
+        pll.twin_agreement(run, np.full(10, 100e-12), np.full(10, 100e-12),
+                           np.full(10, 100e-12))

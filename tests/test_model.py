@@ -101,6 +101,19 @@ def test_step_response_fits_the_analysis():
     assert residual < 0.1e-12
 
 
+def test_step_without_the_pfd_drifts_at_the_start_frequency():
+    # 1 MHz above lock moves each fb edge 5 ns x 1e6 / 4.8e9 earlier a cycle
+    params, band, vctl = locked()
+    frequency = parameter_set.vco_frequency(params, band, vctl, params["vmid"]) + 1e6
+    errors = response.step_errors(params, band, 18, vctl, params["vmid"], frequency,
+                                  100e-12, 10, enabled=False)
+    assert errors[0] == pytest.approx(100e-12, abs=1e-15)
+    assert np.diff(errors) == pytest.approx(np.full(9, -T_REF * 1e6 / frequency), rel=1e-3)
+    closed = response.step_errors(params, band, 18, vctl, params["vmid"], frequency,
+                                  100e-12, 10)
+    assert closed[-1] < errors[-1] - 20e-12
+
+
 def test_step_response_on_curved_tables():
     params = parameter_set.nominal()
     grid = params["vco"]["vctl_p"]
@@ -184,6 +197,39 @@ def test_measured_transfer_sets_the_pump_charge():
     bent = transfer_step({"offset": [50e-12, 400e-12], "width": [40e-12, 320e-12]})
     assert plain < 0.0
     assert bent / plain == pytest.approx(0.8, abs=0.01)
+
+
+def even_step(charge_p=0.0, charge_i=0.0, hold=False):
+    params, band, vctl = locked()
+    params["pfd"]["even_charge_p"] = charge_p
+    params["pfd"]["even_charge_i"] = charge_i
+    model = LoopModel(params, band=band, trim=18, vctl_i=vctl, phase=-0.05)
+    model.pfd_en = True
+    model.int_hold = hold
+    model.step()
+    model.step()
+    return model
+
+
+@pytest.mark.parametrize("charge", [2e-15, -2e-15])
+def test_even_charge_steps_the_integral_node_once_a_cycle(charge):
+    # one cycle with both flip-flops set: 2 fC on 10 pF is 0.2 mV
+    plain, kicked = even_step(), even_step(charge_i=charge)
+    assert kicked.vctl_i - plain.vctl_i == pytest.approx(charge / 10e-12, rel=0.01)
+    assert kicked.vctl_p == pytest.approx(plain.vctl_p, abs=1e-6)
+    held = even_step(charge_i=charge, hold=True)
+    assert held.vctl_i == pytest.approx(even_step(hold=True).vctl_i, abs=1e-9)
+
+
+def test_even_charge_of_the_proportional_pump_decays_through_r_p():
+    params = parameter_set.nominal()
+    plain, kicked = even_step(), even_step(charge_p=20e-15)
+    step = kicked.vctl_p - plain.vctl_p
+    tau = (params["r_p"] + params["r_tap"]) * params["c_vctl_p"]
+    # the kick lands at the second reference edge's reset, less than a
+    # period before the end of the second step
+    assert 0.0 < step < 20e-15 / params["c_vctl_p"]
+    assert step > 20e-15 / params["c_vctl_p"] * math.exp(-T_REF / tau)
 
 
 def test_transfer_width_inside_and_past_the_table():

@@ -167,12 +167,14 @@ def test_values_file_must_parse():
 # Phase detector
 # ---------------------------------------------------------------------------
 
-def pfd_wave(gain, overlap=300e-12, current=500e-6, vdd=1.8):
+def pfd_wave(gain, overlap=300e-12, current=500e-6, vdd=1.8, dn_current=None):
     """Square pulses on a 1 ps grid: ref and fb at the offsets of the deck,
     up and dn reset overlap after the later edge, the leading pulse longer
     by gain times the offset, and the pump currents on each. The integral
     pump sinks 40 uA on up and sources 44 uA on dn, so its charge a cycle
-    is zero at an offset of 0.1 overlap / gain."""
+    is zero at an offset of 0.1 overlap / gain. dn_current sets the
+    proportional pump's dn current apart from its up current."""
+    dn_current = current if dn_current is None else dn_current
     time = np.arange(0.0, 3e-9 + 5e-9 * len(characterise.PFD_OFFSETS), 1e-12)
     starts = [2e-9 + index * 5e-9 for index in range(len(characterise.PFD_OFFSETS))]
     wave = {name: np.zeros_like(time) for name in
@@ -193,7 +195,7 @@ def pfd_wave(gain, overlap=300e-12, current=500e-6, vdd=1.8):
         wave["v(fb)"] += 1.4 * high(fb, fb + 2.5e-9)
         wave["v(up)"] += 1.4 * high(ref, up_end)
         wave["v(dn)"] += 1.4 * high(fb, dn_end)
-        wave["i(vheldp)"] += current * (high(fb, dn_end) - high(ref, up_end))
+        wave["i(vheldp)"] += dn_current * high(fb, dn_end) - current * high(ref, up_end)
         wave["i(vheldi)"] += 44e-6 * high(fb, dn_end) - 40e-6 * high(ref, up_end)
     return wave, starts
 
@@ -211,6 +213,16 @@ def test_pfd_gain_overlap_and_buffer(gain):
     assert sizes == characterise.TRANSFER
     for size, charge in figures["charge_pairs"]:
         assert charge == pytest.approx(-500e-6 * gain * size, rel=0.02, abs=0.05e-15)
+
+
+@pytest.mark.parametrize("dn_current, even_p", [(500e-6, 0.0), (520e-6, 6e-15),
+                                                 (480e-6, -6e-15)])
+def test_pfd_even_charge_of_both_pumps(dn_current, even_p):
+    # at zero offset both pumps conduct for the 300 ps overlap
+    wave, starts = pfd_wave(1.0, dn_current=dn_current)
+    figures = characterise.pfd_figures(wave, starts, 1.8)
+    assert figures["even_charge_p"] == pytest.approx(even_p, abs=0.1e-15)
+    assert figures["even_charge_i"] == pytest.approx(4e-6 * 300e-12, abs=0.05e-15)
 
 
 def test_pfd_cycle_without_a_pulse_fails():

@@ -198,17 +198,44 @@ def test_crossing_of_a_falling_line():
         pump.crossing_voltage(0.8, 4.8e9, 1.0, 4.8e9, 4.8e9)
 
 
-@pytest.mark.parametrize("k_p, code", [
-    (-200e6, 18),      # 1e5 A Hz/V over 28 uA x 200 MHz/V is 17.9
-    (200e6, 18),
-    (-100e6, 31),      # 35.7 is above the DAC
-    (-600e6, 8),       # 6.0 is below the trim range
-    (-250e6, 14),
-])
-def test_trim_code(k_p, code):
-    assert pump.trim_code(k_p) == code
+LOGIC = {"TRIM_PRODUCT": 165, "CODE_MIN": 8, "CODE_MAX": 31, "TRIM_WINDOW": 192,
+         "SETTLE_CYCLES": 8}
 
 
-def test_trim_code_needs_a_gain():
+def recorded(tmp_path, corner="ss"):
+    from model import params as parameter_set
+
+    params = parameter_set.nominal()
+    params["corner"] = corner
+    parameter_set.save(params, tmp_path / f"logic_params_{corner}.json")
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("product, code", [(165, 13), (150, 12), (162, 12), (200, 15)])
+def test_trim_from_the_logic_rule(tmp_path, product, code):
+    # the planned set counts D = 13 in band 3 (0.8 V of taps at about
+    # 205 MHz/V is 6.8 MHz at fb over 1.92 us); the code nearest product / 13
+    trim, d_count, _ = pump.logic_trim("ss", recorded(tmp_path),
+                                       dict(LOGIC, TRIM_PRODUCT=product))
+    assert d_count == 13
+    assert trim == code
+
+
+def test_trim_needs_the_corner_own_recorded_set(tmp_path):
+    from model import params as parameter_set
+
+    cases = recorded(tmp_path, corner="ss")
+    with pytest.raises(parameter_set.ParamsError):
+        pump.logic_trim("ff", cases, LOGIC)
+    (tmp_path / "logic_params_tt.json").write_text(
+        (tmp_path / "logic_params_ss.json").read_text())
     with pytest.raises(MeasureError):
-        pump.trim_code(0.0)
+        pump.logic_trim("tt", cases, LOGIC)
+    (tmp_path / "logic_params_ss.json").write_text("{")
+    with pytest.raises(parameter_set.ParamsError):
+        pump.logic_trim("ss", cases, LOGIC)
+
+
+def test_trim_outside_the_dac_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        pump.logic_trim("ss", recorded(tmp_path), dict(LOGIC, TRIM_PRODUCT=13 * 40))
