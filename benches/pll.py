@@ -73,10 +73,13 @@ VCO_WINDOW     = 8 * T_REF
 # ten cycles start only after they have settled at the running tank level.
 LONG_PREROLL   = 150e-9
 START_PERIODS  = 4            # reference periods before pfd_en that give the start frequency
-START_REACH    = 3e6          # start frequency against F_TARGET (Hz)
+# The preset is found on short pre-rolls, and the varactor gates' settling
+# moves the frequency by up to about 5 MHz (ss) by the end of the long one.
+START_REACH    = 10e6         # start frequency against F_TARGET (Hz)
 TWIN_GAP       = 1e-12        # fb edges before pfd_en, closed run against its twin
 TWIN_SHARE     = 0.2          # loop correction against the model's, as a share
 NEVER          = 1.0          # enable time of a run whose PFD stays off (s)
+PLACE_AHEAD    = 30e-9        # pause before pfd_en where the reference is placed
 
 CORE_VECTORS   = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.fb_div12)",
                   "v(xcore.vctl_i)", "v(xcore.vctl_p)",
@@ -119,9 +122,15 @@ vsupply  vdd       0          dc {{vdd}}
 * and pwl sources let ngspice take a vanishing step and fail the deck. The
 * reference is held low for its first nanosecond, so the operating point
 * never finds it at mid-rail, where the dividers have no stable solution.
-bref     ref_src   0          v = {{vdd}}*(0.5 + 0.5*tanh({sharpness:.4f}*sin(2*pi*{frequency:.6e}*(time - {ref_delay:.6e}))))
+bref     ref_src   0          v = {{vdd}}*(0.5 + 0.5*tanh({sharpness:.4f}*sin(2*pi*{frequency:.6e}*(time - {ref_delay:.6e} - 1e-9*v(ref_shift)))))
 +                             *(0.5 + 0.5*tanh((time - 1e-9)/{enable_edge:.3e}))
 rref     ref_src   ref_in     50
+
+* Further reference delay in ns, which a paused run may alter. The RC spreads
+* the phase step over a few nanoseconds, so that no reference pulse is cut.
+vshift   shift_src 0          dc 0
+rshift   shift_src ref_shift  1k
+cshift   ref_shift 0          2p
 
 * static codes through 1 kOhm
 {codes}
@@ -236,10 +245,12 @@ def logic_trim(params, band, logic=None):
 
 
 def preset_from_params(params, logic=None):
-    """Band, the logic's trim, the vctl_i that tunes the band to F_TARGET,
-    and the local gains there, all from the tables the characterisation
-    measured."""
-    band = parameter_set.lock_band(params, F_TARGET)
+    """The band whose proportional table was measured, the logic's trim,
+    the vctl_i that tunes the band to F_TARGET, and the local gains there,
+    all from the tables the characterisation measured. That band is the one
+    that the model bench counts D in, and the one nearest mid-range that the
+    logic's band search ends in."""
+    band = params["vco"]["p_band"]
     vctl_tuned = parameter_set.lock_voltage(params, band, F_TARGET)
     k_p = parameter_set.k_p(params, band, vctl_tuned, params["vmid"])
     oscillator = parameter_set.Oscillator(params)
@@ -619,25 +630,54 @@ def twin_agreement(closed, twin, model, model_open):
     return moved, model_moved, 100.0 * gap / model_moved
 
 
-def core_run(setup, workdir, name, title, ref_delay, enable, stop):
-    deck = os.path.join(workdir, f"{name}.sp")
-    data = os.path.join(workdir, f"{name}.txt")
-    write_deck(deck, title, setup, ref_delay=ref_delay, enable=enable, stop=stop, data=data)
-    run_ngspice(deck, os.path.join(workdir, f"{name}.log"), workdir)
-    return read_wrdata(data, ["time"] + CORE_VECTORS)
-
-
 def long_start(roll):
-    """Enable time and reference delay for a run whose PFD stays off for
-    LONG_PREROLL, from the frequency and fb edges of a short pre-roll: the
-    reference must lead the first fb edge after pfd_en by SHORT_ERROR.
-    The frequency still moves a little while the varactor gates settle,
-    so the error at pfd_en lands within some tens of ps of SHORT_ERROR."""
+    """Enable time for a run whose PFD stays off for LONG_PREROLL, half a
+    period before the fb edge that a short pre-roll's frequency predicts.
+    The varactor gates move that edge by up to about 150 ps before pfd_en,
+    so the reference is placed later, from the run's own edges."""
     period = DIVIDE / roll["f_vco"]
     count = np.ceil((LONG_PREROLL + T_REF / 2 - roll["fb_last"]) / period)
-    predicted = roll["fb_last"] + count * period
-    ref_delay = (predicted - SHORT_ERROR - roll["ref_buf_delay"]) % T_REF
-    return predicted - T_REF / 2, ref_delay
+    return roll["fb_last"] + count * period - T_REF / 2
+
+
+def reference_shift(time, ref, fb, level, enable):
+    """Further reference delay (s) that puts a reference edge SHORT_ERROR
+    ahead of the first fb edge after pfd_en, from the edges of the last
+    START_PERIODS reference periods."""
+    fb_edges = crossings(time, fb, level)
+    ref_edges = crossings(time, ref, level)
+    recent = fb_edges[fb_edges > time[-1] - START_PERIODS * T_REF]
+    shown = ref_edges[ref_edges > time[-1] - START_PERIODS * T_REF]
+    if recent.size < 2 or shown.size < 1:
+        raise MeasureError("too few edges before the reference is placed")
+    period = float(np.mean(np.diff(recent)))
+    count = np.ceil((enable + SHORT_ERROR - recent[-1]) / period)
+    predicted = recent[-1] + count * period
+    return float((predicted - SHORT_ERROR - shown[-1]) % T_REF)
+
+
+def placed_run(setup, workdir, name, title, enable, run_enable, stop):
+    """A run paused PLACE_AHEAD before pfd_en, where the reference is moved
+    to lead the coming fb edge by SHORT_ERROR, then run on to stop. Runs
+    that differ only in run_enable take the same steps and the same move."""
+    deck = os.path.join(workdir, f"{name}.sp")
+    data = os.path.join(workdir, f"{name}.txt")
+    piece = os.path.join(workdir, f"{name}_placed.txt")
+    write_deck(deck, title, setup, ref_delay=0.0, enable=run_enable)
+    placed = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vdd_clk)"]
+    run = PipedRun(deck, os.path.join(workdir, f"{name}.log"), workdir)
+    try:
+        run.command(f"stop when time > {enable - PLACE_AHEAD:.6e}",
+                    f"tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}")
+        run.command(f"wrdata {piece} {' '.join(placed)}")
+        wave = read_wrdata(piece, ["time"] + placed)
+        shift = reference_shift(wave["time"], wave["v(xcore.ref)"], wave["v(xcore.fb)"],
+                                edge_level(wave), enable)
+        run.command(f"alter vshift dc = {1e9 * shift:.6f}", "delete all", "resume")
+        run.command(f"wrdata {data} {' '.join(CORE_VECTORS)}")
+    finally:
+        run.close()
+    return read_wrdata(data, ["time"] + CORE_VECTORS), shift
 
 
 def short_run(setup, workdir):
@@ -645,16 +685,26 @@ def short_run(setup, workdir):
     differs only in its enable time, so that both share every step up to
     pfd_en."""
     roll = find_preset(setup, workdir)
-    enable, ref_delay = long_start(roll)
+    enable = long_start(roll)
     stop = off_grid(enable + (SHORT_CYCLES + 1) * T_REF)
     say(f"ten cycles: closed run and its twin with pfd_en held low, side by side, "
         f"pfd_en at {1e9 * enable:.1f} ns")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        closed = pool.submit(core_run, setup, workdir, "short", "ten cycles on transistors",
-                             ref_delay, enable, stop)
-        paired = pool.submit(core_run, setup, workdir, "twin", "ten cycles, PFD-off twin",
-                             ref_delay, NEVER, stop)
-        wave, twin = closed.result(), paired.result()
+        closed = pool.submit(placed_run, setup, workdir, "short", "ten cycles on transistors",
+                             enable, enable, stop)
+        paired = pool.submit(placed_run, setup, workdir, "twin", "ten cycles, PFD-off twin",
+                             enable, NEVER, stop)
+        (wave, shift), (twin, twin_shift) = closed.result(), paired.result()
+    if shift != twin_shift:
+        raise MeasureError(f"the twin moved its reference by {1e12 * twin_shift:.2f} ps, "
+                           f"the closed run by {1e12 * shift:.2f} ps")
+    figures, errors, twin_errors, start = short_figures(setup, wave, twin, enable)
+    figures["reference_shift_ps"] = 1e12 * shift
+    return figures, errors, twin_errors, start
+
+
+def short_figures(setup, wave, twin, enable):
+    """Figures, errors and start of the ten cycles and their twin."""
     fb_twin = crossings(twin["time"], twin["v(xcore.fb)"], edge_level(twin))
     time = wave["time"]
     level = edge_level(wave)
@@ -688,13 +738,15 @@ def short_run(setup, workdir):
     divided = edges_per_period(ref_edges, crossings(time, wave["v(xcore.fb_div12)"], level),
                                T_REF)
     moved, largest_step = correction(errors)
+    net = float(-np.sign(errors[0]) * drift_removed(errors, twin_errors)[-1])
     stop = float(ref_edges[-1])
     figures = {
         # The correction itself moves the VCO by a few hundredths of a
         # period each cycle, so the count is judged to the nearest period.
         "short_count_ok": int(np.all(np.abs(counts - DIVIDE) < 0.5)),
         "short_div12_ok": int(np.all(divided == 1)),
-        "short_sign_ok": int(moved > 0.0 and slips == 0),
+        # judged on the move less the twin's drift
+        "short_sign_ok": int(net > 0.0 and slips == 0),
         "short_moved_ps": 1e12 * moved,
         "twin_moved_ps": 1e12 * float(np.sign(errors[0]) * (twin_errors[0] - twin_errors[-1])),
         "twin_gap_ps": 1e12 * twin_gap,
@@ -713,8 +765,8 @@ def short_run(setup, workdir):
         "vco_ghz": 1e-9 * diff_frequency(time, wave["v(xcore.tank_p)"],
                                          wave["v(xcore.tank_n)"], stop - VCO_WINDOW),
         "vctl_i_short_v": float(np.interp(enable, time, wave["v(xcore.vctl_i)"])),
-        "k_i_core_mhz_per_v": 1e-6 * setup["k_i_core"],
-        "short_preset_steps": setup["preset_steps"],
+        "k_i_core_mhz_per_v": 1e-6 * setup.get("k_i_core", float("nan")),
+        "short_preset_steps": setup.get("preset_steps", 0),
     }
     if twin_gap > TWIN_GAP:
         raise MeasureError(f"fb edges before pfd_en lie {1e12 * twin_gap:.2f} ps from the "

@@ -256,7 +256,7 @@ xt2      tap_out follow_shift vss vss sky130_fd_pr__nfet_01v8
 * R_p and C_ripple
 * ---------------------------------------------------------------------------
 xrp      tap_out vctl_p vss sky130_fd_pr__res_high_po
-+        w=1.41 l=20.5                                           $ 5 kOhm
++        w=1.41 l=23.6                                           $ 5.75 kOhm, damping for 1.2 dB at ff
 xcr      vctl_p vss sky130_fd_pr__cap_mim_m3_1
 +        w=22.2 l=22.2                                           $ 1 pF
 

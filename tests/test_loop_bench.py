@@ -17,16 +17,17 @@ T_REF = 5e-9
 # Preset from the corner's parameter set
 # ---------------------------------------------------------------------------
 
-def shifted_nominal(shift=10e6):
+def shifted_nominal(shift=10e6, band=4):
     from model import params as parameter_set
 
     params = parameter_set.nominal()
     params["vco"]["bands"] = [[freq + shift for freq in table]
                               for table in params["vco"]["bands"]]
+    params["vco"]["p_band"] = band
     return params
 
 
-def test_preset_takes_the_band_nearest_vmid_and_its_crossing():
+def test_preset_takes_the_measured_band_and_its_crossing():
     # band 4 meets 4.8 GHz at 0.8 V, band 3 at 1.067 V
     preset = pll.preset_from_params(shifted_nominal(), LOGIC)
     assert preset["band"] == 4
@@ -55,8 +56,11 @@ def test_trim_outside_the_dac_fails():
         pll.logic_trim(shifted_nominal(), 4, dict(LOGIC, TRIM_PRODUCT=12 * 40))
 
 
-def test_preset_band_moves_with_the_tables():
-    assert pll.preset_from_params(shifted_nominal(-30e6), LOGIC)["band"] == 3
+def test_preset_band_is_the_one_the_model_counts_in():
+    # the band nearer vmid would be 4, but the tables were measured in 3
+    preset = pll.preset_from_params(shifted_nominal(band=3), LOGIC)
+    assert preset["band"] == 3
+    assert preset["vctl_i_tuned"] == pytest.approx(0.9 + 50e6 / 300e6, abs=1e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -523,3 +527,38 @@ def test_twin_agreement_needs_whole_matching_input():
     with pytest.raises(MeasureError):
         pll.twin_agreement(run, np.full(10, 100e-12), np.full(10, 100e-12),
                            np.full(10, 100e-12))
+
+
+def test_window_mean_of_a_ramp_and_an_empty_window():
+    time = np.linspace(0.0, 10e-9, 1001)
+    values = 0.06 + 1e6 * time
+    assert pll.window_mean(time, values, 2e-9, 6e-9) == pytest.approx(0.064, rel=1e-3)
+    with pytest.raises(MeasureError):
+        pll.window_mean(time, values, 11e-9, 12e-9)
+
+
+def square(time, first, period, high=1.4):
+    phase = ((time - first) % period) / period
+    return np.where((time >= first) & (phase < 0.5), high, 0.0)
+
+
+@pytest.mark.parametrize("fb_period, shift", [
+    # fb edges at 2.0 + k 5 ns: the one after pfd_en at 100.5 ns is 102.0,
+    # so the reference moves from 100.7 to 101.9 ns
+    (5e-9, 1.2e-9),
+    # 20 fb edges of 5.01 ns from 2.0 ns end at 97.19 ns, the next at 102.2
+    (5.01e-9, 1.4e-9),
+])
+def test_reference_shift_leads_the_coming_fb_edge(fb_period, shift):
+    time = np.arange(0.0, 99e-9, 1e-12)
+    ref = square(time, 0.7e-9, T_REF)
+    fb = square(time, 2.0e-9, fb_period)
+    found = pll.reference_shift(time, ref, fb, 0.7, 100.5e-9)
+    assert found == pytest.approx(shift, abs=2e-12)
+
+
+def test_reference_shift_needs_edges():
+    time = np.arange(0.0, 99e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        pll.reference_shift(time, square(time, 0.7e-9, T_REF), np.zeros_like(time), 0.7,
+                            100.5e-9)
