@@ -50,6 +50,10 @@ TANK_COMMON    = 0.61
 PREROLL        = 20e-9        # PFD held off while the VCO and dividers start
 INITIAL_ERROR  = 200e-12      # ref edge ahead of the fb edge at enable
 PRESET_STEPS   = 3            # pre-rolls that may set the preset
+# A pre-roll reads its frequency to about 0.3 MHz, so a secant over a few mV
+# of vctl_i gives a slope that is mostly noise; below this step the model's
+# own K_i is kept.
+SLOPE_STEP     = 10e-3        # V
 FREQ_TOLERANCE = 0.5e6        # start frequency against the intended one (Hz)
 PRESET_HOLD    = 1e-3         # vctl_i at pfd_en against its preset (V)
 LOCK_CYCLES    = 50
@@ -372,7 +376,7 @@ def find_preset(setup, workdir, first=None):
             say(f"{setup.get('label', 'preset')}: preset pre-roll {step + 1} from vctl_i {start:.4f} V")
             roll = pre_roll(setup, workdir, f"preroll{step}")
         tried.append((start, roll["f_vco"]))
-        if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 1e-4:
+        if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > SLOPE_STEP:
             slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
         intended = F_TARGET + slope * offset
         if abs(roll["f_vco"] - intended) <= FREQ_TOLERANCE:

@@ -430,6 +430,22 @@ def test_preset_search_that_cannot_converge_fails(monkeypatch):
         pll.find_preset({"vctl_i_tuned": 0.7836, "k_i_local": -324e6}, "unused")
 
 
+def test_preset_keeps_the_model_slope_over_small_steps(monkeypatch):
+    # the guess is 3 mV off and each pre-roll reads 0.2 MHz high or low, so a
+    # secant over the 3 mV correction would give a slope about 30 % off
+    pre_roll, calls = linear_core(lock=0.8006, slope=-400e6, kick=0.0)
+
+    def noisy(setup, workdir, tag):
+        roll = pre_roll(setup, workdir, tag)
+        roll["f_vco"] += 0.2e6 * (1 if len(calls) % 2 else -1)
+        return roll
+    monkeypatch.setattr(pll, "pre_roll", noisy)
+    setup = {"vctl_i_tuned": 0.8036, "k_i_local": -400e6}
+    roll = pll.find_preset(setup, "unused")
+    assert setup["k_i_core"] == -400e6
+    assert roll["intended"] - 4.8e9 == pytest.approx(-400e6 * pll.START_OFFSET)
+
+
 def test_preset_reuses_a_pre_roll_already_made(monkeypatch):
     pre_roll, calls = linear_core(lock=0.8006, slope=-360e6)
     monkeypatch.setattr(pll, "pre_roll", pre_roll)
