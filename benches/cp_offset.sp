@@ -85,8 +85,8 @@ rfb      fb_s     fb_in    50
 * DAC, and vctl_i at 0.45, 0.9 and 1.25 V (vwin_hi)
 * ---------------------------------------------------------------------------
 * The logic's codes come from TRIM_PRODUCT over the D that the model counts,
-* and the D that the logic counts against it, at each corner (15 at tt, 13
-* and 14 at ss, 15 and 16 at ff). Every case hangs on the same ibias_cp, so
+* and the D that the logic counts against it, at each corner (13 and 14 at
+* tt, 13 at ss, 15 and 17 at ff). Every case hangs on the same ibias_cp, so
 * changing one case moves the others by a few ps.
 x08lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi lo lo lo lo
 +        vp08lo vi08lo offset_chain
@@ -112,12 +112,12 @@ x15md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi
 +        vp15md vi15md offset_chain
 x15hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi hi lo
 +        vp15hi vi15hi offset_chain
-x16lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo lo lo
-+        vp16lo vi16lo offset_chain
-x16md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo lo lo
-+        vp16md vi16md offset_chain
-x16hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo lo lo
-+        vp16hi vi16hi offset_chain
+x17lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo hi lo
++        vp17lo vi17lo offset_chain
+x17md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo hi lo
++        vp17md vi17md offset_chain
+x17hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo hi lo
++        vp17hi vi17hi offset_chain
 x31lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi hi hi lo
 +        vp31lo vi31lo offset_chain
 x31md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi hi hi lo
@@ -137,9 +137,9 @@ vp14hi   vp14hi   0        0.9
 vp15lo   vp15lo   0        0.9
 vp15md   vp15md   0        0.9
 vp15hi   vp15hi   0        0.9
-vp16lo   vp16lo   0        0.9
-vp16md   vp16md   0        0.9
-vp16hi   vp16hi   0        0.9
+vp17lo   vp17lo   0        0.9
+vp17md   vp17md   0        0.9
+vp17hi   vp17hi   0        0.9
 vp31lo   vp31lo   0        0.9
 vp31md   vp31md   0        0.9
 vp31hi   vp31hi   0        0.9
@@ -155,9 +155,9 @@ vi14hi   vi14hi   0        1.25
 vi15lo   vi15lo   0        0.45
 vi15md   vi15md   0        0.9
 vi15hi   vi15hi   0        1.25
-vi16lo   vi16lo   0        0.45
-vi16md   vi16md   0        0.9
-vi16hi   vi16hi   0        1.25
+vi17lo   vi17lo   0        0.45
+vi17md   vi17md   0        0.9
+vi17hi   vi17hi   0        1.25
 vi31lo   vi31lo   0        0.45
 vi31md   vi31md   0        0.9
 vi31hi   vi31hi   0        1.25
@@ -171,7 +171,7 @@ set num_threads=1
 * Cycles 3 to 6 are integrated. Current into vi is charge taken off vctl_i.
 * Each run keeps its own plot (tran1, tran2), so both sets stay readable.
 tran 40p 31.01n 0 40p
-foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 16lo 16md 16hi 31lo 31md 31hi
+foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 17lo 17md 17hi 31lo 31md 31hi
   meas tran q0_$case integ i(vi$case) from=11n to=31n
 end
 meas tran vdd_clk_v avg v(vdd_clk) from=11n to=31n
@@ -179,7 +179,7 @@ print vdd_clk_v
 
 alter @vfb[pulse] = [ 0 $&vsup 1.04n 40p 40p 2.46n 5n ]
 tran 40p 31.01n 0 40p
-foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 16lo 16md 16hi 31lo 31md 31hi
+foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 17lo 17md 17hi 31lo 31md 31hi
   meas tran q1_$case integ i(vi$case) from=11n to=31n
 end
 
@@ -187,7 +187,7 @@ end
 * Offset of zero net charge, fb after ref counted positive
 * ---------------------------------------------------------------------------
 let int_offset_ps = 0
-foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 16lo 16md 16hi 31lo 31md 31hi
+foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 17lo 17md 17hi 31lo 31md 31hi
   let q0 = tran1.q0_$case
   let q1 = q1_$case
   let offset = -40*q0/(q1 - q0)

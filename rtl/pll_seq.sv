@@ -14,7 +14,7 @@ module pll_seq #(
     parameter int BAND_ERROR      = 3,
     parameter int LOCK_ERROR      = 1,
     parameter int LOL_ERROR       = 2,
-    parameter int TRIM_PRODUCT    = 165,
+    parameter int TRIM_PRODUCT    = 155,
     parameter int CODE_MIN        = 8,
     parameter int CODE_MAX        = 31,
     parameter int ACQUIRE_WINDOWS = 8,

@@ -239,3 +239,32 @@ def test_trim_needs_the_corner_own_recorded_set(tmp_path):
 def test_trim_outside_the_dac_fails(tmp_path):
     with pytest.raises(MeasureError):
         pump.logic_trim("ss", recorded(tmp_path), dict(LOGIC, TRIM_PRODUCT=13 * 40))
+
+
+# ---------------------------------------------------------------------------
+# Codes of the integral pump offset deck
+# ---------------------------------------------------------------------------
+
+def offset_deck_codes():
+    import pathlib
+    import re
+
+    deck = pathlib.Path(__file__).resolve().parent.parent / "benches" / "cp_offset.sp"
+    cases = re.findall(r"^x(\d\d)(lo|md|hi)\s", deck.read_text(), re.MULTILINE)
+    codes = {}
+    for code, level in cases:
+        codes.setdefault(int(code), set()).add(level)
+    return codes
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_offset_deck_holds_the_logic_code_of_each_recorded_corner(corner):
+    trim, _, _ = pump.logic_trim(corner)
+    codes = offset_deck_codes()
+    assert trim in codes
+    assert codes[trim] == {"lo", "md", "hi"}
+
+
+def test_offset_deck_holds_the_ends_of_the_dac():
+    codes = offset_deck_codes()
+    assert codes[8] == codes[31] == {"lo", "md", "hi"}
