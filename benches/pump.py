@@ -29,7 +29,6 @@ F_TARGET       = 24 * F_REF
 VCTL_MID       = 0.9
 VCTL_LOW       = 0.45
 VCTL_HIGH      = 1.25
-TUNE_BANDS     = (2, 3, 4, 5)
 K_STEP         = 0.1          # half-width of the K_i chord about mid-range (V)
 KP_STEP        = 0.05         # half-width of the K_p difference about vmid (V)
 
@@ -155,7 +154,8 @@ def crossing_voltage(v_low, f_low, v_high, f_high, target):
 def logic_trim(corner, cases=CASES, logic=None):
     """The logic's trim code at a corner, TRIM_PRODUCT over the D that the
     model counts on the corner's recorded parameter set, which the logic
-    bench runs against too. Returns the code, D and the file."""
+    bench runs against too. Returns the code, D, the band that D was
+    counted in and the file."""
     path = os.path.join(cases, f"logic_params_{corner}.json")
     params = parameter_set.load(path)
     if params["corner"] != corner:
@@ -165,7 +165,7 @@ def logic_trim(corner, cases=CASES, logic=None):
     code = calibrate.trim_code(d_count, logic)
     if code is None:
         raise MeasureError(f"D = {d_count} at {corner} lies outside the trim DAC's range")
-    return code, d_count, path
+    return code, d_count, params["vco"]["p_band"], path
 
 
 # ---------------------------------------------------------------------------
@@ -322,17 +322,11 @@ def clock_times(cycles):
 # Runs
 # ---------------------------------------------------------------------------
 
-def tune(setup):
-    """Band nearest 4.8 GHz at mid-range, its lock vctl_i, K_i and K_p (Hz/V)."""
+def tune(setup, band):
+    """Lock vctl_i of the band, K_i and K_p (Hz/V)."""
     from vco import tuning_sweep
 
     workdir = setup["workdir"]
-    points = [(band, VCTL_MID, VCTL_MID) for band in TUNE_BANDS]
-    freqs = tuning_sweep(setup["header"], setup["netlist"],
-                         os.path.join(workdir, "tune_bands"), points, setup["vdd"])
-    if len(freqs) != len(points):
-        raise MeasureError("band sweep returned the wrong number of points")
-    band = TUNE_BANDS[int(np.argmin(np.abs(np.asarray(freqs) - F_TARGET)))]
 
     points = [(band, VCTL_MID - K_STEP, VCTL_MID), (band, VCTL_MID + K_STEP, VCTL_MID),
               (band, VCTL_MID, VCTL_MID - KP_STEP), (band, VCTL_MID, VCTL_MID + KP_STEP)]
@@ -436,8 +430,8 @@ def environment():
 
 def main():
     setup = environment()
-    setup.update(tune(setup))
-    setup["trim"], d_count, source = logic_trim(setup["corner"])
+    setup["trim"], d_count, band, source = logic_trim(setup["corner"])
+    setup.update(tune(setup, band))
 
     offset, charges, search_ripple, tap = search_offset(setup)
     wave = ripple_run(setup, offset)

@@ -215,9 +215,10 @@ def recorded(tmp_path, corner="ss"):
 def test_trim_from_the_logic_rule(tmp_path, product, code):
     # the planned set counts D = 13 in band 3 (0.8 V of taps at about
     # 205 MHz/V is 6.8 MHz at fb over 1.92 us); the code nearest product / 13
-    trim, d_count, _ = pump.logic_trim("ss", recorded(tmp_path),
+    trim, d_count, band, _ = pump.logic_trim("ss", recorded(tmp_path),
                                        dict(LOGIC, TRIM_PRODUCT=product))
     assert d_count == 13
+    assert band == 3
     assert trim == code
 
 
@@ -259,7 +260,7 @@ def offset_deck_codes():
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_offset_deck_holds_the_logic_code_of_each_recorded_corner(corner):
-    trim, _, _ = pump.logic_trim(corner)
+    trim, _, _, _ = pump.logic_trim(corner)
     codes = offset_deck_codes()
     assert trim in codes
     assert codes[trim] == {"lo", "md", "hi"}
