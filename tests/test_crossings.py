@@ -75,3 +75,20 @@ def test_missed_row_is_not_a_run_failure():
 def test_silent_failure_is_a_failure():
     rows, failure = crossings.judge_output("", "div", "ss", 2)
     assert (rows, failure) == ([], "signoff exit 2")
+
+
+def test_row_with_spread_of_values():
+    line = ("row div12_ratio, missed on the schematic: 29 (at least 12, at most 12) "
+            "at fast_hot; 3 values from 22 to 29, 3 outside")
+    rows = crossings.read_rows(line + "\n")
+    assert rows[0]["status"] == "missed"
+    assert rows[0]["worst"] == "29"
+    assert rows[0]["where"] == "fast_hot"
+    assert rows[0]["spread"] == "3 values from 22 to 29, 3 outside"
+
+
+def test_row_with_spread_garbled_fails():
+    line = ("row div12_ratio, missed on the schematic 29 (at least 12, at most 12) "
+            "at fast_hot; 3 values from 22 to 29, 3 outside")
+    with pytest.raises(CrossingError, match="unreadable row line"):
+        crossings.read_rows(line + "\n")
