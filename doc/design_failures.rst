@@ -723,6 +723,66 @@ which it does while the agreement rows have no figure. The target now gives
 signoff an output folder of its own and plots whenever the bench has written
 its status file.
 
+Snapshot of the pre-roll crashed ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten cycles and their PFD-off twin share a 150 ns pre-roll, so a snapshot
+of it (snsave) was tried, to be resumed once with pfd_en raised and once with
+it held low. Resuming the whole core (snload, then resume) ended ngspice with
+a segmentation fault with KLU and with the sparse solver alike, while a
+resistor and capacitor deck resumed correctly. Both runs now simulate the
+pre-roll side by side from one deck that differs only in the enable time, so
+they take the same time steps up to pfd_en.
+
+Ten cycles started far from their intended error at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference phase was first set before the run, from a 31 ns pre-roll. At
+ss the varactor gates' settling moved the oscillator by 4.6 MHz by the end of
+the 150 ns pre-roll, so the first error came out at -9.6 ps instead of
++100 ps and the start check failed. Both runs now pause 30 ns before pfd_en,
+read their own fb edges and move the reference through an RC-smoothed delay
+node, so the error at pfd_en is set from the settled oscillator.
+
+Loop bench in a band that the logic never uses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss the loop bench chose the band whose lock voltage lies nearest vmid
+(band 2), while the characterisation and the logic's band search end in
+band 1, so the trim came from a D counted in another band. The loop and pump
+benches now take the band in which the model counts D.
+
+Preset search misled by a noisy secant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the swapped-pump fault's first run the preset search missed its start
+frequency after three pre-rolls, so the fault failed for the wrong reason. A
+pre-roll reads its frequency to about 0.3 MHz, and the secant between two
+pre-rolls 2.2 mV apart gave K_i = -579 MHz/V against the model's -411. The
+secant now replaces the model's K_i only over a vctl_i step of 10 mV or more.
+
+Bandwidth off centre after the divider change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the divider redrawn at 2.0 mA a latch the logic counts D = 9 at ff
+instead of 11, and with TRIM_PRODUCT 165 the case D - 1 took code 21 and
+5.55 MHz, over the 5.4 MHz line that keeps 10 % from the row's limit.
+TRIM_PRODUCT 155 with R_p 5.75 kOhm gives 3.71 to 4.99 MHz and at most
+1.10 dB over D and D +- 1 at tt, ss and ff (model, signoff sim
+signoff/dilcpll.toml model on commit 9b08b19, extracted divider).
+
+Integral pump offset at the logic's codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Measured at the codes that the logic picks and at the DAC's ends, cp_offset
+reads -47.3 ps at code 8, -25.1 at 13, -19.7 at 16 and -6.9 at 31 at ff,
+vctl_i 0.45 V, against +-15 ps. A fixed charge of about -0.65 fC a cycle lands
+on vctl_i beside a part that follows the current, so the offset grows as
+1/I_i. Gear integration gives the same charge within 5 %, so it is not a
+ringing artefact of the trapezoidal rule. Half-size charge-cancelling
+switches on vctl_i made it slightly worse (-0.76 to -0.80 fC at code 8) and
+were not kept. Not mended.
+
 13 Loop model
 =============
 
