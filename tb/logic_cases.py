@@ -437,51 +437,70 @@ async def async_reset(dut, case):
 
 S_ACQUIRE = 8
 
-# Edges added to (or withheld from) the first three windows after the loop
-# closes. The first is pulled three counts short so that no pair with it
-# passes, and the next two test one term of the rule each.
+# Readings wanted in the first three windows after the loop closes. The
+# first is pulled three counts short so that no pair with it passes, and the
+# next two test one term of the rule each. The edges added or withheld are
+# taken from an undisturbed run, because the loop may still be one count
+# from the target in those windows.
 LOCK_PAIRS = {"each two off, sum on target": (-3, -2, +2),
               "each one off, sum two off":   (-3, +1, +1),
               "each one off, sum on target": (-3, -1, +1)}
+
+
+async def acquire_windows(dut, params, changes):
+    """Counts of the windows in acquisition with edges changed by changes,
+    and whether lock rose."""
+    windows = []
+    closed = []
+
+    # Edges changed in the middle of a window, far from its ends
+    def disturb(harness):
+        if not closed:
+            if int(harness.dut.u_seq.state.value) == S_ACQUIRE:
+                closed.append(harness.periods)
+            return
+        offset = harness.periods - closed[0] - LOCK_WINDOW
+        if offset >= 0 and offset % (2 * LOCK_WINDOW) == 0:
+            index = offset // (2 * LOCK_WINDOW)
+            if index < len(changes):
+                if changes[index] < 0:
+                    harness.drop_edges = -changes[index]
+                else:
+                    harness.extra_edges = changes[index]
+
+    harness = await reset(dut, params)
+    harness.hooks.append(disturb)
+    window_recorder(harness, windows)
+    locked = await run_until(dut, lambda: signal(dut, "lock") or signal(dut, "cal_fail"),
+                             15 * CYCLES_PER_US)
+    locked = bool(locked) and signal(dut, "lock") == 1
+    harness.stop()
+    return [count for _, count, state in windows if state == S_ACQUIRE], locked
 
 
 @recorded
 async def lock_rule_terms(dut, case):
     params = load_params("tt")
 
-    for label, changes in LOCK_PAIRS.items():
-        windows = []
-        closed = []
+    # Undisturbed windows 2 and 3 behind the same short first window
+    first = LOCK_PAIRS["each two off, sum on target"][0]
+    baseline, _ = await acquire_windows(dut, params, (first, 0, 0))
+    case.check("undisturbed run reaches window 3 in acquisition", len(baseline) >= 3,
+               f"windows {baseline}")
+    if len(baseline) < 3:
+        return
 
-        # Edges changed in the middle of a window, far from its ends
-        def disturb(harness):
-            if not closed:
-                if int(harness.dut.u_seq.state.value) == S_ACQUIRE:
-                    closed.append(harness.periods)
-                return
-            offset = harness.periods - closed[0] - LOCK_WINDOW
-            if offset >= 0 and offset % (2 * LOCK_WINDOW) == 0:
-                index = offset // (2 * LOCK_WINDOW)
-                if index < len(changes):
-                    if changes[index] < 0:
-                        harness.drop_edges = -changes[index]
-                    else:
-                        harness.extra_edges = changes[index]
-
-        harness = await reset(dut, params)
-        harness.hooks.append(disturb)
-        window_recorder(harness, windows)
-        locked = await run_until(dut, lambda: signal(dut, "lock") or signal(dut, "cal_fail"),
-                                 15 * CYCLES_PER_US)
-        acquire = [count for _, count, state in windows if state == S_ACQUIRE]
-        expected = [TARGET_COUNT + change for change in changes[1:]]
+    for label, wanted in LOCK_PAIRS.items():
+        targets = [TARGET_COUNT + change for change in wanted[1:]]
+        changes = (wanted[0],) + tuple(target - count
+                                       for target, count in zip(targets, baseline[1:3]))
+        acquire, locked = await acquire_windows(dut, params, changes)
         by_rule = lock_window(acquire, TARGET_COUNT, LOCK_ERROR)
-        detail = f"windows {acquire}"
-        case.check(f"{label}: windows 2 and 3 read {expected[0]} and {expected[1]}",
-                   acquire[1:3] == expected, detail)
+        detail = f"windows {acquire}, undisturbed {baseline}"
+        case.check(f"{label}: windows 2 and 3 read {targets[0]} and {targets[1]}",
+                   acquire[1:3] == targets, detail)
         case.check(f"{label}: lock at window {by_rule} by the rule",
-                   locked and signal(dut, "lock") == 1 and len(acquire) == by_rule, detail)
-        harness.stop()
+                   locked and len(acquire) == by_rule, detail)
 
 
 # ---------------------------------------------------------------------------
