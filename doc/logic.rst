@@ -160,15 +160,17 @@ band once, without judging it.
 With pfd_en low and vctl_i held at vpre, the R_p tap is moved to vtap_hi
 and then to vtap_lo for 192 cycles each. The count difference
 D = count_lo - count_hi (12.8 nominal) measures the proportional gain. The
-code is the one of 8 to 31 whose product with D lies nearest 160, which
-gives code 12 or 13 at the nominal D. A trim override skips both counts.
+code is the one of 8 to 31 whose product with D lies nearest
+TRIM_PRODUCT (155), which gives code 12 or 13 at the nominal D. A trim
+override skips both counts.
 
 The product was chosen from the model bench's sweep over D one count either
-side of its value at tt, ss and ff, which gave a bandwidth of 3.34 to
-5.50 MHz and peaking of 1.42 dB or less. The model bench runs tt, ss and ff
-at 160 (schematic block benches) then judged a worst bandwidth of 3.28 MHz
-at tt and a worst peaking of 1.42 dB at ff, inside the specification's 3 to
-6 MHz and 1.5 dB with little margin. The bandwidth sits above the
+side of its value at tt, ss and ff, with R_p at 5.75 kOhm and the extracted
+divider, to keep the bandwidth 10 % inside both of the specification's
+limits and the peaking at 1.2 dB or less. The model bench at 155 judged
+3.71 to 4.99 MHz and at most 1.10 dB over D and D +- 1 at the three corners
+(model, ``signoff sim signoff/dilcpll.toml model`` on commit 9b08b19). The
+bandwidth sits above the
 proportional crossover because of the ripple pole, and the gain of the PFD
 and pumps at the lock offset spreads from 0.97 to 1.17 over the corners, so
 the product lies well below the 230 that the nominal crossover alone would
@@ -224,8 +226,8 @@ The rules are listed in the following table. Counts are judged against
        register command at a time it chooses.
    * - cal_fail
      - Set by a kept band count three counts or more from 128 (half a band
-       step plus the counter's one-count uncertainty), by a D outside 6 to
-       21 (no code of 8 to 31 meets 160 within half a code), or by a third
+       step plus the counter's one-count uncertainty), by a D outside 5 to
+       20 (no code of 8 to 31 meets 155 within half a code), or by a third
        attempt in a row that leaves ACQUIRE without lock after 8 windows.
        The first two failed attempts each restart from the preset. lock
        stays low until a recalibration command clears cal_fail.
@@ -379,12 +381,14 @@ count of failed checks. The cases are listed in the following table.
      - While cal_up or cal_dn is high, the VCO is held at frequencies that
        count a whole number of edges, so that D reads exactly the ends of
        the range that TRIM_PRODUCT, CODE_MIN and CODE_MAX give (6 and 21
-       at a product of 160) and one count beyond each. D as set, cal_fail
+       at a product of 160, 5 and 20 at 155) and one count beyond each. D as set, cal_fail
        beyond the ends, and the loop closed at the rule's code at the ends.
    * - lock_rule_terms
      - Edges withheld from or added to the first three windows after the
        loop closes: the first three counts short, then 126 and 130, 129
-       and 129, or 127 and 129. The windows read as set, and lock rises at
+       and 129, or 127 and 129, each set against an undisturbed run with
+       the same short first window, because the loop can still be a count
+       from the target there. The windows read as set, and lock rises at
        the end of the window where the rule, applied to the windows read,
        first holds.
    * - temperature_ramp
