@@ -17,10 +17,12 @@ logic (rtl/, SystemVerilog) starts the loop, searches the band, trims the pump
 current and detects lock; its cocotb bench closes its loops around the
 sampled z-domain loop model (model/), which is fitted at each corner to block
 benches run in the same command. The CML divider is drawn in Magic from the
-kit's device generators (layout/cml_div2.tcl) and signed off on its own with
-its extraction; the loop benches still hold its schematic. The logic's flow and the phase-noise estimate are
-not built yet, and the quadrature row is missed. They are listed in
-signoff/pending.
+kit's device generators (layout/cml_div2.tcl), signed off on its own with
+its extraction, and simulated from that extraction in every bench that
+holds it, the loop's included. The logic's flow and the phase-noise estimate
+are not built yet, the quadrature row and the integral pump's offset at the
+DAC's low end are missed, and the output buffer with a differential first
+decision is not built. They are listed in signoff/pending.
 
 ## 1 Block diagram
 
@@ -52,75 +54,67 @@ voltage at or under 1.95 V, so the usable range of vctl_i is 0.45 to 1.25 V.
 
 ## 2 Results
 
-The figures below come from the CI run of the circuits of this commit
-(`signoff run signoff/dilcpll.toml` in a fresh clone, on 8 cores). Rows marked
-model come from the z-domain loop model fitted to block benches on the
-schematic at the same corner. Rows of the settling run come from the
-schematic with the oscillator and dividers behavioural. All other rows come
-from the schematic with every block on transistors, junction areas and
-estimated wire loads. The divider row (marked ext) comes from the extracted
-layout of cml_div2 (Magic, capacitance only) in signoff/cml_div2.toml. In
-signoff/dilcpll.toml the divider is still simulated from its schematic,
-because with the extraction there the model's peaking read 1.5055 dB at ff
-against 1.5 and the ff short run's preset search missed; this is listed in
-signoff/pending.
+The figures below come from one run of `.ci/run` in a fresh clone with an
+empty HOME (8 cores), on commit 48e70cc. The commits after it change the
+logic bench's lock-rule case, which failed that run (section 5), and
+documents only. Rows marked model come from the z-domain loop model fitted
+to block benches at the same corner. Rows marked ext come from the extracted
+layout of cml_div2 (Magic, capacitance only): since that layout key is in
+signoff/dilcpll.toml, every bench that holds the divider simulates its
+extraction (vco, pump, model, loop, cml, div, quad) and the rest of each
+deck is schematic. signoff's table labels those rows "on the schematic",
+although the netlist it wrote for cml_div2 is the extraction. All other rows
+come from the schematic, with junction areas and estimated wire loads.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, all bands (GHz) | ≤ 4.68 | 4.428 | 4.270 | 4.578 | vco |
-| Highest frequency, all bands (GHz) | ≥ 4.92 | 5.257 | 5.113 | 5.354 | vco |
-| Least adjacent band overlap (%) | ≥ 30 | 70.2 | 68.1 | 70.4 | vco |
-| Varactor gate-to-well voltage, worst (V) | ≤ 1.95 | 1.880 | 1.776 | 1.930 | vco |
-| Bandwidth after trim, worst of D and D ± 1 (MHz), model | 3 to 6 | 3.26 | 3.75 | 3.55 | model |
-| Peaking, worst (dB), model | ≤ 1.5 | 1.12 | 0.70 | 1.42 | model |
-| Supply-induced jitter, 20 mV pp 1 to 50 MHz (ps pp), model | ≤ 5 | 4.90 | 3.43 | 3.65 | model |
-| Lock from reset, RTL against the model (µs) | ≤ 12 | 9.75 | 9.75 | 9.75 | model |
-| Reference spur (dBc) | ≤ -42 | -63.7 | -61.1 | -67.5 | pump |
+| Lowest frequency, all bands (GHz), ext | ≤ 4.68 | 4.415 | 4.258 | 4.564 | vco |
+| Highest frequency, all bands (GHz), ext | ≥ 4.92 | 5.235 | 5.092 | 5.331 | vco |
+| Least adjacent band overlap (%), ext | ≥ 30 | 70.3 | 68.1 | 70.5 | vco |
+| Varactor gate-to-well voltage, worst (V), ext | ≤ 1.95 | 1.875 | 1.769 | 1.928 | vco |
+| Bandwidth after trim, worst of D and D ± 1 (MHz), model, ext | 3 to 6 | 3.71 | 4.94 | 3.65 | model |
+| Peaking, worst of D and D ± 1 (dB), model, ext | ≤ 1.5 | 0.90 | 0.63 | 1.16 | model |
+| Supply-induced jitter, 20 mV pp 1 to 50 MHz (ps pp), model, ext | ≤ 5 | 4.23 | 3.37 | 1.42 | model |
+| Lock from reset, RTL against the model (µs) | ≤ 12 | 9.77 | 9.77 | 9.77 | model |
+| Reference spur (dBc), ext | ≤ -42 | -62.9 | -60.9 | -71.9 | pump |
 | Random jitter (ps rms), model | ≤ 1.5 | not built | | | model |
-| Quadrature error, worst of 30 seeds (deg) | ±3 | 10.9 | 13.7 (28 measured) | 7.6 | quad |
-| Closed loop lock_ok, both runs | 1 | 1 | 1 | 1 | loop |
-| Settling run: offset, spread, worst of the last 50 PFD errors (ps) | ±50, < 10 | 0.5, 4.1, 2.8 | 11.7, 3.6, 14.0 | -8.6, 4.5, -11.0 | loop |
-| Settling run: cycles until lock held over 100 cycles | ≤ 600 | 240 | 280 | 200 | loop |
-| Ten transistor cycles: VCO periods a reference period, error moved from 100 ps (ps) | 24, > 0 | 24, 76.9 | 24, 90.3 | 24, 70.1 | loop |
-| Model against the settling run, phase-step gap (%) | ≤ 20 | 7.4 | 8.2 | 5.1 | loop |
-| Model ω_p over fitted ω_p, both fitted to the step | 0.8 to 1.2 | 0.95 | 0.95 | 1.03 | loop |
-| Fitted ω_n over the model's, both fitted to the step | 0.7 to 1.3 | 1.06 | 1.08 | 0.96 | loop |
-| Power, ten transistor cycles (mW) | ≤ 40 at tt | 23.7 | 19.5 | 28.8 | loop |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
+| Quadrature error, worst of 30 seeds, every seed measured (deg), ext | ±3 | 5.41 | -6.91 | -5.15 | quad |
+| Closed loop lock_ok, both runs and the PFD-off twin, ext | 1 | 1 | 1 | 1 | loop |
+| Ten transistor cycles: model against the closed run less its twin (%), ext | ≤ 20 | 5.6 | 6.7 | 7.5 | loop |
+| Ten cycles: error moved, closed run less twin (ps), ext | | 69.3 | 46.4 | 76.2 | loop |
+| Model ω_p over fitted ω_p, both fitted to the step, ext | 0.8 to 1.2 | 0.93 | 1.07 | 0.96 | loop |
+| Fitted ω_n over the model's, ext | 0.7 to 1.3 | 1.07 | 0.99 | 1.03 | loop |
+| Settling run against the model, phase-step gap (%) | ≤ 20 | 3.2 | 8.0 | 2.4 | loop |
+| Settling run: offset, spread of the last 50 PFD errors (ps) | ±50, < 10 | -0.8, 2.9 | 15.2, 2.0 | -12.7, 4.4 | loop |
+| Power, ten transistor cycles (mW), ext | ≤ 40 at tt | 27.1 | 22.2 | 33.0 | loop |
+| Loop bench band, D, trim | | 3, 11, 14 | 1, 12, 13 | 5, 10, 15 | loop |
+| Logic bench failures, reset unknowns | 0, 0 | 3, 0 (0, 0 after the mend, see section 5) | | | logic |
 | vdd to vdd_clk rejection, worst of 1 to 50 MHz (dB) | ≥ 26 | 28.3 | 26.2 | 30.2 | bias |
-| Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | 87.6 | 210.3 | 36.1 | cp |
-| Integral pump offset behind the real PFD, worst (ps) | ±15 | -9.2 | 14.2 | -14.9 | cp_offset |
-| tspc_div12 ratio, and on a rail 100 mV lower | 12 | 12, 12 | 12, 12 | 12, 12 | div |
-| vi_high and vi_low trip against vwin_hi and vwin_lo (mV) | ±10 | -2.4, 1.1 | -2.1, 1.0 | -3.2, 1.4 | cp_window |
+| Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | 87.5 | 210.2 | 36.1 | cp |
+| Integral pump offset behind the real PFD, worst of codes 8, 13, 14, 15, 17, 31 (ps) | ±15 | -31.5 | -31.7 | -49.8 | cp_offset |
+| vi_high and vi_low trip against vwin_hi and vwin_lo (mV) | ±10 | -2.3, 1.1 | -2.1, 1.0 | -3.2, 1.5 | cp_window |
 | vctl_i preset settling to 1 % (ns), hold droop (mV/µs) | ≤ 1200, ±1 | 761, -0.003 | 1018, 0.001 | 563, -0.004 | cp_window |
-| PFD outputs while disabled, reset overlap (ps) | 0 | 0, 350 | 0, 393 | 0, 307 | pfd |
-| Pump currents I_p up / down, I_i (µA), code 18 | | 524 / 516, 42.1 | 421 / 419, 34.8 | 640 / 626, 50.5 | cp |
-| cml_div2 current, four cml2cmos current (mA) | | 1.93, 4.00 | 1.58, 3.87 | 2.32, 4.18 | cml |
-| Divider: highest clock still halved (GHz) | ≥ 5.4 | 7.8 | 6.0 | 9.8 | divider, ext |
-| Systematic I to Q error at the CMOS outputs (deg) | | -0.09 | -0.09 | -0.06 | cml |
+| Feedback buffer duty at tspc_div12 (%), ext | 45 to 55 | 49.3 | 49.1 | 50.3 | div |
+| Output-path delay pushing (ps/V of vdd), ext | | -40.2 | -53.5 | -29.4 | cml |
+| Divider: highest clock still halved (GHz), ext | ≥ 5.4 | 11.6 | 9.6 | 11.6 | divider |
 
-The model's bandwidth, peaking and trim follow the logic's own rule: the
-logic counts D in Icarus against the model at that corner (12, 11 and 10 at
-tt, ss and ff) and chooses the trim code from the product 160 over D. The
-supply-induced jitter is the coherent sum, at each ripple frequency, of the
-VCO pushing high-passed by the loop, the output-path delay pushing and the
-feedback path less ref_buf. It meets its row at tt by 2 % only. The sum of
-each path's worst alone would be 8.2, 6.3 and 3.9 ps.
+Every row of the specification that is built is met except the quadrature
+row and the project's integral pump offset row, which are listed with their
+figures and attempts in signoff/pending. The divider's own crossing
+spreads 0.5 to 0.8° sigma over the seeds, so nearly all of the quadrature
+spread lies in the present AC-coupled inverter-chain buffers. The loop and
+pump benches take the trim code from the logic's rule (TRIM_PRODUCT 155 over
+the D that the model counts in the band where D is counted) and print it.
+The model bench runs the RTL in Icarus, whose own D and trim (12 and 13 at
+tt and ss, 10 and 15 at ff) give the bandwidth and peaking rows. The
+supply-induced jitter is the coherent sum of the VCO pushing high-passed by
+the loop, the output-path pushing and the feedback path less ref_buf. Its
+stretch row of 3 ps is missed at tt (4.23 ps).
 
-The loop rows come from the two runs of the loop bench (section 4). The
-settling run has the oscillator and dividers behavioural, fitted to their
-block decks at the corner, and every other block on transistors. The ten
-transistor cycles have every block on transistors. The loop bench locks in
-band 4, 2 and 6 with trim 18, 16 and 21 at tt, ss and ff. In the ten
-transistor cycles the error moves by 76.9, 90.3 and 70.1 ps where the model
-moves it by 62.6, 61.9 and 63.0 ps from the same start, which is listed in
-signoff/pending. Near-misses and open items with their figures are in
-signoff/pending.
+The lock transient below is the tt run of `make loop` on commit 96f4889
+(schematic with the extracted divider).
 
-The lock transient below is the tt run of `make loop` in a fresh clone, on
-the circuits of this commit.
-
-![Lock transient, schematic](doc/lock_transient.png)
+![Lock transient, schematic with the extracted divider](doc/lock_transient.png)
 
 ## 3 Divider layout
 
@@ -131,13 +125,16 @@ images about the cell's centre line. The track and clock pairs are laid out
 AABBBBAA and the hold pairs ABBAABBA, with grounded dummies at every array
 end. The two tails and the mirror diode share one common-centroid array, and
 both clock phases reach the four clock switches over mirror-equal wires. The
-figures below come from `signoff run signoff/cml_div2.toml` in the CI run.
+figures below come from `signoff run signoff/cml_div2.toml` in the CI run
+of commit 48e70cc. Each latch runs 2.0 mA from 20 tail fingers into 303 Ω
+loads, with a hold pair 1.5 times the track pair's width, which keeps the
+latch regenerating at 1.71 V, 125 °C with low resistors.
 
 | Figure | Value |
 |---|---|
-| Cell size (µm) | 45.20 × 71.10 (3214 µm²) |
-| Extracted wiring capacitance, all nets (fF) | 314.7 |
-| Extracted wiring on i_p, i_n, q_p, q_n (fF) | 30.5, 29.5, 31.1, 30.2 |
+| Cell area (µm²) | 3514 |
+| Extracted wiring capacitance, all nets (fF) | 361.6 |
+| Extracted capacitance lines on i_p, i_n, q_p, q_n (fF) | 30.1, 29.3, 30.4, 29.5 |
 | DRC (KLayout deck and Magic's full rules, antenna and density rules not run), LVS | clean, match |
 
 ![cml_div2 layout, drawn by KLayout from build/layout/cml_div2.gds](doc/cml_div2_layout.png)
