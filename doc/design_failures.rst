@@ -682,6 +682,16 @@ rises, and the control logic description says so (section 5). The case now
 writes twice in the first two cycles, checks that both writes are ignored,
 and then writes the overrides.
 
+Lock rule case tied to the loop's own count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock_rule_terms case added or withheld edges so that the second and
+third windows after the loop closes read set counts, on the assumption that
+the undisturbed loop reads 128 there. With TRIM_PRODUCT 155 and the
+parameter sets of the redrawn divider the model reads 128 and 129, so three
+checks failed in the CI run of commit 48e70cc. The case now runs the loop
+undisturbed first and sets each disturbance against those counts.
+
 12 Loop bench judgement and settling
 ====================================
 

@@ -179,10 +179,10 @@ The benches are listed in the following table.
 | bias | deck, benches/bias.sp | references, vdd_clk, rail rejection, start-up |
 | cp, cp_window, cp_offset | decks | pump currents, tap buffer, preset, window trips, integral pump offset behind the real PFD |
 | pfd | deck, benches/pfd.sp | up minus dn against offset, reset overlap, outputs while disabled |
-| div | deck, benches/div.sp | division ratios from the real feedback buffer on vreg_clk, with a rail 100 mV lower |
+| div | deck, benches/div.sp | division ratios from the real feedback buffer on vreg_clk, with a rail 100 mV lower; feedback duty at tspc_div12 |
 | cml | deck, benches/cml.sp | division at 4.4, 4.8 and 5.2 GHz, systematic quadrature error, duty, currents |
 | quad | deck, benches/quad.sp | wck against dqs at differential crossings, rising and falling, over 30 seeds; CML error and duties in the log |
-| divider | deck, benches/divider.sp (signoff/cml_div2.toml) | highest clock, in 200 MHz steps, that the extracted divider still halves from the tank's swing and source resistance |
+| divider | deck, benches/divider.sp (signoff/cml_div2.toml) | highest clock, in 400 MHz steps up to 11.6 GHz, that the extracted divider still halves from the tank's swing and source resistance |
 
 The closed loop on transistors took 67 to 99 CPU minutes a corner for 1.0 us,
 so the loop bench makes the specification's two runs instead. It first runs
@@ -198,29 +198,51 @@ with about 200 ps of phase error when pfd_en rises. A dead integral path
 would leave about 90 ps of static error from that start. The run goes on in
 200 ns pieces until lock has held over 100 reference cycles, up to 600
 cycles. The second run takes ten reference cycles with every block on
-transistors, started at the lock frequency (vctl_i found by secant steps on
-pre-rolls of the whole core with the PFD off) and 100 ps of phase error. It
-must show 24 VCO periods in each reference period and a PFD error that moves
-towards zero. lock_ok is 1 when both hold and the settling run's last 50 PFD
-edge differences lie within ±50 ps with a spread under 10 ps, each reference
-period holding exactly one feedback edge. The power comes from the ten
-transistor cycles. The model is started from the settling run's own initial
-frequency and phase, both error sequences are compared after their settled
-offsets are removed, and ω_p and ω_n are fitted to both by the same fit.
+transistors. A pre-roll of at least 150 ns with the PFD off lets the
+AC-coupled varactor gates settle (to within 0.7 mV of vgate), the start
+frequency is measured over the last four periods before pfd_en, and 30 ns
+before pfd_en the reference is moved from the oscillator's own fb edges so
+that the error at pfd_en is 100 ps. A twin of the same deck runs beside it
+with pfd_en held low, taking the same time steps up to pfd_en, and the
+correction is the closed run's movement less the twin's drift. The run must
+show one fb_div12 edge of the real tspc_div12 and 24 VCO periods in each
+reference period, and a correction of the right sign. The model, started
+from the same frequency and phase and carrying each pump's even charge
+(measured with held_p at the tap level), must follow that correction within
+20 % (loop.agree_pct). lock_ok is 1 when the ten cycles and the twin check
+hold and the settling run's last 50 PFD edge differences lie within ±50 ps
+with a spread under 10 ps. The power comes from the ten transistor cycles.
+The settling run is compared with the model by its own project row
+(settle_agree_pct), after both settled offsets are removed, and ω_p and ω_n
+are fitted to both by the same fit. `make loop` prints a line at each stage
+(characterisation, each settling piece, the ten cycles and their twin, the
+plot's path).
 
 The planted faults are patches in tests/faults/ that signoff applies to a
 copy: a halved unit current of the proportional pump DAC (must fail the
 bandwidth row), the bit-2 bank switch driven from band1 (must fail the band
 overlap row), an inverted band-search comparison (must fail the logic bench)
-and a tail contact left out of the divider's layout script (must fail LVS).
+a tail contact left out of the divider's layout script (must fail LVS) and
+the proportional pump's up and dn swapped at its instance in pll_core, a
+wiring slip that both loop runs hold (must fail lock_typical).
+
+The logic bench failed 3 checks in the CI run of commit 48e70cc: its
+lock_rule_terms case expected the undisturbed loop at exactly 128 counts in
+the windows it disturbs, and with TRIM_PRODUCT 155 the model reads 129 in
+the third. The case now sets its disturbances against an undisturbed run,
+and `signoff sim signoff/dilcpll.toml logic --corner tt` on commit ddebcae
+gives 0 failures and 0 unknown outputs.
 
 The quad bench clocks the divider from a source with the tank's
 swing at the corner and half of the tank's parallel loss (199 Ω a side),
 with vdd_clk from vreg_clk, the four cml2cmos loaded as in the core and
 tspc_div12 on fbclk. After 10 ns it averages four cycles of the differential
 crossings of wck and dqs and prints the worse of the rising and falling
-errors. A seed whose operating point does not converge is stopped after
-2 minutes and counts as not measured.
+errors, with the differential slope at the buffer inputs and the divider's
+own I-to-Q error (quad_cml_deg) in the log. The four divider outputs carry a
+nodeset that starts the latches in a divided state, and every one of the 90
+seeds converges. A seed that still found no operating point would be stopped
+after 2 minutes and fail the row as not measured.
 
 CI time (the run of these circuits, 8 cores): the whole `.ci/run` took
 about 16 minutes of wall time, on a machine where other simulations were
