@@ -527,8 +527,8 @@ the buffer change of finding 26 against the specification and the changed
 plan, by hand calculation, so their figures are estimates. Finding 39 comes
 from a trial buffer, not a product design, run in the quad bench on the
 schematic divider. The review's own runs are not recorded in the repository.
-Most covers below are still being built, and a cover marked result pending
-has no figure yet. The findings are listed in the following table.
+The covers below give the figures of ``signoff run signoff/dilcpll.toml`` in the CI run of commit 48e70cc unless they say
+otherwise. The findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -565,7 +565,12 @@ has no figure yet. The findings are listed in the following table.
        correction of finding 15 and section 5.
      - quad.quad_err_deg over 30 seeds at tt, ss and ff on the extracted
        divider, every seed measured, with the slope at the buffer inputs and
-       quad_cml_deg in the quad bench's log. Result pending.
+       quad_cml_deg in the quad bench's log: every seed measured, worst
+       5.41, -6.91 and -5.15 deg at tt, ss and ff (extracted divider,
+       present buffers), so the row stays missed and listed. The divider's
+       slope at the buffer inputs rose from 7.9 to 10.6 mV/ps or more and
+       quad_cml_deg spreads 0.5 to 0.8 deg sigma. The buffer of the fix is
+       not built (section 6.1).
    * - 27
      - The ten transistor cycles pass with the loop open. At tt with
        pfd_en held low from the same start they still show 24 VCO periods
@@ -582,7 +587,9 @@ has no figure yet. The findings are listed in the following table.
      - loop.lock_ok (lock_typical and lock_corners) with the PFD-off twin
        judged inside the ten transistor cycles. The fault swapped_prop_pump
        (up and dn of the proportional pump swapped in pll_core) must fail
-       spec:lock_typical. Result pending.
+       spec:lock_typical. lock_ok 1 at tt, ss and ff with the twin check;
+       the twin drifts -4.4, 39.8 and -23.9 ps. The fault is run by the
+       same command.
    * - 28
      - The transistor start drifts and the model misses a static pump
        charge. At tt the AC-coupled varactor gate nodes are still charging
@@ -599,8 +606,8 @@ has no figure yet. The findings are listed in the following table.
        proportional pump's even charge, measured with held_p at the tap
        level, enters the model's PFD parameters.
      - loop.agree_pct on the ten transistor cycles. The
-       short_run_model_gap item stays in signoff/pending until it holds.
-       Result pending.
+       short_run_model_gap item stays in signoff/pending until it holds:
+       5.6, 6.7 and 7.5 % at tt, ss and ff, so the item is removed.
    * - 29
      - The agreement row is judged on a partly behavioural run at a trim
        that the logic never picks. The settling run's stand-in takes the
@@ -639,7 +646,8 @@ has no figure yet. The findings are listed in the following table.
        leaves preset settling and lock time unchanged (estimate).
      - model.bw_mhz with 10 % margin to both limits and model.peaking_db
        at 1.2 dB or less, over D and D ± 1 at every corner, with the
-       extracted divider in the loop. Result pending.
+       extracted divider in the loop: R_p 5.75 kOhm, C_int 10 pF and
+       TRIM_PRODUCT 155 give 3.65 to 4.94 MHz and at most 1.16 dB (model).
    * - 31
      - The logic's benches miss rules that they claim. The reset test
        checks 24 of the 25 output bits, so an unknown reg_rdata[7] prints
@@ -678,14 +686,16 @@ has no figure yet. The findings are listed in the following table.
        Figures that name no commit remain elsewhere, for example the
        results of dilcpll control logic, section 6.3, and the date-stamped
        corner crossings. ``make crossings`` on the present circuits and
-       those figures: result pending.
+       those figures: crossings rerun by ``make crossings`` outside CI
+       (doc/crossings.rst names its commit).
    * - 33
      - ``make loop`` prints nothing for about 5.5 minutes and then one long
        line.
      - minor
      - One line a stage: characterisation, each settling piece, the ten
        cycles and the plot's path.
-     - ``make loop`` in a fresh clone. Result pending.
+     - ``make loop`` at tt on commit 96f4889 prints a line a stage; it was
+       not rerun in a fresh clone.
    * - 34
      - A pair DC-coupled to the divider has no headroom. The divider's
        outputs sit 0.28 V under vdd, at 1.43 to 1.61 V, so at ff, 1.89 V,
@@ -697,7 +707,9 @@ has no figure yet. The findings are listed in the following table.
        cml2cmos_bias, with at least 0.2 V across its loads at ff, 1.89 V,
        125 C. That case joins the crossings.
      - The rail-to-rail rows of the cml and div benches at every corner and
-       at the crossings. Result pending.
+       at the crossings. Not built: the trial buffers of section 6.1 did
+       not switch at ss and slow-cold, so the present buffer stays, and its
+       rows are met at tt, ss and ff (extracted divider).
    * - 35
      - The restoring stage cannot switch from the pair's levels. The pair's
        outputs stay between about 0.8 and 1.45 V, while an inverter on
@@ -721,7 +733,9 @@ has no figure yet. The findings are listed in the following table.
        The rail rejection row is rerun with the buffers' new draw on
        vdd_clk.
      - The slope figures in the quad bench's log and bias.rr_worst_db with
-       the new load. Result pending.
+       the new load. Not built; a trial at 10 mA read 25.4 dB at ss
+       (section 6.1, B5). With the present buffers the row reads 28.3, 26.2
+       and 30.2 dB.
    * - 37
      - A budget of 0.78 deg a buffer passes 30 seeds only by chance. wck
        against dqs at 1.14 deg sigma with 0.5 deg systematic exceeds 3 deg
@@ -730,7 +744,8 @@ has no figure yet. The findings are listed in the following table.
      - serious
      - Budget 0.57 deg (0.66 ps) sigma a buffer, which leaves about 13 mV
        for the restoring stage's offset behind an edge gain of 3.
-     - quad.quad_err_deg over 30 seeds at tt, ss and ff. Result pending.
+     - quad.quad_err_deg over 30 seeds at tt, ss and ff. Not met with the
+       present buffers (finding 26).
    * - 38
      - cp_offset is measured at trim codes 18 and 31, but the logic picks
        13, 14 and 16, where I_i is 11 % lower at ff and 22 % lower at ss.
@@ -739,8 +754,10 @@ has no figure yet. The findings are listed in the following table.
      - serious
      - cp_offset is measured at the codes that the logic picks and at the
        DAC's ends, and the term that scales as 1/I_i is removed.
-     - cp_offset.int_offset_ps at the logic's codes and at the DAC's ends.
-       Result pending.
+     - cp_offset.int_offset_ps at the logic's codes (13, 14, 15, 17) and
+       at the DAC's ends (8, 31): -31.5, -31.7 and -49.8 ps at tt, ss and
+       ff, worst at code 8. The fixed charge that scales as 1/I_i is not
+       removed (one attempt), so the row is missed and listed.
    * - 39
      - A trial buffer shows where the remaining spread lives. An
        AC-coupled regular-Vt pair of 16/0.15 um, 0.7 mA tail and 1.2 kOhm
