@@ -244,18 +244,18 @@ nodeset that starts the latches in a divided state, and every one of the 90
 seeds converges. A seed that still found no operating point would be stopped
 after 2 minutes and fail the row as not measured.
 
-CI time (the run of these circuits, 8 cores): the whole `.ci/run` took
-about 16 minutes of wall time, on a machine where other simulations were
-running too. Its CPU time was not measured as a whole. From the benches' own
-figures it comes to about 92 CPU minutes, fault reruns included: 61 for the
-benches of the last measured run, about 18 for the 90 quad seeds (about 12 s
-each, and 2 minutes for each seed stopped), 6 for the bank-slip fault's vco
-reruns and about 3 for signoff/cml_div2.toml. This is inside the project's
-own budget for CI, which keeps the CPU time of all CI's benches, fault reruns
-included, under 180 minutes so that CI finishes within its 120 minutes of wall
-time on a 2-core machine. The loop bench took 8.4, 8.2 and 9.3 CPU minutes
-at tt, ss and ff in the last run that measured it. On a 2-core machine the
-whole run needs about 50 minutes.
+CI time: the whole `.ci/run` of commit 48e70cc took 36 minutes of wall
+time on 8 cores and 202 CPU minutes (200.3 user and 1.9 system, from
+`time bash .ci/run`), fault reruns included. That is over the project's own
+budget for CI, which keeps the CPU time of all CI's benches under 180
+minutes so that CI finishes within its 120 minutes of wall time on a 2-core
+machine, and it is listed in signoff/pending. The machine was also running
+`make crossings` on one core during that run, so the figure may be high by
+the slowdown that sharing causes. The loop bench took 23, 22 and 26 CPU
+minutes at tt, ss and ff (its ten cycles and their PFD-off twin each
+simulate the whole core through a 150 ns pre-roll) and the swapped-pump
+fault reruns it at tt for 26 more. The model bench took 4 to 5.5 CPU
+minutes a corner and the 90 quad seeds about 12 CPU seconds each.
 
 ## 6 Repository
 
