@@ -255,7 +255,11 @@ the slowdown that sharing causes. The loop bench took 23, 22 and 26 CPU
 minutes at tt, ss and ff (its ten cycles and their PFD-off twin each
 simulate the whole core through a 150 ns pre-roll) and the swapped-pump
 fault reruns it at tt for 26 more. The model bench took 4 to 5.5 CPU
-minutes a corner and the 90 quad seeds about 12 CPU seconds each.
+minutes a corner and the 90 quad seeds about 12 CPU seconds each. A second
+fresh-clone run, on commit 5ea42c4 with the logic bench's case mended, ended
+with exit 0 and SIGNOFF OPEN (faults 4 of 4 caught) after 39 minutes of wall
+time and 227 CPU minutes, sharing the machine with the end of the first run
+and with `make crossings`.
 
 ## 6 Repository
 
