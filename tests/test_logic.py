@@ -337,26 +337,24 @@ def test_lock_without_result_raises(tmp_path, monkeypatch):
 # Reset test on a stand-in with known unknowns
 # ---------------------------------------------------------------------------
 
-def test_reset_test_counts_every_unknown_bit(tmp_path):
+def reset_log_of(stub, tmp_path):
+    """Output of the reset test run on a stand-in for pll_ctrl."""
     import subprocess
     image = tmp_path / "stub.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CASES / "logic_reset_stub.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CASES / stub),
                     str(TB / "reset_tb.sv")], check=True)
-    log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
-                         text=True).stdout
+    return subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
+                          text=True).stdout
+
+
+def test_reset_test_counts_every_unknown_bit(tmp_path):
     # two unknown bits at each of the 1520 samples
-    assert reset_unknowns(log, SAMPLES) == 2 * SAMPLES
+    assert reset_unknowns(reset_log_of("logic_reset_stub.sv", tmp_path), SAMPLES) == 2 * SAMPLES
 
 
 def test_reset_test_counts_all_25_output_bits(tmp_path):
-    import subprocess
-    image = tmp_path / "stub_x.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CASES / "logic_reset_stub_x.sv"),
-                    str(TB / "reset_tb.sv")], check=True)
-    log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
-                         text=True).stdout
     # reg_rdata 8, band 3, trim 5, nine single-bit outputs
-    assert reset_unknowns(log, SAMPLES) == 25 * SAMPLES
+    assert reset_unknowns(reset_log_of("logic_reset_stub_x.sv", tmp_path), SAMPLES) == 25 * SAMPLES
 
 
 def test_run_name_from_signoff_folder(tmp_path):

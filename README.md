@@ -57,7 +57,8 @@ voltage at or under 1.95 V, so the usable range of vctl_i is 0.45 to 1.25 V.
 The figures below come from one run of `.ci/run` in a fresh clone with an
 empty HOME (8 cores), on commit 48e70cc. The commits after it change the
 logic bench's lock-rule case, which failed that run (section 5), and
-documents only. Rows marked model come from the z-domain loop model fitted
+documents only. A second fresh-clone run on commit 5ea42c4, with that case
+mended, gave the same figures in every row but the logic bench's. Rows marked model come from the z-domain loop model fitted
 to block benches at the same corner. Rows marked ext come from the extracted
 layout of cml_div2 (Magic, capacitance only): since that layout key is in
 signoff/dilcpll.toml, every bench that holds the divider simulates its
@@ -88,7 +89,7 @@ come from the schematic, with junction areas and estimated wire loads.
 | Settling run: offset, spread of the last 50 PFD errors (ps) | ±50, < 10 | -0.8, 2.9 | 15.2, 2.0 | -12.7, 4.4 | loop |
 | Power, ten transistor cycles (mW), ext | ≤ 40 at tt | 27.1 | 22.2 | 33.0 | loop |
 | Loop bench band, D, trim | | 3, 11, 14 | 1, 12, 13 | 5, 10, 15 | loop |
-| Logic bench failures, reset unknowns | 0, 0 | 3, 0 (0, 0 after the mend, see section 5) | | | logic |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 (3, 0 in the first run, see section 5) | | | logic |
 | vdd to vdd_clk rejection, worst of 1 to 50 MHz (dB) | ≥ 26 | 28.3 | 26.2 | 30.2 | bias |
 | Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | 87.5 | 210.2 | 36.1 | cp |
 | Integral pump offset behind the real PFD, worst of codes 8, 13, 14, 15, 17, 31 (ps) | ±15 | -31.5 | -31.7 | -49.8 | cp_offset |
