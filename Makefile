@@ -123,3 +123,20 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/cml_div2.gds doc/cml_div2_layout.png
+
+# ---------------------------------------------------------------------------
+# Datasheet results and tuning curves from a sign-off run
+# ---------------------------------------------------------------------------
+.PHONY: datasheet tuning-plot
+
+# RUN names the run in the captions. The single quotes below keep its
+# backticks away from the shell.
+RUN ?= `make signoff` on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+datasheet:
+	$(PYTHON) benches/datasheet.py --run-folder build/signoff --run '$(RUN)' --out doc/datasheet_results.rst
+
+# Reads the vco bench runs that `make signoff` or
+# `signoff sim signoff/dilcpll.toml vco` leave in build/signoff/dilcpll.
+tuning-plot:
+	$(PYTHON) benches/plot_tuning.py --run-folder build/signoff/dilcpll --run '$(RUN)' --out doc/tuning_curves.png
