@@ -131,12 +131,12 @@ layout-plot: layout
 
 # RUN names the run in the captions. The single quotes below keep its
 # backticks away from the shell.
-RUN ?= `make signoff` on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+RUN ?= ``make signoff`` on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
 datasheet:
 	$(PYTHON) benches/datasheet.py --run-folder build/signoff --run '$(RUN)' --out doc/datasheet_results.rst
 
-# Reads the vco bench runs that `make signoff` or
-# `signoff sim signoff/dilcpll.toml vco` leave in build/signoff/dilcpll.
+# Reads the vco bench runs that make signoff or
+# signoff sim signoff/dilcpll.toml vco leave in build/signoff/dilcpll.
 tuning-plot:
 	$(PYTHON) benches/plot_tuning.py --run-folder build/signoff/dilcpll --run '$(RUN)' --out doc/tuning_curves.png
