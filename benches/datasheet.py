@@ -238,7 +238,10 @@ def corner_text(row, samples):
     if any(sample is None for sample, _ in samples):
         raise DatasheetError(f"row {row['name']}: a corner holds samples and a plain value")
     sample, value = worst(row, samples)
-    return f"{number_text(value)} (sample {sample} of {len(samples)})"
+    expected = row.get("samples", len(samples))
+    if len(samples) != expected:
+        return f"{number_text(value)} (sample {sample}, {len(samples)} of {expected} measured)"
+    return f"{number_text(value)} (sample {sample} of {expected})"
 
 
 def source_text(row, bench, kinds, benches, extracted):

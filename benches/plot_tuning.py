@@ -56,12 +56,18 @@ def read_points(deck):
             match = ALTER_LINE.match(line)
             if not match:
                 raise MeasureError(f"{deck}:{number}: unreadable alter line")
-            current["alter"][match.group(1)] = float(match.group(2))
+            try:
+                current["alter"][match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{deck}:{number}: unreadable level '{match.group(2)}'") from None
         elif line.startswith("tran"):
             match = TRAN_LINE.match(line)
             if not match:
                 raise MeasureError(f"{deck}:{number}: unreadable tran line")
-            current["start"] = float(match.group(3))
+            try:
+                current["start"] = float(match.group(3))
+            except ValueError:
+                raise MeasureError(f"{deck}:{number}: unreadable start time") from None
         elif line.startswith("wrdata"):
             match = DATA_LINE.match(line)
             if not match:

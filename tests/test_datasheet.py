@@ -98,6 +98,14 @@ def test_worst_sample_in_both_orders(tmp_path):
     assert row[8] == "missed"
 
 
+def test_short_sample_count_shown(tmp_path):
+    edited = edit_case(tmp_path, "datasheet_values.csv", "quadrature,tt sample 3,0.5,deg,schematic\n", "")
+    row = read_tables(generate(tmp_path, values=edited))[
+        f"core, rows of the specification, {RUN}"]["quadrature"]
+    assert row[4] == "-2.5 (sample 2, 2 of 3 measured)"
+    assert row[5] == "-2.5 (sample 1 of 3)"
+
+
 def test_worst_one_sided_limits():
     upper = {"name": "spur", "max": -42}
     lower = {"name": "overlap", "min": 30}
@@ -262,6 +270,14 @@ def test_tuning_garbled_deck_fails(tmp_path):
     deck = (folder / "vco_bands.sp").read_text()
     (folder / "vco_bands.sp").write_text(deck.replace("alter vvi     dc = 0.9", "alter vvi dc 0.9", 1))
     with pytest.raises(MeasureError, match="unreadable alter line"):
+        plot_tuning.read_corner(folder)
+
+
+def test_tuning_unreadable_level_fails(tmp_path):
+    folder = vco_folder(tmp_path)
+    deck = (folder / "vco_prop.sp").read_text()
+    (folder / "vco_prop.sp").write_text(deck.replace("alter vvp     dc = 1.3", "alter vvp     dc = 1.3V", 1))
+    with pytest.raises(MeasureError, match="unreadable level '1.3V'"):
         plot_tuning.read_corner(folder)
 
 
