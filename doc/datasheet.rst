@@ -299,12 +299,15 @@ The operating conditions are listed in the following table.
 
 The oscillator range of the specification corresponds to a reference of
 195 to 205 MHz at the division ratio of 24, but only 200 MHz is simulated.
-The load on each clock output is the PHY's input, and pll_core
-adds 20 fF of estimated wire to each. The benches drive ref_in from a
-rail-to-rail source through 50 Ω with edges near 50 ps, drive every code
-through 1 kΩ, and load ref_div2, fb_div2, vi_low and vi_high with 20 fF.
+The load on each clock output is the PHY's input, and pll_core adds 20 fF of
+estimated wire to each. The loop bench drives ref_in from a rail-to-rail
+source through 50 Ω with edges near 50 ps, drives every code through 1 kΩ,
+and loads ref_div2, fb_div2, vi_low and vi_high with 20 fF. The clock
+outputs swing between vss and vdd_clk, which the bias bench of ``.ci/run``
+on commit 5ea42c4 puts at 1.364, 1.315 and 1.397 V at tt, ss and ff with a
+6 mA load.
 
-Every figure of section 5 is simulated at the three corners listed in the
+The figures of section 5 are simulated at the corners listed in the
 following table.
 
 .. list-table::
@@ -457,8 +460,8 @@ looking for the extraction.
 8 Phase noise
 =============
 
-The figure below is the loop model's estimate of the output phase noise by
-source, built from simulated sensitivities and device noise densities,
+The figure below gives the phase noise by source as the loop model
+estimates it from simulated sensitivities and device noise densities,
 because ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -474,9 +477,9 @@ cml_div2 and its tail-bias branch are drawn by a Magic script from the
 kit's device generators. The master (I) and slave (Q) latches are mirror
 images about the cell's centre line. The track, clock and hold pairs are
 laid out in common-centroid order with grounded dummies at every array end,
-and the two tails and the mirror diode share one common-centroid array. The figures of the drawn
-cell from ``signoff run signoff/cml_div2.toml`` in ``.ci/run`` on commit
-5ea42c4 are listed in the following table.
+and the two tails and the mirror diode share one common-centroid array. The
+figures of the drawn cell from ``signoff run signoff/cml_div2.toml`` in
+``.ci/run`` on commit 5ea42c4 are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +499,8 @@ cell from ``signoff run signoff/cml_div2.toml`` in ``.ci/run`` on commit
 .. figure:: cml_div2_layout.png
    :alt: cml_div2 layout
 
-   cml_div2 layout, drawn by KLayout from the layout script's GDS
+   cml_div2 layout, ``make layout-plot`` (KLayout), committed with the
+   layout of commit dc6f3a9
 
 The routed control logic from the kit's stock OpenROAD flow is shown below.
 Its routing and slack rows are not measured in the run of section 5.
@@ -539,8 +543,8 @@ one recorded in that list, which does not name it.
        differential first decision is not built.
    * - dilcpll:spec:int_pump_offset
      - Missed. The static offset that cp_int forces behind the real PFD is
-       -31.5, -31.7 and -49.8 ps at tt, ss and ff against ±15 ps, at the DAC's
-       low end (code 8) and vctl_i 0.45 V. At the codes the logic picks it is
+       -31.5, -31.7 and -49.8 ps at tt, ss and ff against ±15 ps (section 5),
+       at the DAC's low end (code 8) and vctl_i 0.45 V. At the codes the logic picks it is
        -15.4 ps at tt (code 13) and -22.1 ps at ff (code 15) (schematic,
        ``signoff sim signoff/dilcpll.toml cp_offset`` on commit 9b08b19). A
        fixed charge of about -0.65 fC a cycle on vctl_i grows as 1/I_i.
@@ -552,9 +556,9 @@ one recorded in that list, which does not name it.
      - Missed at tt, 4.23 ps against the stretch row's 3 ps (model, section
        5). A stretch row gates nothing.
    * - phase_noise
-     - Not built: the Kurokawa estimate with single-tone injection per noise
-       mode, .noise densities, the buffer floor, the Leeson cross-check and
-       the noise sources of the loop model.
+     - The Kurokawa estimate with single-tone injection per noise mode, the
+       .noise densities, the buffer floor, the Leeson cross-check and the
+       noise sources of the loop model are not built.
    * - cml2cmos_differential
      - Not built. About thirty trial variants on the schematic reached an
        edge gain of 2.0 to 2.6 against 3, did not switch rail to rail at ss
@@ -562,19 +566,20 @@ one recorded in that list, which does not name it.
        at tt with the fbclk duty at 57 to 58 % (dilcpll design failures,
        section 17, and dilcpll design review of the plan, section 6.1).
    * - flow
-     - Not built: the configuration, SDC and stock OpenROAD flow of the logic
-       at slow and fast corners with a 5 % derate.
+     - The configuration, SDC and stock OpenROAD flow of the logic at slow
+       and fast corners with a 5 % derate are not built.
    * - datasheet
      - This datasheet describes the IP as built, with the items of this
        section open.
    * - corner_crossings
-     - Slow-cold (ss, 1.71 V, -40 °C): the feedback cml2cmos does not switch
-       on the vdd_clk rail there, so the div and cml benches measure nothing,
-       and the tap buffer reads 634 Ω against 250 Ω. Fast-hot at low supply
-       (ff, 1.71 V, 125 °C): vdd to vdd_clk rejection 23.7 dB against 26 dB.
-       ss devices with low resistors and capacitors: rejection 22.5 dB, tap
-       buffer 304 Ω, and the div bench with the extracted divider finds no
-       operating point (``make crossings`` on commit 48e70cc).
+     - At slow-cold (ss, 1.71 V, -40 °C) the feedback cml2cmos does not
+       switch on the vdd_clk rail there, so the div and cml benches measure
+       nothing, and the tap buffer reads 634 Ω against 250 Ω. At fast-hot
+       with low supply (ff, 1.71 V, 125 °C) the vdd to vdd_clk rejection is
+       23.7 dB against 26 dB. With ss devices and low resistors and
+       capacitors the rejection is 22.5 dB, the tap buffer reads 304 Ω, and
+       the div bench with the extracted divider finds no operating point
+       (``make crossings`` on commit 48e70cc).
    * - feedback_path_pushing
      - The feedback path delay pushes about 58 ps/V of vdd at ss against its
        50 ps/V budget line. The output path gives -40.2, -53.5 and
@@ -623,6 +628,7 @@ one recorded in that list, which does not name it.
        netlist of the run.
    * - ci_cpu_budget
      - CI took 202 CPU minutes on commit 48e70cc and 227 CPU minutes on
-       commit 5ea42c4 (sharing the machine) against the 180-minute budget
-       that keeps CI within 120 minutes on 2 cores. The loop bench takes 22
-       to 26 CPU minutes a corner.
+       commit 5ea42c4, sharing the machine (``time bash .ci/run``), against
+       the 180-minute budget that keeps CI within 120 minutes on 2 cores. The
+       loop bench took 28 to 30 CPU minutes a corner in the run of commit
+       5ea42c4, and a fault reruns it at tt.
