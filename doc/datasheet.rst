@@ -81,7 +81,8 @@ Logic inputs are static CMOS levels between vss and vdd.
      - Capacitor band code, band 0 the fastest
    * - trim4 to trim0
      - in
-     - Pump trim code 8 to 31 (I_p = 28 µA × code, I_i = I_p / 12)
+     - Pump trim code, used from 8 to 31 (I_p = 28 µA × code,
+       I_i = I_p / 12)
    * - pfd_en
      - in
      - Enables the PFD. Both pumps stay idle while it is low.
