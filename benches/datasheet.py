@@ -27,12 +27,13 @@ EXTRACTED      = "extracted by Magic"
 
 # The loop bench fits its step-response rows to the settling run, whose
 # oscillator and dividers are behavioural, so the bench's cell list does not
-# describe them. lock_ok needs both of its runs.
+# describe them. lock_ok needs both of its runs, and only the ten cycles
+# hold the drawn cells.
 FIGURE_SOURCE = {
-    "loop.settle_agree_pct": "settling run, oscillator and dividers behavioural",
-    "loop.wp_ratio":         "settling run, oscillator and dividers behavioural",
-    "loop.wn_ratio":         "settling run, oscillator and dividers behavioural",
-    "loop.lock_ok":          "both loop runs, extracted cml_div2 in the ten cycles",
+    "loop.settle_agree_pct": ("settling run, oscillator and dividers behavioural", None),
+    "loop.wp_ratio":         ("settling run, oscillator and dividers behavioural", None),
+    "loop.wn_ratio":         ("settling run, oscillator and dividers behavioural", None),
+    "loop.lock_ok":          ("both loop runs", "in the ten cycles"),
 }
 
 UNIT_TEXT = {"us": "µs", "uA": "µA", "mV/us": "mV/µs", "Ohm": "Ω"}
@@ -247,15 +248,18 @@ def corner_text(row, samples):
 def source_text(row, bench, kinds, benches, extracted):
     if not kinds:
         return "not measured"
+    held = [cell for cell in benches.get(bench, []) if cell in extracted]
     if row["figure"] in FIGURE_SOURCE:
-        return FIGURE_SOURCE[row["figure"]]
+        base, where = FIGURE_SOURCE[row["figure"]]
+        if held and where:
+            base += f", extracted {', '.join(held)} {where}"
+        return base
     if bench in BENCH_SOURCE:
         base = BENCH_SOURCE[bench]
     else:
         if len(kinds) != 1 or next(iter(kinds)) not in NETLIST_SOURCE:
             raise DatasheetError(f"row {row['name']}: netlist kinds {sorted(kinds)}")
         base = NETLIST_SOURCE[next(iter(kinds))]
-    held = [cell for cell in benches.get(bench, []) if cell in extracted]
     if held and base != "extracted":
         base += ", extracted " + ", ".join(held)
     return base

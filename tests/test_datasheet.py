@@ -123,6 +123,17 @@ def test_divider_source_is_extracted():
     assert datasheet.source_text(row, "divider", set(), {}, set()) == "not measured"
 
 
+def test_loop_run_sources():
+    lock = {"name": "lock_corners", "figure": "loop.lock_ok"}
+    fit = {"name": "wn_agreement", "figure": "loop.wn_ratio"}
+    benches = {"loop": ["vco", "cml_div2"]}
+    assert datasheet.source_text(lock, "loop", {"schematic"}, benches, {"cml_div2"}) == \
+        "both loop runs, extracted cml_div2 in the ten cycles"
+    assert datasheet.source_text(lock, "loop", {"schematic"}, benches, set()) == "both loop runs"
+    assert datasheet.source_text(fit, "loop", {"schematic"}, benches, {"cml_div2"}) == \
+        "settling run, oscillator and dividers behavioural"
+
+
 def test_schematic_divider_not_labelled_extracted(tmp_path):
     netlist = tmp_path / "schematic.spice"
     netlist.write_text("* cml_div2\n.subckt cml_div2 vdd vss\n.ends\n")
