@@ -123,3 +123,18 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/cml_div2.gds doc/cml_div2_layout.png
+
+# ---------------------------------------------------------------------------
+# Control logic through the stock OpenROAD flow, with its layout picture
+# ---------------------------------------------------------------------------
+# The flow's own `make lvs` fails on sky130hd as installed, so it is not run.
+.PHONY: flow
+
+FLOW_OUT := build/flow
+FLOW_GDS := $(FLOW_OUT)/spec/flow/tt/orfs/results/sky130hd/pll_ctrl/base/6_final.gds
+
+flow: deps
+	@rm -rf $(FLOW_OUT) && mkdir -p $(FLOW_OUT)
+	$(SIM) flow --corner tt -j 1 --out $(FLOW_OUT)
+	@test -f $(FLOW_GDS) || { echo "the flow wrote no GDS, see $(FLOW_OUT)" >&2; exit 1; }
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) doc/logic_layout.png
