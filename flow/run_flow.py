@@ -21,7 +21,7 @@ CONFIG = FLOW / "config.mk"
 TIMING = FLOW / "corner_sta.tcl"
 STAGES = (("synthesis", "synth"), ("floorplan", "floorplan"), ("placement", "place"),
           ("clock tree", "cts"), ("routing", "route"), ("final report and GDS", "finish"))
-FLOW_PATH = "logs/sky130hd/pll_ctrl/base"
+LOGS_PATH = "logs/sky130hd/pll_ctrl/base"
 RESULTS_PATH = "results/sky130hd/pll_ctrl/base"
 REPORTS_PATH = "reports/sky130hd/pll_ctrl/base"
 
@@ -80,12 +80,13 @@ def main():
             stem = f"corner_sta_{corner}"
             make(flow_home, work, "run", logs / f"{stem}.log",
                  (f"RUN_SCRIPT={TIMING}", f"RUN_LOG_NAME_STEM={stem}", f"FLOW_CORNER={corner}"))
-            reports[corner] = read(work / FLOW_PATH / f"{stem}.log")
+            reports[corner] = read(work / LOGS_PATH / f"{stem}.log")
 
-        violations = route_violations(read(work / FLOW_PATH / "5_2_route.json"),
+        violations = route_violations(read(work / LOGS_PATH / "5_2_route.json"),
                                       read(work / REPORTS_PATH / "5_route_drc.rpt"))
         setup, hold, slacks = worst_slacks(reports)
-        read(work / RESULTS_PATH / "6_final.gds")
+        if not (work / RESULTS_PATH / "6_final.gds").is_file():
+            raise FlowError("the flow wrote no GDS")
     except (FlowError, OSError) as failure:
         print(f"flow bench could not run: {failure}", file=sys.stderr)
         return 1

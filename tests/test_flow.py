@@ -16,6 +16,10 @@ from run_flow import read  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
+# Slack that the recorded timing runs printed, in ns
+SLOW_SETUP, SLOW_HOLD = 0.4965, 0.2731
+FAST_SETUP, FAST_HOLD = 2.8511, 0.1391
+
 
 def case(name):
     return (CASES / name).read_text()
@@ -37,8 +41,8 @@ def test_fast_corner_reads_as_printed():
 def test_worst_of_both_corners_in_either_order(order):
     logs = {"slow": case("flow_sta_slow.log"), "fast": case("flow_sta_fast.log")}
     setup, hold, slacks = worst_slacks({corner: logs[corner] for corner in order})
-    assert setup == min(SLOW_SETUP, FAST_SETUP)
-    assert hold == min(SLOW_HOLD, FAST_HOLD)
+    assert setup == SLOW_SETUP
+    assert hold == FAST_HOLD
     assert slacks == {"slow": (SLOW_SETUP, SLOW_HOLD), "fast": (FAST_SETUP, FAST_HOLD)}
 
 
