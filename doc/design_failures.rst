@@ -1214,3 +1214,194 @@ signoff sim ends a row line with the spread of the values when a run prints
 a figure more than once, and the crossings script's row pattern required the
 line to end at the corner name, so a missed row was reported as an
 unreadable line. The pattern now accepts the spread.
+
+18 Differential output buffer, second attempt
+=============================================
+
+None of the buffers below was kept, so cml2cmos is still the AC-coupled
+inverter chain and the quadrature row stays open. Every run used the
+extracted divider of commit f109512 (2.0 mA a latch, 1.5x hold pair) in a
+copy of the quad bench that also probes the buffer's inner nodes, run as
+``signoff sim`` at one corner with one ngspice thread a run. The figures
+are from the schematic of the buffer. The present buffer gives, with
+``signoff sim signoff/dilcpll.toml quad --corner tt --samples 30 -j 3`` at
+commit f109512, a worst quad_err_deg of 5.41 deg (-5.37 to 5.41, sigma
+3.29 deg, 13 of 30 outside 3 deg), 13.9 to 14.7 mV/ps at the buffer inputs,
+quad_cml_deg sigma 0.66 deg and 13.6 CPU s a sample.
+
+Mirror-loaded second stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Structure: 255 fF coupling into a regular-Vt nfet pair of 32/0.15 um on
+vdd_clk (0.42 mA measured, 1.2 kOhm loads, shared res_high_po reference
+and vcm replica), then two mirror-loaded stages (lvt pair 8/0.15 um, lvt
+pfet mirror 4/0.35 um, about 0.25 mA each, one for each output line),
+three inverters and the four-unit driver, with and without weak
+cross-coupled inverters at the restoring stage.
+
+Result: rail to rail at tt with an fbclk duty of 51.9 %, but the edge gain
+at the pair's drains was 1.0 (9.9 mV/ps from 9.9 mV/ps at the gates), the
+outputs stayed at a rail at ss and at slow-cold, and 8 seeds at tt gave
+-30.7 to +36.9 deg with the latch and -18.4 to +15.4 deg without it.
+Mismatch switched on group by group (8 seeds, tt) gave up to 35.7 deg from
+the mirror stages alone and about 3 deg sigma from the inverters alone.
+
+Cause: the mirror node turns off slowly through the 0.35 um lvt pfet, so
+the output ramp near the inverter trip depends on the mirror's own current
+mismatch, and each line then decides single-ended at 8 to 10 mV/ps. Fix:
+none. The mirror was dropped.
+
+Source followers to the inverter trip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Structure: a 16/0.15 um regular-Vt nfet pair (0.5 to 0.8 mA, 0.75 to
+1.2 kOhm) with lvt nfet followers of 4 to 12 um at 0.1 to 0.25 mA, then
+the inverters.
+
+Result: the follower outputs sat at 0.34 to 0.53 V and swung 0.1 to 0.7 V,
+under the inverter trip (about 0.65 V), so the inverters did not switch at
+tt, ss or slow-cold.
+
+Cause: the follower's body effect adds to its gate-source voltage, and the
+falling edge is limited by the follower's current source. Fix: none.
+
+Pair loads centred on the trip by a replica loop, on vdd_clk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Structure: the 16/0.15 um nfet pair with 1.0 to 1.2 kOhm loads below a
+common 0.75 kOhm level resistor. A loop in cml2cmos_bias (5-transistor
+amplifier, shorted copy of the first inverter, a replica branch of one
+tail finger on a resistor of the scaled drop) sets the tail current so
+that the balanced level of d1_p and d1_n equals the inverter trip.
+
+Result: the loop held the crossing at 6.7, -5.1 and 23.8 mV from the trip
+at tt, slow-cold and ss. The pair outputs swung only 0.33 to 0.94 V, and
+the first inverters gave 0.21 to 1.21 V at tt and 0.45 to 1.2 V at
+slow-cold, so the chain did not reach the rails (fbclk duty 72 to 78 % at
+tt) and nothing switched at slow-cold. A regular-Vt nfet in the first
+inverter and tapered chains (0.5, 1, 2, 4 units) did not mend it.
+
+Cause: an nfet pair's drains cannot fall below its tail node, so on
+vdd_clk the swing around a 0.65 V trip is at most about 0.3 V each way,
+too little gate drive for the inverters at 2.4 GHz. Fix: see the next
+note.
+
+Pfet pair on vdd with resistor loads to vss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Structure (the last candidate, not committed):
+255 fF coupling into a pfet_01v8 pair of 32/0.15 um (4.8 um2) on vdd with
+a tail of 20 fingers of 20/0.5 um, 0.83 kOhm loads to a common 0.125 kOhm
+level resistor. cml2cmos_bias holds the balanced level at the trip of a
+shorted copy of the first inverter through a replica of one tail finger,
+one pair device at the pair's current density and the same resistor
+segments in series (a single long replica resistor left the crossing 70
+to 172 mV high through the contact resistance of the short segments). The
+pair gates sit at a pfet replica level (0.34 to 0.49 V). Then a four-unit
+first inverter with a regular-Vt nfet and 8 um pfet units, one unit with a
+1.5x nfet, two units with half-unit cross-coupled inverters, and the
+four-unit driver. Ports: vdd vdd_clk vss pbias vcm in_p in_n out_p out_n,
+and vdd vdd_clk vss pbias vcm on cml2cmos_bias.
+
+With the candidate in the project's own benches (uncommitted copy, one
+ngspice thread a run) the cml bench divided at 4.4, 4.8 and 5.2 GHz at tt,
+ss and ff with an fbclk duty of 48.7, 51.6 and 47.1 %, the four buffers
+and their bias drew 4.79 mA from vdd_clk and 3.90 mA from vdd at tt
+(present buffers about 4.0 mA in all), and out_ps_per_v_vdd was -13.4,
+-4.6 and -7.5 ps/V. The div bench met every row (fb_clock_duty 47.2 to
+53.3 %), and the bias bench with its load raised to 6.3 mA gave
+rr_worst_db 28.3, 26.1 and 30.1 dB at tt, ss and ff.
+
+Nominal results (design bench): 0.97 mA a buffer from vdd and 1.27 mA
+from vdd_clk (with a quarter of the bias cell) at tt. The pair outputs
+cross the trip within -5.5 mV at tt, +4.5 mV at ss, -5.1 mV at ff and
++6.5 mV at ff_hot, and -43.7 mV at slow-cold. The fbclk duty is 48.7,
+51.3 and 47.0 % at tt, ss and ff and 47.4 % at ff_hot. The edge gain is
+1.4 (14.5 mV/ps at the drains from 10.4 mV/ps at the gates at tt). The
+outputs switch rail to rail at tt, ss, ff and ff_hot. At slow-cold the
+first inverter's output reached only 1.0 V and the chain stopped, as the
+present buffer does there (finding 39).
+
+Quadrature: the quad bench with this buffer (30 seeds, extracted divider,
+uncommitted copy of commit f109512 with the candidate buffer)
+gave the figures of the following table against the present buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Present buffer, worst and sigma (deg)
+     - Candidate, worst and sigma (deg)
+     - Input slope, present and candidate (mV/ps)
+     - quad_cml_deg sigma, present and candidate (deg)
+   * - tt
+     - 5.41, 3.29 (13 outside)
+     - 8.09, 2.81 (7 outside)
+     - 13.9 to 14.7, 11.3 to 12.0
+     - 0.66, 0.78
+   * - ss
+     - -6.91, 3.87 (16 outside)
+     - 9.81, 4.10 (14 outside)
+     - 10.2 to 10.7, 8.0 to 8.6
+     - 0.82, 0.99
+   * - ff
+     - -5.15, 3.03 (13 outside)
+     - 6.25, 2.49
+     - 17.1 to 18.3, 14.3 to 15.3
+     - 0.57, 0.67
+
+The sigma fell at tt and ff but the worst seed grew at every corner, and
+at ss both grew, because the larger input load (255 fF into a 32 um pfet
+pair per buffer, two buffers on each divider output) took about 20 % of
+the divider's slope. So the buffer was not kept. Variants with the tail at
+1.15 mA (29 seeds at tt: -6.14 to 4.94 deg, sigma 2.93 deg; seed 12 found
+no operating point and was stopped after 14 minutes), with load resistors
+of four times the area (30 seeds: -5.34 to 8.03 deg, sigma 2.64 deg) and
+with that and no cross-coupling (30 seeds: -4.93 to 6.75 deg, sigma 2.78
+deg) did not change the picture. A 16/0.15 um pair with the larger
+resistors raised the input slope to 13.7 mV/ps but gave -7.44 to 11.56 deg
+(sigma 3.56 deg) at tt.
+
+Mismatch was switched on group by group (8 seeds at tt, design bench,
+rms of the rising and falling errors). Each group below was added alone to
+the divider and the buffers' resistors, and its share is its excess
+variance over that base against the 1.74 deg rms with all mismatch on for
+the same seeds. The shares do not add to exactly 100 % over 8 seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group with mismatch on
+     - rms (deg)
+     - Share of the variance
+   * - divider only
+     - 0.60
+     - 12 %
+   * - divider and the buffers' resistors (base)
+     - 1.31
+     - 45 % for the resistors
+   * - base and the input pairs and tails
+     - 1.35
+     - 4 %
+   * - base and the first inverters
+     - 1.43
+     - 11 %
+   * - base and the later inverters and drivers
+     - 1.68
+     - 37 %
+   * - base and cml2cmos_bias
+     - 1.30
+     - 0 %
+
+Cause: every line still decides single-ended. The pair outputs reach the
+first inverter at 7 to 8 mV/ps, so a 0.5 % load resistor mismatch (about
+2 mV of level) and the inverters' own trip and drive mismatch each move
+one line's rising and falling edges in opposite directions, which shows as
+errors of opposite sign on the rising and falling crossings. In the worst
+seed the stages after the second inverter moved the output crossing by
+11 ps. Fix: not found within the power budget (about 36 mW at tt for this
+candidate, an estimate from the design bench's supply currents, against
+40 mW). A next attempt should keep
+the input load at or below the present one, use load resistors of at
+least four times the area, and give the later inverters edges of at least
+30 mV/ps.
