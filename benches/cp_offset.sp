@@ -67,18 +67,42 @@ cw_vclk  vclk_ref  0 10f
 * ---------------------------------------------------------------------------
 * Codes, enable and clocks
 * ---------------------------------------------------------------------------
-rhi      hi       vdd      1k
+* The trim bits are set per case from the control block below.
+vt4      t4_s     0        0
+vt3      t3_s     0        0
+vt2      t2_s     0        0
+vt1      t1_s     0        0
+vt0      t0_s     0        0
+rt4      t4_s     t4       1k
+rt3      t3_s     t3       1k
+rt2      t2_s     t2       1k
+rt1      t1_s     t1       1k
+rt0      t0_s     t0       1k
 rlo      lo       0        1k
 
 * en rises before the first edge, so the operating point finds the PFD in reset
 ven      en_s     0        pulse(0 {vdd} 0.3n 40p 40p 1 2)
 ren      en_s     en       1k
 
-* fb coincident with ref in the first run, 40 ps late in the second
+* fb coincident with ref in the first run of a case, 40 ps late in the second
 vref     ref_s    0        pulse(0 {vdd} 1n 40p 40p 2.46n 5n)
 vfb      fb_s     0        pulse(0 {vdd} 1n 40p 40p 2.46n 5n)
 rref     ref_s    ref_in   50
 rfb      fb_s     fb_in    50
+
+* ---------------------------------------------------------------------------
+* One pump pair under test
+* ---------------------------------------------------------------------------
+* Each case runs alone on its own bias and clock rail, as in the core, so
+* no case loads the ibias_cp or vdd_clk of another.
+xc       vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre
++        t4 t3 t2 t1 t0 lo vp vi offset_chain
+vvp      vp       0        0.9
+vvi      vi       0        0.9
+
+.control
+set num_threads=1
+save vvi#branch
 
 * ---------------------------------------------------------------------------
 * Cases: the codes that the logic picks at tt, ss and ff, the ends of the
@@ -86,116 +110,54 @@ rfb      fb_s     fb_in    50
 * ---------------------------------------------------------------------------
 * The logic's codes come from TRIM_PRODUCT over the D that the model counts,
 * and the D that the logic counts against it, at each corner (13 and 14 at
-* tt, 13 at ss, 15 and 17 at ff). Every case hangs on the same ibias_cp, so
-* changing one case moves the others by a few ps.
-x08lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi lo lo lo lo
-+        vp08lo vi08lo offset_chain
-x08md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi lo lo lo lo
-+        vp08md vi08md offset_chain
-x08hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi lo lo lo lo
-+        vp08hi vi08hi offset_chain
-x13lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi lo hi lo
-+        vp13lo vi13lo offset_chain
-x13md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi lo hi lo
-+        vp13md vi13md offset_chain
-x13hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi lo hi lo
-+        vp13hi vi13hi offset_chain
-x14lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi lo lo
-+        vp14lo vi14lo offset_chain
-x14md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi lo lo
-+        vp14md vi14md offset_chain
-x14hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi lo lo
-+        vp14hi vi14hi offset_chain
-x15lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi hi lo
-+        vp15lo vi15lo offset_chain
-x15md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi hi lo
-+        vp15md vi15md offset_chain
-x15hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre lo hi hi hi hi lo
-+        vp15hi vi15hi offset_chain
-x17lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo hi lo
-+        vp17lo vi17lo offset_chain
-x17md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo hi lo
-+        vp17md vi17md offset_chain
-x17hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi lo lo lo hi lo
-+        vp17hi vi17hi offset_chain
-x31lo    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi hi hi lo
-+        vp31lo vi31lo offset_chain
-x31md    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi hi hi lo
-+        vp31md vi31md offset_chain
-x31hi    vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre hi hi hi hi hi lo
-+        vp31hi vi31hi offset_chain
-
-vp08lo   vp08lo   0        0.9
-vp08md   vp08md   0        0.9
-vp08hi   vp08hi   0        0.9
-vp13lo   vp13lo   0        0.9
-vp13md   vp13md   0        0.9
-vp13hi   vp13hi   0        0.9
-vp14lo   vp14lo   0        0.9
-vp14md   vp14md   0        0.9
-vp14hi   vp14hi   0        0.9
-vp15lo   vp15lo   0        0.9
-vp15md   vp15md   0        0.9
-vp15hi   vp15hi   0        0.9
-vp17lo   vp17lo   0        0.9
-vp17md   vp17md   0        0.9
-vp17hi   vp17hi   0        0.9
-vp31lo   vp31lo   0        0.9
-vp31md   vp31md   0        0.9
-vp31hi   vp31hi   0        0.9
-vi08lo   vi08lo   0        0.45
-vi08md   vi08md   0        0.9
-vi08hi   vi08hi   0        1.25
-vi13lo   vi13lo   0        0.45
-vi13md   vi13md   0        0.9
-vi13hi   vi13hi   0        1.25
-vi14lo   vi14lo   0        0.45
-vi14md   vi14md   0        0.9
-vi14hi   vi14hi   0        1.25
-vi15lo   vi15lo   0        0.45
-vi15md   vi15md   0        0.9
-vi15hi   vi15hi   0        1.25
-vi17lo   vi17lo   0        0.45
-vi17md   vi17md   0        0.9
-vi17hi   vi17hi   0        1.25
-vi31lo   vi31lo   0        0.45
-vi31md   vi31md   0        0.9
-vi31hi   vi31hi   0        1.25
-
-.control
-set num_threads=1
-
-* ---------------------------------------------------------------------------
-* Net charge a cycle at two offsets
-* ---------------------------------------------------------------------------
-* Cycles 3 to 6 are integrated. Current into vi is charge taken off vctl_i.
-* Each run keeps its own plot (tran1, tran2), so both sets stay readable.
-tran 40p 31.01n 0 40p
-foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 17lo 17md 17hi 31lo 31md 31hi
-  meas tran q0_$case integ i(vi$case) from=11n to=31n
-end
-meas tran vdd_clk_v avg v(vdd_clk) from=11n to=31n
-print vdd_clk_v
-
-alter @vfb[pulse] = [ 0 $&vsup 1.04n 40p 40p 2.46n 5n ]
-tran 40p 31.01n 0 40p
-foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 17lo 17md 17hi 31lo 31md 31hi
-  meas tran q1_$case integ i(vi$case) from=11n to=31n
-end
-
-* ---------------------------------------------------------------------------
-* Offset of zero net charge, fb after ref counted positive
-* ---------------------------------------------------------------------------
+* tt, 13 at ss, 15 and 17 at ff).
+set levels = ( lo md hi )
+set vctl_i = ( 0.45 0.9 1.25 )
 let int_offset_ps = 0
-foreach case 08lo 08md 08hi 13lo 13md 13hi 14lo 14md 14hi 15lo 15md 15hi 17lo 17md 17hi 31lo 31md 31hi
-  let q0 = tran1.q0_$case
-  let q1 = q1_$case
-  let offset = -40*q0/(q1 - q0)
-  let current_ua = 1e6*abs(q1 - q0)/(4*40e-12)
-  echo "int_offset_ps_$case = $&offset"
-  echo "int_current_ua_$case = $&current_ua"
-  if abs(offset) > abs(int_offset_ps)
-    let int_offset_ps = offset
+
+foreach code 08 13 14 15 17 31
+  let trim = $code
+  let bit4 = vsup*(floor(trim/16) - 2*floor(trim/32))
+  let bit3 = vsup*(floor(trim/8) - 2*floor(trim/16))
+  let bit2 = vsup*(floor(trim/4) - 2*floor(trim/8))
+  let bit1 = vsup*(floor(trim/2) - 2*floor(trim/4))
+  let bit0 = vsup*(trim - 2*floor(trim/2))
+  alter @vt4[dc] = $&bit4
+  alter @vt3[dc] = $&bit3
+  alter @vt2[dc] = $&bit2
+  alter @vt1[dc] = $&bit1
+  alter @vt0[dc] = $&bit0
+
+  let level = 1
+  foreach name $levels
+    let vctl = $vctl_i[$&level]
+    alter @vvi[dc] = $&vctl
+    let level = level + 1
+
+* Net charge of the second cycle at two offsets. Current into vi is charge
+* taken off vctl_i. Later cycles repeat the second within 0.1 ps of offset.
+* The step is held to 20 ps because a 40 ps step scattered single cycles by
+* up to 1.8 ps, while 20 ps reads within 1 ps of a 5 ps step.
+    alter @vfb[pulse] = [ 0 $&vsup 1n 40p 40p 2.46n 5n ]
+    tran 20p 11.01n 0 20p
+    meas tran q0 integ i(vvi) from=6n to=11n
+    set q0_run = "$&q0"
+    alter @vfb[pulse] = [ 0 $&vsup 1.04n 40p 40p 2.46n 5n ]
+    tran 20p 11.01n 0 20p
+    meas tran q1 integ i(vvi) from=6n to=11n
+    set q1_run = "$&q1"
+    destroy all
+
+* Offset of zero net charge, fb after ref counted positive
+    let q0 = $q0_run
+    let q1 = $q1_run
+    let offset = -40*q0/(q1 - q0)
+    let current_ua = 1e6*abs(q1 - q0)/40e-12
+    echo "int_offset_ps_$code$name = $&offset"
+    echo "int_current_ua_$code$name = $&current_ua"
+    if abs(offset) > abs(int_offset_ps)
+      let int_offset_ps = offset
+    end
   end
 end
 print int_offset_ps

@@ -3,6 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import math
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -246,16 +251,15 @@ def test_trim_outside_the_dac_fails(tmp_path):
 # Codes of the integral pump offset deck
 # ---------------------------------------------------------------------------
 
-def offset_deck_codes():
-    import pathlib
-    import re
+OFFSET_DECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "cp_offset.sp"
 
-    deck = pathlib.Path(__file__).resolve().parent.parent / "benches" / "cp_offset.sp"
-    cases = re.findall(r"^x(\d\d)(lo|md|hi)\s", deck.read_text(), re.MULTILINE)
-    codes = {}
-    for code, level in cases:
-        codes.setdefault(int(code), set()).add(level)
-    return codes
+
+def offset_deck_codes():
+    text = OFFSET_DECK.read_text()
+    codes = re.search(r"^foreach code ((?:\d\d ?)+)$", text, re.MULTILINE)
+    levels = re.search(r"^set levels = \( ((?:\w+ )+)\)$", text, re.MULTILINE)
+    assert codes and levels, "cp_offset.sp lost its case lists"
+    return {int(code): set(levels.group(1).split()) for code in codes.group(1).split()}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -269,3 +273,76 @@ def test_offset_deck_holds_the_logic_code_of_each_recorded_corner(corner):
 def test_offset_deck_holds_the_ends_of_the_dac():
     codes = offset_deck_codes()
     assert codes[8] == codes[31] == {"lo", "md", "hi"}
+
+
+# ---------------------------------------------------------------------------
+# Offset deck on a stand-in pump
+# ---------------------------------------------------------------------------
+# The stand-in sinks (code) uA from vi while ref leads fb, and sinks
+# (0.8 V - vi) x 40 nA all the time. A cycle then nets the leak over 5 ns
+# against the code current over the fb delay, so each case has the offset
+# below. The worst case is 08hi at +11.25 ps, against -8.75 ps at 08lo.
+
+STANDIN = """.subckt offset_chain vdd vdd_clk ref_in fb_in en ibias_cp vmid vtap_hi vtap_lo vpre
++ t4 t3 t2 t1 t0 lo vp vi
+bcode  vi 0 i = 1e-6*(16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))*max(v(ref_in) - v(fb_in), 0)/({vdd}*{vdd})
+bleak  0 vi i = 40e-9*(v(vi) - 0.8)
+rclk   vdd_clk 0 1k
+rbias  ibias_cp 0 1k
+rmid   vmid 0 1k
+rthi   vtap_hi 0 1k
+rtlo   vtap_lo 0 1k
+rpre   vpre 0 1k
+.ends offset_chain
+"""
+
+
+def standin_offset(code, vctl):
+    return 40e-9 * (vctl - 0.8) * 5e-9 / (code * 1e-6) / 1e-12
+
+
+def offset_standin_deck(text):
+    text = re.sub(r"^\.include .*\n", "", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.subckt offset_chain .*?^\.ends offset_chain\n", STANDIN, text,
+                  flags=re.MULTILINE | re.DOTALL)
+    text = re.sub(r"^(xbias|xvreg|xmnb|xmpb)\s.*\n(\+.*\n)*", "", text, flags=re.MULTILINE)
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.param vdd=1.8\nrvclk vclk_ref 0 1k\n{rest}"
+
+
+def run_offset_standin(tmp_path, text):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "cp_offset_standin.sp"
+    deck.write_text(offset_standin_deck(text))
+    log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300).stdout
+    values = dict(re.findall(r"^(int_offset_ps\w*) = (\S+)$", log, re.MULTILINE))
+    return {name: float(value) for name, value in values.items()}
+
+
+def test_offset_deck_reads_each_case_of_a_standin(tmp_path):
+    values = run_offset_standin(tmp_path, OFFSET_DECK.read_text())
+    levels = {"lo": 0.45, "md": 0.9, "hi": 1.25}
+    for code, names in offset_deck_codes().items():
+        for name in names:
+            expected = standin_offset(code, levels[name])
+            assert values[f"int_offset_ps_{code:02d}{name}"] == pytest.approx(expected, abs=0.05)
+    assert values["int_offset_ps"] == pytest.approx(11.25, abs=0.05)
+
+
+def test_offset_deck_keeps_the_worst_in_either_order(tmp_path):
+    text = OFFSET_DECK.read_text()
+    text = text.replace("set vctl_i = ( 0.45 0.9 1.25 )", "set vctl_i = ( 1.25 0.9 0.45 )")
+    values = run_offset_standin(tmp_path, text)
+    assert values["int_offset_ps_08lo"] == pytest.approx(11.25, abs=0.05)
+    assert values["int_offset_ps_08hi"] == pytest.approx(-8.75, abs=0.05)
+    assert values["int_offset_ps"] == pytest.approx(11.25, abs=0.05)
+
+
+def test_offset_deck_without_a_case_list_fails(tmp_path, monkeypatch):
+    garbled = tmp_path / "cp_offset.sp"
+    garbled.write_text(OFFSET_DECK.read_text().replace("foreach code", "foreach trim"))
+    monkeypatch.setattr(sys.modules[__name__], "OFFSET_DECK", garbled)
+    with pytest.raises(AssertionError):
+        offset_deck_codes()
