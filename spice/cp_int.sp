@@ -181,9 +181,9 @@ xdqp     dn_gated dnb_gated vdd vdd sky130_fd_pr__pfet_01v8
 * Steering pairs
 * ---------------------------------------------------------------------------
 xupo     vctl_i up_gated sink_tail vss sky130_fd_pr__nfet_01v8
-+        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ narrow for low channel charge, 0.1 V drop
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ narrow for low channel charge, 0.13 V drop at code 31
 xupd     dummy upb_gated sink_tail vss sky130_fd_pr__nfet_01v8
-+        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ matches xupo
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ matches xupo
 xdno     vctl_i dnb_gated source_tail vdd sky130_fd_pr__pfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ narrow for low channel charge
 xdnd     dummy dn_gated source_tail vdd sky130_fd_pr__pfet_01v8
@@ -200,6 +200,12 @@ xci      vctl_i vss sky130_fd_pr__cap_mim_m3_1
 * ---------------------------------------------------------------------------
 * Dummy-node follower
 * ---------------------------------------------------------------------------
+* The follower is far too slow to hold the dummy node while one side alone
+* steers into vctl_i (about 25 ps each cycle, since the dn switch turns on
+* first). Without xdhold the node moved by 0.1 V, disturbed the sink tail
+* and cut the pump gain at vctl_i 0.45 V by a quarter.
+xdhold   dummy vss sky130_fd_pr__cap_mim_m3_1
++        w=22.2 l=22.2                                           $ 1 pF, 3 mV for 72 uA over 40 ps
 xbn      load_gate ibias vss vss sky130_fd_pr__nfet_01v8
 +        w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ 10 uA
 xbp      load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8
