@@ -44,23 +44,31 @@ xpd3     ref_bit3 ibias vss vss sky130_fd_pr__nfet_01v8
 +        w=3.58 l=1 ad=1.0382 as=1.0382 pd=7.74 ps=7.74          $ copy of the sink bit
 xpd4     ref_bit4 ibias vss vss sky130_fd_pr__nfet_01v8
 +        w=7.16 l=1 ad=2.0764 as=2.0764 pd=14.9 ps=14.9          $ copy of the sink bit
-xpt0     source_gate trim0 ref_bit0 vss sky130_fd_pr__nfet_01v8
+xpt0     ref_tail trim0 ref_bit0 vss sky130_fd_pr__nfet_01v8
 +        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ copy of the sink switch
-xpt1     source_gate trim1 ref_bit1 vss sky130_fd_pr__nfet_01v8
+xpt1     ref_tail trim1 ref_bit1 vss sky130_fd_pr__nfet_01v8
 +        w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58          $ copy of the sink switch
-xpt2     source_gate trim2 ref_bit2 vss sky130_fd_pr__nfet_01v8
+xpt2     ref_tail trim2 ref_bit2 vss sky130_fd_pr__nfet_01v8
 +        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ copy of the sink switch
-xpt3     source_gate trim3 ref_bit3 vss sky130_fd_pr__nfet_01v8
+xpt3     ref_tail trim3 ref_bit3 vss sky130_fd_pr__nfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copy of the sink switch
-xpt4     source_gate trim4 ref_bit4 vss sky130_fd_pr__nfet_01v8
+xpt4     ref_tail trim4 ref_bit4 vss sky130_fd_pr__nfet_01v8
 +        w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ copy of the sink switch
-* xpr is 1.7 % short of xpo to centre the up/dn error over vctl_i.
+* The copy DAC sinks through xtrack, a native follower from vctl_i, so its
+* drain sits near sink_tail at every vctl_i and the source current follows
+* the sink current where the sink DAC runs short of headroom (vctl_i 0.45 V).
+* A fixed copy drain at source_gate left the sink 6 % weak at vctl_i 0.45 V
+* and code 31 at ss.
+xtrack   source_gate vctl_i ref_tail vss sky130_fd_pr__nfet_03v3_nvt
++        w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ native, drop near that of xupo
+* xpr is 4.8 % short of xpo, which centres the offset over the codes and
+* vctl_i levels at tt, ss and ff.
 xpr      source_ref source_gate vdd vdd sky130_fd_pr__pfet_01v8
-+        w=31.45 l=1 nf=4 ad=5.7003 as=5.7003 pd=40.7625 ps=40.7625 $ xpo less 1.7 %
++        w=60.9 l=1 nf=8 ad=9.934 as=9.934 pd=71.12 ps=71.12     $ xpo less 4.8 %
 xprs     source_gate vss source_ref vdd sky130_fd_pr__pfet_01v8
 +        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ copy of xdno, puts xpr at the source drop
 xpo      source_mirror source_gate vdd vdd sky130_fd_pr__pfet_01v8
-+        w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45           $ long for output resistance at vctl_i 1.3 V
++        w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61       $ holds its current at vctl_i 1.25 V on 1.71 V
 xstop    source_tail stop source_mirror vdd sky130_fd_pr__pfet_01v8
 +        w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ open while vctl_i is above v_stop
 
@@ -125,9 +133,9 @@ xsip     stop cmp_stage vdd vdd sky130_fd_pr__pfet_01v8
 * Hold gating
 * ---------------------------------------------------------------------------
 * Both sides start from the complement PFD output (upb, dnb) through the
-* same NOR, so the PFD sees equal loads and the up and dn pulses cross the
-* same threshold. A 1.4 V input leaves a pfet_01v8 off because its threshold
-* is near 1 V.
+* same NOR, so the up and dn pulses cross the same threshold. dnb also
+* drives one input of the dn dummy NOR, about 2 fF more than upb carries.
+* A 1.4 V input leaves a pfet_01v8 off because its threshold is near 1 V.
 xugn1    u_nor upb vss vss sky130_fd_pr__nfet_01v8
 +        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor pull-down
 xugn2    u_nor hold vss vss sky130_fd_pr__nfet_01v8
@@ -149,9 +157,9 @@ xdgp2    d_nor dnb d_stack vdd sky130_fd_pr__pfet_01v8
 * switch gates are driven hard, because each switch turns on at a gate
 * voltage that follows vctl_i, and the slower gates of the first cut turned
 * that into 33 ps of offset spread from vctl_i 0.45 to 1.2 V at ss. xuan and
-* xuap set the balance between the paths at every corner, so their width is
-* a trim (1.0 and 2.0 times the minimum moved the offset at vctl_i 0.9 V by
-* +20 and -14 ps at ss against this 1.5 times).
+* xuap set the balance between the paths, so their width is a trim (1.2
+* times the minimum moves the offset by about +4.5 ps at tt against this
+* 1.5 times).
 xuan     u_inv u_nor vss vss sky130_fd_pr__nfet_01v8
 +        w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84       $ balance trim, see above
 xuap     u_inv u_nor vdd vdd sky130_fd_pr__pfet_01v8
@@ -165,17 +173,28 @@ xdin     dnb_gated d_nor vss vss sky130_fd_pr__nfet_01v8
 xdip     dnb_gated d_nor vdd vdd sky130_fd_pr__pfet_01v8
 +        w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ sharp edge on the pfet switch
 
-* Each dummy switch is driven from its main switch gate one inverter later.
-* The main switch then turns on before the dummy turns off, so the tail
-* nodes never float into vctl_i at the start of a pulse.
-xuqn     upb_gated up_gated vss vss sky130_fd_pr__nfet_01v8
-+        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ delays the dummy
-xuqp     upb_gated up_gated vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ delays the dummy
-xdqn     dn_gated dnb_gated vss vss sky130_fd_pr__nfet_01v8
-+        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ delays the dummy
-xdqp     dn_gated dnb_gated vdd vdd sky130_fd_pr__pfet_01v8
-+        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ delays the dummy
+* Each pair makes before it breaks at both ends of a pulse. A dummy turns
+* off only after its main switch gate has switched, and turns back on from
+* the earlier node (u_nor, dnb) before the main switch gate returns. With a
+* dummy that followed its main gate one inverter later, the tail floated at
+* the end of every pulse, and about half of the xupo channel charge stayed
+* on vctl_i (1 fC of net sink a cycle at vctl_i 0.45 V, tt).
+xuqn1    upb_gated up_gated dummy_stack vss sky130_fd_pr__nfet_01v8
++        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ nand of up_gated and u_nor
+xuqn2    dummy_stack u_nor vss vss sky130_fd_pr__nfet_01v8
++        w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ series pair, twice the minimum
+xuqp1    upb_gated up_gated vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ nand pull-up
+xuqp2    upb_gated u_nor vdd vdd sky130_fd_pr__pfet_01v8
++        w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ early edge at the pulse end
+xdqn1    dn_gated dnb_gated vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ nor of dnb_gated and dnb
+xdqn2    dn_gated dnb vss vss sky130_fd_pr__nfet_01v8
++        w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ early edge at the pulse end
+xdqp1    dummy_pstack dnb vdd vdd sky130_fd_pr__pfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
+xdqp2    dn_gated dnb_gated dummy_pstack vdd sky130_fd_pr__pfet_01v8
++        w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ stacked pull-up, twice the width
 
 * ---------------------------------------------------------------------------
 * Steering pairs
