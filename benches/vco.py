@@ -29,6 +29,10 @@ PUSH_STEP     = 0.05         # supply step either side of nominal (V)
 
 STOP_TIME     = 10e-9
 START_TIME    = 4e-9         # start-up settles well inside this
+# The band sweep reads frequencies only. Its window is cut short, which moves
+# them by less than 1 MHz against the 10 ns window. The pushing points keep
+# the longer window, because their difference is only a few hundred kHz.
+BAND_STOP     = 8e-9
 TIME_STEP     = 4e-12        # about 50 points a cycle at 4.8 GHz
 
 VECTORS = ["v(tank_p)", "v(tank_n)", "i(vsupvco)", "i(vpbias)"]
@@ -123,7 +127,8 @@ destroy all
 """
 
 
-def write_deck(path, header, netlist, tag, points, files, vectors=VECTORS):
+def write_deck(path, header, netlist, tag, points, files, vectors=VECTORS,
+               stop=STOP_TIME):
     text = DECK_HEAD.format(tag=tag, header=os.path.abspath(header),
                             netlist=os.path.abspath(netlist), vctl_mid=VCTL_MID,
                             vectors=" ".join(vectors))
@@ -133,7 +138,7 @@ def write_deck(path, header, netlist, tag, points, files, vectors=VECTORS):
         bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(3)]
         text += POINT.format(index=index, vdd=vdd, vdd_div=vdd_div, b0=bits[0], b1=bits[1], b2=bits[2],
                              vctl_i=vctl_i, vctl_p=vctl_p, step=TIME_STEP,
-                             stop=STOP_TIME, start=START_TIME, path=data,
+                             stop=stop, start=START_TIME, path=data,
                              vectors=" ".join(vectors))
     text += "\nquit\n.endc\n.end\n"
     with open(path, "w") as handle:
@@ -144,7 +149,7 @@ def write_deck(path, header, netlist, tag, points, files, vectors=VECTORS):
 # Simulation
 # ---------------------------------------------------------------------------
 
-def run_points(header, netlist, workdir, tag, points):
+def run_points(header, netlist, workdir, tag, points, stop=STOP_TIME):
     """Frequency (Hz), VCO supply current, tail reference current (A) and
     peak differential swing (V) of each (band, vctl_i, vctl_p, vdd) point.
     A fifth value in a point sets the divider supply apart from vdd."""
@@ -156,7 +161,7 @@ def run_points(header, netlist, workdir, tag, points):
     for data in files:
         if os.path.exists(data):
             os.remove(data)
-    write_deck(deck, header, netlist, tag, points, files)
+    write_deck(deck, header, netlist, tag, points, files, stop=stop)
 
     text, _ = run_ngspice(deck, log, workdir)
 
@@ -450,7 +455,7 @@ def main():
     # band sweep
     vctl_points = [VCTL_LOW, VCTL_MID - K_STEP, VCTL_MID, VCTL_MID + K_STEP, VCTL_HIGH]
     points = [(band, vctl, VCTL_MID, vdd) for band in range(BANDS) for vctl in vctl_points]
-    rows = run_points(header, netlist, workdir, "bands", points)
+    rows = run_points(header, netlist, workdir, "bands", points, BAND_STOP)
     freq = np.array([row[0] for row in rows]).reshape(BANDS, len(vctl_points))
 
     ranges = []
