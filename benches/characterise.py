@@ -269,6 +269,21 @@ def lock_band_points(setup, band, vctl_i, step_only=False):
     }
 
 
+def lock_band_common(setup):
+    """Tank common mode of the lock band's point at vctl_p = VCTL_REF, over
+    the window its frequency is read in."""
+    index = VCTL_P_GRID.index(VCTL_REF)
+    path = os.path.join(setup.workdir, f"vco_lock_band_{index:03d}.txt")
+    wave = read_wrdata(path, ["time", "v(tank_p)", "v(tank_n)"])
+    time = wave["time"]
+    common = 0.5 * (wave["v(tank_p)"] + wave["v(tank_n)"])
+    shown = time >= VCO_START
+    if np.count_nonzero(shown) < 2:
+        raise MeasureError(f"{path}: no samples after {VCO_START} s")
+    return float(np.trapezoid(common[shown], time[shown])
+                 / (time[shown][-1] - time[shown][0]))
+
+
 # ---------------------------------------------------------------------------
 # Pumps, taps, loop-filter nodes and supply transfer
 # ---------------------------------------------------------------------------

@@ -49,7 +49,7 @@ TANK_COMMON    = 0.61
 
 PREROLL        = 20e-9        # PFD held off while the VCO and dividers start
 INITIAL_ERROR  = 200e-12      # ref edge ahead of the fb edge at enable
-PRESET_STEPS   = 3            # pre-rolls that may set the preset
+PRESET_STEPS   = 4            # pre-rolls that may set the preset
 # A pre-roll reads its frequency to about 0.3 MHz, so a secant over a few mV
 # of vctl_i gives a slope that is mostly noise; below this step the model's
 # own K_i is kept.
@@ -73,9 +73,12 @@ SHORT_CYCLES   = 10
 SHORT_ERROR    = 100e-12      # ref edge ahead of the fb edge at enable
 POWER_CYCLES   = 8
 VCO_WINDOW     = 8 * T_REF
-# The varactor gates are AC-coupled with a time constant near 40 ns, so the
-# ten cycles start only after they have settled at the running tank level.
-LONG_PREROLL   = 150e-9
+# The varactor gates are AC-coupled with a time constant near 40 ns. The ten
+# cycles start them, the tank and vctl_p at the levels that the last preset
+# pre-roll ran at, so the pre-roll before pfd_en covers only the residue
+# that the oscillator's own start-up leaves on them.
+LONG_PREROLL   = 80e-9
+RUNNING_SPAN   = 2 * T_REF    # end of a pre-roll whose means give the running levels
 START_PERIODS  = 4            # reference periods before pfd_en that give the start frequency
 # The preset is found on short pre-rolls, and the varactor gates' settling
 # moves the frequency by up to about 5 MHz (ss) by the end of the long one.
@@ -83,7 +86,11 @@ START_REACH    = 10e6         # start frequency against F_TARGET (Hz)
 TWIN_GAP       = 1e-12        # fb edges before pfd_en, closed run against its twin
 TWIN_SHARE     = 0.2          # loop correction against the model's, as a share
 NEVER          = 1.0          # enable time of a run whose PFD stays off (s)
-PLACE_AHEAD    = 30e-9        # pause before pfd_en where the reference is placed
+PLACE_AHEAD    = 20e-9        # pause before pfd_en where the reference is placed
+# A working loop never lets its error grow to twice the start error, so the
+# settling run stops there and the ten cycles are not run.
+ESCAPE         = 2 * INITIAL_ERROR
+EARLY_CHECK    = 20 * T_REF   # first look at the settling run after pfd_en
 
 CORE_VECTORS   = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.fb_div12)",
                   "v(xcore.vctl_i)", "v(xcore.vctl_p)",
@@ -92,7 +99,8 @@ CORE_VECTORS   = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.fb_div12)",
                   "v(xcore.xvco.gi_p)", "v(xcore.xcpi.dummy)", "v(xcore.vmid)"]
 SETTLE_VECTORS = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)", "v(xcore.vctl_p)",
                   "v(xcore.xosc.phase)", "v(xcore.vdd_clk)", "v(xcore.up)",
-                  "v(xcore.dn)", "v(xcore.xcpi.dummy)", "v(xcore.vmid)"]
+                  "v(xcore.dn)", "v(xcore.xcpi.dummy)", "v(xcore.vmid)",
+                  "v(xcore.vgate)"]
 SETTLE_JUDGED  = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.vctl_i)",
                   "v(xcore.xosc.phase)", "v(xcore.vdd_clk)"]
 
@@ -171,8 +179,16 @@ save {vectors}
 CORE_INITIAL = """\
 * preset voltages and the tank kick; the operating point settles the rest
 .ic v(xcore.vctl_p)={vctl_p:.6f} v(xcore.vctl_i)={vctl_i:.6f}
-+   v(xcore.tank_p)={tank_p:.4f} v(xcore.tank_n)={tank_n:.4f}
++   v(xcore.tank_p)={tank_p:.5f} v(xcore.tank_n)={tank_n:.5f}
 +   v(xcore.i_p)={cml_low:.3f} v(xcore.i_n)={cml_high:.3f} v(xcore.q_p)={cml_high:.3f} v(xcore.q_n)={cml_low:.3f}
+{gates}"""
+
+# Each gate starts with the kick of its own tank side on top of vgate, so
+# the coupling capacitors hold the running charge and no current flows
+# into vgate at the operating point.
+GATE_INITIAL = """\
++   v(xcore.xvco.gi_p)={high:.5f} v(xcore.xvco.gp_p)={high:.5f}
++   v(xcore.xvco.gi_n)={low:.5f} v(xcore.xvco.gp_n)={low:.5f}
 """
 
 SETTLE_INITIAL = """\
@@ -210,6 +226,31 @@ def steps(setup):
     return TIME_STEP, TIME_STEP
 
 
+def core_initial(setup):
+    """Initial conditions of a transistor core, from the running levels of
+    an earlier pre-roll where the setup holds them."""
+    running = setup.get("running")
+    common = TANK_COMMON if running is None else running["tank_common"]
+    gates = "" if running is None else GATE_INITIAL.format(
+        high=running["vgate"] + TANK_KICK, low=running["vgate"] - TANK_KICK)
+    return CORE_INITIAL.format(
+        vctl_p=VCTL_MID if running is None else running["vctl_p"],
+        vctl_i=setup["vctl_i_start"],
+        tank_p=common + TANK_KICK, tank_n=common - TANK_KICK,
+        cml_high=setup["vdd"], cml_low=setup["vdd"] - 0.5, gates=gates)
+
+
+def running_levels(wave, stop):
+    """Tank common mode and vctl_p over the end of a core pre-roll, and
+    vgate at its operating point."""
+    time = wave["time"]
+    start = stop - RUNNING_SPAN
+    common = 0.5 * (wave["v(xcore.tank_p)"] + wave["v(xcore.tank_n)"])
+    return {"tank_common": window_mean(time, common, start, stop),
+            "vctl_p": window_mean(time, wave["v(xcore.vctl_p)"], start, stop),
+            "vgate": float(wave["v(xcore.vgate)"][0])}
+
+
 def write_deck(path, tag, setup, ref_delay, enable, stop=None, data=None):
     """A batch deck with stop and data, else a deck for piped commands."""
     step, largest = steps(setup)
@@ -219,10 +260,7 @@ def write_deck(path, tag, setup, ref_delay, enable, stop=None, data=None):
     if setup["kind"] == "settle":
         initial = SETTLE_INITIAL.format(vctl_p=VCTL_MID, vctl_i=setup["vctl_i_start"])
     else:
-        initial = CORE_INITIAL.format(
-            vctl_p=VCTL_MID, vctl_i=setup["vctl_i_start"],
-            tank_p=TANK_COMMON + TANK_KICK, tank_n=TANK_COMMON - TANK_KICK,
-            cml_high=setup["vdd"], cml_low=setup["vdd"] - 0.5)
+        initial = core_initial(setup)
     text = DECK.format(
         tag=tag, header=setup["header"], netlist=setup["netlist"], core=setup["core"],
         ref_delay=ref_delay, frequency=F_REF,
@@ -350,11 +388,16 @@ def pre_roll(setup, workdir, tag):
         raise MeasureError("no feedback edge after the pre-roll")
     enable = float(chosen[0]) - T_REF / 2
     rail = wave["v(xcore.vdd_clk)"][wave["time"] > PREROLL / 2]
-    return {"fb_edge": float(chosen[0]), "fb_last": float(steady[-1]), "enable": enable,
+    roll = {"fb_edge": float(chosen[0]), "fb_last": float(steady[-1]), "enable": enable,
             "ref_buf_delay": float(np.mean(late % T_REF)),
             "f_vco": DIVIDE / float(np.mean(np.diff(steady))),
             "vdd_clk": float(np.mean(rail)),
             "vctl_i": float(np.interp(enable, wave["time"], wave["v(xcore.vctl_i)"]))}
+    if setup["kind"] == "settle":
+        roll["vgate"] = float(wave["v(xcore.vgate)"][0])
+    else:
+        roll["running"] = running_levels(wave, float(wave["time"][-1]))
+    return roll
 
 
 def find_preset(setup, workdir, first=None):
@@ -363,20 +406,26 @@ def find_preset(setup, workdir, first=None):
     away from its bench, so the bench's crossing is only the first guess,
     and the start of the oscillation moves vctl_i by several mV, so the
     preset is the value the pre-roll reaches at pfd_en, not the one set at
-    time zero. first is a pre-roll already run from the first guess."""
+    time zero. first is a pre-roll already run from the first guess. A
+    pre-roll started from estimated running levels reads a frequency off
+    the others, so no secant is taken across it."""
     offset = setup.get("start_offset", START_OFFSET)
     slope = setup["k_i_local"]
     start = setup["vctl_i_tuned"] + offset
     tried = []
     for step in range(PRESET_STEPS):
         setup["vctl_i_start"] = start
+        estimated = bool(setup.get("running", {}).get("estimated"))
         if step == 0 and first is not None:
             roll = first
         else:
             say(f"{setup.get('label', 'preset')}: preset pre-roll {step + 1} from vctl_i {start:.4f} V")
             roll = pre_roll(setup, workdir, f"preroll{step}")
-        tried.append((start, roll["f_vco"]))
-        if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > SLOPE_STEP:
+        tried.append((start, roll["f_vco"], estimated))
+        if "running" in roll:
+            setup["running"] = roll["running"]
+        if (len(tried) > 1 and not (tried[-1][2] or tried[-2][2])
+                and abs(tried[-1][0] - tried[-2][0]) > SLOPE_STEP):
             slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
         intended = F_TARGET + slope * offset
         if abs(roll["f_vco"] - intended) <= FREQ_TOLERANCE:
@@ -495,6 +544,7 @@ def judged(wave, enable, cycles):
 
 def settle_run(setup, params, workdir):
     roll = find_preset(setup, workdir, first=fit_rail(setup, params, workdir))
+    setup["vgate_op"] = roll["vgate"]
     enable = roll["enable"]
     ref_delay = (roll["fb_edge"] - INITIAL_ERROR - roll["ref_buf_delay"]) % T_REF
     f_vco, intended = roll["f_vco"], roll["intended"]
@@ -510,9 +560,10 @@ def settle_run(setup, params, workdir):
     stop = off_grid(enable + most * T_REF + T_REF / 2, SETTLE_STEP)
     ends = [enable + length for length in np.arange(PIECE, most * T_REF, PIECE)
             if length >= (SETTLE_CYCLES + 1) * T_REF]
+    ends = [enable + EARLY_CHECK] + ends
     run = PipedRun(deck, os.path.join(workdir, "loop.log"), workdir)
     try:
-        settle = None
+        settle, escaped = None, False
         for index, end in enumerate(ends + [None]):
             pause = [] if end is None else [f"stop when time > {end:.6e}"]
             if index == 0:
@@ -525,8 +576,17 @@ def settle_run(setup, params, workdir):
                 setup["vctl_i_enable"] = float(np.interp(enable, wave["time"],
                                                          wave["v(xcore.vctl_i)"]))
                 check_start(setup["vctl_i_enable"], setup["vctl_i_preset"], f_vco, intended)
-            settle = judged(wave, enable, SETTLE_CYCLES)
             reached = 1e9 * (float(wave["time"][-1]) - enable)
+            escaped = escape(wave, enable)
+            if escaped:
+                say(f"settling run: piece {index + 1} to {reached:.0f} ns after pfd_en, "
+                    f"the error has left {1e12 * ESCAPE:.0f} ps or slipped a cycle, so the "
+                    "run stops there")
+                break
+            if index == 0:
+                say(f"settling run: piece 1 to {reached:.0f} ns after pfd_en, no slip")
+                continue
+            settle = judged(wave, enable, SETTLE_CYCLES)
             say(f"settling run: piece {index + 1} to {reached:.0f} ns after pfd_en, "
                 f"lock over {SETTLE_CYCLES} cycles {'held' if settle['ok'] else 'not yet held'}")
             if settle["ok"]:
@@ -542,22 +602,24 @@ def settle_run(setup, params, workdir):
     ref_edges = crossings(time, wave["v(xcore.ref)"], level)
     ref_edges = ref_edges[(ref_edges > enable) & (ref_edges < stop - T_REF / 2)]
     fb_all = crossings(time, wave["v(xcore.fb)"], level)
-    if fb_all.size == 0 or ref_edges.size < SETTLE_CYCLES:
+    if fb_all.size == 0 or ref_edges.size < (3 if escaped else SETTLE_CYCLES):
         raise MeasureError("too few reference or feedback edges in the settling run")
     errors, slips = edge_errors(ref_edges, fb_all)
-    lock = judged(wave, enable, LOCK_CYCLES)
-
-    figures = {
-        "settle_lock_ok": lock["ok"],
-        "settled": settle["ok"],
-        "loop_cycles": int(ref_edges.size),
-        "settled_offset_ps": 1e12 * lock["offset"],
-        "settled_spread_ps": 1e12 * lock["spread"],
-        "worst_error_ps": 1e12 * lock["worst"],
-        "vco_count_error": lock["count_error"],
-        "window_slips": lock["slips"],
-        "spread_100_ps": 1e12 * settle["spread"],
+    figures = {"settle_lock_ok": 0, "settled": 0, "loop_cycles": int(ref_edges.size)}
+    if not escaped:
+        lock = judged(wave, enable, LOCK_CYCLES)
+        figures.update({
+            "settle_lock_ok": lock["ok"],
+            "settled": settle["ok"],
+            "settled_offset_ps": 1e12 * lock["offset"],
+            "settled_spread_ps": 1e12 * lock["spread"],
+            "worst_error_ps": 1e12 * lock["worst"],
+            "vco_count_error": lock["count_error"],
+            "window_slips": lock["slips"],
+            "spread_100_ps": 1e12 * settle["spread"]})
+    figures.update({
         "initial_error_ps": 1e12 * float(errors[0]),
+        "largest_error_ps": 1e12 * float(np.max(np.abs(errors))),
         "start_offset_mhz": 1e-6 * (f_vco - F_TARGET),
         "intended_offset_mhz": 1e-6 * (intended - F_TARGET),
         "cycle_slips": slips,
@@ -567,10 +629,24 @@ def settle_run(setup, params, workdir):
         "standin_load_ma": 1e3 * setup["standin_load"],
         "c_var_i_pf": 1e12 * setup["c_var_i"],
         "c_var_p_pf": 1e12 * setup["c_var_p"],
-    }
+    })
     start = {"vctl_i": setup["vctl_i_enable"], "frequency": f_vco,
              "vctl_p": float(np.interp(enable, time, wave["v(xcore.vctl_p)"]))}
     return figures, wave, ref_edges, errors, enable, start
+
+
+def escape(wave, enable):
+    """True once the settling run has slipped a cycle or let its error grow
+    past ESCAPE, which no working loop does."""
+    time = wave["time"]
+    level = edge_level(wave)
+    ref_edges = crossings(time, wave["v(xcore.ref)"], level)
+    ref_edges = ref_edges[(ref_edges > enable) & (ref_edges < time[-1] - T_REF / 2)]
+    fb_edges = crossings(time, wave["v(xcore.fb)"], level)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no reference or feedback edges after pfd_en in the settling run")
+    errors, slips = edge_errors(ref_edges, fb_edges)
+    return bool(slips > 0 or np.max(np.abs(errors)) > ESCAPE)
 
 
 # ---------------------------------------------------------------------------
@@ -704,6 +780,9 @@ def short_run(setup, workdir):
                            f"the closed run by {1e12 * shift:.2f} ps")
     figures, errors, twin_errors, start = short_figures(setup, wave, twin, enable)
     figures["reference_shift_ps"] = 1e12 * shift
+    running = setup.get("running", {})
+    figures["start_tank_common_v"] = running.get("tank_common", TANK_COMMON)
+    figures["start_vctl_p_v"] = running.get("vctl_p", VCTL_MID)
     return figures, errors, twin_errors, start
 
 
@@ -933,9 +1012,11 @@ def replot(folder, path):
         run = json.load(handle)
     wave = read_wrdata(os.path.join(folder, "loop.txt"), ["time"] + SETTLE_VECTORS)
     errors = read_errors(os.path.join(folder, "loop_errors.csv"), LOCK_CYCLES)
-    short_errors = read_errors(os.path.join(folder, "short_errors.csv"), SHORT_CYCLES)
-    twin_errors = read_errors(os.path.join(folder, "short_errors.csv"), SHORT_CYCLES,
-                              "twin_error_ps")
+    short_path = os.path.join(folder, "short_errors.csv")
+    short_errors, twin_errors = np.zeros(0), np.zeros(0)
+    if run.get("short_run", True):
+        short_errors = read_errors(short_path, SHORT_CYCLES)
+        twin_errors = read_errors(short_path, SHORT_CYCLES, "twin_error_ps")
     plot(path, wave, errors, short_errors, twin_errors, float(run["enable"]), run["title"])
 
 
@@ -984,18 +1065,32 @@ def model_main():
 
 
 def both_runs(setup, params):
-    """The settling run and the ten transistor cycles, side by side."""
+    """The settling run, then the ten transistor cycles unless the settling
+    run has plainly failed. Run one after the other, the bench never holds
+    more than two ngspice runs."""
     workdir = setup["workdir"]
     setup["c_var_i"], setup["c_var_p"] = varactor_loads(setup, params)
     settling = dict(setup, kind="settle", core=os.path.join(workdir, "settle_core.sp"),
                     label="settling run")
     short = dict(setup, kind="core", core=os.path.join(ROOT, "spice", "pll_core.sp"),
                  start_offset=0.0, label="ten cycles")
+    settled = settle_run(settling, params, workdir)
+    if "settled_offset_ps" not in settled[0]:
+        say("ten cycles not run, the settling run has failed")
+        return settled, None, short
+
+    # The first pre-roll starts from the tank level of the oscillator's own
+    # deck, vctl_p at vmid and vgate at the operating point of the settling
+    # core, whose bias block is the same. Every later start takes the
+    # levels that the pre-roll before it ran at.
+    import characterise as blocks
+    model_dir = blocks.Setup(setup["header"], setup["netlist"],
+                             os.path.join(workdir, "model"), setup["vdd"], setup["corner"])
+    short["running"] = {"tank_common": blocks.lock_band_common(model_dir),
+                        "vctl_p": params["vmid"], "vgate": settling["vgate_op"],
+                        "estimated": True}
     os.makedirs(os.path.join(workdir, "short"), exist_ok=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(settle_run, settling, params, workdir)
-        second = pool.submit(short_run, short, os.path.join(workdir, "short"))
-        return first.result(), second.result(), short
+    return settled, short_run(short, os.path.join(workdir, "short")), short
 
 
 def main():
@@ -1047,7 +1142,11 @@ def main():
             f"counted on the model, trim {setup['trim']} by the logic's rule")
         settled, shortened, short = both_runs(setup, params)
         figures, wave, ref_edges, errors, enable, start = settled
-        short_figures, short_errors, twin_errors, short_start = shortened
+        if shortened is None:
+            short_figures, short_start = {}, None
+            short_errors, twin_errors = np.zeros(0), np.zeros(0)
+        else:
+            short_figures, short_errors, twin_errors, short_start = shortened
     except (MeasureError, OSError, subprocess.SubprocessError) as failure:
         print(f"pll.py: {failure}", file=sys.stderr)
         return 1
@@ -1069,26 +1168,30 @@ def main():
             figures.update(compare_with_model(setup, params, errors, start))
         except Exception as failure:  # noqa: BLE001, the model's own errors
             comparison = f"settling run, {type(failure).__name__}: {failure}"
-    try:
-        figures.update(short_model(short, params, short_errors, twin_errors, short_start))
-    except Exception as failure:  # noqa: BLE001, the model's own errors
-        figures["short_twin_ok"] = 0
-        comparison = f"ten cycles, {type(failure).__name__}: {failure}"
+    if shortened is not None:
+        try:
+            figures.update(short_model(short, params, short_errors, twin_errors,
+                                       short_start))
+        except Exception as failure:  # noqa: BLE001, the model's own errors
+            figures["short_twin_ok"] = 0
+            comparison = f"ten cycles, {type(failure).__name__}: {failure}"
     if comparison:
         print(f"pll.py: no model comparison, {comparison}", file=sys.stderr)
 
     # lock on the two runs together
-    figures = dict({"lock_ok": int(figures["settle_lock_ok"] and figures["short_count_ok"]
-                                   and figures["short_div12_ok"] and figures["short_sign_ok"]
-                                   and figures["short_twin_ok"])}, **figures)
+    short_ok = shortened is not None and all(
+        figures[name] for name in ("short_count_ok", "short_div12_ok", "short_sign_ok",
+                                   "short_twin_ok"))
+    figures = dict({"lock_ok": int(bool(figures["settle_lock_ok"]) and short_ok)}, **figures)
 
     kind = netlist_kind(setup["netlist"])
     if setup["hold"]:
         kind += ", int_hold high"
     write_csv(os.path.join(setup["workdir"], "loop_errors.csv"), wave, ref_edges,
               errors, enable)
-    write_short_csv(os.path.join(setup["workdir"], "short_errors.csv"), short_errors,
-                    twin_errors)
+    if shortened is not None:
+        write_short_csv(os.path.join(setup["workdir"], "short_errors.csv"), short_errors,
+                        twin_errors)
     title = f"dilcpll lock transient, {setup['corner']}, {kind}"
     if arguments.plot:
         plot(arguments.plot, wave, errors, short_errors, twin_errors, enable, title)
@@ -1099,10 +1202,15 @@ def main():
     print("# settling run: oscillator, quadrature divider, its buffers and tspc_div12 "
           "behavioural, fitted to this corner's block decks; every other block on "
           "transistors (settle_*, settled*, loop_cycles, offsets, errors, comparison)")
-    print("# short run: ten reference cycles with every block on transistors, started "
-          f"at the lock frequency after {1e9 * LONG_PREROLL:.0f} ns with pfd_en low, and "
-          "its twin with pfd_en held low from the same start (short_*, twin_*, power_mw, "
-          "vco_ghz, agree_pct)")
+    if shortened is None:
+        print("# short run: not run, because the settling run slipped a cycle or let its "
+              f"error pass {1e12 * ESCAPE:.0f} ps")
+    else:
+        print("# short run: ten reference cycles with every block on transistors, started "
+              f"at the lock frequency after {1e9 * LONG_PREROLL:.0f} ns with pfd_en low "
+              "from the running levels of its last preset pre-roll, and its twin with "
+              "pfd_en held low from the same start (short_*, twin_*, power_mw, vco_ghz, "
+              "agree_pct)")
     print(f"# trim {setup['trim']} from the logic's rule for D = {setup['d_count']} "
           f"counted on the model in band {setup['band']}")
     for band in range(BANDS):
@@ -1120,7 +1228,8 @@ def main():
     # written last, so that its presence marks a finished loop run
     with open(status, "w") as handle:
         json.dump({"enable": enable, "title": title, "figures": figures,
-                   "comparison_failure": comparison}, handle)
+                   "comparison_failure": comparison, "short_run": shortened is not None},
+                  handle)
     return 0
 
 

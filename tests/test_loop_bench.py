@@ -578,3 +578,128 @@ def test_reference_shift_needs_edges():
     with pytest.raises(MeasureError):
         pll.reference_shift(time, square(time, 0.7e-9, T_REF), np.zeros_like(time), 0.7,
                             100.5e-9)
+
+
+# ---------------------------------------------------------------------------
+# Settled start of the ten cycles
+# ---------------------------------------------------------------------------
+
+def test_running_levels_of_a_known_pre_roll():
+    time = np.arange(0.0, 31.5e-9, 2e-12)
+    swing = 0.6 * np.sin(2 * np.pi * 4.8e9 * time)
+    wave = {"time": time,
+            "v(xcore.tank_p)": 0.583 + swing, "v(xcore.tank_n)": 0.583 - swing,
+            "v(xcore.vctl_p)": 0.9 - 1e6 * time,
+            "v(xcore.vgate)": np.where(time > 0.0, 0.172, 0.167)}
+    levels = pll.running_levels(wave, time[-1])
+    assert levels["tank_common"] == pytest.approx(0.583, abs=1e-6)
+    # mean of the ramp over the last two reference periods
+    assert levels["vctl_p"] == pytest.approx(0.9 - 1e6 * (time[-1] - T_REF), abs=1e-5)
+    assert levels["vgate"] == pytest.approx(0.167)
+
+
+def test_core_start_from_running_levels():
+    setup = {"vctl_i_start": 1.0082, "vdd": 1.8,
+             "running": {"tank_common": 0.5784, "vctl_p": 0.8675, "vgate": 0.1669}}
+    text = pll.core_initial(setup)
+    assert "v(xcore.tank_p)=0.59840 v(xcore.tank_n)=0.55840" in text
+    assert "v(xcore.vctl_p)=0.867500 v(xcore.vctl_i)=1.008200" in text
+    # each gate carries the kick of its own tank side
+    assert "v(xcore.xvco.gi_p)=0.18690 v(xcore.xvco.gp_p)=0.18690" in text
+    assert "v(xcore.xvco.gi_n)=0.14690 v(xcore.xvco.gp_n)=0.14690" in text
+
+
+def test_first_core_start_has_no_gate_levels():
+    text = pll.core_initial({"vctl_i_start": 0.97, "vdd": 1.8})
+    assert f"v(xcore.tank_p)={pll.TANK_COMMON + pll.TANK_KICK:.5f}" in text
+    assert f"v(xcore.vctl_p)={pll.VCTL_MID:.6f}" in text
+    assert "xvco" not in text
+
+
+def test_preset_carries_the_running_levels_to_the_next_pre_roll(monkeypatch):
+    pre_roll, calls = linear_core(lock=0.8006, slope=-360e6)
+    seen = []
+
+    def with_levels(setup, workdir, tag):
+        seen.append(setup.get("running"))
+        roll = pre_roll(setup, workdir, tag)
+        roll["running"] = {"tank_common": 0.60 + 0.01 * len(calls), "vctl_p": 0.89,
+                           "vgate": 0.06}
+        return roll
+    monkeypatch.setattr(pll, "pre_roll", with_levels)
+    setup = {"vctl_i_tuned": 0.7836, "k_i_local": -324e6, "start_offset": 0.0}
+    pll.find_preset(setup, "unused")
+    assert seen[0] is None
+    assert seen[1]["tank_common"] == pytest.approx(0.61)
+    assert setup["running"]["tank_common"] == pytest.approx(0.60 + 0.01 * len(calls))
+
+
+# ---------------------------------------------------------------------------
+# Plain failure of the settling run
+# ---------------------------------------------------------------------------
+
+def settling_wave(errors, enable=20e-9, extra=()):
+    """ref and fb of a settling run whose fb edge follows each ref edge by
+    the given errors after enable, and by the first error before it, with
+    extra fb pulses of 1 ns at the given times."""
+    time = np.arange(0.0, enable + (len(errors) + 1) * T_REF, 2e-12)
+    ref_edges = 1.5e-9 + T_REF * np.arange(int(time[-1] / T_REF) + 1)
+    delays = np.interp(ref_edges, enable + T_REF * np.arange(len(errors)) + 1.5e-9,
+                       errors)
+
+    def pulses(edges, width):
+        level = np.zeros_like(time)
+        for edge in edges:
+            level[(time >= edge) & (time < edge + width)] = 1.4
+        return level
+    fb = np.maximum(pulses(ref_edges + delays, 1e-9), pulses(extra, 1e-9))
+    return {"time": time, "v(xcore.ref)": pulses(ref_edges, T_REF / 2),
+            "v(xcore.fb)": fb, "v(xcore.vdd_clk)": np.full_like(time, 1.4)}
+
+
+def test_settling_run_that_corrects_its_error_goes_on():
+    errors = 200e-12 * np.exp(-np.arange(20) / 8.0)
+    assert not pll.escape(settling_wave(errors), 20e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_run_whose_error_grows_stops(sign):
+    # 390 ps after eight cycles, 429 ps after nine, twice the 200 ps start
+    errors = sign * 200e-12 * 1.1 ** np.arange(9)
+    assert pll.escape(settling_wave(errors), 20e-9)
+    assert not pll.escape(settling_wave(errors[:8]), 20e-9)
+
+
+def test_settling_run_that_slips_a_cycle_stops():
+    # one more fb edge half a period after the ref edge of cycle 5
+    errors = np.full(12, 100e-12)
+    assert not pll.escape(settling_wave(errors), 20e-9)
+    assert pll.escape(settling_wave(errors, extra=[20e-9 + 1.5e-9 + 5.5 * T_REF]), 20e-9)
+
+
+def test_settling_run_without_edges_fails():
+    wave = settling_wave(np.full(10, 100e-12))
+    wave["v(xcore.fb)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        pll.escape(wave, 20e-9)
+
+
+def test_no_secant_across_a_pre_roll_from_estimated_levels(monkeypatch):
+    # the first pre-roll reads 3 MHz high from its estimated start; a secant
+    # across it would give -660 MHz/V instead of the core's -360 MHz/V
+    pre_roll, calls = linear_core(lock=0.8006, slope=-360e6, kick=0.0)
+
+    def biased(setup, workdir, tag):
+        roll = pre_roll(setup, workdir, tag)
+        if setup["running"].get("estimated"):
+            roll["f_vco"] += 3e6
+        roll["running"] = {"tank_common": 0.60, "vctl_p": 0.89, "vgate": 0.06}
+        return roll
+    monkeypatch.setattr(pll, "pre_roll", biased)
+    setup = {"vctl_i_tuned": 0.7836, "k_i_local": -360e6, "start_offset": 0.0,
+             "running": {"tank_common": 0.61, "vctl_p": 0.9, "vgate": 0.06,
+                         "estimated": True}}
+    roll = pll.find_preset(setup, "unused")
+    assert setup["k_i_core"] == -360e6
+    assert abs(roll["f_vco"] - 4.8e9) <= pll.FREQ_TOLERANCE
+    assert len(calls) == 3
