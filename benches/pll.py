@@ -88,9 +88,10 @@ TWIN_SHARE     = 0.2          # loop correction against the model's, as a share
 NEVER          = 1.0          # enable time of a run whose PFD stays off (s)
 PLACE_AHEAD    = 20e-9        # pause before pfd_en where the reference is placed
 # A working loop never lets its error grow to twice the start error, so the
-# settling run stops there and the ten cycles are not run.
+# settling run stops there and the ten cycles are not run. It is judged at
+# the ends of the pieces only, because a further pause changes the run's
+# time steps and moved its settled spread by up to 1.2 ps at ss.
 ESCAPE         = 2 * INITIAL_ERROR
-EARLY_CHECK    = 20 * T_REF   # first look at the settling run after pfd_en
 
 CORE_VECTORS   = ["v(xcore.ref)", "v(xcore.fb)", "v(xcore.fb_div12)",
                   "v(xcore.vctl_i)", "v(xcore.vctl_p)",
@@ -560,7 +561,6 @@ def settle_run(setup, params, workdir):
     stop = off_grid(enable + most * T_REF + T_REF / 2, SETTLE_STEP)
     ends = [enable + length for length in np.arange(PIECE, most * T_REF, PIECE)
             if length >= (SETTLE_CYCLES + 1) * T_REF]
-    ends = [enable + EARLY_CHECK] + ends
     run = PipedRun(deck, os.path.join(workdir, "loop.log"), workdir)
     try:
         settle, escaped = None, False
@@ -583,9 +583,6 @@ def settle_run(setup, params, workdir):
                     f"the error has left {1e12 * ESCAPE:.0f} ps or slipped a cycle, so the "
                     "run stops there")
                 break
-            if index == 0:
-                say(f"settling run: piece 1 to {reached:.0f} ns after pfd_en, no slip")
-                continue
             settle = judged(wave, enable, SETTLE_CYCLES)
             say(f"settling run: piece {index + 1} to {reached:.0f} ns after pfd_en, "
                 f"lock over {SETTLE_CYCLES} cycles {'held' if settle['ok'] else 'not yet held'}")

@@ -703,3 +703,33 @@ def test_no_secant_across_a_pre_roll_from_estimated_levels(monkeypatch):
     assert setup["k_i_core"] == -360e6
     assert abs(roll["f_vco"] - 4.8e9) <= pll.FREQ_TOLERANCE
     assert len(calls) == 3
+
+
+def write_lock_band_point(folder, common, start_common):
+    import characterise
+
+    time = np.arange(0.0, characterise.VCO_STOP, 1e-12)
+    swing = 0.6 * np.sin(2 * np.pi * 4.8e9 * time)
+    level = np.where(time < characterise.VCO_START, start_common, common)
+    index = characterise.VCTL_P_GRID.index(characterise.VCTL_REF)
+    path = folder / f"vco_lock_band_{index:03d}.txt"
+    with open(path, "w") as handle:
+        handle.write(" time v(tank_p) v(tank_n)\n")
+        for row in zip(time, level + swing, level - swing):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_tank_level_of_the_oscillator_deck(tmp_path):
+    import characterise
+
+    # the start-up before VCO_START sits 50 mV away and must not count
+    write_lock_band_point(tmp_path, 0.607, 0.657)
+    setup = characterise.Setup("h", "n", str(tmp_path), 1.8, "tt")
+    assert characterise.lock_band_common(setup) == pytest.approx(0.607, abs=0.2e-3)
+
+
+def test_tank_level_without_the_oscillator_deck_fails(tmp_path):
+    import characterise
+
+    with pytest.raises(MeasureError):
+        characterise.lock_band_common(characterise.Setup("h", "n", str(tmp_path), 1.8, "tt"))
