@@ -37,7 +37,7 @@ LOOP_DIR := $(LOOP_OUT)/spec/loop/$(CORNER)
 
 loop: deps layout
 	@rm -rf $(LOOP_OUT) && mkdir -p $(LOOP_OUT)
-	@echo "loop bench at $(CORNER), 18 to 25 CPU minutes on up to three cores; progress from $(LOOP_DIR)/command.log"
+	@echo "loop bench at $(CORNER), about 24 CPU minutes on up to two cores; progress from $(LOOP_DIR)/command.log"
 	@$(SIM) loop --corner $(CORNER) -j 1 --out $(LOOP_OUT) > build/loop_sim.log 2>&1 & sim=$$!; \
 	    tail -F -n +1 --pid=$$sim $(LOOP_DIR)/command.log 2>/dev/null | grep --line-buffered '^loop:'; \
 	    wait $$sim; echo $$? > build/loop_verdict

@@ -1160,6 +1160,8 @@ def main():
     # cannot follow the ten cycles.
     say("model from the same starts as both runs")
     comparison = "the integral path is held" if setup["hold"] else None
+    if shortened is None:
+        comparison = "the settling run has failed, so it has no step response to fit"
     if comparison is None:
         try:
             figures.update(compare_with_model(setup, params, errors, start))
