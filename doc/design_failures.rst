@@ -784,14 +784,76 @@ signoff/dilcpll.toml model on commit 9b08b19, extracted divider).
 Integral pump offset at the logic's codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Measured at the codes that the logic picks and at the DAC's ends, cp_offset
-reads -47.3 ps at code 8, -25.1 at 13, -19.7 at 16 and -6.9 at 31 at ff,
-vctl_i 0.45 V, against +-15 ps. A fixed charge of about -0.65 fC a cycle lands
-on vctl_i beside a part that follows the current, so the offset grows as
-1/I_i. Gear integration gives the same charge within 5 %, so it is not a
-ringing artefact of the trapezoidal rule. Half-size charge-cancelling
-switches on vctl_i made it slightly worse (-0.76 to -0.80 fC at code 8) and
-were not kept. Not mended.
+Behind the real PFD, cp_int read -31.5, -31.7 and -49.8 ps at tt, ss and ff
+(code 8, vctl_i 0.45 V) against +-15 ps. Single-chain decks built from the
+cp_offset setup split the net charge a cycle by switch and by phase of the
+pulse, and by a fit of q0 = Q_f + t_p I over codes 8 and 31 into a part
+that does not follow the DAC current (Q_f) and one that does (t_p). Those
+decks ran in ngspice's default mode, not the kit's HSPICE compatibility
+mode that signoff sets, so their offsets differ from cp_offset by a few ps.
+Three causes added up.
+
+The dummy node had no capacitance of its own. The dn switch turns on about
+25 ps before the up switch, and for that time the whole sink current came
+out of the dummy node, which moved by 0.1 V and disturbed the sink tail. At
+vctl_i 0.45 V the pump gain that cp_offset reads fell to 14.1 uA against
+18.4 uA at code 8 (tt), and to 9.3 uA against 15.1 uA at ss. A 1 pF MIM
+capacitor (xdhold) now holds the node, and the gain reads the DAC current
+at every level.
+
+The steering pairs broke before they made at the end of every pulse,
+because each dummy followed its main gate one inverter later. The sink tail
+floated, and about half of the xupo channel charge stayed on vctl_i. With
+the dummy node held, Q_f read -1.0, -0.47 and 0.0 fC at vctl_i 0.45, 0.9 and
+1.25 V (tt), a slope of about 1.2 fF, which is half of the gate capacitance
+of the 2 um switch. The dummy gates are now a NAND of up_gated and u_nor
+and a NOR of dnb_gated and dnb, so a dummy turns back on from the earlier
+node before its main gate returns. The magnitude of Q_f then stayed under 0.15 fC at every
+level and corner, and all offsets of codes 8 and 31 at the three corners
+fell within 12 ps of each other.
+
+The up and dn currents did not match at the ends of the vctl_i range at
+ss. In the pulse at code 31 the sink gave 54.7 uA against 58.1 uA of source
+at vctl_i 0.45 V, where the sink DAC drain sits near 0.32 V, and the source
+gave 53.7 uA against 58.4 uA at 1.25 V, where xpo fell into triode on the
+1.71 V supply. xpo and xpr are now twice as wide, and the copy DAC that
+sets the source current sinks through a native follower from vctl_i
+(xtrack), so its drain follows the sink tail. The xupo pair is 1 um wide,
+which halves its channel charge. A uniform -10 ps that remained was centred
+by taking xpr 4.8 % short of xpo (1.7 % before).
+
+Attempt 1, half-size charge-cancelling switches on vctl_i, moved the fixed
+charge from -0.76 to -0.80 fC at code 8 and was not kept. A switch with both
+ends on vctl_i cannot carry net charge over a cycle, so it could only move
+the timing.
+
+Attempt 2 (commit 8a84a39) held the dummy node with 1 pF and halved the
+xupo pair (1 um). cp_offset read -0.1 to 17.4 ps at tt, -5.0 to 31.7 ps at ss
+and -11.2 to 7.2 ps at ff (worst 31.7 ps at ss, code 31, vctl_i 0.45 V). The
+break at the pulse end and the current mismatch at ss were left, and it was
+not kept.
+
+Attempt 3 (commit 45cc5a4) is the design above. cp_offset reads -0.8 to
+5.9 ps at tt, -4.1 to 10.4 ps at ss and -5.4 to 2.0 ps at ff over the 18
+cases, so the row is met with the worst at 10.4 ps (ss, code 15, vctl_i
+0.45 V). The same bench on the design before (commit 7000e4a) reads -46.2,
+-21.6 and -27.6 ps at tt, ss and ff, all at code 8 or 13 and vctl_i
+0.45 V. All figures are schematic, from signoff sim signoff/dilcpll.toml
+cp_offset.
+
+cp_offset bench shared one bias among 18 pump pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench held 18 PFD and pump pairs on one ibias_cp and one vdd_clk, so
+every case switched beside 17 others and took 7 to 9 CPU minutes a corner.
+Each case now runs alone on its own bias and clock rail, as in the core,
+with the trim bits and vctl_i set by alter between runs. The runs stop
+after the second cycle, which later cycles repeat within 0.1 ps, and the
+step is 20 ps because a 40 ps step scattered single cycles by up to 1.8 ps
+while 20 ps reads within 1 ps of a 5 ps step. A corner now takes 90, 85 and
+124 CPU seconds at tt, ss and ff against 276, 294 and 375 s before (one
+ngspice thread, signoff sim signoff/dilcpll.toml cp_offset --corner X -j 1,
+commits 45cc5a4 and f109512).
 
 13 Loop model
 =============
@@ -1019,6 +1081,45 @@ loop bench at tt, ss and ff, first recorded with commit 48f6b8c).
 ``signoff run signoff/dilcpll.toml`` on commit 7080a5d, whose circuits are
 those of 48f6b8c, gives the same figures. The small-signal ratio stays
 in the log (wp_ratio_small_signal).
+
+Loop bench start of the ten cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Secant across a changed start.** The first preset pre-roll of the ten
+cycles started from the fixed tank level (0.61 V) and vctl_p at 0.9 V, the
+later ones from the running levels of the pre-roll before. The first read a
+frequency about 1 to 2 MHz off the others at tt, so the secant slope between
+the first and second pre-roll came out at -627 MHz/V against the core's
+-389 MHz/V, and the third pre-roll still missed the 0.5 MHz tolerance
+(4.80082 GHz). Fix: the first pre-roll starts from estimated levels (the
+oscillator deck's tank level, vmid and the settling core's vgate), no secant
+is taken across a pre-roll from estimated levels, and up to four pre-rolls
+may set the preset.
+
+**Varactor gate levels shifted against vgate.** Lowering the four varactor
+gate initial conditions by the start-up offset extrapolated from a pre-roll
+(20 mV at tt) drew current from vgate at the operating point through the gate
+resistors. vgate has only about 0.25 uA of source current, so its operating
+point fell by the same 20 mV and the pre-roll ran 13 MHz low. Holding vgate at
+its own operating point as well over-corrected the gates (-2 to -3 mV after
+30 ns) and left vgate drifting down by 2 mV. The gates are therefore started
+at vgate plus the tank kick of their own side only, which leaves about
+0.5 mV of gate offset at pfd_en after an 80 ns pre-roll at tt.
+
+**Settling run step.** A largest step of 100 ps instead of 40 ps between
+the edges of the settling run saved 19 % of its CPU time but moved the first
+PFD error from 200.5 ps to 206.8 ps and later errors by up to 6 ps against
+the 40 ps run, more than the settled spread the lock judgement works with.
+The 40 ps step is kept.
+
+**Extra pause in the settling run.** A first look at the settling run
+100 ns after pfd_en, to stop a plainly failed loop early, paused and resumed
+the transient once more. The restart changed the time steps of the whole run,
+and the settled spread at ss moved from 2.05 ps to 2.95 ps and the spread
+over 100 cycles from 7.1 ps to 8.4 ps, close to the 10 ps that the lock
+judgement allows. Fix: the run is judged for a slip or a doubled error at the
+existing piece ends only, the first at 600 ns after pfd_en, so its pause
+sequence is the one it had before.
 
 16 Divider layout
 =================
