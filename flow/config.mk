@@ -35,8 +35,10 @@ export HOLD_SLACK_MARGIN  = 0.1
 # ---------------------------------------------------------------------------
 # Floorplan and placement
 # ---------------------------------------------------------------------------
-export CORE_UTILIZATION   = 55
-export PLACE_DENSITY      = 0.70
+# 45 % and 0.60 route with one detailed-routing pass fewer than 55 % and
+# 0.70, which saves about a tenth of the flow's CPU time.
+export CORE_UTILIZATION   = 45
+export PLACE_DENSITY      = 0.60
 
 # ---------------------------------------------------------------------------
 # Run settings
