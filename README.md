@@ -174,11 +174,12 @@ The benches are listed in the following table.
 |---|---|---|
 | vco | command, benches/vco.py | band coverage and overlap, varactor stress from the pumps' compliance; K per band, pushing |
 | pump | command, benches/pump.py | reference spur at the loop's own static offset, control ripple, tap impedance |
-| model | command, benches/pll.py --model | bandwidth, peaking, supply-induced jitter, lock time (model, with the RTL in Icarus) |
+| model | command, benches/pll.py --model | bandwidth, peaking, supply-induced jitter, random jitter with the oscillator's phase-noise estimate, lock time (model, with the RTL in Icarus) |
 | loop | command, benches/pll.py --loop | lock_ok, power; settling run with behavioural oscillator and dividers, ten transistor cycles, model comparison, CPU |
 | logic | command, tb/logic_bench.py | failed checks of the cocotb bench against the model, unknown outputs after reset |
+| flow | command, flow/run_flow.py | the logic through the kit's stock OpenROAD flow on sky130hd: violations after detailed routing, worst setup and hold slack over the slow and fast corners with a 5 % derate |
 | bias | deck, benches/bias.sp | references, vdd_clk, rail rejection, start-up |
-| cp, cp_window, cp_offset | decks | pump currents, tap buffer, preset, window trips, integral pump offset behind the real PFD |
+| cp, cp_window, cp_offset | decks | pump currents, tap buffer, preset, window trips, integral pump offset behind the real PFD, one case a run |
 | pfd | deck, benches/pfd.sp | up minus dn against offset, reset overlap, outputs while disabled |
 | div | deck, benches/div.sp | division ratios from the real feedback buffer on vreg_clk, with a rail 100 mV lower; feedback duty at tspc_div12 |
 | cml | deck, benches/cml.sp | division at 4.4, 4.8 and 5.2 GHz, systematic quadrature error, duty, currents |
@@ -199,20 +200,24 @@ with about 200 ps of phase error when pfd_en rises. A dead integral path
 would leave about 90 ps of static error from that start. The run goes on in
 200 ns pieces until lock has held over 100 reference cycles, up to 600
 cycles. The second run takes ten reference cycles with every block on
-transistors. A pre-roll of at least 150 ns with the PFD off lets the
-AC-coupled varactor gates settle (to within 0.7 mV of vgate), the start
-frequency is measured over the last four periods before pfd_en, and 30 ns
-before pfd_en the reference is moved from the oscillator's own fb edges so
-that the error at pfd_en is 100 ps. A twin of the same deck runs beside it
-with pfd_en held low, taking the same time steps up to pfd_en, and the
-correction is the closed run's movement less the twin's drift. The run must
-show one fb_div12 edge of the real tspc_div12 and 24 VCO periods in each
-reference period, and a correction of the right sign. The model, started
-from the same frequency and phase and carrying each pump's even charge
-(measured with held_p at the tap level), must follow that correction within
-20 % (loop.agree_pct). lock_ok is 1 when the ten cycles and the twin check
-hold and the settling run's last 50 PFD edge differences lie within ±50 ps
-with a spread under 10 ps. The power comes from the ten transistor cycles.
+transistors. It starts the tank common mode, vctl_p and the four varactor
+gates at the levels that the last preset pre-roll ran at, so a pre-roll of
+80 ns with the PFD off leaves the gates within about 0.5 mV of vgate. The
+start frequency is measured over the last four periods before pfd_en, and
+20 ns before pfd_en the reference is moved from the oscillator's own fb
+edges so that the error at pfd_en is 100 ps. A twin of the same deck runs
+beside it with pfd_en held low, taking the same time steps up to pfd_en,
+and the correction is the closed run's movement less the twin's drift. The
+run must show one fb_div12 edge of the real tspc_div12 and 24 VCO periods
+in each reference period, and a correction of the right sign. The model,
+started from the same frequency and phase and carrying each pump's even
+charge (measured with held_p at the tap level), must follow that correction
+within 20 % (loop.agree_pct). lock_ok is 1 when the ten cycles and the twin
+check hold and the settling run's last 50 PFD edge differences lie within
+±50 ps with a spread under 10 ps. The settling run goes first. If it slips
+a cycle or its error passes twice the start error at a piece end, the bench
+prints lock_ok = 0 and what it measured and runs no ten cycles, so their
+rows fail as not measured. The power comes from the ten transistor cycles.
 The settling run is compared with the model by its own project row
 (settle_agree_pct), after both settled offsets are removed, and ω_p and ω_n
 are fitted to both by the same fit. `make loop` prints a line at each stage
