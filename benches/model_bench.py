@@ -3,6 +3,7 @@
 # model_bench.py : loop model figures from the corner's block decks
 # ---------------------------------------------------------------------------
 
+import json
 import os
 import resource
 import subprocess
@@ -18,8 +19,9 @@ for path in (BENCHES, ROOT, os.path.join(ROOT, "tb")):
         sys.path.insert(0, path)
 
 import characterise  # noqa: E402
-from measure import MeasureError  # noqa: E402
-from model import analysis, calibrate, supply  # noqa: E402
+import loop_noise  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
+from model import analysis, calibrate, noise, supply  # noqa: E402
 from model import params as parameter_set  # noqa: E402
 
 BW_LOW         = 3e6          # the specification's bandwidth window
@@ -186,6 +188,169 @@ def lock_figures(params, workdir):
         return None, f"the logic did not lock the model: {failure}"
 
 
+# ---------------------------------------------------------------------------
+# Random jitter estimate
+# ---------------------------------------------------------------------------
+
+FLOOR_STAND_INS = 4           # tspc_div12 output, feedback ref_buf, both PFD flip-flops
+
+
+def _on_log(frequencies, density, offsets):
+    """density interpolated log-log onto offsets."""
+    logged = np.log(np.maximum(np.asarray(density, dtype=float), 1e-300))
+    return np.exp(np.interp(np.log(offsets), np.log(frequencies), logged))
+
+
+def pump_sources(params, constants, pumps, offsets):
+    """Input-referred time densities of both pumps and of the proportional
+    node's continuous sources (R_p, tap buffer, vmid and the bias).
+
+    At lock both sides of a pump conduct for the PFD's reset overlap, and
+    one side for the extra time that carries the pump's even charge. The
+    noise of each state is taken above the idle node's own noise."""
+    period = 1.0 / params["f_ref"]
+    gain = params["pfd"]["gain"]
+    overlap = params["pfd"]["overlap"]
+    if not 0.0 < overlap < 0.5 * period:
+        raise MeasureError(f"PFD overlap of {overlap * 1e12:.1f} ps")
+    frequencies = pumps["frequency"]
+    white_band = (params["f_ref"], 0.5 / overlap)
+    sources = {}
+    for pump, current, even in (("prop", constants["i_p"], params["pfd"]["even_charge_p"]),
+                                ("int", constants["i_i"], params["pfd"]["even_charge_i"])):
+        idle = pumps[(pump, "idle")] ** 2
+        both = np.maximum(pumps[(pump, "both")] ** 2 - idle, 0.0)
+        side = "up" if even < 0.0 else "dn"
+        alone = np.maximum(pumps[(pump, side)] ** 2 - idle, 0.0)
+        extra = min(abs(even) / current, 0.5 * period)
+        density = (noise.gated(frequencies, both, overlap / period, white_band)
+                   + noise.gated(frequencies, alone, extra / period, white_band))
+        if pump == "int":
+            density = density + idle
+        sources[f"pump_{pump}"] = _on_log(frequencies,
+                                          noise.current_to_time(density, period, gain, current),
+                                          offsets)
+    for group in ("rp", "tap_buffer", "vmid"):
+        density = pumps["idle_groups"][group] ** 2
+        sources[group] = _on_log(frequencies, noise.current_to_time(density, period, gain,
+                                                                    constants["i_p"]), offsets)
+    return sources
+
+
+def floor_sources(params, floors, slopes, offsets):
+    """Time densities of the buffer and gate edges: at the PFD for those
+    between the pads and the PFD, and at wck for the output cml2cmos.
+    ref_buf and cml2cmos are simulated. The tspc_div12 output, the feedback
+    ref_buf and both PFD flip-flops are each stood in by the ref_buf's
+    figure at the slope of a ref_buf output, which drives each of them. tspc_div2 only clocks the
+    logic, so it adds nothing here."""
+    ref_buf, cml = floors["ref_buf"], floors["cml2cmos"]
+
+    def edge(table, slope, rate):
+        return noise.gate_jitter(table["frequency"], table["inoise_spectrum"],
+                                 table["onoise_spectrum"], slope, rate, offsets)
+
+    rate = params["f_ref"]
+    feedback = (edge(ref_buf, slopes["ref_pad"], rate) + edge(cml, slopes["cml"], rate)
+                + FLOOR_STAND_INS * edge(ref_buf, slopes["ref"], rate))
+    output_rate = 0.5 * params["f_ref"] * params["divide"]
+    return feedback, edge(cml, slopes["cml"], output_rate)
+
+
+def vco_sources(estimate, offsets):
+    """Free-running time densities of the oscillator and of the cml_div2
+    floor, both at the tank, from the phase-noise estimate. The loop sees
+    the divider's jitter as the oscillator's, so both are high-passed."""
+    for key in ("offset_hz", "sources", "total_dbc_hz", "f0_hz"):
+        if key not in estimate:
+            raise MeasureError(f"the phase-noise estimate lacks {key}")
+    if "buffer_floor" not in estimate["sources"]:
+        raise MeasureError("the phase-noise estimate has no buffer_floor")
+    frequencies = np.asarray(estimate["offset_hz"], dtype=float)
+    if frequencies[0] > offsets[0] or frequencies[-1] < offsets[-1]:
+        raise MeasureError("the phase-noise estimate does not cover 10 kHz to 100 MHz")
+    total = 10.0 ** (np.asarray(estimate["total_dbc_hz"], dtype=float) / 10.0)
+    floor = 10.0 ** (np.asarray(estimate["sources"]["buffer_floor"], dtype=float) / 10.0)
+    if total.shape != frequencies.shape or floor.shape != frequencies.shape:
+        raise MeasureError("the phase-noise estimate's curves differ in length")
+    oscillator = np.maximum(total - floor, 1e-30 * total)
+    carrier = estimate["f0_hz"]
+    return (_on_log(frequencies, noise.phase_to_time(10.0 * np.log10(oscillator), carrier),
+                    offsets),
+            _on_log(frequencies, noise.phase_to_time(10.0 * np.log10(floor), carrier),
+                    offsets))
+
+
+def noise_inputs(params, setup, case, band):
+    """Densities of every source at the corner's lock point and the
+    phase-noise estimate they were taken with."""
+    from phase_noise import estimate as phase_noise_estimate
+
+    constants = case["constants"]
+    vctl_i, vctl_p = constants["vctl_i"], params["vmid"]
+    with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
+        pumps = pool.submit(loop_noise.pump_deck, setup, band, case["trim"], vctl_i, vctl_p)
+        floors = pool.submit(loop_noise.floor_deck, setup)
+        pumps, floors = pumps.result(), floors.result()
+    waves = read_wrdata(os.path.join(setup.workdir, "path_low.txt"),
+                        ["time"] + characterise.PATH_VECTORS)
+    slopes = loop_noise.path_slopes(waves, floors["trip"])
+    estimate = phase_noise_estimate(setup.header, setup.netlist,
+                                    os.path.join(setup.workdir, "phase_noise"), setup.corner,
+                                    setup.vdd, band, vctl_i, vctl_p,
+                                    log=lambda text: print(f"# {text}", file=sys.stderr))
+
+    offsets = noise.offsets_grid()
+    sources = pump_sources(params, constants, pumps, offsets)
+    sources["feedback"], sources["output_buffer"] = floor_sources(params, floors, slopes,
+                                                                  offsets)
+    sources["vco"], sources["cml_div2"] = vco_sources(estimate, offsets)
+    sources["reference"] = noise.phase_to_time(noise.reference_profile(offsets),
+                                               params["f_ref"])
+    return offsets, sources, estimate
+
+
+def noise_report(params, setup, case, band):
+    """rj_ps and its shares at the logic's trim, or no figures with the
+    reason, which leaves the jitter row unmeasured."""
+    try:
+        import phase_noise  # noqa: F401
+    except ImportError as failure:
+        reason = f"the phase-noise estimate (benches/phase_noise.py) cannot be loaded: {failure}"
+        print(f"model_bench.py: {reason}", file=sys.stderr)
+        return [f"# rj_ps not printed: {reason}"], []
+    # A failed estimate leaves the other rows standing.
+    try:
+        offsets, sources, estimate = noise_inputs(params, setup, case, band)
+        result = noise.output_jitter(case["constants"], offsets, sources)
+    except (MeasureError, noise.NoiseError, analysis.AnalysisError, OSError, ValueError,
+            KeyError, subprocess.SubprocessError) as failure:
+        reason = f"the jitter estimate failed: {type(failure).__name__}: {failure}"
+        print(f"model_bench.py: {reason}", file=sys.stderr)
+        return [f"# rj_ps not printed: {reason}"], []
+    parts = noise.shares(result)
+
+    carrier = params["f_ref"] * params["divide"]
+    profile = {"corner": setup.corner, "carrier_hz": carrier,
+               "offset_hz": offsets.tolist(),
+               "sources": {name: value.tolist() for name, value in result["sources"].items()},
+               "total": result["total"].tolist(), "rj_ps": result["total_rms"] * 1e12}
+    with open(os.path.join(setup.workdir, "noise_profile.json"), "w") as handle:
+        json.dump(profile, handle)
+
+    lines = [f"# random jitter: model estimate from .noise densities and the phase-noise "
+             f"estimate at band {band}, trim {case['trim']}, "
+             f"vctl_i {case['constants']['vctl_i']:.3f} V; 10 kHz to 100 MHz at the wck "
+             f"rising edges (2.4 GHz); the reference profile is assumed",
+             "# each source alone: " + ", ".join(f"{name} {value * 1e12:.4f} ps"
+                                                  for name, value in result["rms"].items())]
+    figures = [("rj_ps", result["total_rms"] * 1e12)]
+    figures += [(f"rj_{name}_ps", value * 1e12) for name, value in parts.items()]
+    figures += [("pn_1mhz_dbc_hz", float(estimate["estimate_1mhz_dbc_hz"])),
+                ("leeson_1mhz_dbc_hz", float(estimate["leeson_1mhz_dbc_hz"]))]
+    return lines, figures
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -283,18 +448,21 @@ def report(params, workdir):
                 ("c_vctl_p_pf", params["c_vctl_p"] * 1e12),
                 ("c_vctl_i_pf", params["c_vctl_i"] * 1e12),
                 ("fb_path_ps", params["delay"]["fb_path"] * 1e12)]
-    return lines, figures
+    return lines, figures, cases["d_nominal"], band
 
 
 def main():
     try:
         values = environment()
         os.makedirs(values["workdir"], exist_ok=True)
-        params, _ = characterise_corner(values["header"], values["netlist"],
+        params, setup = characterise_corner(values["header"], values["netlist"],
                                             values["workdir"], values["vdd"],
                                             values["corner"])
         parameter_set.save(params, os.path.join(values["workdir"], "model_params.json"))
-        lines, figures = report(params, values["workdir"])
+        lines, figures, case, band = report(params, values["workdir"])
+        noise_lines, noise_values = noise_report(params, setup, case, band)
+        lines += noise_lines
+        figures += noise_values
     except (MeasureError, parameter_set.ParamsError, analysis.AnalysisError,
             supply.SupplyError, calibrate.CalibrationError, OSError, ValueError, KeyError,
             subprocess.SubprocessError) as failure:

@@ -123,3 +123,27 @@ def bandwidth_and_peaking(constants):
     bandwidth = math.exp(low + fraction * (high - low))
     peaking = 20.0 * math.log10(max(float(np.max(magnitude)), 1.0))
     return bandwidth, peaking
+
+
+def proportional_transfer(constants, frequencies):
+    """Share of H carried by the proportional branch: the transfer to the
+    output of a disturbance entering as pump charge on vctl_p, referred to
+    the reference edge."""
+    _check(constants)
+    omega = 2.0 * np.pi * np.asarray(frequencies, dtype=float)
+    s = 1j * omega
+    _, sampled = open_loop(constants, frequencies)
+    branch = (constants["omega_p"] / (s * (1.0 + s * constants["tau_ripple"]))
+              * np.exp(-s * constants["delay"]))
+    return branch / (1.0 + sampled)
+
+
+def integral_transfer(constants, frequencies):
+    """Share of H carried by the integral branch (C_int), referred to the
+    reference edge."""
+    _check(constants)
+    omega = 2.0 * np.pi * np.asarray(frequencies, dtype=float)
+    s = 1j * omega
+    _, sampled = open_loop(constants, frequencies)
+    branch = constants["omega_n"] ** 2 / s ** 2 * np.exp(-s * constants["delay"])
+    return branch / (1.0 + sampled)
