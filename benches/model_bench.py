@@ -298,7 +298,7 @@ def noise_inputs(params, setup, case, band):
     estimate = phase_noise_estimate(setup.header, setup.netlist,
                                     os.path.join(setup.workdir, "phase_noise"), setup.corner,
                                     setup.vdd, band, vctl_i, vctl_p,
-                                    log=lambda text: print(f"# {text}", file=sys.stderr))
+                                    log=lambda text: print(text, file=sys.stderr))
 
     offsets = noise.offsets_grid()
     sources = pump_sources(params, constants, pumps, offsets)
