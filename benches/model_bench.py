@@ -320,6 +320,7 @@ def noise_report(params, setup, case, band):
         print(f"model_bench.py: {reason}", file=sys.stderr)
         return [f"# rj_ps not printed: {reason}"], []
     # A failed estimate leaves the other rows standing.
+    start = cpu_seconds()
     try:
         offsets, sources, estimate = noise_inputs(params, setup, case, band)
         result = noise.output_jitter(case["constants"], offsets, sources)
@@ -347,7 +348,8 @@ def noise_report(params, setup, case, band):
     figures = [("rj_ps", result["total_rms"] * 1e12)]
     figures += [(f"rj_{name}_ps", value * 1e12) for name, value in parts.items()]
     figures += [("pn_1mhz_dbc_hz", float(estimate["estimate_1mhz_dbc_hz"])),
-                ("leeson_1mhz_dbc_hz", float(estimate["leeson_1mhz_dbc_hz"]))]
+                ("leeson_1mhz_dbc_hz", float(estimate["leeson_1mhz_dbc_hz"])),
+                ("noise_cpu_s", cpu_seconds() - start)]
     return lines, figures
 
 
