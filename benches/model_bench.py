@@ -230,6 +230,7 @@ def pump_sources(params, constants, pumps, offsets):
         sources[f"pump_{pump}"] = _on_log(frequencies,
                                           noise.current_to_time(density, period, gain, current),
                                           offsets)
+    # The deck's own code and steering resistors fall in 'other' and are left out.
     for group in ("rp", "tap_buffer", "vmid"):
         density = pumps["idle_groups"][group] ** 2
         sources[group] = _on_log(frequencies, noise.current_to_time(density, period, gain,
