@@ -32,6 +32,7 @@ RECORD         = 200e-9       # tone spacing is 1 / RECORD
 FIRST_SLOT     = 2            # lowest tone at 2 / RECORD
 HARMONICS      = (0, 1, 2, 3)
 TONE           = 20e-6        # peak current of every tone (A)
+SIGNIFICANT    = 0.25         # gains below this share of a port's largest are not judged
 PHASES         = 12           # bias points over one cycle
 BASEBAND       = 100e3        # .noise frequency for the baseband densities
 OFFSETS        = np.logspace(3, 9, 121)
@@ -55,7 +56,8 @@ PORTS = [
 # Noise modes: port, device name prefixes, copies by symmetry, and whether
 # the density follows the oscillation (sampled over the cycle) or not.
 MODES = [
-    ("tank_loss",         "tank",   ["xcoil.", "xvco.xsw", "xvco.xrb", "xdiv.xrck"], 1, False),
+    ("tank_loss",         "tank",   ["xcoil.", "xvco.xsw", "xvco.xrb"],              1, False),
+    ("divider_backward",  "tank",   ["xdiv."],                                       1, False),
     ("nmos_pair",         "nmos",   ["xvco.xncp."],                                  2, True),
     ("pmos_pair",         "pmos",   ["xvco.xpcp."],                                  2, True),
     ("tail",              "tail",   ["xvco.xptail", "xvco.xpdiode.", "xbias."],      1, True),
@@ -513,7 +515,12 @@ lforce_p force_p   tank_p     {force}
 lforce_n force_n   tank_n     {force}
 itank    tank_n    tank_p     dc 0 ac 1
 
-* divider with its clock held balanced, for its input-referred noise
+* the coil alone, for its inductance at f0
+xcoilm   coil_p coil_n 0 coil
+icoil    coil_n    coil_p     dc 0 ac 1
+rcoilm   coil_p    0          1g
+
+* divider with its clock held at the tank's mean, for its output noise
 vsupf    vddf      0          dc {vdd}
 vckp     ckf_p     0          dc {common}
 vckd     ckf_n     ckf_m      dc 0 ac 1
@@ -531,54 +538,68 @@ set numdgt=12
 ac lin 601 {f_low} {f_high}
 let zmag = mag(v(tank_p,tank_n))
 wrdata {path_ac} zmag
+ac lin 1 {f0} {f0}
+let conductance = real(1 / v(tank_p,tank_n))
+let inductance = imag(v(coil_p,coil_n)) / (2 * pi * {f0})
+echo "conductance = $&conductance" > {path_values}
+echo "inductance = $&inductance" >> {path_values}
 noise v(fi_p,fi_n) vckd dec 10 1e6 1e11
-print onoise_total > {path_floor}
+print onoise_total >> {path_values}
 quit
 .endc
 .end
 """
 
 
+def read_values(path, names):
+    values = {}
+    if os.path.isfile(path):
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+                if match:
+                    try:
+                        values[match.group(1)] = float(match.group(2))
+                    except ValueError:
+                        pass
+    for name in names:
+        if name not in values or not math.isfinite(values[name]):
+            raise MeasureError(f"{path}: no value for {name}")
+    return values
+
+
 def tank_and_floor(run, free):
-    """Loaded tank resonance from an AC run with the pairs' gain removed,
-    and the divider clock input's input-referred noise density."""
+    """Loaded tank from AC runs with the pairs' gain removed, and the
+    divider's integrated output noise.
+
+    The pairs keep their drain loading with the gates on the tank's mean,
+    but their gate capacitance leaves the tank, so the small-signal
+    resonance lies above f0. R_p is therefore read as the real part of the
+    tank impedance at f0, and Q = R_p / (w0 L) with L the coil's own."""
     path_ac = run.path("pn_tank_ac.txt")
-    path_floor = run.path("pn_tank_floor.txt")
-    for path in (path_ac, path_floor):
+    path_values = run.path("pn_tank.values")
+    for path in (path_ac, path_values):
         if os.path.exists(path):
             os.remove(path)
-    text = run.circuit("phase noise, tank loading and divider floor", gate_node="cm")
+    f0 = free["f0"]
+    text = run.circuit("phase noise, tank loading and divider noise", gate_node="cm")
     text += TANK.format(common=free["common"], force=FORCE_L, vdd=run.vdd,
-                        f_low=0.6 * free["f0"], f_high=1.4 * free["f0"], f0=free["f0"],
-                        path_ac=path_ac, path_floor=path_floor)
+                        f_low=0.6 * f0, f_high=1.6 * f0, f0=f0,
+                        path_ac=path_ac, path_values=path_values)
     run.simulate("pn_tank", text)
 
     wave = read_wrdata(path_ac, ["frequency", "zmag"])
-    freq, zmag = wave["frequency"], wave["zmag"]
-    peak = int(np.argmax(zmag))
-    if peak in (0, freq.size - 1):
+    peak = int(np.argmax(wave["zmag"]))
+    if peak in (0, wave["frequency"].size - 1):
         raise MeasureError("tank: resonance outside the AC sweep")
-    half = zmag[peak] / math.sqrt(2.0)
-    below = np.nonzero(zmag[:peak] < half)[0]
-    above = np.nonzero(zmag[peak:] < half)[0]
-    if not below.size or not above.size:
-        raise MeasureError("tank: -3 dB points outside the AC sweep")
-    low_index, high_index = below[-1], peak + above[0]
-    f_low = np.interp(half, [zmag[low_index], zmag[low_index + 1]],
-                      [freq[low_index], freq[low_index + 1]])
-    f_high = np.interp(half, [zmag[high_index], zmag[high_index - 1]],
-                       [freq[high_index], freq[high_index - 1]])
-
-    noise = None
-    with open(path_floor, errors="replace") as handle:
-        for line in handle:
-            match = re.match(r"\s*onoise_total\s*=\s*(\S+)", line)
-            if match:
-                noise = float(match.group(1))
-    if noise is None or not math.isfinite(noise) or noise <= 0.0:
-        raise MeasureError(f"{path_floor}: no integrated output noise")
-    return {"f_res": float(freq[peak]), "r_p": float(zmag[peak]),
-            "q": float(freq[peak] / (f_high - f_low)), "divider_noise_v": noise}
+    values = read_values(path_values, ["conductance", "inductance", "onoise_total"])
+    if values["conductance"] <= 0.0 or values["inductance"] <= 0.0:
+        raise MeasureError(f"{path_values}: tank conductance or coil inductance not positive")
+    r_p = 1.0 / values["conductance"]
+    return {"f_res": float(wave["frequency"][peak]), "r_p": r_p,
+            "inductance": values["inductance"],
+            "q": r_p / (2 * np.pi * f0 * values["inductance"]),
+            "divider_noise_v": values["onoise_total"]}
 
 
 # ---------------------------------------------------------------------------
@@ -668,12 +689,14 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         gamma_half, _, _ = isf_coefficients(*half, free["f0"], TONE / 2)
         changes = []
         for port, _, _ in PORTS:
+            largest = max(abs(value) for value in gamma[port])
             for harmonic in HARMONICS:
                 a, b = abs(gamma[port][harmonic]), abs(gamma_half[port][harmonic])
-                if a > 0 and b > 0:
-                    changes.append((abs(20 * math.log10(b / a)), f"{port} m={harmonic}"))
-                    log(f"# pn {corner}: half-current gain change {port} m={harmonic}: "
-                        f"{20 * math.log10(b / a):+.3f} dB")
+                change = 20 * math.log10(b / a)
+                log(f"# pn {corner}: half-current gain change {port} m={harmonic}: "
+                    f"{change:+.3f} dB at {a / largest:.2f} of the port's largest")
+                if a >= SIGNIFICANT * largest:
+                    changes.append((abs(change), f"{port} m={harmonic}"))
         linear = max(changes)
         log(f"# pn {corner}: cpu half-current injection {run.cpu['pn_inject_half']:.1f} s")
 
@@ -699,6 +722,7 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         "tank_q": tank["q"],
         "tank_r_p_ohm": tank["r_p"],
         "tank_f_res_hz": tank["f_res"],
+        "coil_l_h": tank["inductance"],
         "power_w": free["swing"] ** 2 / (2 * tank["r_p"]),
         "core_power_w": free["power"],
         "swing_v": free["swing"],
@@ -745,7 +769,7 @@ def main(argv=None):
     for name, curve in result["sources"].items():
         for offset in REPORT_OFFSETS:
             print(f"pn_{name}_{offset / 1e6:g}mhz_dbc_hz = {at(curve, offset):.2f}")
-    for key in ("tank_q", "tank_r_p_ohm", "tank_f_res_hz", "power_w", "core_power_w",
+    for key in ("tank_q", "tank_r_p_ohm", "tank_f_res_hz", "coil_l_h", "power_w", "core_power_w",
                 "swing_v", "f0_hz", "linearity_db"):
         print(f"{key} = {result[key]:.6g}")
     print(f"linearity_worst = {result['linearity_worst']}")
