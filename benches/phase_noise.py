@@ -304,8 +304,10 @@ quit
 
 
 def tone_plan(f0):
-    """(port, harmonic, offset, frequency) of every tone. Harmonic groups
-    take adjacent slots so that the baseband and carrier tones sit lowest."""
+    """(port, harmonic, offset, frequency) of every tone. Each harmonic's
+    group takes adjacent slots, baseband and carrier lowest, with one slot
+    left free between groups: a shift d of the carrier moves a group's
+    offsets by m d, and the gap keeps it clear of its neighbour."""
     plan = []
     slot = FIRST_SLOT
     for harmonic in HARMONICS:
@@ -313,6 +315,7 @@ def tone_plan(f0):
             offset = slot / RECORD
             plan.append((port, harmonic, offset, harmonic * f0 + offset))
             slot += 1
+        slot += 1
     return plan
 
 
