@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import characterise  # noqa: E402
-from measure import MeasureError, crossings  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 NOISE_LOW      = 1e3
 NOISE_HIGH     = 1e10
@@ -22,6 +22,13 @@ TRIP_STEP      = 0.0002
 GATE_LOAD      = 20e-15
 CML_COMMON     = 1.4          # the buffer's input is AC-coupled, so any level serves
 SUM_LIMIT      = 0.05         # device sum against the total spectrum
+BOLTZMANN      = 1.380649e-23
+
+# The vmid switch carries no current at lock, and at some corners ngspice
+# returns NaN for its channel noise and leaves it out of the total. It is
+# then stood in by 4kT/g_ds in series with vmid, carried by the measured
+# transfer from a voltage in series with the vmid pin.
+TAP_SWITCH     = "xcpp.xsmd.msky130_fd_pr__nfet_03v3_nvt"
 
 # Device groups of the idle proportional pump, by instance path. Every other
 # device of cp_prop counts as tap buffer.
@@ -46,9 +53,10 @@ PUMP_DECK = """
 * both pumps at the lock point with their outputs held, and the currents
 * in the holding sources read as voltages
 xcpp     vdd 0 up upb dn dnb trim4 trim3 trim2 trim1 trim0 cal_up cal_dn
-+        ibias_cp vmid vtap_hi vtap_lo held_p cp_prop
++        ibias_cp vmid_p vtap_hi vtap_lo held_p cp_prop
 xcpi     vdd 0 up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold preset
 +        ibias_cp vpre held_i cp_int
+vmidser  vmid      vmid_p     dc 0 ac 0
 vheldp   held_p    0          dc {vctl_p:.6f}
 vheldi   held_i    0          dc {vctl_i:.6f}
 hsensep  sense_p   0          vheldp 1
@@ -116,7 +124,17 @@ def pump_deck(setup, band, trim, vctl_i, vctl_p):
     for pin in ("up", "upb", "dn", "dnb"):
         steering.append(f"rh_{pin:<4} vdd_clk   {pin:<9}  1g")
         steering.append(f"rl_{pin:<4} 0         {pin:<9}  1k")
-    control, files = [], {}
+    transfer = os.path.join(setup.workdir, "noise_vmid_transfer.txt")
+    if os.path.exists(transfer):
+        os.remove(transfer)
+    control = [characterise._steering(0, 0), "op",
+               characterise.say("switch_gds", f"@m.{TAP_SWITCH}[gds]"),
+               "alter vmidser acmag = 1",
+               f"ac dec {NOISE_DECADE} {NOISE_LOW:.3e} {NOISE_HIGH:.3e}",
+               "let transfer = mag(v(sense_p))",
+               f"wrdata {transfer} transfer",
+               "alter vmidser acmag = 0"]
+    files = {}
     for state, (up, dn) in STATES.items():
         control.append(characterise._steering(up, dn))
         for pump, output in PUMPS.items():
@@ -135,7 +153,10 @@ def pump_deck(setup, band, trim, vctl_i, vctl_p):
                                            codes=characterise._codes(setup.vdd, band, trim))
     text += PUMP_DECK.format(steering="\n".join(steering), vctl_p=vctl_p, vctl_i=vctl_i,
                              control="\n".join(control))
-    characterise.run(setup, "noise_pumps", text)
+    values = characterise.parse_values(characterise.run(setup, "noise_pumps", text),
+                                       "pump noise deck")
+    if not values.get("switch_gds", 0.0) > 0.0:
+        raise MeasureError("pump noise deck: no g_ds of the vmid switch")
 
     spectra = {key: read_noise(path) for key, path in files.items()}
     freqs = spectra[("prop", "idle")]["frequency"]
@@ -143,9 +164,26 @@ def pump_deck(setup, band, trim, vctl_i, vctl_p):
     for key, table in spectra.items():
         if table["frequency"].size != freqs.size or np.any(table["frequency"] != freqs):
             raise MeasureError(f"noise deck: {key[0]} {key[1]} has its own frequencies")
+        if not np.all(np.isfinite(table["onoise_spectrum"])):
+            raise MeasureError(f"noise deck: {key[0]} {key[1]} total is not finite")
         result[key] = table["onoise_spectrum"]
-    result["idle_groups"] = device_groups(spectra[("prop", "idle")])
+    gain = read_wrdata(transfer, ["frequency", "transfer"])
+    if gain["frequency"].size != freqs.size:
+        raise MeasureError("noise deck: the vmid transfer has its own frequencies")
+    switch = (np.sqrt(4.0 * BOLTZMANN * kelvin(setup.header) / values["switch_gds"])
+              * gain["transfer"])
+    result["idle_groups"] = device_groups(spectra[("prop", "idle")], {TAP_SWITCH: switch})
     return result
+
+
+def kelvin(header):
+    """Temperature of the corner from its header's .temp line (K)."""
+    with open(header) as handle:
+        for line in handle:
+            match = re.match(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", line, re.IGNORECASE)
+            if match:
+                return float(match.group(1)) + 273.15
+    raise MeasureError(f"{header}: no .temp line")
 
 
 def read_noise(path):
@@ -163,32 +201,47 @@ def read_noise(path):
         raise MeasureError(f"{path}: {failure}") from failure
     if data.shape[1] != len(names):
         raise MeasureError(f"{path}: {data.shape[1]} columns under {len(names)} names")
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0.0):
-        raise MeasureError(f"{path}: a density is negative or not finite")
+    # A device's own vector may be NaN, which device_groups deals with.
+    if np.any(data[:, 1:] < 0.0) or not np.all(np.isfinite(data[:, 0])):
+        raise MeasureError(f"{path}: a density is negative or a frequency not finite")
     table = {}
     for index, name in enumerate(names):
         table.setdefault(name, data[:, index])
     for name in ("frequency", "onoise_spectrum"):
         if name not in table:
             raise MeasureError(f"{path}: no {name} column")
+    if not np.all(np.isfinite(table["onoise_spectrum"])):
+        raise MeasureError(f"{path}: the total density is not finite")
     if np.any(np.diff(table["frequency"]) <= 0.0):
         raise MeasureError(f"{path}: frequencies do not rise")
     return table
 
 
-def device_groups(table):
+def device_groups(table, stand_ins=None):
     """Power sum of each device group's output spectrum (V/sqrt(Hz)), the
-    groups named in GROUPS and the rest as 'other'. The groups must add up
-    to the total spectrum."""
+    groups named in GROUPS and the rest as 'other'. A device whose noise
+    ngspice gave as NaN is rebuilt from its finite parts and its stand-in,
+    and fails without one. The groups must add up to the total spectrum
+    and the stand-ins."""
+    stand_ins = stand_ins or {}
     power = {name: np.zeros_like(table["frequency"]) for name, _ in GROUPS}
     power["other"] = np.zeros_like(table["frequency"])
+    added = np.zeros_like(table["frequency"])
     for name, values in table.items():
         if not name.startswith("onoise") or name == "onoise_spectrum" or PART.search(name):
             continue
         device = re.sub(r"^onoise[._][a-z]\.?", "", name)
+        if not np.all(np.isfinite(values)):
+            if device not in stand_ins:
+                raise MeasureError(f"noise deck: ngspice gave no noise for {device}")
+            parts = [part for key, part in table.items()
+                     if key.startswith(name) and key != name and PART.search(key)
+                     and np.all(np.isfinite(part))]
+            values = np.sqrt(sum(part ** 2 for part in parts) + stand_ins[device] ** 2)
+            added = added + stand_ins[device] ** 2
         group = next((label for label, pattern in GROUPS if pattern.search(device)), "other")
         power[group] = power[group] + values ** 2
-    total = table["onoise_spectrum"] ** 2
+    total = table["onoise_spectrum"] ** 2 + added
     summed = sum(power.values())
     if np.any(np.abs(summed - total) > SUM_LIMIT * total):
         raise MeasureError("noise deck: the device spectra do not add up to the total")

@@ -217,6 +217,25 @@ def test_device_groups_sum_by_instance():
     assert groups["other"] == pytest.approx([0.0] * 3)
 
 
+def test_device_groups_rebuild_a_nan_device_from_its_stand_in():
+    table = loop_noise.read_noise(str(CASES / "noise_devices_nan.txt"))
+    device = "xcpp.xtana.msky130_fd_pr__nfet_03v3_nvt"
+    groups = loop_noise.device_groups(table, {device: np.full(3, 2e-12)})
+    assert groups["tap_buffer"] == pytest.approx([3e-12] * 3, rel=1e-3)
+    assert groups["vmid"] == pytest.approx([12e-12] * 3)
+    with pytest.raises(MeasureError):
+        loop_noise.device_groups(table)
+
+
+def test_corner_temperature_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.option seed=1\n.temp -40\n")
+    assert loop_noise.kelvin(str(header)) == pytest.approx(233.15)
+    header.write_text("* ff\n.option seed=1\n")
+    with pytest.raises(MeasureError):
+        loop_noise.kelvin(str(header))
+
+
 def test_device_groups_must_add_up():
     table = loop_noise.read_noise(str(CASES / "noise_devices_short.txt"))
     with pytest.raises(MeasureError):
