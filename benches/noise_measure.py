@@ -128,6 +128,50 @@ def modulation(t, v, f0, offsets_hz):
             "frequency_error": b / (2 * np.pi), "amplitude": math.exp(mean_log)}
 
 
+def carrier_phase(t, v, f0):
+    """Unwrapped phase theta(t) of a carrier's fundamental, zero at its
+    peak, so that v is about |z| cos(theta); returns (t, theta)."""
+    times, z = envelope(t, v, f0)
+    if np.min(np.abs(z)) <= 0.0:
+        raise MeasureError("signal: carrier envelope reaches zero")
+    return times, 2 * np.pi * f0 * times + np.unwrap(np.angle(z))
+
+
+def tone_response(t, theta, f0, tones, trend=5):
+    """Complex drive g_k of each tone (frequency, harmonic) in the phase
+    equation dtheta/dt = w0 + sum Re(g_k exp(j (w_k t - m_k theta))).
+
+    Each basis is integrated along the measured carrier phase, so a slow
+    drift of the carrier moves the tones with it instead of smearing them.
+    A polynomial of the given order takes up the drift itself."""
+    t = _finite_array(t, "time")
+    theta = _finite_array(theta, "carrier phase", t.size)
+    f0 = _positive(f0, "carrier frequency")
+    if not tones:
+        raise MeasureError("tones: none")
+    frequencies = _finite_array([tone[0] for tone in tones], "tone frequencies")
+    harmonics = [int(tone[1]) for tone in tones]
+    offsets = np.abs(frequencies - np.array(harmonics) * f0)
+    span = t[-1] - t[0]
+    if np.min(offsets) * span < 0.99:
+        raise MeasureError("tones: lowest offset has less than one cycle in the record")
+    order = np.sort(offsets)
+    if order.size > 1 and np.min(np.diff(order)) * span < 0.99:
+        raise MeasureError("tones: offsets closer than the record resolves")
+
+    excess = theta - 2 * np.pi * f0 * t
+    scaled = (t - 0.5 * (t[0] + t[-1])) / span
+    columns = [scaled ** power for power in range(trend + 1)]
+    step = np.diff(t)
+    for frequency, harmonic in zip(frequencies, harmonics):
+        rate = np.exp(1j * (2 * np.pi * frequency * t - harmonic * theta))
+        basis = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * step)])
+        columns += [basis.real, -basis.imag]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), excess, rcond=None)
+    drive = solution[trend + 1::2] + 1j * solution[trend + 2::2]
+    return drive
+
+
 def sideband_dbc(pm_rad):
     """Level of either sideband of a small phase modulation, in dBc."""
     return 20.0 * np.log10(np.abs(pm_rad) / 2.0)

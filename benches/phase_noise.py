@@ -341,33 +341,19 @@ def isf_coefficients(t, diff, f0, amplitude):
     """Complex ISF coefficients gamma_m (rad/s per A) of each port, with the
     phase of the tank's differential fundamental as the reference.
 
-    A tone I sin((m w0 + dw) t) into a port whose ISF is
-    sum gamma_m exp(j m theta) moves the phase by
-    Phi = I gamma_-m exp(-j m a) exp(j psi) / (j dw'), with a the carrier
-    phase at t = 0, psi = -pi/2 and dw' the offset from the true harmonic."""
+    A tone I sin(w_k t) into a port whose ISF is sum gamma_m exp(j m theta)
+    drives the phase as dtheta/dt = w0 + Re(g exp(j (w_k t - m theta))),
+    with g = I gamma_-m exp(-j pi/2)."""
     plan = tone_plan(f0)
-    offsets = np.array([offset for _, _, offset, _ in plan])
-    result = nm.modulation(t, diff, f0, offsets)
-
-    # the carrier drifts from the free run by a few ppm; refit at true offsets
-    shift = result["frequency_error"]
-    harmonics = np.array([harmonic for _, harmonic, _, _ in plan])
-    true_offsets = offsets - harmonics * shift
-    result = nm.modulation(t, diff, f0 + shift, true_offsets)
-    carrier = result["carrier_phase"]
-
+    times, theta = nm.carrier_phase(t, diff, f0)
+    drive = nm.tone_response(times, theta, f0,
+                             [(frequency, harmonic) for _, harmonic, _, frequency in plan])
     gamma = {port: np.zeros(len(HARMONICS), dtype=complex) for port, _, _ in PORTS}
-    ratio = {}
     for index, (port, harmonic, _, _) in enumerate(plan):
-        omega = 2 * np.pi * true_offsets[index]
-        value = (result["phase"][index] * 1j * omega * np.exp(1j * harmonic * carrier)
-                 * np.exp(1j * np.pi / 2) / amplitude)
-        gamma[port][harmonic] = np.conj(value)
-        ratio[(port, harmonic)] = abs(result["am"][index]) / max(abs(result["phase"][index]),
-                                                                 1e-30)
+        gamma[port][harmonic] = np.conj(drive[index] * 1j / amplitude)
     for port in gamma:
         gamma[port][0] = gamma[port][0].real
-    return gamma, ratio, result["amplitude"]
+    return gamma
 
 
 # ---------------------------------------------------------------------------
@@ -617,7 +603,7 @@ def isf_parts(gamma, thetas):
     return np.array(parts)
 
 
-def mode_phase_noise(densities, gamma, thetas, f0):
+def mode_phase_noise(densities, gamma, thetas):
     """White and flicker phase-noise coefficients of each mode:
     S_phi(f) = white / w^2 + flicker / (f w^2), with w = 2 pi f."""
     coefficients = {}
@@ -682,14 +668,14 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
     log(f"# pn {corner}: cpu injection {run.cpu['pn_inject']:.1f} s, bias points "
         f"{run.cpu['pn_noise']:.1f} s, tank {run.cpu['pn_tank']:.1f} s")
 
-    gamma, am_ratio, amplitude = isf_coefficients(*full, free["f0"], TONE)
+    gamma = isf_coefficients(*full, free["f0"], TONE)
     for port, _, _ in PORTS:
         values = ", ".join(f"{abs(value):.3g}" for value in gamma[port])
         log(f"# pn {corner}: |gamma_m| {port} m=0..3: {values} rad/s/A")
 
     linear = (float("nan"), "not run")
     if half:
-        gamma_half, _, _ = isf_coefficients(*half, free["f0"], TONE / 2)
+        gamma_half = isf_coefficients(*half, free["f0"], TONE / 2)
         changes = []
         for port, _, _ in PORTS:
             largest = max(abs(value) for value in gamma[port])
@@ -703,7 +689,7 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         linear = max(changes)
         log(f"# pn {corner}: cpu half-current injection {run.cpu['pn_inject_half']:.1f} s")
 
-    coefficients = mode_phase_noise(densities, gamma, free["thetas"], free["f0"])
+    coefficients = mode_phase_noise(densities, gamma, free["thetas"])
     sources = {mode: level_dbc_hz(white, flicker, OFFSETS)
                for mode, (white, flicker) in coefficients.items()}
     floor = nm.divider_floor_dbc_hz(tank["divider_noise_v"], free["slope"], free["f0"])
@@ -732,8 +718,6 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         "f0_hz": free["f0"],
         "linearity_db": linear[0],
         "linearity_worst": linear[1],
-        "am_to_pm": {f"{port} m={harmonic}": value
-                     for (port, harmonic), value in am_ratio.items()},
         "gamma": {port: [complex(value) for value in values]
                   for port, values in gamma.items()},
         "cpu_s": float(sum(run.cpu.values())),

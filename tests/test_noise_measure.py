@@ -248,3 +248,40 @@ def test_garbled_noise_file_fails():
         phase_noise.read_ascii_raw(str(CASES / "empty.txt"))
     with pytest.raises(MeasureError):
         phase_noise.read_ascii_raw(str(CASES / "pn_missing.txt"))
+
+
+# ---------------------------------------------------------------------------
+# Tone response along a drifting carrier
+# ---------------------------------------------------------------------------
+
+def drifting_carrier(drives, length=200e-9, drift=2e6, tau=80e-9):
+    """Carrier whose frequency settles by drift Hz with time constant tau,
+    with phase driven as dtheta/dt = w0 + drift + sum Re(g exp(j (w t - m theta)))."""
+    t = np.arange(0.0, length, STEP)
+    theta = np.empty_like(t)
+    theta[0] = 0.2
+    for index in range(t.size - 1):
+        rate = 2 * np.pi * (F0 + drift * math.exp(-t[index] / tau))
+        for (frequency, harmonic), drive in drives:
+            rate += (drive * np.exp(1j * (2 * np.pi * frequency * t[index]
+                                          - harmonic * theta[index]))).real
+        theta[index + 1] = theta[index] + rate * STEP
+    return t, np.cos(theta)
+
+
+def test_tone_response_on_drifting_carrier():
+    drives = [((15e6, 0), 2e6 + 1e6j), ((F0 + 25e6, 1), -3e6j), ((2 * F0 + 40e6, 2), 1.5e6)]
+    t, v = drifting_carrier(drives)
+    times, theta = nm.carrier_phase(t, v, F0)
+    found = nm.tone_response(times, theta, F0, [tone for tone, _ in drives])
+    for (_, expected), value in zip(drives, found):
+        assert abs(value - expected) < 0.02 * abs(expected)
+
+
+def test_tone_response_rejects_unresolved_tones():
+    t, v = carrier(length=100e-9)
+    times, theta = nm.carrier_phase(t, v, F0)
+    with pytest.raises(MeasureError):
+        nm.tone_response(times, theta, F0, [(F0 + 20e6, 1), (22e6, 0)])
+    with pytest.raises(MeasureError):
+        nm.tone_response(times, theta, F0, [])
