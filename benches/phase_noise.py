@@ -353,7 +353,15 @@ def isf_coefficients(t, diff, f0, amplitude):
         gamma[port][harmonic] = np.conj(drive[index] * 1j / amplitude)
     for port in gamma:
         gamma[port][0] = gamma[port][0].real
-    return gamma
+
+    # AM beside PM of each tone, at the mean carrier frequency
+    mean = np.polyfit(times, theta, 1)[0] / (2 * np.pi)
+    offsets = [frequency - harmonic * mean for _, harmonic, _, frequency in plan]
+    sidebands = nm.modulation(t, diff, mean, offsets)
+    am_to_pm = {f"{port} m={harmonic}": float(abs(sidebands["am"][index])
+                                              / abs(sidebands["phase"][index]))
+                for index, (port, harmonic, _, _) in enumerate(plan)}
+    return gamma, am_to_pm
 
 
 # ---------------------------------------------------------------------------
@@ -668,14 +676,14 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
     log(f"# pn {corner}: cpu injection {run.cpu['pn_inject']:.1f} s, bias points "
         f"{run.cpu['pn_noise']:.1f} s, tank {run.cpu['pn_tank']:.1f} s")
 
-    gamma = isf_coefficients(*full, free["f0"], TONE)
+    gamma, am_to_pm = isf_coefficients(*full, free["f0"], TONE)
     for port, _, _ in PORTS:
         values = ", ".join(f"{abs(value):.3g}" for value in gamma[port])
         log(f"# pn {corner}: |gamma_m| {port} m=0..3: {values} rad/s/A")
 
     linear = (float("nan"), "not run")
     if half:
-        gamma_half = isf_coefficients(*half, free["f0"], TONE / 2)
+        gamma_half, _ = isf_coefficients(*half, free["f0"], TONE / 2)
         changes = []
         for port, _, _ in PORTS:
             largest = max(abs(value) for value in gamma[port])
@@ -718,6 +726,7 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         "f0_hz": free["f0"],
         "linearity_db": linear[0],
         "linearity_worst": linear[1],
+        "am_to_pm": am_to_pm,
         "gamma": {port: [complex(value) for value in values]
                   for port, values in gamma.items()},
         "cpu_s": float(sum(run.cpu.values())),

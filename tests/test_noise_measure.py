@@ -285,3 +285,13 @@ def test_tone_response_rejects_unresolved_tones():
         nm.tone_response(times, theta, F0, [(F0 + 20e6, 1), (22e6, 0)])
     with pytest.raises(MeasureError):
         nm.tone_response(times, theta, F0, [])
+
+
+def test_tone_response_known_sideband():
+    beta, rate = 0.02, 2 * np.pi * 25e6
+    t, v = carrier(pm=[(25e6, beta)], am=[(45e6, 0.03)], length=200e-9)
+    times, theta = nm.carrier_phase(t, v, F0)
+    drive = nm.tone_response(times, theta, F0, [(25e6, 0), (45e6, 0)])
+    expected = 20 * math.log10(bessel(1, beta) / bessel(0, beta))
+    assert nm.sideband_dbc(drive[0] / rate) == pytest.approx(expected, abs=0.1)
+    assert abs(drive[1]) / (2 * np.pi * 45e6) < 1e-4
