@@ -33,6 +33,11 @@ FIRST_SLOT     = 2            # lowest tone at 2 / RECORD
 HARMONICS      = (0, 1, 2, 3)
 TONE           = 20e-6        # peak current of every tone (A)
 SIGNIFICANT    = 0.25         # gains below this share of a port's largest are not judged
+# DC current into each port for its baseband gain (A). The varactor gates
+# sit behind their bias resistors, so they get a tenth. The tank port has
+# none, because the coil shorts it at DC and its baseband tone gain is
+# below a hundredth of its carrier gain.
+PUSH = {"nmos": 20e-6, "pmos": 20e-6, "tail": 20e-6, "gate_i": 2e-6, "gate_p": 2e-6}
 PHASES         = 12           # bias points over one cycle
 BASEBAND       = 100e3        # .noise frequency for the baseband densities
 OFFSETS        = np.logspace(3, 9, 121)
@@ -236,15 +241,20 @@ quit
 """
 
 
-def free_cycle(run):
+def free_cycle(run, push=None):
     """Frequency, fundamental phase, swing, core power and one cycle of the
-    tank nodes from a short free-running transient."""
-    path = run.path("pn_free.txt")
+    tank nodes from a short free-running transient. With push, a port
+    name, the port's DC current from PUSH flows into it throughout."""
+    name = f"pn_push_{push}" if push else "pn_free"
+    path = run.path(f"{name}.txt")
     if os.path.exists(path):
         os.remove(path)
-    text = run.circuit("phase noise, free-running cycle")
+    text = run.circuit(f"phase noise, free-running cycle {name}")
+    if push:
+        _, positive, negative = next(port for port in PORTS if port[0] == push)
+        text += f"ipush {positive} {negative} dc {PUSH[push]}\n"
     text += FREE.format(step=STEP, stop=SETTLE + FREE_RECORD, start=SETTLE, path=path)
-    run.simulate("pn_free", text)
+    run.simulate(name, text)
     wave = read_wrdata(path, ["time", "v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)",
                               "i(vsupvco)"])
     t, vp, vn = wave["time"], wave["v(tank_p)"], wave["v(tank_n)"]
@@ -351,8 +361,6 @@ def isf_coefficients(t, diff, f0, amplitude):
     gamma = {port: np.zeros(len(HARMONICS), dtype=complex) for port, _, _ in PORTS}
     for index, (port, harmonic, _, _) in enumerate(plan):
         gamma[port][harmonic] = np.conj(drive[index] * 1j / amplitude)
-    for port in gamma:
-        gamma[port][0] = gamma[port][0].real
 
     # AM beside PM of each tone, at the mean carrier frequency
     mean = np.polyfit(times, theta, 1)[0] / (2 * np.pi)
@@ -669,17 +677,30 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         full = pool.submit(inject, run, "pn_inject", free["f0"], TONE)
         half = pool.submit(inject, run, "pn_inject_half", free["f0"], TONE / 2) \
             if linearity else None
+        pushes = {port: pool.submit(free_cycle, run, port) for port in PUSH}
         noise = pool.submit(noise_points, run, free)
         tank = pool.submit(tank_and_floor, run, free)
         full, densities, tank = full.result(), noise.result(), tank.result()
+        pushes = {port: future.result() for port, future in pushes.items()}
         half = half.result() if half else None
-    log(f"# pn {corner}: cpu injection {run.cpu['pn_inject']:.1f} s, bias points "
-        f"{run.cpu['pn_noise']:.1f} s, tank {run.cpu['pn_tank']:.1f} s")
+    push_cpu = sum(cpu for name, cpu in run.cpu.items() if name.startswith("pn_push"))
+    log(f"# pn {corner}: cpu injection {run.cpu['pn_inject']:.1f} s, DC pushes "
+        f"{push_cpu:.1f} s, bias points {run.cpu['pn_noise']:.1f} s, tank "
+        f"{run.cpu['pn_tank']:.1f} s")
 
     gamma, am_to_pm = isf_coefficients(*full, free["f0"], TONE)
+
+    # Baseband gains from DC, because the slow bias nodes (10 to 30 ns) follow
+    # at the offsets that matter and the baseband tones sit above their poles.
+    tone_baseband = {}
+    for port, result in pushes.items():
+        tone_baseband[port] = complex(gamma[port][0])
+        gamma[port][0] = 2 * np.pi * (result["f0"] - free["f0"]) / PUSH[port]
     for port, _, _ in PORTS:
         values = ", ".join(f"{abs(value):.3g}" for value in gamma[port])
-        log(f"# pn {corner}: |gamma_m| {port} m=0..3: {values} rad/s/A")
+        tone = abs(tone_baseband.get(port, gamma[port][0]))
+        log(f"# pn {corner}: |gamma_m| {port} m=0..3: {values} rad/s/A "
+            f"(baseband tone {tone:.3g})")
 
     linear = (float("nan"), "not run")
     if half:
@@ -727,6 +748,7 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         "linearity_db": linear[0],
         "linearity_worst": linear[1],
         "am_to_pm": am_to_pm,
+        "baseband_tone": tone_baseband,
         "gamma": {port: [complex(value) for value in values]
                   for port, values in gamma.items()},
         "cpu_s": float(sum(run.cpu.values())),
