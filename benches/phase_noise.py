@@ -690,18 +690,6 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
 
     gamma, am_to_pm = isf_coefficients(*full, free["f0"], TONE)
 
-    # Baseband gains from DC, because the slow bias nodes (10 to 30 ns) follow
-    # at the offsets that matter and the baseband tones sit above their poles.
-    tone_baseband = {}
-    for port, result in pushes.items():
-        tone_baseband[port] = complex(gamma[port][0])
-        gamma[port][0] = 2 * np.pi * (result["f0"] - free["f0"]) / PUSH[port]
-    for port, _, _ in PORTS:
-        values = ", ".join(f"{abs(value):.3g}" for value in gamma[port])
-        tone = abs(tone_baseband.get(port, gamma[port][0]))
-        log(f"# pn {corner}: |gamma_m| {port} m=0..3: {values} rad/s/A "
-            f"(baseband tone {tone:.3g})")
-
     linear = (float("nan"), "not run")
     if half:
         gamma_half, _ = isf_coefficients(*half, free["f0"], TONE / 2)
@@ -717,6 +705,18 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
                     changes.append((abs(change), f"{port} m={harmonic}"))
         linear = max(changes)
         log(f"# pn {corner}: cpu half-current injection {run.cpu['pn_inject_half']:.1f} s")
+
+    # Baseband gains from DC, because the slow bias nodes (10 to 30 ns) follow
+    # at the offsets that matter and the baseband tones sit above their poles.
+    tone_baseband = {}
+    for port, result in pushes.items():
+        tone_baseband[port] = complex(gamma[port][0])
+        gamma[port][0] = 2 * np.pi * (result["f0"] - free["f0"]) / PUSH[port]
+    for port, _, _ in PORTS:
+        values = ", ".join(f"{abs(value):.3g}" for value in gamma[port])
+        tone = abs(tone_baseband.get(port, gamma[port][0]))
+        log(f"# pn {corner}: |gamma_m| {port} m=0..3: {values} rad/s/A "
+            f"(baseband tone {tone:.3g})")
 
     coefficients = mode_phase_noise(densities, gamma, free["thetas"])
     sources = {mode: level_dbc_hz(white, flicker, OFFSETS)
