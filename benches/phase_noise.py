@@ -241,18 +241,21 @@ quit
 """
 
 
-def free_cycle(run, push=None):
+def free_cycle(run, push=None, scale=1.0):
     """Frequency, fundamental phase, swing, core power and one cycle of the
     tank nodes from a short free-running transient. With push, a port
-    name, the port's DC current from PUSH flows into it throughout."""
+    name, the port's DC current from PUSH times scale flows into it
+    throughout."""
     name = f"pn_push_{push}" if push else "pn_free"
+    if scale != 1.0:
+        name += f"_{scale:g}"
     path = run.path(f"{name}.txt")
     if os.path.exists(path):
         os.remove(path)
     text = run.circuit(f"phase noise, free-running cycle {name}")
     if push:
         _, positive, negative = next(port for port in PORTS if port[0] == push)
-        text += f"ipush {positive} {negative} dc {PUSH[push]}\n"
+        text += f"ipush {positive} {negative} dc {PUSH[push] * scale}\n"
     text += FREE.format(step=STEP, stop=SETTLE + FREE_RECORD, start=SETTLE, path=path)
     run.simulate(name, text)
     wave = read_wrdata(path, ["time", "v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)",
@@ -678,11 +681,13 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         half = pool.submit(inject, run, "pn_inject_half", free["f0"], TONE / 2) \
             if linearity else None
         pushes = {port: pool.submit(free_cycle, run, port) for port in PUSH}
+        half_push = pool.submit(free_cycle, run, "tail", 0.5) if linearity else None
         noise = pool.submit(noise_points, run, free)
         tank = pool.submit(tank_and_floor, run, free)
         full, densities, tank = full.result(), noise.result(), tank.result()
         pushes = {port: future.result() for port, future in pushes.items()}
         half = half.result() if half else None
+        half_push = half_push.result() if half_push else None
     push_cpu = sum(cpu for name, cpu in run.cpu.items() if name.startswith("pn_push"))
     log(f"# pn {corner}: cpu injection {run.cpu['pn_inject']:.1f} s, DC pushes "
         f"{push_cpu:.1f} s, bias points {run.cpu['pn_noise']:.1f} s, tank "
@@ -705,6 +710,12 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
                     changes.append((abs(change), f"{port} m={harmonic}"))
         linear = max(changes)
         log(f"# pn {corner}: cpu half-current injection {run.cpu['pn_inject_half']:.1f} s")
+
+        full_shift = pushes["tail"]["f0"] - free["f0"]
+        half_shift = half_push["f0"] - free["f0"]
+        log(f"# pn {corner}: tail push {full_shift / 1e6:.4f} MHz at {PUSH['tail'] * 1e6:g} uA, "
+            f"{half_shift / 1e6:.4f} MHz at half, gain change "
+            f"{20 * math.log10(2 * abs(half_shift) / abs(full_shift)):+.3f} dB")
 
     # Baseband gains from DC, because the slow bias nodes (10 to 30 ns) follow
     # at the offsets that matter and the baseband tones sit above their poles.
