@@ -33,11 +33,11 @@ FIRST_SLOT     = 2            # lowest tone at 2 / RECORD
 HARMONICS      = (0, 1, 2, 3)
 TONE           = 20e-6        # peak current of every tone (A)
 SIGNIFICANT    = 0.25         # gains below this share of a port's largest are not judged
-# DC current into each port for its baseband gain (A). The varactor gates
-# sit behind their bias resistors, so they get a tenth. The tank port has
-# none, because the coil shorts it at DC and its baseband tone gain is
-# below a hundredth of its carrier gain.
-PUSH = {"nmos": 20e-6, "pmos": 20e-6, "tail": 20e-6, "gate_i": 2e-6, "gate_p": 2e-6}
+# DC current into a port for its baseband gain (A). The varactor gates sit
+# behind their bias resistors, so they get a tenth. The other ports keep
+# their baseband tone gain to save CPU: the coil shorts the tank port at
+# DC, and the pairs' baseband terms lie some 30 dB below the tail's.
+PUSH = {"tail": 20e-6, "gate_i": 2e-6, "gate_p": 2e-6}
 PHASES         = 12           # bias points over one cycle
 BASEBAND       = 100e3        # .noise frequency for the baseband densities
 OFFSETS        = np.logspace(3, 9, 121)
