@@ -26,18 +26,13 @@ from simulate import SPICEINIT  # noqa: E402
 # ---------------------------------------------------------------------------
 
 STEP           = 5e-12        # fixed trap step, about 42 points a carrier cycle
-SETTLE         = 50e-9        # vgate, vsw and the control nodes settle to 0.2 MHz
+SETTLE         = 50e-9        # slow bias nodes settle before any record
 FREE_RECORD    = 3e-9
 RECORD         = 200e-9       # tone spacing is 1 / RECORD
 FIRST_SLOT     = 2            # lowest tone at 2 / RECORD
 HARMONICS      = (0, 1, 2, 3)
 TONE           = 20e-6        # peak current of every tone (A)
 SIGNIFICANT    = 0.25         # gains below this share of a port's largest are not judged
-# DC current into a port for its baseband gain (A). The varactor gates sit
-# behind their bias resistors, so they get a tenth. The other ports keep
-# their baseband tone gain to save CPU: the coil shorts the tank port at
-# DC, and the pairs' baseband terms lie some 30 dB below the tail's.
-PUSH = {"tail": 20e-6, "gate_i": 2e-6, "gate_p": 2e-6}
 PHASES         = 12           # bias points over one cycle
 BASEBAND       = 100e3        # .noise frequency for the baseband densities
 OFFSETS        = np.logspace(3, 9, 121)
@@ -46,6 +41,12 @@ NOISE_FACTOR   = 2.0          # Leeson's F for the cross-check
 TEMPERATURE    = 300.15
 FORCE_L        = 1.0          # H, holds the tank nodes at DC and opens above
 WORKERS        = 2
+
+# DC current into a port for its baseband gain (A). The varactor gates sit
+# behind their bias resistors, so they get a tenth. The other ports keep
+# their baseband tone gain to save CPU: the coil shorts the tank port at
+# DC, and the pairs' baseband terms lie some 30 dB below the tail's.
+PUSH = {"tail": 20e-6, "gate_i": 2e-6, "gate_p": 2e-6}
 
 # Injection ports: name, positive node, negative node. Devices on the tank_n
 # side are covered by symmetry, so only the tank_p side is driven.

@@ -295,3 +295,56 @@ def test_tone_response_known_sideband():
     expected = 20 * math.log10(bessel(1, beta) / bessel(0, beta))
     assert nm.sideband_dbc(drive[0] / rate) == pytest.approx(expected, abs=0.1)
     assert abs(drive[1]) / (2 * np.pi * 45e6) < 1e-4
+
+
+# ---------------------------------------------------------------------------
+# Mode sums
+# ---------------------------------------------------------------------------
+
+def mode_inputs(mode_name, samples):
+    """Densities with one device in mode_name and nothing elsewhere."""
+    densities = {}
+    for mode, port, _, _, _ in phase_noise.MODES:
+        entry = densities.setdefault(mode, {})
+        if mode == mode_name and (port, "device") not in entry:
+            entry[(port, "device")] = samples
+    return densities
+
+
+def test_stationary_mode_sum():
+    thetas = 2 * np.pi * np.arange(12) / 12
+    bands = np.array([4e-22, 1e-22, 2e-22, 3e-22])
+    densities = mode_inputs("tank_loss", [(3, bands, 0.0)])
+    gamma = {port: np.zeros(4, dtype=complex) for port, _, _ in phase_noise.PORTS}
+    gamma["tank"] = np.array([2e10, 3e11 + 1e11j, -5e10j, 1e10])
+    result = phase_noise.mode_phase_noise(densities, gamma, thetas)
+    expected = (2e10 ** 2 * 4e-22 + 2 * (1e23 * 1e-22 + 2.5e21 * 2e-22 + 1e20 * 3e-22))
+    assert result["tank_loss"][0] == pytest.approx(expected, rel=1e-9)
+    assert result["tank_loss"][1] == 0.0
+
+
+def test_cyclostationary_weighting_and_phase():
+    # noise on |cos| where the ISF is -a sin: mean(a^2 sin^2 cos^2) = a^2 / 8,
+    # against 3 a^2 / 8 if the phase reference were a quarter cycle out
+    thetas = 2 * np.pi * np.arange(12) / 12
+    a = 4e11
+    samples = [(index, np.full(4, np.cos(theta) ** 2 * 1e-22), 0.0)
+               for index, theta in enumerate(thetas)]
+    densities = mode_inputs("nmos_pair", samples)
+    gamma = {port: np.zeros(4, dtype=complex) for port, _, _ in phase_noise.PORTS}
+    gamma["nmos"] = np.array([0.0, 0.5j * a, 0.0, 0.0])
+    result = phase_noise.mode_phase_noise(densities, gamma, thetas)
+    assert result["nmos_pair"][0] == pytest.approx(2 * a ** 2 / 8 * 1e-22, rel=1e-9)
+
+
+def test_flicker_through_baseband_gain():
+    thetas = 2 * np.pi * np.arange(12) / 12
+    samples = [(index, np.array([1e-22, 0.0, 0.0, 0.0]), 5e-16) for index in range(12)]
+    densities = mode_inputs("tail", samples)
+    gamma = {port: np.zeros(4, dtype=complex) for port, _, _ in phase_noise.PORTS}
+    gamma["tail"] = np.array([3e11, 0.0, 1e11, 0.0])
+    white, flicker = phase_noise.mode_phase_noise(densities, gamma, thetas)["tail"]
+    assert flicker == pytest.approx(9e22 * 5e-16, rel=1e-9)
+    level = phase_noise.level_dbc_hz(white, flicker, np.array([1e6]))[0]
+    phase = white / (2 * np.pi * 1e6) ** 2 + flicker / (1e6 * (2 * np.pi * 1e6) ** 2)
+    assert level == pytest.approx(10 * math.log10(phase / 2), abs=1e-9)
