@@ -38,12 +38,12 @@ is left after 50 ns is taken up by the fit of section 2.
 A current i(t) into a port moves the phase of the tank's differential
 fundamental as dphi/dt = Gamma(theta) i(t), where theta = w0 t + phi is the
 phase of the fundamental (zero at its peak) and Gamma(theta) = sum_m
-gamma_m exp(j m theta), with gamma_-m the conjugate of gamma_m. This is the
+gamma_m exp(j m theta), with ``gamma_-m`` the conjugate of gamma_m. This is the
 phase equation of the Kurokawa model in chapter 3 of the dissertation, with
 the noise current projected on the oscillation.
 
 A tone I sin(w_k t) near m w0 drives the phase, after averaging over the
-carrier, as
+carrier, as::
 
     dtheta/dt = w0 + Re(g exp(j (w_k t - m theta))),  g = I gamma_-m exp(-j pi/2),
 
@@ -68,7 +68,7 @@ above them.
 
 The tank's differential voltage is demodulated at f0 into a complex
 envelope z(t) with two one-period boxcars, and theta(t) = w0 t + arg z(t).
-The log of |z| carries the AM, which the phase fit leaves out. For each
+The log of abs(z) carries the AM, which the phase fit leaves out. For each
 tone, the basis exp(j (w_k t - m theta(t))) is integrated along the
 measured theta(t), and the excess phase is fitted to these bases and a
 fifth-order polynomial. A slow drift of the carrier then moves every tone
@@ -113,18 +113,18 @@ thermal part is its total less its flicker (1overf) part.
 With sigma_m(theta) the square root of a device's referred thermal density
 at band m, the harmonic parts Gamma_0 = gamma_0 and Gamma_m(theta) = 2
 Re(gamma_m exp(j m theta)), and X(theta) = sum_m Gamma_m(theta)
-sigma_m(theta), the white part of the phase spectrum is
+sigma_m(theta), the white part of the phase spectrum is::
 
     S_phi(f) = mean(X^2) / (2 pi f)^2.
 
-This reduces to the usual sum of |gamma_m|^2 over both sidebands of each
+This reduces to the usual sum of abs(gamma_m)^2 over both sidebands of each
 harmonic for a stationary source, and keeps the cyclostationary weighting
 of the pair devices, which are noisiest where the ISF is small.
 
 Flicker is one slow process in each device, so it enters through the
 baseband gain of chapter 5 as a slow perturbation of the operating point.
 With K the referred flicker density at 100 kHz times 100 kHz and r_m the
-device's referral at band m over that at baseband,
+device's referral at band m over that at baseband, the flicker part is::
 
     S_phi(f) = mean(sum_m Gamma_m r_m sqrt(K))^2 / (f (2 pi f)^2).
 
@@ -157,6 +157,7 @@ its output noise over its slew, sigma_t = sigma_v / s, with sigma_v the
 integrated output noise of a divider with its clock held at the tank's mean
 (``.noise`` from 1 MHz to 100 GHz) and s the mean slew of the divider's
 differential output in the free run. With two crossings per output period,
+the output level is::
 
     L_out = (2 pi f_out)^2 sigma_t^2 / (2 f_out),
 
@@ -168,7 +169,7 @@ divider_backward mode.
 --------------------
 
 Leeson's tank formula of "Radio-Frequency Integrated Circuits, chapter 6
-Oscillators" (section 6.1, equation 56) is
+Oscillators" (section 6.1, equation 56) is::
 
     L(f) = k T F R_p / V_p^2 / Q^2 (f0 / f)^2,
 
@@ -186,7 +187,7 @@ used.
 
 The figures below come from the schematic VCO, coil and bias block and the
 extracted cml_div2, as the model bench supplies them, at each corner's lock
-point found by the model bench. They were made at commit 77f9fc5 by
+point found by the model bench. They were made at commit 77f9fc5 by::
 
     python3 benches/phase_noise.py --header H --netlist N --workdir W
     --corner C --vdd V --band B --vctl-i I --vctl-p P
@@ -252,7 +253,7 @@ therefore the bias line and gate-resistor noise.
 --------
 
 The tank port's carrier gain can be compared with the LC tank's own ISF,
-|gamma_1| = 1 / (2 C V_p) with C = 1 / (w0^2 L). At tt this is 4.11e11
+abs(gamma_1) = 1 / (2 C V_p) with C = 1 / (w0^2 L). At tt this is 4.11e11
 rad/s/A against 4.09e11 rad/s/A measured, and at ss 4.73e11 against
 4.62e11 rad/s/A.
 
