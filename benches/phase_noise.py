@@ -26,7 +26,7 @@ from simulate import SPICEINIT  # noqa: E402
 # ---------------------------------------------------------------------------
 
 STEP           = 5e-12        # fixed trap step, about 42 points a carrier cycle
-SETTLE         = 50e-9        # vgate, vsw and the control nodes settle to 0.2 MHz
+SETTLE         = 50e-9        # slow bias nodes settle before any record
 FREE_RECORD    = 3e-9
 RECORD         = 200e-9       # tone spacing is 1 / RECORD
 FIRST_SLOT     = 2            # lowest tone at 2 / RECORD
@@ -41,6 +41,12 @@ NOISE_FACTOR   = 2.0          # Leeson's F for the cross-check
 TEMPERATURE    = 300.15
 FORCE_L        = 1.0          # H, holds the tank nodes at DC and opens above
 WORKERS        = 2
+
+# DC current into a port for its baseband gain (A). The varactor gates sit
+# behind their bias resistors, so they get a tenth. The other ports keep
+# their baseband tone gain to save CPU: the coil shorts the tank port at
+# DC, and the pairs' baseband terms lie some 30 dB below the tail's.
+PUSH = {"tail": 20e-6, "gate_i": 2e-6, "gate_p": 2e-6}
 
 # Injection ports: name, positive node, negative node. Devices on the tank_n
 # side are covered by symmetry, so only the tank_p side is driven.
@@ -236,15 +242,23 @@ quit
 """
 
 
-def free_cycle(run):
+def free_cycle(run, push=None, scale=1.0):
     """Frequency, fundamental phase, swing, core power and one cycle of the
-    tank nodes from a short free-running transient."""
-    path = run.path("pn_free.txt")
+    tank nodes from a short free-running transient. With push, a port
+    name, the port's DC current from PUSH times scale flows into it
+    throughout."""
+    name = f"pn_push_{push}" if push else "pn_free"
+    if scale != 1.0:
+        name += f"_{scale:g}"
+    path = run.path(f"{name}.txt")
     if os.path.exists(path):
         os.remove(path)
-    text = run.circuit("phase noise, free-running cycle")
+    text = run.circuit(f"phase noise, free-running cycle {name}")
+    if push:
+        _, positive, negative = next(port for port in PORTS if port[0] == push)
+        text += f"ipush {positive} {negative} dc {PUSH[push] * scale}\n"
     text += FREE.format(step=STEP, stop=SETTLE + FREE_RECORD, start=SETTLE, path=path)
-    run.simulate("pn_free", text)
+    run.simulate(name, text)
     wave = read_wrdata(path, ["time", "v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)",
                               "i(vsupvco)"])
     t, vp, vn = wave["time"], wave["v(tank_p)"], wave["v(tank_n)"]
@@ -341,33 +355,25 @@ def isf_coefficients(t, diff, f0, amplitude):
     """Complex ISF coefficients gamma_m (rad/s per A) of each port, with the
     phase of the tank's differential fundamental as the reference.
 
-    A tone I sin((m w0 + dw) t) into a port whose ISF is
-    sum gamma_m exp(j m theta) moves the phase by
-    Phi = I gamma_-m exp(-j m a) exp(j psi) / (j dw'), with a the carrier
-    phase at t = 0, psi = -pi/2 and dw' the offset from the true harmonic."""
+    A tone I sin(w_k t) into a port whose ISF is sum gamma_m exp(j m theta)
+    drives the phase as dtheta/dt = w0 + Re(g exp(j (w_k t - m theta))),
+    with g = I gamma_-m exp(-j pi/2)."""
     plan = tone_plan(f0)
-    offsets = np.array([offset for _, _, offset, _ in plan])
-    result = nm.modulation(t, diff, f0, offsets)
-
-    # the carrier drifts from the free run by a few ppm; refit at true offsets
-    shift = result["frequency_error"]
-    harmonics = np.array([harmonic for _, harmonic, _, _ in plan])
-    true_offsets = offsets - harmonics * shift
-    result = nm.modulation(t, diff, f0 + shift, true_offsets)
-    carrier = result["carrier_phase"]
-
+    times, theta = nm.carrier_phase(t, diff, f0)
+    drive = nm.tone_response(times, theta, f0,
+                             [(frequency, harmonic) for _, harmonic, _, frequency in plan])
     gamma = {port: np.zeros(len(HARMONICS), dtype=complex) for port, _, _ in PORTS}
-    ratio = {}
     for index, (port, harmonic, _, _) in enumerate(plan):
-        omega = 2 * np.pi * true_offsets[index]
-        value = (result["phase"][index] * 1j * omega * np.exp(1j * harmonic * carrier)
-                 * np.exp(1j * np.pi / 2) / amplitude)
-        gamma[port][harmonic] = np.conj(value)
-        ratio[(port, harmonic)] = abs(result["am"][index]) / max(abs(result["phase"][index]),
-                                                                 1e-30)
-    for port in gamma:
-        gamma[port][0] = gamma[port][0].real
-    return gamma, ratio, result["amplitude"]
+        gamma[port][harmonic] = np.conj(drive[index] * 1j / amplitude)
+
+    # AM beside PM of each tone, at the mean carrier frequency
+    mean = np.polyfit(times, theta, 1)[0] / (2 * np.pi)
+    offsets = [frequency - harmonic * mean for _, harmonic, _, frequency in plan]
+    sidebands = nm.modulation(t, diff, mean, offsets)
+    am_to_pm = {f"{port} m={harmonic}": float(abs(sidebands["am"][index])
+                                              / abs(sidebands["phase"][index]))
+                for index, (port, harmonic, _, _) in enumerate(plan)}
+    return gamma, am_to_pm
 
 
 # ---------------------------------------------------------------------------
@@ -617,7 +623,7 @@ def isf_parts(gamma, thetas):
     return np.array(parts)
 
 
-def mode_phase_noise(densities, gamma, thetas, f0):
+def mode_phase_noise(densities, gamma, thetas):
     """White and flicker phase-noise coefficients of each mode:
     S_phi(f) = white / w^2 + flicker / (f w^2), with w = 2 pi f."""
     coefficients = {}
@@ -675,21 +681,24 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         full = pool.submit(inject, run, "pn_inject", free["f0"], TONE)
         half = pool.submit(inject, run, "pn_inject_half", free["f0"], TONE / 2) \
             if linearity else None
+        pushes = {port: pool.submit(free_cycle, run, port) for port in PUSH}
+        half_push = pool.submit(free_cycle, run, "tail", 0.5) if linearity else None
         noise = pool.submit(noise_points, run, free)
         tank = pool.submit(tank_and_floor, run, free)
         full, densities, tank = full.result(), noise.result(), tank.result()
+        pushes = {port: future.result() for port, future in pushes.items()}
         half = half.result() if half else None
-    log(f"# pn {corner}: cpu injection {run.cpu['pn_inject']:.1f} s, bias points "
-        f"{run.cpu['pn_noise']:.1f} s, tank {run.cpu['pn_tank']:.1f} s")
+        half_push = half_push.result() if half_push else None
+    push_cpu = sum(cpu for name, cpu in run.cpu.items() if name.startswith("pn_push"))
+    log(f"# pn {corner}: cpu injection {run.cpu['pn_inject']:.1f} s, DC pushes "
+        f"{push_cpu:.1f} s, bias points {run.cpu['pn_noise']:.1f} s, tank "
+        f"{run.cpu['pn_tank']:.1f} s")
 
-    gamma, am_ratio, amplitude = isf_coefficients(*full, free["f0"], TONE)
-    for port, _, _ in PORTS:
-        values = ", ".join(f"{abs(value):.3g}" for value in gamma[port])
-        log(f"# pn {corner}: |gamma_m| {port} m=0..3: {values} rad/s/A")
+    gamma, am_to_pm = isf_coefficients(*full, free["f0"], TONE)
 
     linear = (float("nan"), "not run")
     if half:
-        gamma_half, _, _ = isf_coefficients(*half, free["f0"], TONE / 2)
+        gamma_half, _ = isf_coefficients(*half, free["f0"], TONE / 2)
         changes = []
         for port, _, _ in PORTS:
             largest = max(abs(value) for value in gamma[port])
@@ -703,7 +712,25 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         linear = max(changes)
         log(f"# pn {corner}: cpu half-current injection {run.cpu['pn_inject_half']:.1f} s")
 
-    coefficients = mode_phase_noise(densities, gamma, free["thetas"], free["f0"])
+        full_shift = pushes["tail"]["f0"] - free["f0"]
+        half_shift = half_push["f0"] - free["f0"]
+        log(f"# pn {corner}: tail push {full_shift / 1e6:.4f} MHz at {PUSH['tail'] * 1e6:g} uA, "
+            f"{half_shift / 1e6:.4f} MHz at half, gain change "
+            f"{20 * math.log10(2 * abs(half_shift) / abs(full_shift)):+.3f} dB")
+
+    # Baseband gains from DC, because the slow bias nodes (10 to 30 ns) follow
+    # at the offsets that matter and the baseband tones sit above their poles.
+    tone_baseband = {}
+    for port, result in pushes.items():
+        tone_baseband[port] = complex(gamma[port][0])
+        gamma[port][0] = 2 * np.pi * (result["f0"] - free["f0"]) / PUSH[port]
+    for port, _, _ in PORTS:
+        values = ", ".join(f"{abs(value):.3g}" for value in gamma[port])
+        tone = abs(tone_baseband.get(port, gamma[port][0]))
+        log(f"# pn {corner}: |gamma_m| {port} m=0..3: {values} rad/s/A "
+            f"(baseband tone {tone:.3g})")
+
+    coefficients = mode_phase_noise(densities, gamma, free["thetas"])
     sources = {mode: level_dbc_hz(white, flicker, OFFSETS)
                for mode, (white, flicker) in coefficients.items()}
     floor = nm.divider_floor_dbc_hz(tank["divider_noise_v"], free["slope"], free["f0"])
@@ -732,8 +759,8 @@ def estimate(header, netlist, workdir, corner, vdd, band, vctl_i, vctl_p, log=pr
         "f0_hz": free["f0"],
         "linearity_db": linear[0],
         "linearity_worst": linear[1],
-        "am_to_pm": {f"{port} m={harmonic}": value
-                     for (port, harmonic), value in am_ratio.items()},
+        "am_to_pm": am_to_pm,
+        "baseband_tone": tone_baseband,
         "gamma": {port: [complex(value) for value in values]
                   for port, values in gamma.items()},
         "cpu_s": float(sum(run.cpu.values())),

@@ -248,3 +248,103 @@ def test_garbled_noise_file_fails():
         phase_noise.read_ascii_raw(str(CASES / "empty.txt"))
     with pytest.raises(MeasureError):
         phase_noise.read_ascii_raw(str(CASES / "pn_missing.txt"))
+
+
+# ---------------------------------------------------------------------------
+# Tone response along a drifting carrier
+# ---------------------------------------------------------------------------
+
+def drifting_carrier(drives, length=200e-9, drift=2e6, tau=80e-9):
+    """Carrier whose frequency settles by drift Hz with time constant tau,
+    with phase driven as dtheta/dt = w0 + drift + sum Re(g exp(j (w t - m theta)))."""
+    t = np.arange(0.0, length, STEP)
+    theta = np.empty_like(t)
+    theta[0] = 0.2
+    for index in range(t.size - 1):
+        rate = 2 * np.pi * (F0 + drift * math.exp(-t[index] / tau))
+        for (frequency, harmonic), drive in drives:
+            rate += (drive * np.exp(1j * (2 * np.pi * frequency * t[index]
+                                          - harmonic * theta[index]))).real
+        theta[index + 1] = theta[index] + rate * STEP
+    return t, np.cos(theta)
+
+
+def test_tone_response_on_drifting_carrier():
+    drives = [((15e6, 0), 2e6 + 1e6j), ((F0 + 25e6, 1), -3e6j), ((2 * F0 + 40e6, 2), 1.5e6)]
+    t, v = drifting_carrier(drives)
+    times, theta = nm.carrier_phase(t, v, F0)
+    found = nm.tone_response(times, theta, F0, [tone for tone, _ in drives])
+    for (_, expected), value in zip(drives, found):
+        assert abs(value - expected) < 0.02 * abs(expected)
+
+
+def test_tone_response_rejects_unresolved_tones():
+    t, v = carrier(length=100e-9)
+    times, theta = nm.carrier_phase(t, v, F0)
+    with pytest.raises(MeasureError):
+        nm.tone_response(times, theta, F0, [(F0 + 20e6, 1), (22e6, 0)])
+    with pytest.raises(MeasureError):
+        nm.tone_response(times, theta, F0, [])
+
+
+def test_tone_response_known_sideband():
+    beta, rate = 0.02, 2 * np.pi * 25e6
+    t, v = carrier(pm=[(25e6, beta)], am=[(45e6, 0.03)], length=200e-9)
+    times, theta = nm.carrier_phase(t, v, F0)
+    drive = nm.tone_response(times, theta, F0, [(25e6, 0), (45e6, 0)])
+    expected = 20 * math.log10(bessel(1, beta) / bessel(0, beta))
+    assert nm.sideband_dbc(drive[0] / rate) == pytest.approx(expected, abs=0.1)
+    assert abs(drive[1]) / (2 * np.pi * 45e6) < 1e-4
+
+
+# ---------------------------------------------------------------------------
+# Mode sums
+# ---------------------------------------------------------------------------
+
+def mode_inputs(mode_name, samples):
+    """Densities with one device in mode_name and nothing elsewhere."""
+    densities = {}
+    for mode, port, _, _, _ in phase_noise.MODES:
+        entry = densities.setdefault(mode, {})
+        if mode == mode_name and (port, "device") not in entry:
+            entry[(port, "device")] = samples
+    return densities
+
+
+def test_stationary_mode_sum():
+    thetas = 2 * np.pi * np.arange(12) / 12
+    bands = np.array([4e-22, 1e-22, 2e-22, 3e-22])
+    densities = mode_inputs("tank_loss", [(3, bands, 0.0)])
+    gamma = {port: np.zeros(4, dtype=complex) for port, _, _ in phase_noise.PORTS}
+    gamma["tank"] = np.array([2e10, 3e11 + 1e11j, -5e10j, 1e10])
+    result = phase_noise.mode_phase_noise(densities, gamma, thetas)
+    expected = (2e10 ** 2 * 4e-22 + 2 * (1e23 * 1e-22 + 2.5e21 * 2e-22 + 1e20 * 3e-22))
+    assert result["tank_loss"][0] == pytest.approx(expected, rel=1e-9)
+    assert result["tank_loss"][1] == 0.0
+
+
+def test_cyclostationary_weighting_and_phase():
+    # noise on |cos| where the ISF is -a sin: mean(a^2 sin^2 cos^2) = a^2 / 8,
+    # against 3 a^2 / 8 if the phase reference were a quarter cycle out
+    thetas = 2 * np.pi * np.arange(12) / 12
+    a = 4e11
+    samples = [(index, np.full(4, np.cos(theta) ** 2 * 1e-22), 0.0)
+               for index, theta in enumerate(thetas)]
+    densities = mode_inputs("nmos_pair", samples)
+    gamma = {port: np.zeros(4, dtype=complex) for port, _, _ in phase_noise.PORTS}
+    gamma["nmos"] = np.array([0.0, 0.5j * a, 0.0, 0.0])
+    result = phase_noise.mode_phase_noise(densities, gamma, thetas)
+    assert result["nmos_pair"][0] == pytest.approx(2 * a ** 2 / 8 * 1e-22, rel=1e-9)
+
+
+def test_flicker_through_baseband_gain():
+    thetas = 2 * np.pi * np.arange(12) / 12
+    samples = [(index, np.array([1e-22, 0.0, 0.0, 0.0]), 5e-16) for index in range(12)]
+    densities = mode_inputs("tail", samples)
+    gamma = {port: np.zeros(4, dtype=complex) for port, _, _ in phase_noise.PORTS}
+    gamma["tail"] = np.array([3e11, 0.0, 1e11, 0.0])
+    white, flicker = phase_noise.mode_phase_noise(densities, gamma, thetas)["tail"]
+    assert flicker == pytest.approx(9e22 * 5e-16, rel=1e-9)
+    level = phase_noise.level_dbc_hz(white, flicker, np.array([1e6]))[0]
+    phase = white / (2 * np.pi * 1e6) ** 2 + flicker / (1e6 * (2 * np.pi * 1e6) ** 2)
+    assert level == pytest.approx(10 * math.log10(phase / 2), abs=1e-9)
