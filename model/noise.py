@@ -259,9 +259,9 @@ def plot(profile_path, image_path, command, commit):
     axes.legend(fontsize=7, loc="lower left")
     axes.set_title(f"Output phase noise by source at {profile['corner']}, "
                    "model estimate", fontsize=10)
-    figure.text(0.01, 0.01, f"{command} at commit {commit}; schematic blocks with the "
+    figure.text(0.01, 0.01, f"{command} at commit {commit}\nschematic blocks with the "
                 "extracted cml_div2; jitter at the wck output, 10 kHz to 100 MHz", fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(image_path, dpi=110)
 
 
