@@ -1506,3 +1506,77 @@ candidate, an estimate from the design bench's supply currents, against
 the input load at or below the present one, use load resistors of at
 least four times the area, and give the later inverters edges of at least
 30 mV/ps.
+
+19 Phase noise and random jitter
+================================
+
+Phase-noise estimate
+~~~~~~~~~~~~~~~~~~~~
+
+Injection record started before the oscillator had settled
+    The first injection record began 4 ns after start-up, as the tuning
+    decks do. The carrier then drifted by about 9 MHz over the next 40 ns
+    (vgate, vsw, the band-bank bias nodes and the control nodes settle with
+    time constants of 10 to 30 ns), so the tones at 2 f0 and 3 f0 smeared
+    across their neighbours and the fitted gains were up to 20 dB off.
+    Clamping the varactor gates and control nodes to their bias until 4 ns
+    did not help, because vgate and vsw drift as well. Fix: every record
+    starts at 50 ns, where the drift is below 0.2 MHz over the record.
+
+Tone current too small against the residual drift
+    At 2 uA a tone, halving the current changed the gains by 1 to 12 dB,
+    always upwards, which showed a residual common to both runs rather than
+    a non-linearity. Fix: 20 uA a tone. The dominant gains then change by
+    less than 0.8 dB when the current is halved.
+
+CPU counted twice for decks run side by side
+    simulate.run_ngspice reads RUSAGE_CHILDREN before and after its own
+    child, so a deck that finishes on another thread during the window is
+    counted in both. The half-current injection showed 200 s against 97 s
+    for the full one. Fix: the phase-noise decks read each child's own
+    rusage through os.wait4.
+
+Coil alone left floating at DC
+    The coil instance used for the inductance at f0 had no DC path, and the
+    operating point failed with a singular matrix at its centre tap. Fix: a
+    1 GOhm resistor from one end to ground.
+
+Divider floor from its input-referred noise in the latched state
+    The first floor took the divider's input-referred noise at the clock
+    input with the latches at their DC state, 3.3 uV/rtHz, because the
+    latched divider has almost no small-signal gain from its clock. Fix: the
+    floor is taken from the integrated output noise over the output slew at
+    the crossings.
+
+Carrier drift smeared the harmonic tones at ss
+    With a straight line as the phase trend, the hot ss corner left a slow
+    wander of 0.05 rad in the record and its m = 2 and 3 gains came out
+    near the m = 1 gains, an unphysical result. The tone offsets were also
+    fixed to the free run's f0, so the tones around 2 f0 and 3 f0 moved by
+    2 and 3 times any carrier shift and two groups came within one record
+    bin of each other. Fix: one free slot between harmonic groups, and each
+    tone's basis integrated along the measured carrier phase with a
+    fifth-order polynomial for the drift. The half-current check then agrees
+    within 0.31 dB on every gain that matters.
+
+Baseband tones read below the quasi-static gain
+    The baseband tones at 10 to 35 MHz sit above the poles of the slow bias
+    nodes, so the tail's tone gain was half its DC gain and the varactor
+    gates' a sixth, with large quadrature parts. Fix: the tail and gate
+    ports take gamma_0 from a DC push (20 uA, 2 uA at the gates) against the
+    free run, as the dissertation's chapter 9 does for its DC perturbations.
+
+Noise decks of the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**.noise after a DC sweep wrote no spectrum.** ngspice numbers its plots with one counter for every analysis, so after two DC sweeps the first noise spectrum was noise2, and ``setplot noise1`` failed. Fix: ``setplot previous`` right after each noise analysis, with the reader failing on a plot that has no frequency column.
+
+**Noise analysis at the ref_buf switching point did not converge.** The noise analysis's own operating point tried the direct solve first and stopped with too many iterations, and the cml2cmos analysis found no AC input. Fix: ``.options noopiter`` as in the other model decks, and ``ac 1`` on each input source.
+
+**ref_buf switching point cost 19 s of CPU.** A 1 mV DC sweep over the whole input range solved 1600 points of a deck that holds the bias and vreg_clk. Fix: a 10 mV sweep to find the crossing, then a 0.2 mV sweep of 20 mV around it (5 s).
+
+**The feedback cml2cmos floor came out at 0.34 ps.** Its input-referred density rises below the AC coupling corner, where the self-biased stage removes its own slow noise, and that density was held flat below the corner. Fix: the output noise is referred to the input by the gate's largest gain for every gate, which gives 0.06 ps for the whole feedback chain at tt.
+
+**The pump noise deck failed at ff on a NaN device noise.** At ff (-40 C) ngspice gave NaN for the channel noise of the vmid mux switch (xsmd in cp_prop), which carries no current at lock, and left it out of the total. Fix: the switch's 4kT/g_ds from its operating point, in series with vmid, is carried to the held node by the measured AC transfer from a voltage in series with the vmid pin. Any other NaN device still fails the deck.
+
+**The phase-noise estimate failed at ss on its tone plan.** Two injected tones lay closer than the record resolves, so the estimate raised and rj_ps was not printed at ss. The phase-noise estimate's later tone plan, with a free slot between harmonic groups, fixed it.

@@ -250,6 +250,52 @@ nodeset that starts the latches in a divided state, and every one of the 90
 seeds converges. A seed that still found no operating point would be stopped
 after 2 minutes and fail the row as not measured.
 
+The oscillator's phase noise is an estimate by the Kurokawa perturbation
+method (benches/phase_noise.py, described in doc/phase_noise.rst): single
+tones injected for each noise mode around the first four harmonics give the
+up-conversion gains, .noise at twelve bias points over the cycle gives each
+mode's density, and the divider's floor is added. It is printed beside
+Leeson's tank formula with the measured tank Q, power and swing at 1 MHz.
+The estimate lies 26 to 34 dB above Leeson's figure, because white noise of
+the bias line on pbias_vco, multiplied by the tail mirror, and the thermal
+noise of the varactor gate resistors move the frequency, and Leeson's
+formula holds neither. The tank, the pairs, the varactors and the divider's
+loading alone come within 5 dB of it.
+
+Random jitter is a model estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench takes each source's density at its own corner's lock point (the band, vctl_i, vmid and trim that its characterisation and the logic find) and carries it to the output through the z-domain loop. The VCO and the cml_div2 floor are high-passed by 1 - H, and the reference, the feedback buffers and the PFD are low-passed by H. The pumps, R_p, the tap buffer and vmid enter through the proportional or integral branch of H. rj_ps is integrated from 10 kHz to 100 MHz at the rising edges of wck (2.4 GHz), which is the jitter in seconds at 4.8 GHz plus the output cml2cmos floor. The densities come from the sources in the following table.
+
+| Source | Density |
+|---|---|
+| VCO and cml_div2 floor | phase-noise estimate (Kurokawa method, doc/phase_noise.rst) |
+| Reference | assumed 200 MHz crystal-derived clock: -125 dBc/Hz at 1 kHz, -135 dBc/Hz at 10 kHz, -145 dBc/Hz at 100 kHz, -150 dBc/Hz floor from 1 MHz |
+| Pumps | .noise of both pumps with their outputs held at the lock voltages, in each steering state, scaled by the on-time per reference period (the PFD's reset overlap for both sides, plus the even charge over the pump current for one side); noise correlated over many periods passes as the square of that share, white noise as the share |
+| R_p, tap buffer, vmid and bias | .noise of the idle proportional node, split by device (R_p's thermal and flicker noise at the corner's temperature) |
+| ref_buf, feedback cml2cmos | .noise at each gate's switching point, referred to its input by its largest gain and divided by the input slope from the clock-path run |
+| tspc_div12 output, feedback ref_buf, PFD flip-flops | not simulated; each stood in by the ref_buf's figure at a ref_buf output slope |
+| output cml2cmos | as the feedback cml2cmos, at the 2.4 GHz edge rate, not filtered by the loop |
+
+The bench prints each share beside rj_ps (rj_vco_ps, rj_ref_ps, rj_pump_ps, rj_rp_ps, rj_tap_ps, rj_vmid_ps, rj_div_ps), the phase-noise estimate and Leeson's figure at 1 MHz (pn_1mhz_dbc_hz, leeson_1mhz_dbc_hz) and the CPU of the estimate (noise_cpu_s). doc/phase_noise.png shows the output phase noise by source at tt. It is written by `python3 model/noise.py --plot RUN/spec/model/tt/noise_profile.json --out doc/phase_noise.png --command COMMAND --commit COMMIT` from a model bench run.
+
+The estimate at each corner is given in the following table (model, on schematic blocks with the extracted cml_div2). The tt column was made by `signoff sim signoff/dilcpll.toml model --corner tt` at commit 67f5dff, and the ss and ff columns by `--corner ss` and `--corner ff` at commits 67f5dff and b3e990f, which differ only in the caption of the plot.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim | 3, 13 | 1, 13 | 5, 15 |
+| rj_ps | 1.034 | 0.848 | 1.393 |
+| rj_vco_ps | 0.915 | 0.580 | 1.348 |
+| rj_ref_ps | 0.092 | 0.093 | 0.092 |
+| rj_pump_ps | 0.260 | 0.276 | 0.230 |
+| rj_rp_ps | 0.048 | 0.063 | 0.034 |
+| rj_tap_ps | 0.373 | 0.527 | 0.234 |
+| rj_vmid_ps | 0.089 | 0.097 | 0.075 |
+| rj_div_ps | 0.074 | 0.076 | 0.055 |
+| pn_1mhz_dbc_hz | -91.9 | -95.8 | -88.3 |
+| leeson_1mhz_dbc_hz | -122.8 | -122.1 | -122.7 |
+
+The VCO share rests on the phase-noise estimate, which lies 26 to 34 dB above Leeson's figure at 1 MHz, so rj_vco_ps will fall if that gap closes. Of the loop's own sources the tap buffer is the largest. At tt and 1 MHz about three quarters of its noise comes from the nfet mirror of its folded-cascode amplifier (xtama, xtamb), mostly flicker, and less from its native input pair.
+
+![Output phase noise by source at tt, model estimate](doc/phase_noise.png)
+
 CI time: the whole `.ci/run` of commit 48e70cc took 36 minutes of wall
 time on 8 cores and 202 CPU minutes (200.3 user and 1.9 system, from
 `time bash .ci/run`), fault reruns included. That is over the project's own
