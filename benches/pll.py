@@ -334,17 +334,24 @@ def scan_netlist(path, found, seen):
                 current = None
             elif current and words[0][0] in BEHAVIOURAL_ELEMENTS:
                 found[current] = True
+            elif words[0] == "*" and "extracted by magic" in line.lower():
+                found.setdefault("_extracted", []).append(" ".join(words[1:]).split(",")[0])
 
 
 def netlist_kind(path):
     found = {}
     scan_netlist(path, found, set())
+    extracted = sorted(set(found.pop("_extracted", [])))
     behavioural = sorted(name for name, flag in found.items() if flag)
     if not behavioural:
-        return "schematic"
-    if len(behavioural) == len([name for name in found if name != "coil"]):
-        return "behavioural"
-    return "mixed, behavioural " + " ".join(behavioural)
+        kind = "schematic"
+    elif len(behavioural) == len([name for name in found if name != "coil"]):
+        kind = "behavioural"
+    else:
+        kind = "mixed, behavioural " + " ".join(behavioural)
+    if extracted:
+        kind += " with the extracted " + " ".join(extracted)
+    return kind
 
 
 # ---------------------------------------------------------------------------

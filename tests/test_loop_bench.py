@@ -733,3 +733,16 @@ def test_tank_level_without_the_oscillator_deck_fails(tmp_path):
 
     with pytest.raises(MeasureError):
         characterise.lock_band_common(characterise.Setup("h", "n", str(tmp_path), 1.8, "tt"))
+
+
+def test_netlist_kind_names_the_extracted_divider(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cml_div2, extracted by Magic\n.subckt cml_div2 a b\nm1 a b b b nfet\n.ends\n"
+                     ".subckt vco a b\nm1 a b b b pfet\n.ends\n")
+    assert pll.netlist_kind(str(cells)) == "schematic with the extracted cml_div2"
+
+
+def test_netlist_kind_schematic_without_extraction(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt vco a b\nm1 a b b b pfet\n.ends\n")
+    assert pll.netlist_kind(str(cells)) == "schematic"
