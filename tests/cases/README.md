@@ -57,3 +57,7 @@ The other logic files were written as text to test the reset-test reader and the
 | logic_records.jsonl           | failed checks, a case with no check, a missing case  | 5 failures              |
 | logic_records_garbled.jsonl   | a check whose result is a string                     | ResultError             |
 | logic_records_truncated.jsonl | a record cut off mid-line                            | ResultError             |
+
+## 5 Cases described beside them
+
+The cases of the datasheet generator (datasheet_*), the flow's figure reader (flow_*, described in flow_cases.md), the loop noise model (noise_*, in noise_cases.md) and the phase-noise measurements (pn_*, in pn_cases.md) were written for this project. The datasheet cases hold a small values.csv, table.md and bench logs cut to the rows that tests/test_datasheet.py names, with garbled and short copies that must fail.
