@@ -22,7 +22,8 @@ LIMIT_TEXT  = re.compile(r"^(?:at least (\S+), at most (\S+)|at least (\S+)|at m
 SAMPLE_TEXT = re.compile(r"^(\w+)(?: sample (\d+))?$")
 
 NETLIST_SOURCE = {"schematic": "schematic", "layout": "extracted"}
-BENCH_SOURCE   = {"model": "model", "logic": "RTL against the model"}
+BENCH_SOURCE   = {"model": "model", "logic": "RTL against the model",
+                  "flow": "routed logic, stock OpenROAD flow"}
 EXTRACTED      = "extracted by Magic"
 
 # The loop bench fits its step-response rows to the settling run, whose

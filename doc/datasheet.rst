@@ -305,7 +305,7 @@ estimated wire to each. The loop bench drives ref_in from a rail-to-rail
 source through 50 Ω with edges near 50 ps, drives every code through 1 kΩ,
 and loads ref_div2, fb_div2, vi_low and vi_high with 20 fF. The clock
 outputs swing between vss and vdd_clk, which the bias bench of ``.ci/run``
-on commit 5ea42c4 puts at 1.364, 1.315 and 1.397 V at tt, ss and ff with a
+on commit c8b7e2c puts at 1.364, 1.315 and 1.397 V at tt, ss and ff with a
 6 mA load.
 
 The figures of section 5 are simulated at the corners listed in the
@@ -380,7 +380,7 @@ following table.
 
 .. include:: datasheet_results.rst
 
-``.ci/run`` on commit 5ea42c4 also applied the five planted faults, and each
+``.ci/run`` on commit c8b7e2c also applied the five planted faults, and each
 was caught by the row or check that it targets. They are a halved unit
 current of the proportional pump DAC (bandwidth), bank bit 2 driven from
 band1 (band overlap), an inverted band-search comparison (logic bench), the
@@ -390,8 +390,9 @@ proportional pump's up and dn swapped at its instance in pll_core
 The closed loop on transistors is judged from two runs at each corner,
 because a whole run on transistors would take over 30 minutes a corner. The
 settling run goes on until lock has held for 100 reference cycles. The ten
-cycles start with 100 ps of phase error after a 150 ns pre-roll with the PFD
-off. They must show one fb_div12 edge and 24 VCO periods in each reference
+cycles start with 100 ps of phase error after an 80 ns pre-roll with the PFD
+off, from the tank, vctl_p and varactor gate levels that the last preset
+pre-roll ran at. They must show one fb_div12 edge and 24 VCO periods in each reference
 period and a correction of the right sign, within 20 % of the model's from
 the same start.
 
@@ -402,7 +403,7 @@ The tuning curves of the eight bands at each corner are shown below. Each
 band is measured at vctl_i of 0.45, 0.8, 0.9, 1.0 and 1.25 V with vctl_p at
 0.9 V, and the fourth panel sweeps vctl_p from 0.4 to 1.4 V in the band
 nearest 4.8 GHz with vctl_i at 0.9 V. The grey band marks 4.68 to 4.92 GHz.
-The points come from the vco bench of ``.ci/run`` on commit 5ea42c4 (schematic,
+The points come from the vco bench of ``.ci/run`` on commit c8b7e2c (schematic,
 with the extracted cml_div2 as the tank's load) and are drawn by
 benches/plot_tuning.py (make tuning-plot), which measures each point's
 waveform and checks it against the frequencies the bench printed.
@@ -410,7 +411,7 @@ waveform and checks it against the frequencies the bench printed.
 .. figure:: tuning_curves.png
    :alt: VCO frequency against vctl_i for bands 0 to 7 at tt, ss and ff, and against vctl_p
 
-   VCO tuning, vco bench of ``.ci/run`` on commit 5ea42c4, schematic with the
+   VCO tuning, vco bench of ``.ci/run`` on commit c8b7e2c, schematic with the
    extracted cml_div2
 
 The tuning gains that the same bench printed are listed in the following
@@ -428,48 +429,121 @@ slope at vctl_p = 0.9 V in the band of the vctl_p sweep.
      - K_p (MHz/V)
    * - tt
      - 3
-     - -435.5
-     - -340.5
+     - -434.4
+     - -340.0
      - -216.2
    * - ss
      - 1
-     - -428.9
-     - -330.3
+     - -428.8
+     - -330.1
      - -233.3
    * - ff
      - 5
-     - -410.5
-     - -318.8
+     - -409.0
+     - -317.6
      - -184.1
 
 7 Lock transient
 ================
 
-The lock transient at tt is shown below, from ``make loop`` on commit 96f4889
-(schematic, with the extracted cml_div2 in the ten cycles). The top panel
-gives the phase error at each reference edge for the settling run, for the
-ten cycles on transistors and for their twin with pfd_en held low. The
-lower panels give vctl_i and vctl_p of the settling run. The plot's own
-title reads schematic, because the bench names the netlist kind without
-looking for the extraction.
+The lock transient at tt is shown below, from the loop bench of ``.ci/run``
+on commit c8b7e2c, drawn by ``benches/pll.py --plot``. The top panel gives
+the phase error at each reference edge for the settling run (oscillator and
+dividers behavioural), for the ten cycles with every block on transistors
+and the extracted cml_div2, and for their twin with pfd_en held low. The
+lower panels give vctl_i and vctl_p of the settling run.
 
 .. figure:: lock_transient.png
    :alt: Phase error, vctl_i and vctl_p after pfd_en rises, at tt
 
-   Lock transient at tt, ``make loop`` on commit 96f4889
+   Lock transient at tt, loop bench of ``.ci/run`` on commit c8b7e2c
 
-8 Phase noise
-=============
+8 Phase noise and random jitter
+===============================
 
-The figure below gives the phase noise by source as the loop model
-estimates it from simulated sensitivities and device noise densities,
-because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+Phase noise and random jitter are estimates, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The
+oscillator's phase noise is estimated by the Kurokawa perturbation method
+(VCO phase noise, sections 1 to 3): single tones injected for
+each noise mode around the first four harmonics give the up-conversion
+gains, .noise at twelve bias points over the cycle gives each mode's
+density, thermal and flicker, and the divider's floor is added. The model
+bench then carries every source to the output through the loop: the
+oscillator high-passed, the reference, PFD, pumps, R_p, the tap buffer,
+vmid and the dividers low-passed. The reference is an assumed 200 MHz
+crystal-derived clock with -125 dBc/Hz at 1 kHz, -135 dBc/Hz at 10 kHz,
+-145 dBc/Hz at 100 kHz and a -150 dBc/Hz floor from 1 MHz.
+
+The random jitter that the model bench of ``.ci/run`` on commit c8b7e2c
+estimates at each corner, and each source's share, are listed in the
+following table. The jitter is integrated from 10 kHz to 100 MHz at the
+rising edges of wck, and each share is the rms jitter of that source alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Random jitter, all sources (ps rms)
+     - 1.040
+     - 0.876
+     - 1.388
+   * - Oscillator, high-passed (ps)
+     - 0.921
+     - 0.595
+     - 1.343
+   * - Reference, assumed profile (ps)
+     - 0.091
+     - 0.091
+     - 0.093
+   * - Both pumps (ps)
+     - 0.260
+     - 0.287
+     - 0.225
+   * - R_p (ps)
+     - 0.048
+     - 0.065
+     - 0.033
+   * - R_p tap buffer (ps)
+     - 0.377
+     - 0.550
+     - 0.233
+   * - vmid and bias (ps)
+     - 0.090
+     - 0.103
+     - 0.074
+   * - Buffers, dividers and PFD (ps)
+     - 0.074
+     - 0.076
+     - 0.055
+   * - Oscillator estimate at 1 MHz (dBc/Hz)
+     - -91.9
+     - -95.8
+     - -88.3
+   * - Leeson's tank formula at 1 MHz (dBc/Hz)
+     - -122.8
+     - -122.1
+     - -122.7
+
+The row of 1.5 ps is met at every corner, and the stretch row of 1.2 ps is
+missed at ff.
+
+The oscillator's estimate lies 26 to 34 dB above Leeson's tank formula,
+which takes the measured tank Q, power and swing with a noise factor of 2.
+White noise of the bias line on pbias_vco, multiplied by the tail mirror,
+and the thermal noise of the varactor gate resistors move the frequency,
+and Leeson's formula holds neither. The tank, the pairs, the varactors and
+the divider's loading alone come within 5 dB of it. The figure below gives
+the output phase noise by source at tt.
 
 .. figure:: phase_noise.png
-   :alt: Estimated phase noise by source
+   :alt: Estimated output phase noise by source at tt
 
-   Phase noise by source, model estimate
+   Output phase noise by source at tt, model estimate, model bench of
+   ``.ci/run`` on commit c8b7e2c
 
 9 Layout
 ========
@@ -480,7 +554,7 @@ images about the cell's centre line. The track, clock and hold pairs are
 laid out in common-centroid order with grounded dummies at every array end,
 and the two tails and the mirror diode share one common-centroid array. The
 figures of the drawn cell from ``signoff run signoff/cml_div2.toml`` in
-``.ci/run`` on commit 5ea42c4 are listed in the following table.
+``.ci/run`` on commit c8b7e2c are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -503,21 +577,43 @@ figures of the drawn cell from ``signoff run signoff/cml_div2.toml`` in
    cml_div2 layout, ``make layout-plot`` (KLayout), committed with the
    layout of commit dc6f3a9
 
-The routed control logic from the kit's stock OpenROAD flow is shown below.
-Its routing and slack rows are not measured in the run of section 5.
+The control logic is synthesised, placed and routed by the kit's stock
+OpenROAD flow on sky130hd (flow/), with clk at 100 MHz, fb_div2 as its own
+clock at 111.5 MHz, the Gray-coded crossing bounded by one clk period, and a
+5 % derate at the kit's slow (1.60 V, 100 °C) and fast (1.95 V, -40 °C)
+views. The flow bench of ``.ci/run`` on commit c8b7e2c gives the figures in
+the following table, timed by OpenSTA on the routed database with the flow's
+extracted parasitics, one corner at a time. The flow's own ``make lvs`` fails
+on sky130hd as installed, so no LVS of the routed logic is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Violations after detailed routing
+     - 0
+   * - Worst setup slack, slow corner (ns)
+     - 0.428
+   * - Worst hold slack, fast corner (ns)
+     - 0.151
+   * - Cells, cell area, die area
+     - 3,155 cells, 24,181 µm², 219.4 × 219.4 µm
 
 .. figure:: logic_layout.png
    :alt: Routed control logic
 
-   pll_ctrl after detailed routing
+   pll_ctrl after detailed routing, ``flow/plot_layout.py`` from the GDS of a
+   flow run on a copy of commit 4b218d8 with the flow settings of commit
+   c8b7e2c
 
 10 Open items
 =============
 
-Every row that the run of section 5 misses or does not measure, and every
-part not yet built, is listed in the following table by its key in the
-project's pending list where it has one. A figure that names no run is the
-one recorded in that list, which does not name it.
+Every row that the run of section 5 misses, and every part that is not
+built, is listed in the following table by its key in the project's
+pending list. A stretch row gates nothing and is listed for its figure.
 
 .. list-table::
    :header-rows: 1
@@ -525,111 +621,90 @@ one recorded in that list, which does not name it.
 
    * - Item
      - State
-   * - dilcpll:spec:jitter
-     - Not measured. The random jitter row needs the Kurokawa phase-noise
-       estimate of the oscillator, and the loop model carries no noise
-       sources yet. The stretch row of 1.2 ps is not measured either.
    * - dilcpll:spec:quadrature
-     - Missed, with worst samples of 5.41, -6.91 and -5.15° at tt, ss and ff
-       against ±3° (section 5). The divider's own crossing spreads 0.5 to
-       0.8° sigma, so nearly all of the spread lies in the inverter-chain
-       buffers. Earlier attempts gave 7.5° at tt with a first stage four
-       times wider (schematic divider), and 12.1° with a resistor-loaded CML
-       pre-amplifier, 5.9° with an ideal duty loop in each buffer, 9.5° with
-       duty equalisers and 45.9° with duty equalisers and an XOR phase loop
-       (extracted divider), none of which was kept. With the divider redrawn
-       for a faster edge the worst was 6.4, 7.4 and 6.1° at tt, ss and ff
-       (``signoff sim signoff/dilcpll.toml quad --samples 30`` on commit
-       697b4ae, extracted divider, hold pair at 1x). The buffer with a
-       differential first decision is not built.
-   * - dilcpll:spec:int_pump_offset
-     - Missed. The static offset that cp_int forces behind the real PFD is
-       -31.5, -31.7 and -49.8 ps at tt, ss and ff against ±15 ps (section 5),
-       at the DAC's low end (code 8) and vctl_i 0.45 V. At the codes the logic picks it is
-       -15.4 ps at tt (code 13) and -22.1 ps at ff (code 15) (schematic,
-       ``signoff sim signoff/dilcpll.toml cp_offset`` on commit 9b08b19). A
-       fixed charge of about -0.65 fC a cycle on vctl_i grows as 1/I_i.
-       Half-size charge-cancelling switches moved it from -0.76 to -0.80 fC
-       at code 8 and were not kept. Attempts 2 and 3 are not made.
-   * - dilcpll:spec:route, setup_slack, hold_slack
-     - Not measured. The logic's OpenROAD flow script is not built.
+     - Missed after five recorded attempts. The worst of 30 seeds is 5.41,
+       -6.91 and -5.15° at tt, ss and ff against ±3° (section 5). The
+       divider's own crossing spreads 0.6 to 0.8° sigma, so the spread lies
+       in the inverter-chain buffers, which decide single-ended. A wider
+       first stage, a resistor-loaded CML pre-amplifier and duty equalisers
+       made it worse, the redrawn divider with a faster edge is kept, and a
+       buffer with a differential first decision (a pfet pair with a replica
+       loop on the inverter trip) gave 8.09, 9.81 and 6.25° and was not kept
+       (dilcpll design failures, sections 17 and 18).
+   * - jitter_stretch
+     - Missed at ff, 1.39 ps against the stretch row's 1.2 ps (model,
+       section 8).
    * - supply_jitter_stretch
-     - Missed at tt, 4.23 ps against the stretch row's 3 ps (model, section
-       5). A stretch row gates nothing.
-   * - phase_noise
-     - The Kurokawa estimate with single-tone injection per noise mode, the
-       .noise densities, the buffer floor, the Leeson cross-check and the
-       noise sources of the loop model are not built.
+     - Missed at tt and ss, 4.24 and 3.45 ps against the stretch row's 3 ps
+       (model, section 5).
    * - cml2cmos_differential
-     - Not built. About thirty trial variants on the schematic reached an
-       edge gain of 2.0 to 2.6 against 3, did not switch rail to rail at ss
-       and slow-cold on a 1.32 V rail, and gave -7.8 to +8.7° over 8 seeds
-       at tt with the fbclk duty at 57 to 58 % (dilcpll design failures,
-       section 17, and dilcpll design review of the plan, section 6.1).
-   * - flow
-     - The configuration, SDC and stock OpenROAD flow of the logic at slow
-       and fast corners with a 5 % derate are not built.
-   * - datasheet
-     - This datasheet describes the IP as built, with the items of this
-       section open.
+     - Not built. Two rounds of trials found no buffer with a differential
+       first decision that lowers the quadrature spread at every corner. The
+       best reached an edge gain of 1.4 against 3 and did not switch at
+       slow-cold. A next attempt needs an input load no larger than today's,
+       load resistors of at least four times the area and edges of at least
+       30 mV/ps into the later inverters.
+   * - vco_bias_noise
+     - The oscillator's estimate lies 26 to 34 dB above Leeson's figure,
+       set by the bias line's noise on pbias_vco and the varactor gate
+       resistors (section 8). An RC filter on pbias_vco is not built,
+       because it changes the VCO's bias and start-up and every oscillator
+       and loop row would have to be rerun.
    * - corner_crossings
      - At slow-cold (ss, 1.71 V, -40 °C) the feedback cml2cmos does not
-       switch on the vdd_clk rail there, so the div and cml benches measure
-       nothing, and the tap buffer reads 634 Ω against 250 Ω. At fast-hot
-       with low supply (ff, 1.71 V, 125 °C) the vdd to vdd_clk rejection is
+       switch on the vdd_clk rail there, and the tap buffer reads 634 Ω
+       against 250 Ω. At ff, 1.71 V, 125 °C the vdd to vdd_clk rejection is
        23.7 dB against 26 dB. With ss devices and low resistors and
        capacitors the rejection is 22.5 dB, the tap buffer reads 304 Ω, and
        the div bench with the extracted divider finds no operating point
-       (``make crossings`` on commit 48e70cc).
+       (``make crossings`` on commit 48e70cc, not rerun since cp_int
+       changed).
    * - feedback_path_pushing
-     - The feedback path delay pushes about 58 ps/V of vdd at ss against its
-       50 ps/V budget line. The output path gives -40.2, -53.5 and
+     - The feedback path's delay pushes about 58 ps/V of vdd at ss against
+       its 50 ps/V budget line, and the output path -40.2, -53.5 and
        -29.4 ps/V at tt, ss and ff against its 45 ps/V line (cml bench of
-       ``.ci/run`` on commit 5ea42c4, extracted divider). The supply-induced
-       jitter row is met as the coherent sum of the paths.
+       ``.ci/run`` on commit c8b7e2c). The supply-induced jitter row is met
+       as the coherent sum of the paths.
    * - pump_limits_mismatch
-     - With every device in mismatch, the pumps' stop levels spread 37 and
+     - With every device in mismatch the pumps' stop levels spread 37 and
        39 mV sigma at ff, moved together by the ibias_cp mirror of the bias
        block. The worst of 30 samples gives 2.02 V of varactor gate-to-well
-       voltage from the rail start against 1.95 V, and a stop level only
-       0.9 mV above vwin_hi at ss. The levels must come from a ratio of the
-       bias tap string, or the ibias_cp spread must shrink.
+       voltage from the rail start against 1.95 V. The mend, stop levels
+       from a ratio of the bias tap string through a new bias port, is not
+       built.
    * - pump_limits_startup
-     - The cp_prop limiter gate settles with a 2.7 µs time constant
-       (133 kΩ, 20 pF), so the first acquisition at ss runs with a lower
-       clamp. Lock from a supply ramp is not run.
+     - The cp_prop limiter gate settles with a 2.7 µs time constant, so the
+       first acquisition at ss runs with a lower clamp. Lock from a supply
+       ramp is not run, because the whole loop on transistors takes 67 to
+       99 CPU minutes for each microsecond simulated.
    * - pfd_reset_overlap
      - The PFD reset overlap is 350, 393 and 307 ps at tt, ss and ff (pfd
-       bench of ``.ci/run`` on commit 5ea42c4) against the planned 150 ps. It
-       stays, because the spur row has 19 dB or more of margin.
+       bench of ``.ci/run`` on commit 5ea42c4) against the planned 150 ps.
+       It stays, because the spur row has 17 dB or more of margin.
    * - fb_buffer_load_balance
-     - The load balance of the feedback cml2cmos (tspc_div12 input and
-       3.3 × 3.3 µm of MIM against 50 fF on the write clock) is not checked
-       by simulation.
+     - The load balance of the feedback cml2cmos against the write-clock
+       buffers is not checked by simulation.
    * - budget_lines
      - At tt the pumps and buffers draw 1.16 mA against their 1.1 mA budget
-       line and the vreg_clk bleed 2.1 mA against 0.5 mA.
+       line and the vreg_clk bleed 2.1 mA against 0.5 mA. The power row is
+       met.
    * - vco_log_figures
-     - K_i is -319 to -436 MHz/V over the bands and corners (section 6)
+     - K_i is -317.6 to -434.4 MHz/V over the bands and corners (section 6)
        against about -300 MHz/V in the plan, and the C-V midpoint of the
-       vctl_p pair lies at 1.21 V at ff against 0.9 ± 0.15 V (vco bench of
-       ``.ci/run`` on commit 5ea42c4).
+       vctl_p pair lies at 1.208 V at ff against 0.9 ± 0.15 V (vco bench of
+       ``.ci/run`` on commit c8b7e2c). The loop is designed from the
+       measured gains.
    * - model_tap_impedance
      - The model carries the tap buffer as the resistance read at low
-       frequency, not as its impedance near the ripple pole (87.5, 210 and
-       36.1 Ω at 30 MHz at tt, ss and ff, tap_buffer_impedance in section 5).
+       frequency, not as its impedance near the ripple pole (87.5, 210.2
+       and 36.1 Ω at 30 MHz at tt, ss and ff). The agreement rows are met
+       without it.
    * - loop_offset
-     - The settled offset of the settling run is 0.5, 11.7 and -8.6 ps at tt,
-       ss and ff, but its fb edge is the stand-in's. The last run with every
-       block on transistors gave 19.0 ps at ss against the 15 ps aim, and
-       the two-run form does not measure the offset on transistors alone.
+     - The settled offset of the settling run is 7.9, 12.7 and 2.0 ps at tt,
+       ss and ff (loop bench of ``.ci/run`` on commit c8b7e2c), but its fb
+       edge is the stand-in's, and the two-run form does not measure the
+       offset on transistors alone.
    * - extracted_divider_label
      - Sign-off labels the rows of benches that hold the extracted cml_div2
        "on the schematic". The tables of section 5 label them from the
        netlist of the run.
-   * - ci_cpu_budget
-     - CI took 202 CPU minutes on commit 48e70cc and 227 CPU minutes on
-       commit 5ea42c4, sharing the machine (``time bash .ci/run``), against
-       the 180-minute budget that keeps CI within 120 minutes on 2 cores. The
-       loop bench took 28 to 30 CPU minutes a corner in the run of commit
-       5ea42c4, and a fault reruns it at tt.
