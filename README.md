@@ -19,10 +19,12 @@ sampled z-domain loop model (model/), which is fitted at each corner to block
 benches run in the same command. The CML divider is drawn in Magic from the
 kit's device generators (layout/cml_div2.tcl), signed off on its own with
 its extraction, and simulated from that extraction in every bench that
-holds it, the loop's included. The logic's flow and the phase-noise estimate
-are not built yet, the quadrature row and the integral pump's offset at the
-DAC's low end are missed, and the output buffer with a differential first
-decision is not built. They are listed in signoff/pending.
+holds it, the loop's included. The logic goes through the kit's stock
+OpenROAD flow (flow/), and the random jitter row rests on a Kurokawa estimate
+of the oscillator's phase noise carried through the loop model. The
+quadrature row is missed after five recorded attempts, and the output buffer
+with a differential first decision is not built. They are listed in
+signoff/pending. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -55,65 +57,68 @@ voltage at or under 1.95 V, so the usable range of vctl_i is 0.45 to 1.25 V.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` in a fresh clone with an
-empty HOME (8 cores), on commit 48e70cc. The commits after it change the
-logic bench's lock-rule case, which failed that run (section 5), and
-documents only. A second fresh-clone run on commit 5ea42c4, with that case
-mended, gave the same figures in every row but the logic bench's. Rows marked model come from the z-domain loop model fitted
-to block benches at the same corner. Rows marked ext come from the extracted
-layout of cml_div2 (Magic, capacitance only): since that layout key is in
-signoff/dilcpll.toml, every bench that holds the divider simulates its
-extraction (vco, pump, model, loop, cml, div, quad) and the rest of each
-deck is schematic. signoff's table labels those rows "on the schematic",
-although the netlist it wrote for cml_div2 is the extraction. All other rows
-come from the schematic, with junction areas and estimated wire loads.
+empty HOME (8 cores), on commit c8b7e2c. Rows marked model come from the
+z-domain loop model fitted to block benches at the same corner. Rows marked
+ext come from the extracted layout of cml_div2 (Magic, capacitance only):
+since that layout key is in signoff/dilcpll.toml, every bench that holds the
+divider simulates its extraction (vco, pump, model, loop, cml, div, quad)
+and the rest of each deck is schematic. signoff's table labels those rows
+"on the schematic", although the netlist it wrote for cml_div2 is the
+extraction. Rows marked settling come from the loop bench's settling run,
+whose oscillator and dividers are behavioural. All other rows come from the
+schematic, with junction areas and estimated wire loads. doc/datasheet.rst
+gives every row of the run.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lowest frequency, all bands (GHz), ext | ≤ 4.68 | 4.415 | 4.258 | 4.564 | vco |
-| Highest frequency, all bands (GHz), ext | ≥ 4.92 | 5.235 | 5.092 | 5.331 | vco |
-| Least adjacent band overlap (%), ext | ≥ 30 | 70.3 | 68.1 | 70.5 | vco |
-| Varactor gate-to-well voltage, worst (V), ext | ≤ 1.95 | 1.875 | 1.769 | 1.928 | vco |
-| Bandwidth after trim, worst of D and D ± 1 (MHz), model, ext | 3 to 6 | 3.71 | 4.94 | 3.65 | model |
-| Peaking, worst of D and D ± 1 (dB), model, ext | ≤ 1.5 | 0.90 | 0.63 | 1.16 | model |
-| Supply-induced jitter, 20 mV pp 1 to 50 MHz (ps pp), model, ext | ≤ 5 | 4.23 | 3.37 | 1.42 | model |
+| Highest frequency, all bands (GHz), ext | ≥ 4.92 | 5.236 | 5.092 | 5.332 | vco |
+| Least adjacent band overlap (%), ext | ≥ 30 | 70.2 | 68.1 | 70.4 | vco |
+| Varactor gate-to-well voltage, worst (V), ext | ≤ 1.95 | 1.875 | 1.769 | 1.927 | vco |
+| Random jitter estimate, 10 kHz to 100 MHz (ps rms), model, ext | ≤ 1.5 | 1.04 | 0.88 | 1.39 | model |
+| Bandwidth after trim, worst of D and D ± 1 (MHz), model, ext | 3 to 6 | 3.66 | 3.89 | 3.68 | model |
+| Peaking, worst of D and D ± 1 (dB), model, ext | ≤ 1.5 | 0.92 | 0.67 | 1.16 | model |
+| Supply-induced jitter, 20 mV pp 1 to 50 MHz (ps pp), model, ext | ≤ 5 | 4.24 | 3.45 | 1.42 | model |
 | Lock from reset, RTL against the model (µs) | ≤ 12 | 9.77 | 9.77 | 9.77 | model |
-| Reference spur (dBc), ext | ≤ -42 | -62.9 | -60.9 | -71.9 | pump |
-| Random jitter (ps rms), model | ≤ 1.5 | not built | | | model |
+| Reference spur (dBc), ext | ≤ -42 | -60.7 | -59.9 | -64.0 | pump |
 | Quadrature error, worst of 30 seeds, every seed measured (deg), ext | ±3 | 5.41 | -6.91 | -5.15 | quad |
 | Closed loop lock_ok, both runs and the PFD-off twin, ext | 1 | 1 | 1 | 1 | loop |
-| Ten transistor cycles: model against the closed run less its twin (%), ext | ≤ 20 | 5.6 | 6.7 | 7.5 | loop |
-| Ten cycles: error moved, closed run less twin (ps), ext | | 69.3 | 46.4 | 76.2 | loop |
-| Model ω_p over fitted ω_p, both fitted to the step, ext | 0.8 to 1.2 | 0.93 | 1.07 | 0.96 | loop |
-| Fitted ω_n over the model's, ext | 0.7 to 1.3 | 1.07 | 0.99 | 1.03 | loop |
-| Settling run against the model, phase-step gap (%) | ≤ 20 | 3.2 | 8.0 | 2.4 | loop |
-| Settling run: offset, spread of the last 50 PFD errors (ps) | ±50, < 10 | -0.8, 2.9 | 15.2, 2.0 | -12.7, 4.4 | loop |
+| Ten transistor cycles: model against the closed run less its twin (%), ext | ≤ 20 | 3.8 | 5.3 | 2.0 | loop |
+| Ten cycles: error moved, closed run less twin (ps), ext | | 65.0 | 52.3 | 64.5 | loop |
+| Model ω_p over fitted ω_p, both fitted to the step, settling | 0.8 to 1.2 | 1.03 | 1.11 | 0.91 | loop |
+| Fitted ω_n over the model's, settling | 0.7 to 1.3 | 1.01 | 0.98 | 1.11 | loop |
+| Settling run against the model, phase-step gap (%), settling | ≤ 20 | 11.4 | 15.1 | 6.0 | loop |
+| Settling run: offset, spread of the last 50 PFD errors (ps), settling | ±50, < 10 | 7.9, 3.9 | 12.7, 3.1 | 2.0, 1.7 | loop |
 | Power, ten transistor cycles (mW), ext | ≤ 40 at tt | 27.1 | 22.2 | 33.0 | loop |
 | Loop bench band, D, trim | | 3, 11, 14 | 1, 12, 13 | 5, 10, 15 | loop |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 (3, 0 in the first run, see section 5) | | | logic |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
+| Route violations, worst setup and hold slack over slow and fast with 5 % derate (ns) | 0, ≥ 0, ≥ 0 | 0, 0.428, 0.151 | | | flow |
 | vdd to vdd_clk rejection, worst of 1 to 50 MHz (dB) | ≥ 26 | 28.3 | 26.2 | 30.2 | bias |
 | Tap buffer output impedance at 30 MHz (Ω) | ≤ 250 | 87.5 | 210.2 | 36.1 | cp |
-| Integral pump offset behind the real PFD, worst of codes 8, 13, 14, 15, 17, 31 (ps) | ±15 | -31.5 | -31.7 | -49.8 | cp_offset |
-| vi_high and vi_low trip against vwin_hi and vwin_lo (mV) | ±10 | -2.3, 1.1 | -2.1, 1.0 | -3.2, 1.5 | cp_window |
-| vctl_i preset settling to 1 % (ns), hold droop (mV/µs) | ≤ 1200, ±1 | 761, -0.003 | 1018, 0.001 | 563, -0.004 | cp_window |
+| Integral pump offset behind the real PFD, worst of codes 8, 13, 14, 15, 17, 31 (ps) | ±15 | 5.9 | 10.4 | -5.4 | cp_offset |
+| vi_high and vi_low trip against vwin_hi and vwin_lo (mV) | ±10 | -2.3, 1.2 | -2.1, 1.0 | -3.2, 1.5 | cp_window |
+| vctl_i preset settling to 1 % (ns), hold droop (mV/µs) | ≤ 1200, ±1 | 761, -0.003 | 1019, 0.002 | 564, -0.004 | cp_window |
 | Feedback buffer duty at tspc_div12 (%), ext | 45 to 55 | 49.3 | 49.1 | 50.3 | div |
 | Output-path delay pushing (ps/V of vdd), ext | | -40.2 | -53.5 | -29.4 | cml |
 | Divider: highest clock still halved (GHz), ext | ≥ 5.4 | 11.6 | 9.6 | 11.6 | divider |
 
-Every row of the specification that is built is met except the quadrature
-row and the project's integral pump offset row, which are listed with their
-figures and attempts in signoff/pending. The divider's own crossing
-spreads 0.5 to 0.8° sigma over the seeds, so nearly all of the quadrature
-spread lies in the present AC-coupled inverter-chain buffers. The loop and
-pump benches take the trim code from the logic's rule (TRIM_PRODUCT 155 over
-the D that the model counts in the band where D is counted) and print it.
-The model bench runs the RTL in Icarus, whose own D and trim (12 and 13 at
-tt and ss, 10 and 15 at ff) give the bandwidth and peaking rows. The
-supply-induced jitter is the coherent sum of the VCO pushing high-passed by
-the loop, the output-path pushing and the feedback path less ref_buf. Its
-stretch row of 3 ps is missed at tt (4.23 ps).
+Every row of the specification is met except the quadrature row, which is
+listed with its figures and attempts in signoff/pending. The stretch rows of
+random jitter (1.2 ps) and supply-induced jitter (3 ps) are missed at ff and
+at tt and ss. The divider's own crossing spreads 0.6 to 0.8° sigma over the
+seeds, so nearly all of the quadrature spread lies in the present
+AC-coupled inverter-chain buffers. The loop and pump benches take the trim
+code from the logic's rule (TRIM_PRODUCT 155 over the D that the model
+counts in the band where D is counted) and print it. The model bench runs
+the RTL in Icarus, whose own D and trim (12 and 13 at tt and ss, 10 and 15
+at ff) give the bandwidth and peaking rows. The supply-induced jitter is the
+coherent sum of the VCO pushing high-passed by the loop, the output-path
+pushing and the feedback path less ref_buf.
 
-The lock transient below is the tt run of `make loop` on commit 96f4889
-(schematic with the extracted divider).
+The lock transient below is the loop bench's tt run in `.ci/run` on commit
+c8b7e2c, drawn by `benches/pll.py --plot` (the settling run with a
+behavioural oscillator and dividers, the ten cycles on transistors with the
+extracted divider).
 
 ![Lock transient, schematic with the extracted divider](doc/lock_transient.png)
 
@@ -127,7 +132,7 @@ AABBBBAA and the hold pairs ABBAABBA, with grounded dummies at every array
 end. The two tails and the mirror diode share one common-centroid array, and
 both clock phases reach the four clock switches over mirror-equal wires. The
 figures below come from `signoff run signoff/cml_div2.toml` in the CI run
-of commit 48e70cc. Each latch runs 2.0 mA from 20 tail fingers into 303 Ω
+of commit c8b7e2c. Each latch runs 2.0 mA from 20 tail fingers into 303 Ω
 loads, with a hold pair 1.5 times the track pair's width, which keeps the
 latch regenerating at 1.71 V, 125 °C with low resistors.
 
@@ -153,8 +158,9 @@ make test
 
 Both install what they need (Debian's make and rsync, and numpy, matplotlib,
 pytest and cocotb 2.1 from PyPI) on their first run. The machine must already
-hold ngspice 45, Icarus Verilog 13, Yosys, Magic, Netgen, KLayout, the SKY130
-kit under $PDK_ROOT and `signoff`, the project's sign-off tool. Both commands
+hold ngspice 45, Icarus Verilog 13, Yosys, Magic, Netgen, KLayout, OpenROAD
+with its flow scripts in $FLOW_HOME, the SKY130 kit under $PDK_ROOT and
+`signoff`, the project's sign-off tool. Both commands
 first draw the divider into build/layout/ (`make layout`). `make test` runs the pytest suite and
 then `signoff run` on every configuration in signoff/. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
@@ -163,8 +169,12 @@ pending list, signoff/pending, which `make test` prints first.
 While designing, one bench is run at one corner, for example
 `signoff sim signoff/dilcpll.toml vco --corner tt`. `make blocks` runs every
 block bench at `CORNER` (default tt), `make logic` the logic bench with a
-latch check of the synthesised logic, and `make crossings` the block benches at
-the corner crossings (doc/crossings.rst, outside CI).
+latch check of the synthesised logic, `make flow` the logic through the
+stock OpenROAD flow with its layout picture (the flow's own `make lvs` fails
+on sky130hd as installed and is not run), and `make crossings` the block
+benches at the corner crossings (doc/crossings.rst, outside CI). After a
+sign-off run, `make datasheet` and `make tuning-plot` rewrite the
+datasheet's results and the tuning curves from build/signoff.
 
 ## 5 Verification
 
@@ -232,13 +242,6 @@ a tail contact left out of the divider's layout script (must fail LVS) and
 the proportional pump's up and dn swapped at its instance in pll_core, a
 wiring slip that both loop runs hold (must fail lock_typical).
 
-The logic bench failed 3 checks in the CI run of commit 48e70cc: its
-lock_rule_terms case expected the undisturbed loop at exactly 128 counts in
-the windows it disturbs, and with TRIM_PRODUCT 155 the model reads 129 in
-the third. The case now sets its disturbances against an undisturbed run,
-and `signoff sim signoff/dilcpll.toml logic --corner tt` on commit ddebcae
-gives 0 failures and 0 unknown outputs.
-
 The quad bench clocks the divider from a source with the tank's
 swing at the corner and half of the tank's parallel loss (199 Ω a side),
 with vdd_clk from vreg_clk, the four cml2cmos loaded as in the core and
@@ -276,42 +279,52 @@ Random jitter is a model estimate, because ngspice has no periodic noise analysi
 
 The bench prints each share beside rj_ps (rj_vco_ps, rj_ref_ps, rj_pump_ps, rj_rp_ps, rj_tap_ps, rj_vmid_ps, rj_div_ps), the phase-noise estimate and Leeson's figure at 1 MHz (pn_1mhz_dbc_hz, leeson_1mhz_dbc_hz) and the CPU of the estimate (noise_cpu_s). doc/phase_noise.png shows the output phase noise by source at tt. It is written by `python3 model/noise.py --plot RUN/spec/model/tt/noise_profile.json --out doc/phase_noise.png --command COMMAND --commit COMMIT` from a model bench run.
 
-The estimate at each corner is given in the following table (model, on schematic blocks with the extracted cml_div2). The tt column was made by `signoff sim signoff/dilcpll.toml model --corner tt` at commit 67f5dff, and the ss and ff columns by `--corner ss` and `--corner ff` at commits 67f5dff and b3e990f, which differ only in the caption of the plot.
+The estimate at each corner is given in the following table (model, on
+schematic blocks with the extracted cml_div2, model bench of `.ci/run` on
+commit c8b7e2c).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, trim | 3, 13 | 1, 13 | 5, 15 |
-| rj_ps | 1.034 | 0.848 | 1.393 |
-| rj_vco_ps | 0.915 | 0.580 | 1.348 |
-| rj_ref_ps | 0.092 | 0.093 | 0.092 |
-| rj_pump_ps | 0.260 | 0.276 | 0.230 |
-| rj_rp_ps | 0.048 | 0.063 | 0.034 |
-| rj_tap_ps | 0.373 | 0.527 | 0.234 |
-| rj_vmid_ps | 0.089 | 0.097 | 0.075 |
+| rj_ps | 1.040 | 0.876 | 1.388 |
+| rj_vco_ps | 0.921 | 0.595 | 1.343 |
+| rj_ref_ps | 0.091 | 0.091 | 0.093 |
+| rj_pump_ps | 0.260 | 0.287 | 0.225 |
+| rj_rp_ps | 0.048 | 0.065 | 0.033 |
+| rj_tap_ps | 0.377 | 0.550 | 0.233 |
+| rj_vmid_ps | 0.090 | 0.103 | 0.074 |
 | rj_div_ps | 0.074 | 0.076 | 0.055 |
 | pn_1mhz_dbc_hz | -91.9 | -95.8 | -88.3 |
 | leeson_1mhz_dbc_hz | -122.8 | -122.1 | -122.7 |
 
-The VCO share rests on the phase-noise estimate, which lies 26 to 34 dB above Leeson's figure at 1 MHz, so rj_vco_ps will fall if that gap closes. Of the loop's own sources the tap buffer is the largest. At tt and 1 MHz about three quarters of its noise comes from the nfet mirror of its folded-cascode amplifier (xtama, xtamb), mostly flicker, and less from its native input pair.
+The VCO share rests on the phase-noise estimate, which lies 26 to 34 dB above
+Leeson's figure at 1 MHz, so rj_vco_ps will fall if that gap closes. Of the
+loop's own sources the tap buffer is the largest. At tt and 1 MHz about
+three quarters of its noise comes from the nfet mirror of its folded-cascode
+amplifier (xtama, xtamb), mostly flicker, and less from its native input
+pair.
 
 ![Output phase noise by source at tt, model estimate](doc/phase_noise.png)
 
-CI time: the whole `.ci/run` of commit 48e70cc took 36 minutes of wall
-time on 8 cores and 202 CPU minutes (200.3 user and 1.9 system, from
-`time bash .ci/run`), fault reruns included. That is over the project's own
-budget for CI, which keeps the CPU time of all CI's benches under 180
+CI time: the whole `.ci/run` of commit c8b7e2c took 30.6 minutes of wall
+time on 8 cores and 176.2 CPU minutes (174.6 user and 1.7 system, from
+`time bash .ci/run` in a fresh clone with an empty HOME, with nothing else
+running on the machine), fault reruns included. That is under the project's
+own budget for CI, which keeps the CPU time of all CI's benches under 180
 minutes so that CI finishes within its 120 minutes of wall time on a 2-core
-machine, and it is listed in signoff/pending. The machine was also running
-`make crossings` on one core during that run, so the figure may be high by
-the slowdown that sharing causes. The loop bench took 23, 22 and 26 CPU
-minutes at tt, ss and ff (its ten cycles and their PFD-off twin each
-simulate the whole core through a 150 ns pre-roll) and the swapped-pump
-fault reruns it at tt for 26 more. The model bench took 4 to 5.5 CPU
-minutes a corner and the 90 quad seeds about 12 CPU seconds each. A second
-fresh-clone run, on commit 5ea42c4 with the logic bench's case mended, ended
-with exit 0 and SIGNOFF OPEN (faults 4 of 4 caught) after 39 minutes of wall
-time and 227 CPU minutes, sharing the machine with the end of the first run
-and with `make crossings`.
+machine, where the run would take about 90 minutes. The margin is small, so
+a bench that grows must pay for itself. The largest shares, in CPU seconds
+of that run, are listed in the following table.
+
+| Bench | tt | ss | ff | Fault rerun |
+|---|---|---|---|---|
+| loop (characterisation, settling run, ten cycles and twin) | 1001 | 997 | 1021 | 294 at tt (swapped_prop_pump, stops after the settling run) |
+| model (with the phase-noise estimate, 209, 330 and 251 s) | 472 | 566 | 598 | 400, 368 and 483 at tt, ss and ff (halved_pump_unit) |
+| vco (ngspice) | 271 | 255 | 307 | 226, 215 and 249 at tt, ss and ff (bank_bit2_slip) |
+| flow (one run, no corners) | 571 | | | |
+
+The 90 quad samples take about 13 CPU seconds each, and cp_offset about 90
+to 125 CPU seconds a corner since each of its 18 cases runs alone.
 
 ## 6 Repository
 
