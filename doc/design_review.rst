@@ -990,3 +990,82 @@ Each rule that the logic bench claims was disabled once on a copy of the RTL at 
      - binary counts cross in place of Gray
      - 1, 0
      - count_crossing
+
+6.3 Second round of the differential output buffer
+--------------------------------------------------
+
+A second round of trials addressed findings B1 to B5 of section 6.1 on the
+schematic with the extracted divider (design failures section 18). B2 and B4
+were adopted (255 fF of coupling, a replica on res_high_po), B3 was replaced
+by a replica loop that holds the pair's balanced level on the inverter trip
+(within 7 mV at tt, ss 125 °C, ff and ff at 125 °C, 44 mV at slow-cold), and
+B5 was checked on the loaded rail (rail rejection 28.3, 26.1 and 30.1 dB at
+6.3 mA). B1 was not met: the best pair, a pfet pair on vdd, reached an edge
+gain of 1.4. Over 30 seeds that buffer gave 8.09, 9.81 and 6.25° worst at tt,
+ss and ff against 5.41, 6.91 and 5.15° for the present buffer, so it was not
+kept and the findings stay open in signoff/pending (cml2cmos_differential).
+
+7 Covers in the CI run of commit c8b7e2c
+========================================
+
+Several covers above were written before their figure existed. The present
+cover of each is given in the following table, from ``signoff run
+signoff/dilcpll.toml`` in ``.ci/run`` on commit c8b7e2c (figures at tt, ss
+and ff; model rows from the model fitted to benches that hold the extracted
+divider). A finding not listed here has the cover given above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - No.
+     - Present cover
+   * - 1, 6, 7
+     - model.bw_mhz 3.66, 3.89 and 3.68 MHz and model.peaking_db 0.92, 0.67
+       and 1.16 dB, worst of D and D ± 1 after trim.
+   * - 3, 4, Q9
+     - model.sij_pp_ps 4.24, 3.45 and 1.42 ps, and bias.rr_worst_db 28.3,
+       26.2 and 30.2 dB. The duty and phase loops of section 5 are not
+       built, so Q9 has no cover of its own.
+   * - 5, R1, R3
+     - logic.failures 0 and logic.reset_unknowns 0, with the logic bench's
+       cases no_band_reaches (calibration failure), straddle_phases,
+       temperature_ramp (drift and lol timing) and lol_recovery (RTL in
+       Icarus against the model).
+   * - 10
+     - pump.spur_dbc -60.7, -59.9 and -64.0 dBc.
+   * - 12, 15, 26, 39
+     - quad.quad_err_deg over 30 measured seeds: 5.41, -6.91 and -5.15°
+       worst, missed and listed in signoff/pending with five attempts.
+   * - 14
+     - The budget lines left over are listed in signoff/pending
+       (budget_lines).
+   * - 17
+     - The settling run's settled offset is 7.9, 12.7 and 2.0 ps. Its fb
+       edge is the stand-in's (loop_offset in signoff/pending).
+   * - 22
+     - rj_vmid_ps 0.090, 0.103 and 0.074 ps of the model's random jitter
+       estimate, whose total (model.rj_ps) is 1.04, 0.88 and 1.39 ps.
+   * - 29
+     - loop.agree_pct 3.8, 5.3 and 2.0 % on the ten transistor cycles,
+       loop.wp_ratio 1.03, 1.11 and 0.91 and loop.wn_ratio 1.01, 0.98 and
+       1.11, at the logic's trim codes 14, 13 and 15, with
+       settle_agree_pct 11.4, 15.1 and 6.0 % as its own row.
+   * - 31
+     - The flow bench: 0 route violations, worst setup slack 0.428 ns and
+       worst hold slack 0.151 ns over the slow and fast corners with a 5 %
+       derate, with fb_div2 as a second clock and the Gray crossing bounded
+       by one clk period.
+   * - 35, 36
+     - div and cml rows met at tt, ss and ff with the present buffer
+       (fb_clock_duty 49.3, 49.1 and 50.3 %). The slow-cold crossing still
+       does not switch (corner_crossings in signoff/pending).
+   * - L1, L3
+     - Listed in signoff/pending (pump_limits_mismatch,
+       pump_limits_startup).
+   * - Q2 to Q8, Q10, Q11
+     - The correction loops of section 5 are not built, superseded by
+       finding 26.
+   * - The integral pump offset
+     - cp_offset.int_offset_ps 5.9, 10.4 and -5.4 ps (project row
+       int_pump_offset, met) after the mend of design failures section 12.
