@@ -119,6 +119,23 @@ HEAD = """\
 # VCO tuning tables and sensitivities
 # ---------------------------------------------------------------------------
 
+# wire and next-stage loads of every oscillator deck
+VCO_LOADS = """\
+cw_tank_p  tank_p    0  8f
+cw_tank_n  tank_n    0  8f
+cw_vgate   vgate     0  8f
+cw_pbias   pbias_vco 0  10f
+cw_nbias   nbias_cml 0  10f
+cw_vctl_i  vctl_i    0  8f
+cw_vctl_p  vctl_p    0  5f
+cl_i_p     i_p       0  40f
+cl_i_n     i_n       0  40f
+cl_q_p     q_p       0  40f
+cl_q_n     q_n       0  40f
+cl_ibias   ibias_cp  0  15f
+cl_vclk    vclk_ref  0  10f
+"""
+
 VCO_DECK = """
 .options method=trap
 
@@ -155,20 +172,7 @@ rvp      vp_src    vctl_p     5k
 cvp      vctl_p    0          1p
 
 * wire and next-stage loads
-cw_tank_p  tank_p    0  8f
-cw_tank_n  tank_n    0  8f
-cw_vgate   vgate     0  8f
-cw_pbias   pbias_vco 0  10f
-cw_nbias   nbias_cml 0  10f
-cw_vctl_i  vctl_i    0  8f
-cw_vctl_p  vctl_p    0  5f
-cl_i_p     i_p       0  40f
-cl_i_n     i_n       0  40f
-cl_q_p     q_p       0  40f
-cl_q_n     q_n       0  40f
-cl_ibias   ibias_cp  0  15f
-cl_vclk    vclk_ref  0  10f
-
+""" + VCO_LOADS + """
 .ic v(tank_p)=0.62 v(tank_n)=0.58
 
 .control

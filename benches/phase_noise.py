@@ -18,6 +18,7 @@ if BENCHES not in sys.path:
     sys.path.insert(0, BENCHES)
 
 import noise_measure as nm  # noqa: E402
+from characterise import VCO_LOADS  # noqa: E402
 from measure import MeasureError, diff_frequency, ngspice_failed, read_wrdata  # noqa: E402
 from simulate import SPICEINIT  # noqa: E402
 
@@ -151,20 +152,7 @@ rvp      vp_src    vctl_p     5k
 cvp      vctl_p    0          1p
 
 * wire and next-stage loads
-cw_tank_p  tank_p    0  8f
-cw_tank_n  tank_n    0  8f
-cw_vgate   vgate     0  8f
-cw_pbias   pbias_vco 0  10f
-cw_nbias   nbias_cml 0  10f
-cw_vctl_i  vctl_i    0  8f
-cw_vctl_p  vctl_p    0  5f
-cl_i_p     i_p       0  40f
-cl_i_n     i_n       0  40f
-cl_q_p     q_p       0  40f
-cl_q_n     q_n       0  40f
-cl_ibias   ibias_cp  0  15f
-cl_vclk    vclk_ref  0  10f
-"""
+""" + VCO_LOADS + """"""
 
 
 class Run:

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from characterise import VCO_LOADS  # noqa: E402
 from measure import (MeasureError, average_power, band_overlap_pct,  # noqa: E402
                      chord_over_local, diff_frequency, read_wrdata)
 from simulate import run_ngspice  # noqa: E402
@@ -86,20 +87,7 @@ rvp      vp_src    vctl_p     5k
 cvp      vctl_p    0          1p
 
 * estimated wire and next-stage loads
-cw_tank_p  tank_p    0  8f
-cw_tank_n  tank_n    0  8f
-cw_vgate   vgate     0  8f
-cw_pbias   pbias_vco 0  10f
-cw_nbias   nbias_cml 0  10f
-cw_vctl_i  vctl_i    0  8f
-cw_vctl_p  vctl_p    0  5f
-cl_i_p     i_p       0  40f
-cl_i_n     i_n       0  40f
-cl_q_p     q_p       0  40f
-cl_q_n     q_n       0  40f
-cl_ibias   ibias_cp  0  15f
-cl_vclk    vclk_ref  0  10f
-
+""" + VCO_LOADS + """
 * small imbalance to start the tank
 .ic v(tank_p)=0.62 v(tank_n)=0.58
 
