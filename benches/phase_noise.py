@@ -7,7 +7,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,8 +18,8 @@ if BENCHES not in sys.path:
 
 import noise_measure as nm  # noqa: E402
 from characterise import VCO_LOADS  # noqa: E402
-from measure import MeasureError, diff_frequency, ngspice_failed, read_wrdata  # noqa: E402
-from simulate import SPICEINIT  # noqa: E402
+from measure import MeasureError, diff_frequency, read_wrdata  # noqa: E402
+from simulate import run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -186,25 +185,11 @@ class Run:
         return os.path.join(self.workdir, name)
 
     def simulate(self, name, text):
-        """Run one batch deck. CPU is read from the child's own rusage, so
-        decks running side by side are not counted twice."""
+        """Run one batch deck and keep its CPU seconds."""
         deck = self.path(f"{name}.sp")
-        log = self.path(f"{name}.log")
         with open(deck, "w") as handle:
             handle.write(text)
-        with open(self.path(".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
-        with open(log, "w") as handle:
-            child = subprocess.Popen(["ngspice", "-b", deck], stdout=handle,
-                                     stderr=subprocess.STDOUT, cwd=self.workdir,
-                                     env=dict(os.environ, HOME=self.workdir))
-            _, status, usage = os.wait4(child.pid, 0)
-            child.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
-        with open(log, errors="replace") as handle:
-            failed = ngspice_failed(handle.read())
-        if child.returncode != 0 or failed:
-            raise MeasureError(f"ngspice failed on {deck}, see {log}")
+        _, self.cpu[name] = run_ngspice(deck, self.path(f"{name}.log"), self.workdir)
         return self.cpu[name]
 
 

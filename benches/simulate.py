@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import os
-import resource
 import subprocess
 
 from measure import MeasureError, ngspice_failed
@@ -19,18 +18,20 @@ set ngbehavior=hsa
 
 
 def run_ngspice(deck, log, workdir):
-    """Run one batch deck in workdir; return its log text and CPU seconds."""
+    """Run one batch deck in workdir; return its log text and CPU seconds.
+    The CPU time is the child's own, so decks that run side by side on
+    other threads are not counted twice."""
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], stdout=handle,
-                                stderr=subprocess.STDOUT, cwd=workdir,
-                                env=dict(os.environ, HOME=workdir)).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        child = subprocess.Popen(["ngspice", "-b", deck], stdout=handle,
+                                 stderr=subprocess.STDOUT, cwd=workdir,
+                                 env=dict(os.environ, HOME=workdir))
+        _, wait_status, usage = os.wait4(child.pid, 0)
+    status = os.waitstatus_to_exitcode(wait_status)
+    cpu = usage.ru_utime + usage.ru_stime
 
     with open(log, errors="replace") as handle:
         text = handle.read()
