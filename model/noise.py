@@ -168,6 +168,8 @@ def integrate(frequencies, density, start=BAND_LOW, stop=BAND_HIGH):
         raise NoiseError("frequencies must rise")
     if not np.all(np.isfinite(density)) or np.any(density < 0.0):
         raise NoiseError("a density is negative or not finite")
+    if not 0.0 < start < stop:
+        raise NoiseError(f"band {start!r} to {stop!r} Hz")
     if start < frequencies[0] * (1 - 1e-9) or stop > frequencies[-1] * (1 + 1e-9):
         raise NoiseError("the band lies outside the densities")
     grid = np.geomspace(start, stop, 4000)

@@ -16,6 +16,7 @@ for path in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(path))
 
 import noise_measure as nm  # noqa: E402
+from model import noise  # noqa: E402
 import phase_noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -191,37 +192,42 @@ def test_power_sum():
 # Jitter
 # ---------------------------------------------------------------------------
 
+def jitter(offsets, levels, carrier, start, stop):
+    """rms jitter of an L(f) profile through the loop model's own integrator."""
+    return noise.integrate(offsets, noise.phase_to_time(levels, carrier), start, stop)
+
+
 def test_jitter_of_one_over_f_squared():
     # L = 1e-10 (1 MHz / f)^2: int = 1e2 (1/1e4 - 1/1e8), sigma = 4.6889 ps
     offsets = np.logspace(3, 9, 61)
     levels = -100.0 - 20.0 * np.log10(offsets / 1e6)
-    sigma = nm.integrate_jitter(offsets, levels, 4.8e9, 1e4, 1e8)
+    sigma = jitter(offsets, levels, 4.8e9, 1e4, 1e8)
     assert sigma == pytest.approx(4.688913e-12, rel=1e-4)
 
 
 def test_jitter_of_flat_floor():
     offsets = np.logspace(3, 9, 61)
-    sigma = nm.integrate_jitter(offsets, np.full(61, -150.0), 4.8e9, 1e6, 1e8)
+    sigma = jitter(offsets, np.full(61, -150.0), 4.8e9, 1e6, 1e8)
     assert sigma == pytest.approx(math.sqrt(2e-15 * 99e6) / (2 * math.pi * 4.8e9), rel=1e-6)
 
 
 def test_jitter_rejects_bad_profile():
     offsets = np.logspace(3, 9, 61)
     levels = np.full(61, -120.0)
-    with pytest.raises(MeasureError):
-        nm.integrate_jitter(offsets, levels[:-1], 4.8e9, 1e4, 1e8)
-    with pytest.raises(MeasureError):
-        nm.integrate_jitter(offsets[::-1], levels, 4.8e9, 1e4, 1e8)
+    with pytest.raises(noise.NoiseError):
+        jitter(offsets, levels[:-1], 4.8e9, 1e4, 1e8)
+    with pytest.raises(noise.NoiseError):
+        jitter(offsets[::-1], levels, 4.8e9, 1e4, 1e8)
     bad = levels.copy()
     bad[3] = np.nan
-    with pytest.raises(MeasureError):
-        nm.integrate_jitter(offsets, bad, 4.8e9, 1e4, 1e8)
-    with pytest.raises(MeasureError):
-        nm.integrate_jitter(offsets, levels, 4.8e9, 1e2, 1e8)
-    with pytest.raises(MeasureError):
-        nm.integrate_jitter(offsets, levels, 4.8e9, 1e8, 1e4)
-    with pytest.raises(MeasureError):
-        nm.integrate_jitter(offsets, levels, -4.8e9, 1e4, 1e8)
+    with pytest.raises(noise.NoiseError):
+        jitter(offsets, bad, 4.8e9, 1e4, 1e8)
+    with pytest.raises(noise.NoiseError):
+        jitter(offsets, levels, 4.8e9, 1e2, 1e8)
+    with pytest.raises(noise.NoiseError):
+        jitter(offsets, levels, 4.8e9, 1e8, 1e4)
+    with pytest.raises(noise.NoiseError):
+        jitter(offsets, levels, -4.8e9, 1e4, 1e8)
 
 
 # ---------------------------------------------------------------------------
