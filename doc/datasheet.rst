@@ -305,7 +305,7 @@ estimated wire to each. The loop bench drives ref_in from a rail-to-rail
 source through 50 Ω with edges near 50 ps, drives every code through 1 kΩ,
 and loads ref_div2, fb_div2, vi_low and vi_high with 20 fF. The clock
 outputs swing between vss and vdd_clk, which the bias bench of ``.ci/run``
-on commit c8b7e2c puts at 1.364, 1.315 and 1.397 V at tt, ss and ff with a
+on commit 2cde8da puts at 1.364, 1.315 and 1.397 V at tt, ss and ff with a
 6 mA load.
 
 The figures of section 5 are simulated at the corners listed in the
@@ -380,7 +380,7 @@ following table.
 
 .. include:: datasheet_results.rst
 
-``.ci/run`` on commit c8b7e2c also applied the five planted faults, and each
+``.ci/run`` on commit 2cde8da also applied the five planted faults, and each
 was caught by the row or check that it targets. They are a halved unit
 current of the proportional pump DAC (bandwidth), bank bit 2 driven from
 band1 (band overlap), an inverted band-search comparison (logic bench), the
@@ -403,7 +403,7 @@ The tuning curves of the eight bands at each corner are shown below. Each
 band is measured at vctl_i of 0.45, 0.8, 0.9, 1.0 and 1.25 V with vctl_p at
 0.9 V, and the fourth panel sweeps vctl_p from 0.4 to 1.4 V in the band
 nearest 4.8 GHz with vctl_i at 0.9 V. The grey band marks 4.68 to 4.92 GHz.
-The points come from the vco bench of ``.ci/run`` on commit c8b7e2c (schematic,
+The points come from the vco bench of ``.ci/run`` on commit 2cde8da (schematic,
 with the extracted cml_div2 as the tank's load) and are drawn by
 benches/plot_tuning.py (make tuning-plot), which measures each point's
 waveform and checks it against the frequencies the bench printed.
@@ -411,7 +411,7 @@ waveform and checks it against the frequencies the bench printed.
 .. figure:: tuning_curves.png
    :alt: VCO frequency against vctl_i for bands 0 to 7 at tt, ss and ff, and against vctl_p
 
-   VCO tuning, vco bench of ``.ci/run`` on commit c8b7e2c, schematic with the
+   VCO tuning, vco bench of ``.ci/run`` on commit 2cde8da, schematic with the
    extracted cml_div2
 
 The tuning gains that the same bench printed are listed in the following
@@ -447,7 +447,7 @@ slope at vctl_p = 0.9 V in the band of the vctl_p sweep.
 ================
 
 The lock transient at tt is shown below, from the loop bench of ``.ci/run``
-on commit c8b7e2c, drawn by ``benches/pll.py --plot``. The top panel gives
+on commit 2cde8da, drawn by ``benches/pll.py --plot``. The top panel gives
 the phase error at each reference edge for the settling run (oscillator and
 dividers behavioural), for the ten cycles with every block on transistors
 and the extracted cml_div2, and for their twin with pfd_en held low. The
@@ -456,7 +456,7 @@ lower panels give vctl_i and vctl_p of the settling run.
 .. figure:: lock_transient.png
    :alt: Phase error, vctl_i and vctl_p after pfd_en rises, at tt
 
-   Lock transient at tt, loop bench of ``.ci/run`` on commit c8b7e2c
+   Lock transient at tt, loop bench of ``.ci/run`` on commit 2cde8da
 
 8 Phase noise and random jitter
 ===============================
@@ -474,7 +474,7 @@ vmid and the dividers low-passed. The reference is an assumed 200 MHz
 crystal-derived clock with -125 dBc/Hz at 1 kHz, -135 dBc/Hz at 10 kHz,
 -145 dBc/Hz at 100 kHz and a -150 dBc/Hz floor from 1 MHz.
 
-The random jitter that the model bench of ``.ci/run`` on commit c8b7e2c
+The random jitter that the model bench of ``.ci/run`` on commit 2cde8da
 estimates at each corner, and each source's share, are listed in the
 following table. The jitter is integrated from 10 kHz to 100 MHz at the
 rising edges of wck, and each share is the rms jitter of that source alone.
@@ -543,7 +543,7 @@ the output phase noise by source at tt.
    :alt: Estimated output phase noise by source at tt
 
    Output phase noise by source at tt, model estimate, model bench of
-   ``.ci/run`` on commit c8b7e2c
+   ``.ci/run`` on commit 2cde8da
 
 9 Layout
 ========
@@ -554,7 +554,7 @@ images about the cell's centre line. The track, clock and hold pairs are
 laid out in common-centroid order with grounded dummies at every array end,
 and the two tails and the mirror diode share one common-centroid array. The
 figures of the drawn cell from ``signoff run signoff/cml_div2.toml`` in
-``.ci/run`` on commit c8b7e2c are listed in the following table.
+``.ci/run`` on commit 2cde8da are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -581,7 +581,7 @@ The control logic is synthesised, placed and routed by the kit's stock
 OpenROAD flow on sky130hd (flow/), with clk at 100 MHz, fb_div2 as its own
 clock at 111.5 MHz, the Gray-coded crossing bounded by one clk period, and a
 5 % derate at the kit's slow (1.60 V, 100 °C) and fast (1.95 V, -40 °C)
-views. The flow bench of ``.ci/run`` on commit c8b7e2c gives the figures in
+views. The flow bench of ``.ci/run`` on commit 2cde8da gives the figures in
 the following table, timed by OpenSTA on the routed database with the flow's
 extracted parasitics, one corner at a time. The flow's own ``make lvs`` fails
 on sky130hd as installed, so no LVS of the routed logic is run.
@@ -606,7 +606,7 @@ on sky130hd as installed, so no LVS of the routed logic is run.
 
    pll_ctrl after detailed routing, ``flow/plot_layout.py`` from the GDS of a
    flow run on a copy of commit 4b218d8 with the flow settings of commit
-   c8b7e2c
+   2cde8da
 
 10 Open items
 =============
@@ -663,7 +663,7 @@ pending list. A stretch row gates nothing and is listed for its figure.
      - The feedback path's delay pushes about 58 ps/V of vdd at ss against
        its 50 ps/V budget line, and the output path -40.2, -53.5 and
        -29.4 ps/V at tt, ss and ff against its 45 ps/V line (cml bench of
-       ``.ci/run`` on commit c8b7e2c). The supply-induced jitter row is met
+       ``.ci/run`` on commit 2cde8da). The supply-induced jitter row is met
        as the coherent sum of the paths.
    * - pump_limits_mismatch
      - With every device in mismatch the pumps' stop levels spread 37 and
@@ -692,7 +692,7 @@ pending list. A stretch row gates nothing and is listed for its figure.
      - K_i is -317.6 to -434.4 MHz/V over the bands and corners (section 6)
        against about -300 MHz/V in the plan, and the C-V midpoint of the
        vctl_p pair lies at 1.208 V at ff against 0.9 ± 0.15 V (vco bench of
-       ``.ci/run`` on commit c8b7e2c). The loop is designed from the
+       ``.ci/run`` on commit 2cde8da). The loop is designed from the
        measured gains.
    * - model_tap_impedance
      - The model carries the tap buffer as the resistance read at low
@@ -701,7 +701,7 @@ pending list. A stretch row gates nothing and is listed for its figure.
        without it.
    * - loop_offset
      - The settled offset of the settling run is 7.9, 12.7 and 2.0 ps at tt,
-       ss and ff (loop bench of ``.ci/run`` on commit c8b7e2c), but its fb
+       ss and ff (loop bench of ``.ci/run`` on commit 2cde8da), but its fb
        edge is the stand-in's, and the two-run form does not measure the
        offset on transistors alone.
    * - extracted_divider_label

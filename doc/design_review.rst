@@ -1005,12 +1005,12 @@ gain of 1.4. Over 30 seeds that buffer gave 8.09, 9.81 and 6.25° worst at tt,
 ss and ff against 5.41, 6.91 and 5.15° for the present buffer, so it was not
 kept and the findings stay open in signoff/pending (cml2cmos_differential).
 
-7 Covers in the CI run of commit c8b7e2c
+7 Covers in the CI run of commit 2cde8da
 ========================================
 
 Several covers above were written before their figure existed. The present
 cover of each is given in the following table, from ``signoff run
-signoff/dilcpll.toml`` in ``.ci/run`` on commit c8b7e2c (figures at tt, ss
+signoff/dilcpll.toml`` in ``.ci/run`` on commit 2cde8da (figures at tt, ss
 and ff; model rows from the model fitted to benches that hold the extracted
 divider). A finding not listed here has the cover given above.
 

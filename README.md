@@ -57,7 +57,7 @@ voltage at or under 1.95 V, so the usable range of vctl_i is 0.45 to 1.25 V.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` in a fresh clone with an
-empty HOME (8 cores), on commit c8b7e2c. Rows marked model come from the
+empty HOME (8 cores), on commit 2cde8da. Rows marked model come from the
 z-domain loop model fitted to block benches at the same corner. Rows marked
 ext come from the extracted layout of cml_div2 (Magic, capacitance only):
 since that layout key is in signoff/dilcpll.toml, every bench that holds the
@@ -116,7 +116,7 @@ coherent sum of the VCO pushing high-passed by the loop, the output-path
 pushing and the feedback path less ref_buf.
 
 The lock transient below is the loop bench's tt run in `.ci/run` on commit
-c8b7e2c, drawn by `benches/pll.py --plot` (the settling run with a
+2cde8da, drawn by `benches/pll.py --plot` (the settling run with a
 behavioural oscillator and dividers, the ten cycles on transistors with the
 extracted divider).
 
@@ -132,7 +132,7 @@ AABBBBAA and the hold pairs ABBAABBA, with grounded dummies at every array
 end. The two tails and the mirror diode share one common-centroid array, and
 both clock phases reach the four clock switches over mirror-equal wires. The
 figures below come from `signoff run signoff/cml_div2.toml` in the CI run
-of commit c8b7e2c. Each latch runs 2.0 mA from 20 tail fingers into 303 Ω
+of commit 2cde8da. Each latch runs 2.0 mA from 20 tail fingers into 303 Ω
 loads, with a hold pair 1.5 times the track pair's width, which keeps the
 latch regenerating at 1.71 V, 125 °C with low resistors.
 
@@ -281,7 +281,7 @@ The bench prints each share beside rj_ps (rj_vco_ps, rj_ref_ps, rj_pump_ps, rj_r
 
 The estimate at each corner is given in the following table (model, on
 schematic blocks with the extracted cml_div2, model bench of `.ci/run` on
-commit c8b7e2c).
+commit 2cde8da).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -306,22 +306,22 @@ pair.
 
 ![Output phase noise by source at tt, model estimate](doc/phase_noise.png)
 
-CI time: the whole `.ci/run` of commit c8b7e2c took 30.6 minutes of wall
-time on 8 cores and 176.2 CPU minutes (174.6 user and 1.7 system, from
+CI time: the whole `.ci/run` of commit 2cde8da took 28.5 minutes of wall
+time on 8 cores and 163.4 CPU minutes (161.8 user and 1.6 system, from
 `time bash .ci/run` in a fresh clone with an empty HOME, with nothing else
 running on the machine), fault reruns included. That is under the project's
 own budget for CI, which keeps the CPU time of all CI's benches under 180
 minutes so that CI finishes within its 120 minutes of wall time on a 2-core
-machine, where the run would take about 90 minutes. The margin is small, so
+machine, where the run would take about 85 minutes. The margin is small, so
 a bench that grows must pay for itself. The largest shares, in CPU seconds
 of that run, are listed in the following table.
 
 | Bench | tt | ss | ff | Fault rerun |
 |---|---|---|---|---|
-| loop (characterisation, settling run, ten cycles and twin) | 1001 | 997 | 1021 | 294 at tt (swapped_prop_pump, stops after the settling run) |
-| model (with the phase-noise estimate, 209, 330 and 251 s) | 472 | 566 | 598 | 400, 368 and 483 at tt, ss and ff (halved_pump_unit) |
-| vco (ngspice) | 271 | 255 | 307 | 226, 215 and 249 at tt, ss and ff (bank_bit2_slip) |
-| flow (one run, no corners) | 571 | | | |
+| loop (characterisation, settling run, ten cycles and twin) | 925 | 919 | 966 | 284 at tt (swapped_prop_pump, stops after the settling run) |
+| model (with the phase-noise estimate, 183, 176 and 221 s) | 436 | 400 | 542 | 376, 346 and 478 at tt, ss and ff (halved_pump_unit) |
+| vco (ngspice) | 242 | 229 | 274 | 213, 200 and 243 at tt, ss and ff (bank_bit2_slip) |
+| flow (one run, no corners) | 537 | | | |
 
 The 90 quad samples take about 13 CPU seconds each, and cp_offset about 90
 to 125 CPU seconds a corner since each of its 18 cases runs alone.
