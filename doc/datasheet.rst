@@ -622,7 +622,7 @@ pending list. A stretch row gates nothing and is listed for its figure.
    * - Item
      - State
    * - dilcpll:spec:quadrature
-     - Missed after five recorded attempts. The worst of 30 seeds is 5.41,
+     - Missed after six recorded attempts. The worst of 30 seeds is 5.41,
        -6.91 and -5.15° at tt, ss and ff against ±3° (section 5). The
        divider's own crossing spreads 0.6 to 0.8° sigma, so the spread lies
        in the inverter-chain buffers, which decide single-ended. A wider
@@ -630,7 +630,10 @@ pending list. A stretch row gates nothing and is listed for its figure.
        made it worse, the redrawn divider with a faster edge is kept, and a
        buffer with a differential first decision (a pfet pair with a replica
        loop on the inverter trip) gave 8.09, 9.81 and 6.25° and was not kept
-       (dilcpll design failures, sections 17 and 18).
+       (dilcpll design failures, sections 17 and 18). A third round (section
+       20 there) found a retuned single-ended chain with 3.06, 4.17 and 2.85°
+       worst, not kept because it oscillates with the divider stopped and
+       loads the divider below 10 mV/ps at ss.
    * - jitter_stretch
      - Missed at ff, 1.39 ps against the stretch row's 1.2 ps (model,
        section 8).
@@ -638,12 +641,11 @@ pending list. A stretch row gates nothing and is listed for its figure.
      - Missed at tt and ss, 4.24 and 3.45 ps against the stretch row's 3 ps
        (model, section 5).
    * - cml2cmos_differential
-     - Not built. Two rounds of trials found no buffer with a differential
-       first decision that lowers the quadrature spread at every corner. The
-       best reached an edge gain of 1.4 against 3 and did not switch at
-       slow-cold. A next attempt needs an input load no larger than today's,
-       load resistors of at least four times the area and edges of at least
-       30 mV/ps into the later inverters.
+     - Not built. Three rounds of trials found no buffer with a differential
+       first decision that lowers the quadrature spread at every corner. An
+       lvt pair on vdd reached an edge gain of 3.4 alone but 1.73 with the
+       restoring stage on its drains, and its spread at ss was worse than
+       today's (dilcpll design failures, section 20).
    * - vco_bias_noise
      - The oscillator's estimate lies 26 to 34 dB above Leeson's figure,
        set by the bias line's noise on pbias_vco and the varactor gate
@@ -657,8 +659,8 @@ pending list. A stretch row gates nothing and is listed for its figure.
        23.7 dB against 26 dB. With ss devices and low resistors and
        capacitors the rejection is 22.5 dB, the tap buffer reads 304 Ω, and
        the div bench with the extracted divider finds no operating point
-       (``make crossings`` on commit 48e70cc, not rerun since cp_int
-       changed).
+       (``make crossings`` on commit 07ee644, the same figures as before
+       the cp_int change).
    * - feedback_path_pushing
      - The feedback path's delay pushes about 58 ps/V of vdd at ss against
        its 50 ps/V budget line, and the output path -40.2, -53.5 and

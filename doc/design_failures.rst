@@ -1580,3 +1580,400 @@ Noise decks of the model bench
 **The pump noise deck failed at ff on a NaN device noise.** At ff (-40 C) ngspice gave NaN for the channel noise of the vmid mux switch (xsmd in cp_prop), which carries no current at lock, and left it out of the total. Fix: the switch's 4kT/g_ds from its operating point, in series with vmid, is carried to the held node by the measured AC transfer from a voltage in series with the vmid pin. Any other NaN device still fails the deck.
 
 **The phase-noise estimate failed at ss on its tone plan.** Two injected tones lay closer than the record resolves, so the estimate raised and rj_ps was not printed at ss. The phase-noise estimate's later tone plan, with a free slot between harmonic groups, fixed it.
+
+20 Differential output buffer, third attempt
+============================================
+
+Every run below used copies of commit 07ee644 whose cml2cmos was the
+candidate, with the extracted divider, in a copy of the quad bench that also
+writes the buffer's inner nodes, run as ``signoff sim`` at one corner with one
+ngspice thread. Slopes are those of the differential voltage at its zero
+crossing unless marked single-ended. The figures are from the schematic of the
+buffer.
+
+Where the present buffer loses its edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the divider gives 14.9 mV/ps and the coupled gates 12.6 mV/ps. The
+three self-biased stages give 13.7, 23.6 and 30.9 mV/ps and the outputs
+33.3 mV/ps, that is 6.6 to 17 mV/ps on each line. The stages run as linear
+amplifiers with a gain of 1 to 1.7 at 2.4 GHz. The feedback resistors of
+stages 2 and 3 feed a node that the stage before drives, so those stages are
+not centred on their own trip and their trip mismatch is not cancelled. At
+slow-cold (vdd_clk 1.37 V) the first stage gives 0.45 to 0.74 V, the second
+0.57 to 0.63 V and nothing switches after it, because the threshold sum of
+the regular-Vt pfet and the lvt nfet nearly fills the rail.
+
+First pair on vdd
+~~~~~~~~~~~~~~~~~
+
+Structure: 72 fF coupling into a 16/0.15 um nfet pair (four fingers), tail and
+gate common mode from one shared branch (a res_high_po reference on vdd_clk,
+a pair replica on a lift resistor), res_high_po loads.
+
+Result: with an nfet_01v8 pair the edge gain (drain slope over gate slope)
+was 2.5, 2.5 and 2.3 at tt for 1.0, 1.5 and 2.0 mA with loads scaled to keep
+the swing (2.35 to 2.2 at ss), so current alone does not raise it. With
+1.2 kOhm loads to vdd at 1 mA it reached 2.9, and 3.4 with an lvt pair
+(3.8 into a light next stage), with the outputs at about 1.1 V common mode and
+0.55 V a side. The coupling passes about 71 % of the divider's slope.
+
+Cause of the miss: every way of bringing those outputs to the trip of an
+inverter on vdd_clk (0.6 to 0.7 V) lost 30 to 50 % of the slope. lvt nfet
+followers sat at 0.42 to 0.50 V and halved the slope. An nfet pair on vdd_clk
+had a gain below 1, because its tail rides on its highest gate and its outputs
+cannot fall below the tail. A pfet pair on vdd ran out of tail headroom with
+its gates near 1 V. A current-sink level shift with a bypass capacitor cut
+the pair's slope to 26 mV/ps and the restoring stage did not reach the rails.
+Loads to vdd_clk left the common mode at 0.8 to 0.95 V or pushed the pair into
+triode. Inverters fed straight from the pair, with the common mode set by a
+shared level resistor or with an lvt pfet to raise their trip, swung but gave
+a duty of 68 to 90 %.
+
+Present buffer with lvt pfets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every pfet of the present chain was changed to pfet_01v8_lvt 6.5/0.35 um.
+slow-cold then switched in part (0 to 1.16 V, duty 37 %). Over 16 seeds the
+worst quadrature error was 3.97 deg at tt and 3.20 deg at ff, against 5.37
+and 5.15 deg for the present buffer on the same sample numbers, but 21.5 deg
+at ss against 6.91 deg, because at ss and 125 C the lvt pfets at 0.35 um are
+too slow and the outputs reached only 1.09 V. A parallel lvt pfet beside each
+regular pfet did not make slow-cold switch. The retuned chain below takes
+this further.
+
+First pair on vdd with a level loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below is from the schematic of the buffer with the extracted
+divider, in a copy of the quad bench that probes the buffer's inner nodes,
+run as ``signoff sim`` at one corner with one ngspice thread a run. None of
+these buffers was committed.
+
+Regenerative stage after the pair did not follow the crossing
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Regular-Vt nfet pull-downs (4 um) gated by the pair's drains, without a
+tail or over a shared 0.3 to 0.4 kOhm source resistor, into cross-coupled
+pfets of 2 to 10 um on vdd_clk. The pair's low level (0.5 to 0.75 V) left
+the off nfet conducting, so each side flipped where its own nfet overcame
+the held pfet and not at the crossing. The nodes rose early and fell over
+about 150 ps, and wck duty was 0 to 23 % at tt. Cause: the flip point is a
+ratio of two single-ended currents. Fix: none, the stage was dropped.
+
+Restoring inverters from the pair without a common-mode loop
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the pair's common level set by a fixed 0.55 kOhm resistor the wck duty
+was 53 % at tt and 47 % at ff, but the restoring stage stuck at ss and the
+duty was 81 % at slow-cold. Cause: the pair's common level follows vdd and
+the I R product, and the inverter trip follows vdd_clk and the process, so
+the two drift apart by about 0.1 V over the corners. Fix: a replica of the
+input stage in cml2cmos_bias and a loop that trims the pair's common node.
+
+Regular-Vt pfets in the restoring stage stopped at slow-cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With 6.5/0.15 um regular-Vt pfets (also 9 um, and with a 2 um low-Vt pfet
+beside them) the restoring node reached only 1.1 to 1.2 V at slow-cold and
+the drivers did not switch, although tt and ss gave 49 to 50 % duty. Fix:
+low-Vt pfets of 6.5/0.35 um in the restoring stage only. Low-Vt pfets in the
+pre-drivers and drivers as well slowed the chain and broke ss.
+
+Common-mode trim pfet made each buffer's delay depend on its own mismatch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the whole stage current through a 16/0.15 um trim pfet, a 5 % wider
+pfet in the wck buffer alone moved quad_err_deg by 4.3 deg, and a 2.5 %
+stronger tail by 2.1 deg, both edges the same way. Mismatch switched on
+group by group (8 seeds, tt) put 40 % of the variance in the tail and the
+trim pfet. Cause: the delay through the pseudo-differential chain depends on
+the pair's common level against the inverter trip, at about 0.17 deg/mV.
+Fix: a fixed 0.6 kOhm resistor carries most of the current and the pfet
+only trims, which cut the same test to 0.35 deg and that group to nothing.
+At ss, where vdd is lowest, the pfet carries about half the current again,
+and the per-buffer duty spread over 16 seeds grew to 42 to 59 %.
+
+Replica resistors did not match the loads
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first replica used single resistors of four and two times the value at
+the same and half the width. The head resistance of res_high_po does not
+scale with length, so the buffer's common level sat 37 to 70 mV under the
+replica's. That offset happened to centre the duty, and a replica built from
+the buffer's own segments gave 44 % at tt and 39 % at ss. Fix: replica from
+identical segments in series, and the offset made explicit as a shortened
+load segment (0.45 kOhm).
+
+Cross-coupling of restoring-stage strength
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Cross-coupled inverters equal to the restoring units latched and never
+switched. Half that strength switched but raised the delay sensitivity to
+the pair's common level (6.4 deg for the 5 % trim pfet test against 4.3).
+The quarter-strength pair was kept.
+
+Remaining spread
+^^^^^^^^^^^^^^^^
+
+At tt the 16-seed spread fell from 3.32 to 2.38 deg sigma and at ff from
+2.95 to 1.81 deg, but at ss it rose from 3.99 to 5.52 deg. With mismatch
+switched on group by group (8 seeds, tt) the restoring stage held about
+half of the variance, the input pair a third and the load resistors a
+quarter. The restoring stage decides at the pair's drains at 15 to 20 mV/ps
+differential, and its low-Vt pfets carry 10.9 mV um of threshold mismatch.
+A regular-Vt input pair, loads of twice the width and regular-Vt pre-driver
+nfets gave the same tt sigma (2.40 deg) and broke slow-cold, and 40 % more
+stage current raised the drain slope only from 15.8 to 17.8 mV/ps. Not
+mended.
+
+Complementary differential stages on vdd_clk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+None of the buffers below was kept, so cml2cmos is still the AC-coupled
+inverter chain. Every run used the extracted divider of commit 07ee644 in a
+copy of the quad bench that also probes the buffer's inner nodes and the
+vdd_clk current of the four buffers and their bias, run as ``signoff sim``
+at one corner with one ngspice thread a run. The buffer figures are from its
+schematic. Seeded runs took 16 samples, and the present buffer was run over
+the same sample numbers with ``signoff sim signoff/dilcpll.toml quad
+--samples 16`` at commit 07ee644.
+
+Tails of the complementary pairs never saturate
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Stage 1 was a complementary pair (lvt nfet 3/0.15 um, lvt pfet 4/0.35 um)
+whose nfets share a tail from the shared nbias branch, with a 19 kOhm
+self-bias resistor from each output to its own gate, and stage 2 the same
+pair without the resistor. Held at its trip point on vdd_clk, such a stage
+draws only tens of uA (estimate from DC sweeps of the devices), so a 0.4 mA
+tail sat in triode with its drain at 30 mV at tt and 15 mV at slow-cold.
+The tail was then only a shared source node and did not steer current. A
+tail of 0.1 mA did saturate (drain at 0.17 V), but the pair's low level
+stayed above 0.45 V and the outputs stopped at tt. Biasing the stack in
+strong inversion with the tail saturated needs about 1.8 V at tt with
+devices inside the present input load (estimate from the same sweeps).
+Fix: none. The tails were left in triode.
+
+Second stage common mode set by device ratio
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The DC-coupled second complementary stage has no common-mode control of its
+own, and its output level under a large input follows the ratio of its
+pull-up to pull-down strength. At ss the mean of b_p was 0.58 V with a
+4 um lvt pfet and the outputs reached only 0.67 V, and 0.85 V with 6 um and
+the outputs stayed above 0.67 V. With 5 um the outputs switched at ss, but a
+1 um change in either direction lost the corner. Fix: 5 um, then the
+common-mode hold of the next note.
+
+Half-unit inverters as common-mode hold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Two 6 kOhm resistors from b_p and b_n to a common node that drives a
+half-size restoring inverter back onto each output hold the common mode at
+the restoring stage's trip and limit the stage's DC differential gain. At
+tt, 16 seeds gave -4.37 to 5.75 deg (sigma 3.04 deg, 5 outside 3 deg)
+against -5.37 to 4.87 deg (sigma 3.32 deg, 7 outside) for the present
+buffer, and at ff -3.71 to 3.97 deg (sigma 2.32 deg, 3 outside) against
+-5.15 to 3.75 deg (sigma 2.95 deg, 7 outside). At ss the outputs switched
+rail to rail in only 3 of 16 seeds. Fix: none for ss. With 3 kOhm the
+nominal ss run already lost the complement (wck_p and wck_n duties 49.5 and
+66.0 %).
+
+Seeded runs fail at ss
+^^^^^^^^^^^^^^^^^^^^^^
+
+Every variant with lvt pfets in both pairs that switched in the nominal ss
+run failed over seeds at ss. Only 1 to 12 of 16 seeds switched rail to
+rail, and single-ended duties ranged from 16 to 97 %. In the candidate the
+stage-1 output slope at ss is only 8 mV/ps differential (4 mV/ps a side),
+the restoring stage reaches 7 to 9 mV/ps a side, and no stage after the
+self-biased first stage carries DC feedback, so the trip mismatch between
+stages moves each line's level by the second stage's gain. A 19 kOhm
+feedback on the second stage, the common-mode hold, a 19 or 10 kOhm
+feedback on the restoring stage and regular-Vt pfets in the second stage
+were each tried. A 19 kOhm feedback on both the second and the restoring
+stage, without the latch, came closest, with 12 of 16 seeds switching and
+8.50 deg sigma (12 of 16 outside 3 deg) against 3.99 deg for the present
+buffer. Fix: none.
+
+Feedback on every stage leaves ss short of the rail
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the present stage's pfets (pfet_01v8 13/0.15 um) in stage 1 and a
+19 kOhm feedback on each line of the second and the restoring stage, the
+crossings at ss stayed measurable in all 16 seeds (-7.02 to 8.39 deg, sigma
+4.46 deg against 3.99 deg for the present buffer). The outputs then reached
+only 0.83 to 1.25 V with single-ended duties of 23 to 38 %, and the nominal
+duty was 34.7 % at ss and 44.1 % at ff_hot. The cause was not isolated.
+Fix: none.
+
+Shared tails and a latch on the present units
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Both differential stages built from the present units (lvt nfet 3/0.15 um,
+pfet_01v8 13/0.15 um), with the shared triode tails, 19 kOhm feedback on the
+second and the restoring stage and a 0.3-unit latch, switched rail to rail
+with duties of 51.8 to 53.8 % at tt, ss, ff and ff_hot. Over 16 seeds they
+gave sigmas of 3.48, 4.61 and 3.12 deg at tt, ss and ff against 3.32, 3.99
+and 2.95 deg for the present buffer. The tails, which sit in triode, and the
+latch give nothing at this current. Fix: none.
+
+Lvt pfet chains too slow at ss
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With lvt pfets (4/0.35 um units) in the restoring stage and the drivers,
+the outputs at ss reached only 0.15 to 1.21 V, and three restoring units or
+regular-Vt 6.5/0.15 um driver pfets still left 0.07 to 1.30 V. That chain (lvt
+restoring units, regular-Vt drivers) gave -9.44 to 6.58 deg (sigma
+5.13 deg) over 16 seeds at tt.
+Fix: regular-Vt restoring and driver units, as in the present buffer.
+
+No variant switches at slow-cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At ss, 1.71 V, -40 C, vdd_clk is 1.34 to 1.36 V. A regular-Vt
+6.5/0.15 um pfet gives 2 uA at 0.9 V source-gate voltage there, so
+restoring and driver units of that pfet stay off, and with lvt pfets the
+chain is too slow at ss (previous note). The stage-1 output swings 0.31 to
+1.03 V at 7 mV/ps differential, and the restoring stage either latched or
+stayed near one rail. Fix: none.
+
+Pair tails from the output common mode
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Driving both tails of the second stage (lvt nfet and lvt pfet, four and
+twelve units) from the common mode of its outputs centred b at 0.71 to
+0.76 V at ss and slow-cold, but the stacked tails took the headroom and
+the stage's differential slope fell to 4 to 11 mV/ps. A pfet tail alone
+under the same feedback put the common mode at 0.53 V at tt and 0.35 V at
+slow-cold. Fix: none, both dropped.
+
+Cross-coupled restoring stage held its state
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At slow-cold, half-unit cross-coupled inverters between r_p and r_n held
+one state while b swung 0.37 to 0.87 V, so the outputs stopped. A 0.3 unit
+latch did not stop at ss, but the drivers then did not reach the rails.
+Fix: none at slow-cold.
+
+Regular-Vt devices in the pairs and later stages
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Regular-Vt pfets of 13/0.15 um in both pairs, the present stage's input
+load, gave -7.44 to 13.11 deg (sigma 5.62 deg) over 16 seeds at tt. Adding
+regular-Vt nfets (4 um in the second stage, 2 um restoring units) for their
+lower threshold mismatch gave -32.7 to 57.8 deg. The cause was not analysed.
+Fix: none, lvt pairs and lvt nfets kept.
+
+Seed without an operating point
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the second stage's pfet at 5 um and no common-mode hold, sample 8 at
+tt failed gmin and source stepping and was stopped after 3 minutes in the
+pseudo-transient operating point. Not mended, as that variant was dropped.
+
+Present single-ended chain, retuned
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every variant below keeps the AC-coupled chain of self-biased inverters and
+its ports. All runs are schematic buffers with the extracted divider of
+commit 07ee644, one ngspice thread a run, in a copy of the quad bench that
+also probes the buffer's inner nodes and the feedback output (nominal), or in
+the quad bench itself (16 seeds). Slopes are differential, in mV/ps.
+
+Regular-Vt driver behind an lvt chain
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Stages 1 to 3 with lvt pfets of 6.5/0.35 um and the four-unit driver with
+its regular-Vt pfets plus a 3/0.35 um lvt pfet a unit reached only 0.81 V
+at wck_p at slow-cold (duty 21.5 %) and 39.8 % duty at ss. At -40 C the
+regular-Vt pfets charged the 70 fF load at about 8 mV/ps, so wck_p never
+rose before c turned round. Fix: lvt pfets in the driver as well.
+
+Wider pfets in stage 3 or the driver
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the lvt chain, a 13 um driver pfet slowed c to 15.5 mV/ps at slow-cold
+(22.8 with the mixed driver above) and left wck_p at 34.6 % duty. A 10 um pfet in stage 3 and the
+driver raised the mean of c to 0.92 to 0.99 V and the outputs stayed low
+(duty 13.5 to 15.9 % on fbclk at ss and slow-cold). Stage 3 was loaded, and
+its trip moved away from that of stage 2. Fix: stages 1 and 2 share one
+unit, and stage 3 is trimmed with small extra devices.
+
+Stage-3 nfet length swings the duty
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the open chain the duty at the outputs followed the strength of stage 3.
+A 3/0.15 um nfet gave 62.8 % at ss and 50.7 % at slow-cold, a 3/0.3 um nfet
+26.0 % and 26.6 %. The mean of c against the driver's trip sets the duty,
+and stage 3 alone sets that mean. Fix: the 3/0.15 um nfet with a short
+regular-Vt pfet beside the lvt pfet, which adds pull-up at 125 C only. A
+5/0.15 um pfet put the duty at 47.0 to 52.6 % over the five corners.
+
+Open lvt chain spreads at ss
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The open chain with lvt pfets, 3/0.3 um nfets in stages 1 and 2 and the
+trimmed stage 3 met the duty and rails at tt, ss, ff, slow-cold and ff hot.
+Over 16 seeds it gave -3.95 to 2.34 deg at tt and -2.94 to 1.70 deg at ff,
+but -12.41 to 17.58 deg (sigma 8.34 deg) at ss, and 2/0.2 um nfets gave
+-21.95 to 16.78 deg at ss with one seed stopped at the 2-minute limit.
+Probed over 8 seeds at ss, the mean of c moved from 0.69 to 0.79 V and the
+mean of wck_p from 0.49 to 0.78 V, and over 16 seeds the single-ended duty
+of the outputs spread from 39.9 to 61.5 %. At ss the chain is slow (b at 12.5 mV/ps against 20.8 for the
+present buffer), so the trip mismatch of stage 3 reaches the driver as a
+level shift. Fix: the stage-1 gate is biased from c, next note.
+
+Loop from c to the stage-1 gate
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A 40 kOhm resistor from c to g in place of the stage-1 feedback and without
+the stage-2 and stage-3 resistors held the duty at 53 % over 16 seeds at tt
+with the present devices, but seed 10 gave irregular crossings (87 deg) and
+the outputs skipped edges at slow-cold. With lvt devices the same loop
+skipped edges at ss and slow-cold. With the stage-2 and stage-3 resistors
+kept, 40 kOhm still gave irregular edges at slow-cold (quad_err_deg 10.3
+nominal), while 100 kOhm met every corner. The kept loop uses 100 kOhm and
+settles within 0.05 % of duty by 10 ns (tt and ss, 30 ns pre-roll copy).
+
+Smaller first stage
+^^^^^^^^^^^^^^^^^^^
+
+The lvt stage-1 unit has about twice the gate area of the present one, so
+the divider's slope at tt fell from 14.9 to between 12.2 and 13.3 mV/ps. Each way to
+shrink stage 1 failed at ss or slow-cold: one unit or a 3.5/0.35 um pfet in
+front of the larger stage 2 gave 4.8 to 7.7 mV/ps at a, and tapers of 1, 1,
+1.5 to 2 and 2 to 3 units and a five-stage chain left wck_p off a rail or
+its duty outside 45 to 55 % at ss or slow-cold. Not mended.
+
+Lvt only in the first stages
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+An lvt first stage (3.5/0.35 um pfet) ahead of the present stages raised
+the slope at a from 13.7 to 18.1 mV/ps at tt, but at slow-cold the
+regular-Vt stage 2 held b between 0.09 and 0.83 V and nothing switched. With
+stages 1 and 2 in lvt, wck_p stayed between 0.33 and 1.13 V at slow-cold
+and the duty fell to 40.0 % at ss. An lvt pfet beside the regular-Vt pfets
+of stage 3 and the driver made both corners worse. A regular-Vt stage after
+an lvt stage sees a level set by the lvt trip, about 70 mV above its own
+at -40 C (0.65 against 0.58 V). Not kept.
+
+Longer nfets with the present pfets
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+3/0.3 um nfets in stages 1 to 3 with the present pfets gave -6.23 to 6.08
+deg (sigma 3.40 deg) over 16 seeds at tt against 3.32 deg for the present
+buffer, and nothing switched at slow-cold. Not kept.
+
+Loop from c rings with static inputs
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the divider replaced by static CML levels, the buffer with the
+100 kOhm loop oscillated rail to rail at wck_p and fbclk at tt and ss (0.00
+to 1.44 V), was static at slow-cold and rippled 0.56 to 0.75 V at ff hot.
+The present buffer sat at 0.67 V at tt. The three inverters and the
+resistor form a ring. With 300 kOhm the ripple fell to 0.75 to 0.97 V at
+tt, and with 1 MOhm to 0.79 to 0.91 V, but the duty at 10 ns then lay 2 %
+(300 kOhm) and up to 26 % (1 MOhm, ss) away from its value at 30 ns, so the
+quad bench's pre-roll no longer reaches the settled state. Not mended.

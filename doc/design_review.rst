@@ -1005,6 +1005,47 @@ gain of 1.4. Over 30 seeds that buffer gave 8.09, 9.81 and 6.25° worst at tt,
 ss and ff against 5.41, 6.91 and 5.15° for the present buffer, so it was not
 kept and the findings stay open in signoff/pending (cml2cmos_differential).
 
+6.4 Third round of the output buffer
+------------------------------------
+
+A third round tried three families on copies of commit 07ee644 with the
+extracted divider (design failures section 20). None was adopted, and the
+findings stay open in signoff/pending (cml2cmos_differential, quadrature).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Family
+     - Outcome
+   * - First pair on vdd, level loop to the restoring trip
+     - B1 reached in part: an lvt 16/0.15 um pair with 1.2 kOhm loads at
+       1 mA gave an edge gain of 3.4 alone, but 1.73 once the restoring
+       stage hung on its drains. Rail to rail and duty met at every corner
+       and crossing, 16 seeds better than the present buffer at tt and ff
+       and worse at ss (worst 10.47°). 8.3 mA for the four buffers and bias.
+   * - Complementary differential stages on vdd_clk
+     - The self-biased complementary stage draws tens of µA, so its shared
+       tail never acts as a current source, and the second stage's common
+       mode has a large gain. Edge gain 0.78 to 1.18, slow-cold does not
+       switch, ss fails under mismatch.
+   * - Present single-ended chain, retuned
+     - lvt pfets throughout and a 100 kOhm loop from the third stage back
+       to the first gate. It switches at slow-cold and gives 3.06, 4.17 and
+       2.85° worst over 30 seeds at tt, ss and ff (sigma 1.27, 1.78 and
+       1.10°), against 5.41, 6.91 and 5.15°. Not adopted: the loop makes a
+       three-stage ring that toggles rail to rail when the divider is
+       stopped, the input slope falls to 8.8 to 9.4 mV/ps at ss against the
+       10 mV/ps of finding 26, and the four buffers draw 6.2 mA from
+       vdd_clk at tt against the 6 mA at which rail rejection is judged.
+       It does not meet the differential first decision of architecture
+       section 2.
+
+The retuned chain is the best lead for a next attempt. It needs a loop that
+cannot oscillate with a stopped divider (a slower loop with a start-up
+preset, or a clamp), a lighter first stage and a rail rejection rerun at its
+load.
+
 7 Covers in the CI run of commit 2cde8da
 ========================================
 
@@ -1036,7 +1077,7 @@ divider). A finding not listed here has the cover given above.
      - pump.spur_dbc -60.7, -59.9 and -64.0 dBc.
    * - 12, 15, 26, 39
      - quad.quad_err_deg over 30 measured seeds: 5.41, -6.91 and -5.15°
-       worst, missed and listed in signoff/pending with five attempts.
+       worst, missed and listed in signoff/pending with five attempts at that run (six since, section 6.4).
    * - 14
      - The budget lines left over are listed in signoff/pending
        (budget_lines).

@@ -84,36 +84,36 @@ xp3nb  c_n   b_n  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
 * Output drivers
 * ---------------------------------------------------------------------------
 xn4pa  out_p c_p  vss     vss     sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 60 fF at 2.6 GHz
++      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 70 fF up to 2.6 GHz
 xp4pa  out_p c_p  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
-+      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 60 fF at 2.6 GHz
++      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 70 fF up to 2.6 GHz
 xn4pb  out_p c_p  vss     vss     sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 60 fF at 2.6 GHz
++      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 70 fF up to 2.6 GHz
 xp4pb  out_p c_p  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
-+      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 60 fF at 2.6 GHz
++      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 70 fF up to 2.6 GHz
 xn4pc  out_p c_p  vss     vss     sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 60 fF at 2.6 GHz
++      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 70 fF up to 2.6 GHz
 xp4pc  out_p c_p  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
-+      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 60 fF at 2.6 GHz
++      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 70 fF up to 2.6 GHz
 xn4pd  out_p c_p  vss     vss     sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 60 fF at 2.6 GHz
++      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 70 fF up to 2.6 GHz
 xp4pd  out_p c_p  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
-+      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 60 fF at 2.6 GHz
++      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 70 fF up to 2.6 GHz
 xn4na  out_n c_n  vss     vss     sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 60 fF at 2.6 GHz
++      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 70 fF up to 2.6 GHz
 xp4na  out_n c_n  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
-+      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 60 fF at 2.6 GHz
++      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 70 fF up to 2.6 GHz
 xn4nb  out_n c_n  vss     vss     sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 60 fF at 2.6 GHz
++      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 70 fF up to 2.6 GHz
 xp4nb  out_n c_n  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
-+      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 60 fF at 2.6 GHz
++      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 70 fF up to 2.6 GHz
 xn4nc  out_n c_n  vss     vss     sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 60 fF at 2.6 GHz
++      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 70 fF up to 2.6 GHz
 xp4nc  out_n c_n  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
-+      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 60 fF at 2.6 GHz
++      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 70 fF up to 2.6 GHz
 xn4nd  out_n c_n  vss     vss     sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1
-+      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 60 fF at 2.6 GHz
++      ad=0.435 as=0.435 pd=3.58 ps=3.58                                    $ driver, four units for 70 fF up to 2.6 GHz
 xp4nd  out_n c_n  vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2
-+      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 60 fF at 2.6 GHz
++      ad=1.414 as=1.414 pd=10.62 ps=10.62                                  $ driver, four units for 70 fF up to 2.6 GHz
 
 .ends cml2cmos

@@ -22,7 +22,7 @@ its extraction, and simulated from that extraction in every bench that
 holds it, the loop's included. The logic goes through the kit's stock
 OpenROAD flow (flow/), and the random jitter row rests on a Kurokawa estimate
 of the oscillator's phase noise carried through the loop model. The
-quadrature row is missed after five recorded attempts, and the output buffer
+quadrature row is missed after six recorded attempts, and the output buffer
 with a differential first decision is not built. They are listed in
 signoff/pending. The datasheet is doc/datasheet.rst.
 
