@@ -306,15 +306,20 @@ pair.
 
 ![Output phase noise by source at tt, model estimate](doc/phase_noise.png)
 
-CI time: the whole `.ci/run` of commit 2cde8da took 28.5 minutes of wall
-time on 8 cores and 163.4 CPU minutes (161.8 user and 1.6 system, from
+CI time: the whole `.ci/run` of commit ca04911 took 33.5 minutes of wall
+time on 8 cores and 188.1 CPU minutes (186.2 user and 1.8 system, from
 `time bash .ci/run` in a fresh clone with an empty HOME, with nothing else
-running on the machine), fault reruns included. That is under the project's
+running on the machine), fault reruns included. That is over the project's
 own budget for CI, which keeps the CPU time of all CI's benches under 180
 minutes so that CI finishes within its 120 minutes of wall time on a 2-core
-machine, where the run would take about 85 minutes. The margin is small, so
-a bench that grows must pay for itself. The largest shares, in CPU seconds
-of that run, are listed in the following table.
+machine. The decks are the same as in the run of commit 2cde8da, which took
+28.5 minutes and 163.4 CPU minutes (161.8 user and 1.6 system) on the same
+machine; the loop bench alone rose from 925, 919 and 966 to 1178, 1206 and
+1230 CPU seconds at tt, ss and ff, and the flow from 537 to 645, so the
+machine's CPU time for one deck varies by up to about a quarter between
+runs. The budget is listed in signoff/pending (ci_cpu_budget) until a run
+stays under it with margin. The largest shares, in CPU seconds of the
+2cde8da run, are listed in the following table.
 
 | Bench | tt | ss | ff | Fault rerun |
 |---|---|---|---|---|
