@@ -1645,11 +1645,6 @@ this further.
 First pair on vdd with a level loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure below is from the schematic of the buffer with the extracted
-divider, in a copy of the quad bench that probes the buffer's inner nodes,
-run as ``signoff sim`` at one corner with one ngspice thread a run. None of
-these buffers was committed.
-
 Regenerative stage after the pair did not follow the crossing
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -1877,10 +1872,7 @@ Present single-ended chain, retuned
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every variant below keeps the AC-coupled chain of self-biased inverters and
-its ports. All runs are schematic buffers with the extracted divider of
-commit 07ee644, one ngspice thread a run, in a copy of the quad bench that
-also probes the buffer's inner nodes and the feedback output (nominal), or in
-the quad bench itself (16 seeds). Slopes are differential, in mV/ps.
+its ports. Seeded figures come from the quad bench itself.
 
 Regular-Vt driver behind an lvt chain
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -57,7 +57,8 @@ voltage at or under 1.95 V, so the usable range of vctl_i is 0.45 to 1.25 V.
 ## 2 Results
 
 The figures below come from one run of `.ci/run` in a fresh clone with an
-empty HOME (8 cores), on commit 2cde8da. Rows marked model come from the
+empty HOME (8 cores), on commit 2cde8da; the same run on commit ca04911,
+whose decks are unchanged, gave the same figures. Rows marked model come from the
 z-domain loop model fitted to block benches at the same corner. Rows marked
 ext come from the extracted layout of cml_div2 (Magic, capacitance only):
 since that layout key is in signoff/dilcpll.toml, every bench that holds the
