@@ -65,9 +65,11 @@ xbias_s  vdd_s 0 ibias_s nbias_s pbias_s vmid_s thi_s tlo_s vpre_s wlo_s whi_s
 xmcp_s   cp_s ibias_s 0 0 sky130_fd_pr__nfet_01v8
 +        w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vicp_s   cp_s     0       0.9
-xmnb_s   nbias_s nbias_s 0 0 sky130_fd_pr__nfet_01v8_lvt
+vinb_s   nbias_s  nb_d_s  0
+xmnb_s   nb_d_s nb_d_s 0 0 sky130_fd_pr__nfet_01v8_lvt
 +        w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=16.35 ps=16.35
-xmpb_s   pbias_s pbias_s vdd_s vdd_s sky130_fd_pr__pfet_01v8
+vipb_s   vdd_s    pb_s_s  0
+xmpb_s   pbias_s pbias_s pb_s_s vdd_s sky130_fd_pr__pfet_01v8
 +        w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 xvreg_s  vdd_s 0 vclk_s vdd_clk_s vreg_clk
 rload_s  vdd_clk_s 0 1k
@@ -133,12 +135,44 @@ print rr_worst_db rr_1mhz_db rr_50mhz_db vmid_rr_1mhz_db
 * ---------------------------------------------------------------------------
 * Start-up from the supply ramp
 * ---------------------------------------------------------------------------
-tran 10n 30u
-let last = length(time) - 1
-let startup_ibias_cp_ua = -1e6*i(vicp_s)[last]
-let startup_vmid_v      = v(vmid_s)[last]
-let startup_vdd_clk_v   = v(vdd_clk_s)[last]
+* The start-up row reads the pump reference at 30 us. The run goes on to
+* 100 us so that its last point is the settled level of every output.
+tran 10n 100u 0 10n
+meas tran startup_ibias_cp_a find i(vicp_s) at=30u
+meas tran startup_vmid_v find v(vmid_s) at=30u
+meas tran startup_vdd_clk_v find v(vdd_clk_s) at=30u
+let startup_ibias_cp_ua = -1e6*startup_ibias_cp_a
 print startup_ibias_cp_ua startup_vmid_v startup_vdd_clk_v
+
+* settling to 1 % of the last point, from vdd reaching 1.71 V
+meas tran vdd_ok when v(vdd_s)=1.71 rise=1
+let last = length(time) - 1
+define settle(x) 1e6*(vecmax(time*(abs(x/x[last] - 1) gt 0.01)) - vdd_ok)
+let settle_vdd_clk_us   = settle(v(vdd_clk_s))
+let settle_vclk_ref_us  = settle(v(vclk_s))
+let settle_ibias_cp_us  = settle(i(vicp_s))
+let settle_nbias_cml_us = settle(i(vinb_s))
+let settle_pbias_vco_us = settle(i(vipb_s))
+let settle_vmid_us      = settle(v(vmid_s))
+let settle_vtap_hi_us   = settle(v(thi_s))
+let settle_vtap_lo_us   = settle(v(tlo_s))
+let settle_vpre_us      = settle(v(vpre_s))
+let settle_vwin_lo_us   = settle(v(wlo_s))
+let settle_vwin_hi_us   = settle(v(whi_s))
+let settle_vgate_us     = settle(v(vgate_s))
+
+let startup_settle_us = 0
+foreach out settle_vdd_clk_us settle_vclk_ref_us settle_ibias_cp_us settle_nbias_cml_us
++ settle_pbias_vco_us settle_vmid_us settle_vtap_hi_us settle_vtap_lo_us settle_vpre_us
++ settle_vwin_lo_us settle_vwin_hi_us settle_vgate_us
+  if $out gt startup_settle_us
+    let startup_settle_us = $out
+  end
+end
+let vdd_ok_us = 1e6*vdd_ok
+print vdd_ok_us startup_settle_us settle_vdd_clk_us settle_vclk_ref_us settle_ibias_cp_us
+print settle_nbias_cml_us settle_pbias_vco_us settle_vmid_us settle_vtap_hi_us settle_vtap_lo_us
+print settle_vpre_us settle_vwin_lo_us settle_vwin_hi_us settle_vgate_us
 .endc
 
 .end
