@@ -129,7 +129,10 @@ ref_div2 is its clk, and fb_div2, vi_low and vi_high come from the core.
    * - rst_n
      - in
      - Reset, active low, asserted asynchronously and released through two
-       flops in each clock domain
+       flops in each clock domain. rst_n must stay low for at least 30 µs
+       after vdd enters its range, because the logic clock and the feedback
+       counts run from vdd_clk, which settles that long after power-up
+       (bias bench start-up run, section 4).
    * - fb_div2
      - in
      - Counted on both edges in its own domain, Gray-coded into clk
@@ -298,6 +301,10 @@ The operating conditions are listed in the following table.
      -
      - fF
 
+With slow transistors at 1.71 V and -40 °C the cml2cmos buffers do not
+switch, so wck, dqs and the feedback clock carry no clock and the loop does
+not lock (section 10).
+
 The oscillator range of the specification corresponds to a reference of
 195 to 205 MHz at the division ratio of 24, but only 200 MHz is simulated.
 The load on each clock output is the PHY's input, and pll_core adds 20 fF of
@@ -307,6 +314,14 @@ and loads ref_div2, fb_div2, vi_low and vi_high with 20 fF. The clock
 outputs swing between vss and vdd_clk, which the bias bench of ``.ci/run``
 on commit 2cde8da puts at 1.364, 1.315 and 1.397 V at tt, ss and ff with a
 6 mA load.
+
+After a 1 µs supply ramp from zero, vdd_clk is the last of the rail and the
+bias references to come within 1 % of its final level, 20.6, 27.4 and
+15.4 µs after vdd reaches 1.71 V at tt, ss and ff. The slowest reference,
+vgate, takes 19.5, 27.1 and 14.8 µs, and ibias_cp, nbias_cml and pbias_vco
+take 0.44 µs or less. These figures come from the start-up run of the bias
+bench, with 1 kΩ on vdd_clk, run as ``signoff sim signoff/dilcpll.toml bias
+--corner CORNER`` on commit 0ed00ba (schematic).
 
 The figures of section 5 are simulated at the corners listed in the
 following table.
@@ -653,10 +668,11 @@ pending list. A stretch row gates nothing and is listed for its figure.
        because it changes the VCO's bias and start-up and every oscillator
        and loop row would have to be rerun.
    * - corner_crossings
-     - At slow-cold (ss, 1.71 V, -40 °C) the feedback cml2cmos does not
-       switch on the vdd_clk rail there, and the tap buffer reads 634 Ω
-       against 250 Ω. At ff, 1.71 V, 125 °C the vdd to vdd_clk rejection is
-       23.7 dB against 26 dB. With ss devices and low resistors and
+     - At slow-cold (ss, 1.71 V, -40 °C) no cml2cmos switches (write
+       clock, strobe and feedback), so the outputs carry no clock and the
+       loop does not lock. The tap buffer reads 634 Ω against 250 Ω there.
+       At ff, 1.71 V, 125 °C the vdd to vdd_clk rejection is 23.7 dB
+       against 26 dB. With ss devices and low resistors and
        capacitors the rejection is 22.5 dB, the tap buffer reads 304 Ω, and
        the div bench with the extracted divider finds no operating point
        (``make crossings`` on commit 07ee644, the same figures as before

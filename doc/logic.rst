@@ -198,6 +198,14 @@ fb_div2 rising edge. The register port therefore takes writes from the third
 clk rising edge after rst_n rises. If fb_div2 does not toggle, its counters
 stay cleared, every count reads zero and band search ends in cal_fail.
 
+rst_n must stay low for at least 30 µs after vdd enters its range, because
+the logic clock and the feedback counts run from vdd_clk, which settles that
+long after power-up. The figure is the worst of the bias bench's start-up
+run, 27.4 µs at ss from vdd reaching 1.71 V until vdd_clk lies within 1 % of
+its final level, rounded up (``signoff sim signoff/dilcpll.toml bias
+--corner ss`` on commit 0ed00ba, schematic, with 1 kΩ on vdd_clk after a
+1 µs supply ramp from zero).
+
 4 Lock, loss of lock, drift and calibration failure
 ===================================================
 

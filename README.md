@@ -7,7 +7,10 @@ separate proportional and integral paths, the oscillator is a complementary LC
 VCO with a 3-bit capacitor bank, and every timing node is kept away from the
 memory controller's supply: the varactors are AC-coupled and biased from
 ground-referred references, and the CMOS clock path runs from vdd_clk, a
-native-follower rail. It runs from 1.8 V ±5 % over -40 to 125 °C.
+native-follower rail. It runs from 1.8 V ±5 % over -40 to 125 °C. With
+slow transistors at 1.71 V and -40 °C the cml2cmos buffers do not switch, so
+wck, dqs and the feedback clock carry no clock and the loop does not lock
+(datasheet section 10).
 
 Every analog block is a hand-written SPICE subcircuit on the SKY130 devices
 (spice/). In ngspice the loop settles with every block on transistors but
@@ -189,7 +192,7 @@ The benches are listed in the following table.
 | loop | command, benches/pll.py --loop | lock_ok, power; settling run with behavioural oscillator and dividers, ten transistor cycles, model comparison, CPU |
 | logic | command, tb/logic_bench.py | failed checks of the cocotb bench against the model, unknown outputs after reset |
 | flow | command, flow/run_flow.py | the logic through the kit's stock OpenROAD flow on sky130hd: violations after detailed routing, worst setup and hold slack over the slow and fast corners with a 5 % derate |
-| bias | deck, benches/bias.sp | references, vdd_clk, rail rejection, start-up |
+| bias | deck, benches/bias.sp | references, vdd_clk, rail rejection, start-up and settling after a supply ramp |
 | cp, cp_window, cp_offset | decks | pump currents, tap buffer, preset, window trips, integral pump offset behind the real PFD, one case a run |
 | pfd | deck, benches/pfd.sp | up minus dn against offset, reset overlap, outputs while disabled |
 | div | deck, benches/div.sp | division ratios from the real feedback buffer on vreg_clk, with a rail 100 mV lower; feedback duty at tspc_div12 |
