@@ -335,6 +335,20 @@ stays under it with margin. The largest shares, in CPU seconds of the
 The 90 quad samples take about 13 CPU seconds each, and cp_offset about 90
 to 125 CPU seconds a corner since each of its 18 cases runs alone.
 
+The two runs of `.ci/run` on commit baca233, in a fresh clone with an empty
+HOME and nothing else running, did not pass. Their decks differ from those of
+commit ca04911 only in the bias bench's longer start-up run, about 7 CPU
+seconds a corner more. They took 390.4 and 366.5 CPU minutes (75.5 and 69.5
+minutes of wall time). The vco and model benches passed their 15-minute
+time-outs at one corner (tt in the first run, ff in the second) and the loop
+bench its 30-minute time-out at every corner, so those rows were not
+measured and three of the four planted faults could not be judged. The
+machine ran the same decks about twice as slowly as in the 2cde8da run: the
+model bench at tt reported 1132.5 CPU seconds against 436, the vco bench at
+tt took 333 CPU seconds run alone against 242, and eight copies of the bias
+bench run side by side each took 1.0 to 1.6 times the CPU time of one copy
+alone. No bench was cut and no time-out was raised.
+
 ## 6 Repository
 
 | Folder | Contents |
