@@ -408,7 +408,11 @@ def pre_roll(setup, workdir, tag):
     return roll
 
 
-def find_preset(setup, workdir, first=None):
+class Halted(Exception):
+    """The settling run failed while the ten cycles' pre-rolls ran."""
+
+
+def find_preset(setup, workdir, first=None, halted=None):
     """vctl_i start for the intended start offset, by secant steps on
     pre-rolls with the PFD off. On transistors the VCO runs several MHz
     away from its bench, so the bench's crossing is only the first guess,
@@ -416,7 +420,8 @@ def find_preset(setup, workdir, first=None):
     preset is the value the pre-roll reaches at pfd_en, not the one set at
     time zero. first is a pre-roll already run from the first guess. A
     pre-roll started from estimated running levels reads a frequency off
-    the others, so no secant is taken across it."""
+    the others, so no secant is taken across it. halted, if given, is
+    asked before each pre-roll whether to give up."""
     offset = setup.get("start_offset", START_OFFSET)
     slope = setup["k_i_local"]
     start = setup["vctl_i_tuned"] + offset
@@ -427,6 +432,8 @@ def find_preset(setup, workdir, first=None):
         if step == 0 and first is not None:
             roll = first
         else:
+            if halted is not None and halted():
+                raise Halted()
             say(f"{setup.get('label', 'preset')}: preset pre-roll {step + 1} from vctl_i {start:.4f} V")
             roll = pre_roll(setup, workdir, f"preroll{step}")
         tried.append((start, roll["f_vco"], estimated))
@@ -550,9 +557,13 @@ def judged(wave, enable, cycles):
                             edge_level(wave), T_REF, DIVIDE, start=enable, cycles=cycles)
 
 
-def settle_run(setup, params, workdir):
+def settle_run(setup, params, workdir, preset_found=None):
+    """The settling run. preset_found, an Event, is set once the preset and
+    vgate_op are known, which is all that the ten cycles take from it."""
     roll = find_preset(setup, workdir, first=fit_rail(setup, params, workdir))
     setup["vgate_op"] = roll["vgate"]
+    if preset_found is not None:
+        preset_found.set()
     enable = roll["enable"]
     ref_delay = (roll["fb_edge"] - INITIAL_ERROR - roll["ref_buf_delay"]) % T_REF
     f_vco, intended = roll["f_vco"], roll["intended"]
@@ -764,12 +775,16 @@ def placed_run(setup, workdir, name, title, enable, run_enable, stop):
     return read_wrdata(data, ["time"] + CORE_VECTORS), shift
 
 
-def short_run(setup, workdir):
+def short_preset(setup, workdir, halted=None):
+    """Preset pre-rolls of the ten cycles and the time of pfd_en."""
+    roll = find_preset(setup, workdir, halted=halted)
+    return long_start(roll)
+
+
+def short_run(setup, workdir, enable):
     """The ten cycles and their twin with pfd_en held low, one deck that
     differs only in its enable time, so that both share every step up to
     pfd_en."""
-    roll = find_preset(setup, workdir)
-    enable = long_start(roll)
     stop = off_grid(enable + (SHORT_CYCLES + 1) * T_REF)
     say(f"ten cycles: closed run and its twin with pfd_en held low, side by side, "
         f"pfd_en at {1e9 * enable:.1f} ns")
@@ -1068,33 +1083,66 @@ def model_main():
     return bench_main()
 
 
+def settled_ok(settled):
+    return "settled_offset_ps" in settled[0]
+
+
 def both_runs(setup, params):
-    """The settling run, then the ten transistor cycles unless the settling
-    run has plainly failed. Run one after the other, the bench never holds
-    more than two ngspice runs."""
+    """The settling run, and beside it the ten transistor cycles' preset
+    pre-rolls, which take only the settling core's preset and vgate from
+    it; then the ten cycles unless the settling run has plainly failed. The
+    bench never holds more than two ngspice runs: the pair of the ten
+    cycles starts once the settling run has ended."""
+    import threading
+
     workdir = setup["workdir"]
     setup["c_var_i"], setup["c_var_p"] = varactor_loads(setup, params)
     settling = dict(setup, kind="settle", core=os.path.join(workdir, "settle_core.sp"),
                     label="settling run")
     short = dict(setup, kind="core", core=os.path.join(ROOT, "spice", "pll_core.sp"),
                  start_offset=0.0, label="ten cycles")
-    settled = settle_run(settling, params, workdir)
-    if "settled_offset_ps" not in settled[0]:
+    found = threading.Event()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(settle_run, settling, params, workdir, found)
+        while not found.wait(1.0):
+            if pending.done():
+                break
+        if not found.is_set():
+            settled = pending.result()      # raises the settling run's own failure
+        else:
+            def halted():
+                return pending.done() and (pending.exception() is not None
+                                           or not settled_ok(pending.result()))
+
+            # The first pre-roll starts from the tank level of the
+            # oscillator's own deck, vctl_p at vmid and vgate at the
+            # operating point of the settling core, whose bias block is
+            # the same. Every later start takes the levels that the
+            # pre-roll before it ran at.
+            import characterise as blocks
+            model_dir = blocks.Setup(setup["header"], setup["netlist"],
+                                     os.path.join(workdir, "model"), setup["vdd"],
+                                     setup["corner"])
+            short["running"] = {"tank_common": blocks.lock_band_common(model_dir),
+                                "vctl_p": params["vmid"], "vgate": settling["vgate_op"],
+                                "estimated": True}
+            os.makedirs(os.path.join(workdir, "short"), exist_ok=True)
+            try:
+                enable = short_preset(short, os.path.join(workdir, "short"), halted)
+            except Halted:
+                enable = None
+            except Exception:
+                # the settling run's own failure comes first, and a failed
+                # settling run leaves the ten cycles unrun, as they would be
+                # had they waited for it
+                if settled_ok(pending.result()):
+                    raise
+                enable = None
+            settled = pending.result()
+    if not settled_ok(settled):
         say("ten cycles not run, the settling run has failed")
         return settled, None, short
-
-    # The first pre-roll starts from the tank level of the oscillator's own
-    # deck, vctl_p at vmid and vgate at the operating point of the settling
-    # core, whose bias block is the same. Every later start takes the
-    # levels that the pre-roll before it ran at.
-    import characterise as blocks
-    model_dir = blocks.Setup(setup["header"], setup["netlist"],
-                             os.path.join(workdir, "model"), setup["vdd"], setup["corner"])
-    short["running"] = {"tank_common": blocks.lock_band_common(model_dir),
-                        "vctl_p": params["vmid"], "vgate": settling["vgate_op"],
-                        "estimated": True}
-    os.makedirs(os.path.join(workdir, "short"), exist_ok=True)
-    return settled, short_run(short, os.path.join(workdir, "short")), short
+    return settled, short_run(short, os.path.join(workdir, "short"), enable), short
 
 
 def main():

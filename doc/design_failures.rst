@@ -435,7 +435,7 @@ pseudo-transient for over 8 CPU minutes. The same deck converged in dynamic gmin
 stepping when ngspice ran without the hsa compatibility mode that signoff sets.
 A divided start by .ic, a 1 TOhm shunt on every node, KLU and a bounded
 pseudo-transient (optran) did not help under that mode. The bench now stops a
-run after 2 minutes, so such a seed counts as not measured and the row stays
+run after 2 minutes (4 with the configuration's patience of 2), so such a seed counts as not measured and the row stays
 open. Two seeds that had started balanced read 166 and -63 degrees with wck
 never reaching the low rail, and the divided start by .ic removed both.
 

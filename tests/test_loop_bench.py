@@ -457,6 +457,93 @@ def test_preset_reuses_a_pre_roll_already_made(monkeypatch):
     assert roll["f_vco"] - 4.8e9 == pytest.approx(-360e6 * pll.START_OFFSET, abs=pll.FREQ_TOLERANCE)
 
 
+def test_preset_search_stops_when_told(monkeypatch):
+    pre_roll, calls = linear_core(lock=0.8006, slope=-360e6)
+    monkeypatch.setattr(pll, "pre_roll", pre_roll)
+    with pytest.raises(pll.Halted):
+        pll.find_preset({"vctl_i_tuned": 0.7836, "k_i_local": -324e6}, "unused",
+                        halted=lambda: len(calls) >= 1)
+    assert len(calls) == 1
+
+
+# ---------------------------------------------------------------------------
+# Settling run beside the ten cycles' pre-rolls
+# ---------------------------------------------------------------------------
+
+class FakeBlocks:
+    """Stands in for the characterisation module that both_runs imports."""
+
+    @staticmethod
+    def Setup(*arguments):
+        return None
+
+    @staticmethod
+    def lock_band_common(setup):
+        return 0.61
+
+
+def runs_beside(monkeypatch, tmp_path, settled_figures, fail_settle_early=False):
+    """both_runs with its ngspice stages replaced; returns its result and the
+    stages that ran, in order."""
+    import sys
+    import threading
+
+    monkeypatch.setitem(sys.modules, "characterise", FakeBlocks)
+    monkeypatch.setattr(pll, "varactor_loads", lambda setup, params: (0.8e-12, 0.4e-12))
+    order = []
+    settle_done = threading.Event()
+
+    def settle_run(setup, params, workdir, found):
+        order.append("settle preset")
+        if fail_settle_early:
+            raise MeasureError("no preset")
+        setup["vgate_op"] = 0.9
+        found.set()
+        settle_done.wait(5)
+        order.append("settle end")
+        return (settled_figures, None, None, None, None, None)
+
+    def short_preset(setup, workdir, halted):
+        order.append("short preset")
+        assert setup["running"]["vgate"] == 0.9
+        settle_done.set()
+        for _ in range(100):
+            if halted():
+                raise pll.Halted()
+            threading.Event().wait(0.01)
+        return 83e-9
+
+    def short_run(setup, workdir, enable):
+        order.append("short pair")
+        assert "settle end" in order
+        return ("figures", enable)
+
+    monkeypatch.setattr(pll, "settle_run", settle_run)
+    monkeypatch.setattr(pll, "short_preset", short_preset)
+    monkeypatch.setattr(pll, "short_run", short_run)
+    setup = {"workdir": str(tmp_path), "header": "h", "netlist": "n", "vdd": 1.8,
+             "corner": "tt"}
+    return pll.both_runs(setup, {"vmid": 0.9}), order
+
+
+def test_ten_cycles_follow_a_settling_run_that_locks(monkeypatch, tmp_path):
+    (settled, short, _), order = runs_beside(monkeypatch, tmp_path,
+                                             {"settled_offset_ps": 7.9})
+    assert short == ("figures", 83e-9)
+    assert order[0] == "settle preset" and order[-1] == "short pair"
+
+
+def test_no_ten_cycles_after_a_failed_settling_run(monkeypatch, tmp_path):
+    (settled, short, _), order = runs_beside(monkeypatch, tmp_path, {"settle_lock_ok": 0})
+    assert short is None
+    assert "short pair" not in order
+
+
+def test_settling_failure_before_its_preset_is_raised(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError):
+        runs_beside(monkeypatch, tmp_path, {}, fail_settle_early=True)
+
+
 # ---------------------------------------------------------------------------
 # Ten cycles against their PFD-off twin
 # ---------------------------------------------------------------------------

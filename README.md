@@ -228,10 +228,13 @@ started from the same frequency and phase and carrying each pump's even
 charge (measured with held_p at the tap level), must follow that correction
 within 20 % (loop.agree_pct). lock_ok is 1 when the ten cycles and the twin
 check hold and the settling run's last 50 PFD edge differences lie within
-±50 ps with a spread under 10 ps. The settling run goes first. If it slips
-a cycle or its error passes twice the start error at a piece end, the bench
-prints lock_ok = 0 and what it measured and runs no ten cycles, so their
-rows fail as not measured. The power comes from the ten transistor cycles.
+±50 ps with a spread under 10 ps. Once the settling run has found its
+preset, the ten cycles' preset pre-rolls run beside it, and the ten cycles
+and their twin start when it has ended, so the bench holds at most two
+ngspice runs. If the settling run slips a cycle or its error passes twice
+the start error at a piece end, the bench prints lock_ok = 0 and what it
+measured, starts no further pre-roll and runs no ten cycles, so their rows
+fail as not measured. The power comes from the ten transistor cycles.
 The settling run is compared with the model by its own project row
 (settle_agree_pct), after both settled offsets are removed, and ω_p and ω_n
 are fitted to both by the same fit. `make loop` prints a line at each stage
@@ -255,7 +258,8 @@ errors, with the differential slope at the buffer inputs and the divider's
 own I-to-Q error (quad_cml_deg) in the log. The four divider outputs carry a
 nodeset that starts the latches in a divided state, and every one of the 90
 seeds converges. A seed that still found no operating point would be stopped
-after 2 minutes and fail the row as not measured.
+after 4 minutes (the bench's 2, doubled by patience) and fail the row as not
+measured.
 
 The oscillator's phase noise is an estimate by the Kurokawa perturbation
 method (benches/phase_noise.py, described in doc/phase_noise.rst): single
