@@ -495,6 +495,20 @@ falls to 0 % (schematic, tt). The figure was first recorded with commit
 ``signoff run signoff/dilcpll.toml`` reruns the vco bench on a copy with this
 patch.
 
+Long benches cut off by their time-outs in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three runs of ``.ci/run`` on commits baca233 and f83c7bf failed because the
+vco and model benches passed their 15-minute time-outs at one corner and the
+loop bench its 30-minute time-out at every corner, so the lock rows went
+unmeasured and three planted faults could not be judged. Cause: the same
+decks took two to three times the CPU time of the 2cde8da run (vco at tt
+alone 737 against 242 CPU s), and signoff starts the loop bench only after
+the 90 quad samples. Fix: every time-out doubled (patience = 2) and the ten
+cycles' pre-rolls run beside the settling run (loop at tt 23.9 minutes of
+wall time on commit 0f2e9bf). Next step: cut CPU time to the CI budget
+(ci_cpu_budget in signoff/pending).
+
 9 Loop bench and behavioural stand-ins
 ======================================
 

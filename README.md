@@ -351,7 +351,20 @@ machine ran the same decks about twice as slowly as in the 2cde8da run: the
 model bench at tt reported 1132.5 CPU seconds against 436, the vco bench at
 tt took 333 CPU seconds run alone against 242, and eight copies of the bias
 bench run side by side each took 1.0 to 1.6 times the CPU time of one copy
-alone. No bench was cut and no time-out was raised.
+alone. No bench was cut and no time-out was raised then. The landing run
+of commit f83c7bf stopped the same way, with exit status 2 after 4751
+seconds.
+
+Since commit 0f2e9bf the configuration doubles every time-out (patience = 2
+in signoff/dilcpll.toml), and the loop bench runs the ten cycles' preset
+pre-rolls beside the settling run. The loop bench at tt alone
+(`signoff sim signoff/dilcpll.toml loop --corner tt` on that commit's tree,
+schematic with the extracted divider) gave the same figures as before in
+23.9 minutes of wall time and 45.4 CPU minutes (cpu_s 2717.6), 2.2 to 2.9
+times its CPU time in the 2cde8da run, so the machine was again slow. That
+shortens the loop bench's wall time, not its CPU time. No whole `.ci/run`
+of commit 0f2e9bf has been timed, and the budget stays listed
+(ci_cpu_budget).
 
 ## 6 Repository
 
