@@ -8,7 +8,8 @@ dilcpll 4.8 GHz clock PLL datasheet
 dilcpll is the clock source of a DRAM PHY on SKY130. It multiplies a
 200 MHz reference by 24 to 4.8 GHz in an integer-N charge-pump PLL and
 delivers a 2.4 GHz write clock (wck) and its quadrature strobe (dqs) through
-a CML divide-by-2. It runs from 1.8 V ±5 % over -40 to 125 °C.
+a CML divide-by-2. It runs from 1.8 V ±5 % over -40 to 125 °C, except under
+the conditions that section 4 names.
 
 The loop has separate proportional and integral paths. The proportional
 pump drives a small varactor pair through R_p, whose far end is held by a
@@ -301,7 +302,8 @@ The operating conditions are listed in the following table.
      -
      - fF
 
-With slow transistors at 1.71 V and -40 °C the cml2cmos buffers do not
+With slow transistors below 45 °C at 1.71 V and below 20 °C at 1.89 V, and
+with typical transistors below -20 °C at 1.71 V, the cml2cmos buffers do not
 switch, so wck, dqs and the feedback clock carry no clock and the loop does
 not lock (section 10).
 
@@ -668,9 +670,13 @@ pending list. A stretch row gates nothing and is listed for its figure.
        because it changes the VCO's bias and start-up and every oscillator
        and loop row would have to be rerun.
    * - corner_crossings
-     - At slow-cold (ss, 1.71 V, -40 °C) no cml2cmos switches (write
-       clock, strobe and feedback), so the outputs carry no clock and the
-       loop does not lock. The tap buffer reads 634 Ω against 250 Ω there.
+     - With slow transistors below 45 °C at 1.71 V and below 20 °C at
+       1.89 V, and with typical transistors below -20 °C at 1.71 V, no
+       cml2cmos switches (write clock, strobe and feedback), so the outputs
+       carry no clock and the loop does not lock (clockpath bench swept in
+       5 °C steps on commit 70f1411; rows clock_path_cold and
+       clock_path_room). The tap buffer reads 634 Ω against 250 Ω at
+       ss, 1.71 V, -40 °C.
        At ff, 1.71 V, 125 °C the vdd to vdd_clk rejection is 23.7 dB
        against 26 dB. With ss devices and low resistors and
        capacitors the rejection is 22.5 dB, the tap buffer reads 304 Ω, and

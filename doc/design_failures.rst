@@ -1983,3 +1983,58 @@ resistor form a ring. With 300 kOhm the ripple fell to 0.75 to 0.97 V at
 tt, and with 1 MOhm to 0.79 to 0.91 V, but the duty at 10 ns then lay 2 %
 (300 kOhm) and up to 26 % (1 MOhm, ss) away from its value at 30 ns, so the
 quad bench's pre-roll no longer reaches the settled state. Not mended.
+
+21 Clock path at cold and at slow room temperature
+==================================================
+
+Every figure below comes from ``signoff sim signoff/dilcpll.toml clockpath``
+and ``signoff sim signoff/dilcpll.toml cml`` (one ngspice thread a run), on
+commit 70f1411 or on copies of it whose cml2cmos was the candidate, with the
+extracted divider and the buffers from their schematic. Attempts 1 to 3 ran
+an earlier form of the clockpath deck (20 ns, fb_div2 judged within 2 % of
+its half period), whose judgement of wck and dqs is the same.
+
+What failed
+~~~~~~~~~~~
+
+The clockpath bench gives no clock (wck_p and dqs_p not crossing half of
+vdd_clk, fb_div2 still) at tt, 1.71 V, -40 C (wck_p swings 0.30 V on a
+1.38 V rail), ss, 1.71 V, -40 C (0.06 V), ss, 1.89 V, -40 C (0.69 V on
+1.44 V) and ss, 1.71 V, 27 C (0.56 V). Swept in 10 C and then 5 C steps
+(``--at temp=...``), the clock stops at -25 C and runs at -20 C (tt,
+1.71 V), stops at 40 C and runs at 45 C (ss, 1.71 V), stops at 15 C and runs
+at 20 C (ss, 1.89 V), and runs at every temperature with typical transistors
+at 1.89 V and with fast transistors. Cause: the regular-Vt pfet's threshold
+and the lvt nfet's together nearly fill the 1.33 to 1.44 V that vreg_clk
+gives, so the self-biased stages sit near weak inversion and lose their gain
+at 2.4 GHz.
+
+Attempts
+~~~~~~~~
+
+1. Every pfet pfet_01v8_lvt 6.5/0.35 um. wck and dqs run at all 18
+   crossings and tspc_div12 divides by 12, but at ss and 125 C the chain is
+   slow: wck duty 42.4 % and fb duty 42.4 % at ss (fb_clock_duty needs 45
+   to 55 %), 5.2 GHz not divided at ss (cml_divides_5g2), output pushing
+   -87.2 ps/V at ss against -54.7. Not kept.
+2. The same with 10/0.35 um lvt pfets: duty 41.8 % and pushing -190 ps/V at
+   ss, because each stage loads the one before more. Not kept.
+3. The present 6.5/0.15 um regular-Vt pfet with a 6.5/0.35 um lvt pfet
+   beside it in every unit: the added gate load slows the chain, no clock at
+   ss, 1.71 V, -40 C (0.56 V) or at ss, 1.71 V, 27 C (0.94 V), and 4.8 GHz not
+   divided at ss. Not kept.
+4. The lvt chain with a regular-Vt pfet (2.5/0.15 or 4/0.15 um a unit)
+   beside stage 3, or beside stage 3 and the driver: no clock at ss and
+   125 C (0.76 to 0.93 V), and some runs at tt and ff found no operating
+   point by gmin or source stepping. Not kept.
+5. The lvt chain retuned for ss and 125 C: an 8.5/0.35 um lvt driver pfet
+   runs at every crossing but gives a duty of 45.2, 54.1 and 56.1 % at ss,
+   tt and ff and -124.9 ps/V of output pushing at ss; 0.18 um nfets gave
+   40.1 % at ss, three stage-3 and five driver units 39.4 %, and 5 um pfets
+   in stages 1 and 2 32.3 %. Not kept.
+
+Next step: the buffer of architecture section 2, whose first decision is a
+current-mode pre-amplifier on vdd and whose CMOS chain has lvt pfets sized
+for ss and 125 C (cml2cmos_differential in signoff/pending), or a rail for
+the chains that rises where their thresholds do; either needs its output
+pushing and the supply-induced jitter row rerun.

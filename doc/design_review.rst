@@ -1099,8 +1099,10 @@ divider). A finding not listed here has the cover given above.
        by one clk period.
    * - 35, 36
      - div and cml rows met at tt, ss and ff with the present buffer
-       (fb_clock_duty 49.3, 49.1 and 50.3 %). The slow-cold crossing still
-       does not switch (corner_crossings in signoff/pending).
+       (fb_clock_duty 49.3, 49.1 and 50.3 %). No clock with slow
+       transistors below 45 °C at 1.71 V and 20 °C at 1.89 V, or typical
+       below -20 °C at 1.71 V (clockpath bench); five attempts failed
+       (design failures section 21, signoff/pending).
    * - L1, L3
      - Listed in signoff/pending (pump_limits_mismatch,
        pump_limits_startup).

@@ -8,9 +8,10 @@ VCO with a 3-bit capacitor bank, and every timing node is kept away from the
 memory controller's supply: the varactors are AC-coupled and biased from
 ground-referred references, and the CMOS clock path runs from vdd_clk, a
 native-follower rail. It runs from 1.8 V ±5 % over -40 to 125 °C. With
-slow transistors at 1.71 V and -40 °C the cml2cmos buffers do not switch, so
-wck, dqs and the feedback clock carry no clock and the loop does not lock
-(datasheet section 10).
+slow transistors below 45 °C at 1.71 V and below 20 °C at 1.89 V, and with
+typical transistors below -20 °C at 1.71 V, the cml2cmos buffers do not
+switch, so wck, dqs and the feedback clock carry no clock and the loop does
+not lock (datasheet section 10).
 
 Every analog block is a hand-written SPICE subcircuit on the SKY130 devices
 (spice/). In ngspice the loop settles with every block on transistors but
@@ -104,10 +105,13 @@ gives every row of the run.
 | vctl_i preset settling to 1 % (ns), hold droop (mV/µs) | ≤ 1200, ±1 | 761, -0.003 | 1019, 0.002 | 564, -0.004 | cp_window |
 | Feedback buffer duty at tspc_div12 (%), ext | 45 to 55 | 49.3 | 49.1 | 50.3 | div |
 | Output-path delay pushing (ps/V of vdd), ext | | -40.2 | -53.5 | -29.4 | cml |
+| Clock path runs at 1.71 and 1.89 V and -40, 27 and 125 °C (wck, dqs, fb_div2), ext; `signoff sim` on commit 70f1411 | 1 at each | 0 at 1.71 V, -40 °C | 0 at -40 °C, and at 1.71 V, 27 °C | 1 | clockpath |
 | Divider: highest clock still halved (GHz), ext | ≥ 5.4 | 11.6 | 9.6 | 11.6 | divider |
 
 Every row of the specification is met except the quadrature row, which is
-listed with its figures and attempts in signoff/pending. The stretch rows of
+listed with its figures and attempts in signoff/pending. The project's
+clock_path_cold and clock_path_room rows are missed at the crossings named
+above and are listed there too. The stretch rows of
 random jitter (1.2 ps) and supply-induced jitter (3 ps) are missed at ff and
 at tt and ss. The divider's own crossing spreads 0.6 to 0.8° sigma over the
 seeds, so nearly all of the quadrature spread lies in the present
@@ -197,6 +201,7 @@ The benches are listed in the following table.
 | pfd | deck, benches/pfd.sp | up minus dn against offset, reset overlap, outputs while disabled |
 | div | deck, benches/div.sp | division ratios from the real feedback buffer on vreg_clk, with a rail 100 mV lower; feedback duty at tspc_div12 |
 | cml | deck, benches/cml.sp | division at 4.4, 4.8 and 5.2 GHz, systematic quadrature error, duty, currents |
+| clockpath | deck, benches/clockpath.sp | the clock path of the core (bias, vreg_clk, divider, four buffers with their loads, tspc_div12, the logic /2) at 1.71 and 1.89 V and -40, 27 and 125 °C: wck_p and dqs_p crossing half of vdd_clk at half the tank frequency, fb_div2 toggling |
 | quad | deck, benches/quad.sp | wck against dqs at differential crossings, rising and falling, over 30 seeds; CML error and duties in the log |
 | divider | deck, benches/divider.sp (signoff/cml_div2.toml) | highest clock, in 400 MHz steps up to 11.6 GHz, that the extracted divider still halves from the tank's swing and source resistance |
 
@@ -365,6 +370,12 @@ times its CPU time in the 2cde8da run, so the machine was again slow. That
 shortens the loop bench's wall time, not its CPU time. No whole `.ci/run`
 of commit 0f2e9bf has been timed, and the budget stays listed
 (ci_cpu_budget).
+
+The clockpath bench, added on commit 70f1411, runs 18 decks (three
+temperatures and two supplies at each corner); one deck at tt, 1.71 V and
+-40 °C took 27.5 CPU seconds run alone (`time signoff sim
+signoff/dilcpll.toml clockpath --corner tt --at temp=-40 --at vdd=1.71`), so
+the bench adds about 8 CPU minutes on a machine as fast as that one.
 
 ## 6 Repository
 
