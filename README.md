@@ -367,9 +367,14 @@ pre-rolls beside the settling run. The loop bench at tt alone
 schematic with the extracted divider) gave the same figures as before in
 23.9 minutes of wall time and 45.4 CPU minutes (cpu_s 2717.6), 2.2 to 2.9
 times its CPU time in the 2cde8da run, so the machine was again slow. That
-shortens the loop bench's wall time, not its CPU time. No whole `.ci/run`
-of commit 0f2e9bf has been timed, and the budget stays listed
-(ci_cpu_budget).
+shortens the loop bench's wall time, not its CPU time. The landing run of
+commit 12adbc2 passed in 6959 seconds of wall time. The whole `.ci/run` of
+commit a3b01fb, in a fresh clone with an empty HOME and nothing else
+running, passed (exit 0; SIGNOFF PASS for cml_div2, SIGNOFF OPEN for dilcpll
+with only listed rows failing and 4 of 4 faults caught) in 37.9 minutes of
+wall time and 244.2 CPU minutes (241.6 user and 2.3 system, from
+`/usr/bin/time -v bash .ci/run`), over the 180-minute budget, which stays
+listed (ci_cpu_budget).
 
 The clockpath bench, added on commit 70f1411, runs 18 decks (three
 temperatures and two supplies at each corner); one deck at tt, 1.71 V and
