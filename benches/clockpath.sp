@@ -125,10 +125,10 @@ let tb = tstop
 meas tran rail avg v(vdd_clk) from=$&ta to=$&tb
 let thr = rail/2
 echo "vdd_clk_v = $&rail"
-let thalf = 2/fvco
+let tout = 2/fvco
 
 * write clock and strobe: eight periods from the first rising mid-rail
-* crossing after ta, each period within 1 % of two tank periods
+* crossing after ta, their mean within 1 % of two tank periods
 meas tran wck_hi max v(wck_p) from=$&ta to=$&tb
 meas tran wck_lo min v(wck_p) from=$&ta to=$&tb
 meas tran dqs_hi max v(dqs_p) from=$&ta to=$&tb
@@ -145,7 +145,7 @@ meas tran t_w1 when v(wck_p)=$&thr rise=1 td=$&ta
 meas tran t_w9 when v(wck_p)=$&thr rise=9 td=$&ta
 if t_w1 > ta
   if t_w9 > t_w1
-    if abs((t_w9 - t_w1)/8/thalf - 1) < 0.01
+    if abs((t_w9 - t_w1)/8/tout - 1) < 0.01
       let wck_ok = 1
     end
   end
@@ -159,7 +159,7 @@ meas tran t_d1 when v(dqs_p)=$&thr rise=1 td=$&ta
 meas tran t_d9 when v(dqs_p)=$&thr rise=9 td=$&ta
 if t_d1 > ta
   if t_d9 > t_d1
-    if abs((t_d9 - t_d1)/8/thalf - 1) < 0.01
+    if abs((t_d9 - t_d1)/8/tout - 1) < 0.01
       let dqs_ok = 1
     end
   end
@@ -179,15 +179,15 @@ meas tran t_c3 when v(fb_div12)=$&thr rise=3 td=$&ta
 let div12_ratio = 0
 if t_c1 > ta
   if t_c3 > t_c1
-    let div12_ratio = (t_c3 - t_c1)/2/thalf
+    let div12_ratio = (t_c3 - t_c1)/2/tout
   end
 end
 echo "div12_ratio = $&div12_ratio"
 
 * fb_div2: its second and third mid-rail crossings after ta, half of its 48
 * tank periods apart within 10 %, a duty of 45 to 55 %; the first crossing
-* may still be the dividers' start from power-up, which takes up to 11 ns at
-* ss and -40 C
+* may still be the dividers' start from power-up, which reached 10.6 ns at
+* ss and -40 C in one trial buffer
 let fbd_ok = 0
 let t_f1 = 0
 let t_f2 = 0

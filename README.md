@@ -66,8 +66,8 @@ whose decks are unchanged, gave the same figures. Rows marked model come from th
 z-domain loop model fitted to block benches at the same corner. Rows marked
 ext come from the extracted layout of cml_div2 (Magic, capacitance only):
 since that layout key is in signoff/dilcpll.toml, every bench that holds the
-divider simulates its extraction (vco, pump, model, loop, cml, div, quad)
-and the rest of each deck is schematic. signoff's table labels those rows
+divider simulates its extraction (vco, pump, model, loop, cml, div, quad,
+clockpath) and the rest of each deck is schematic. signoff's table labels those rows
 "on the schematic", although the netlist it wrote for cml_div2 is the
 extraction. Rows marked settling come from the loop bench's settling run,
 whose oscillator and dividers are behavioural. All other rows come from the
@@ -373,8 +373,10 @@ commit a3b01fb, in a fresh clone with an empty HOME and nothing else
 running, passed (exit 0; SIGNOFF PASS for cml_div2, SIGNOFF OPEN for dilcpll
 with only listed rows failing and 4 of 4 faults caught) in 37.9 minutes of
 wall time and 244.2 CPU minutes (241.6 user and 2.3 system, from
-`/usr/bin/time -v bash .ci/run`), over the 180-minute budget, which stays
-listed (ci_cpu_budget).
+`/usr/bin/time -v bash .ci/run`). The same run of commit 8eff198, whose
+decks are those of a3b01fb, passed the same way in 35.0 minutes and 223.5
+CPU minutes (221.4 user and 2.1 system). Both are over the 180-minute
+budget, which stays listed (ci_cpu_budget).
 
 The clockpath bench, added on commit 70f1411, runs 18 decks (three
 temperatures and two supplies at each corner); one deck at tt, 1.71 V and
